@@ -36,7 +36,7 @@
 *   k = code bits (vdda level, from lvlshift), kb = their complements; clp = the capacitor of the
 *   RC pole ahead of the LP follower.
 .subckt core in lpo bpo hp vmid k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 ib1 ib2 ib3 vcasn vcasp vdda vss
-+ lrs=45.0u lr5a=37u cxn=13.8p cc=0.5p cn=14.6p clp=5.6p
++ lrs=45.0u lr5a=22u cxn=13.8p cc=0.5p cn=14.6p clp=5.6p
 * --- the three OTRAs (o of OTRA1 is LP, of OTRA2 BP, of OTRA3 HP)
 xo1 p1 n1 lp vmid ib1 vcasn vcasp vdda vss z1 otra cc={cc}
 xo2 p2 n2 bp vmid ib2 vcasn vcasp vdda vss z2 otra cc={cc}
@@ -53,7 +53,7 @@ xr4c r4_b p1 vss rppd w=2u l=48.5u
 xr3a lp r3_a vss rppd w=2u l=48.5u
 xr3b r3_a r3_b vss rppd w=2u l=48.5u
 xr3c r3_b n1 vss rppd w=2u l=48.5u
-* --- Cx: the summer's slow-down, an array on the same code (cxn 13.6 pF), placed as OTRA1's Miller
+* --- Cx: the summer's slow-down, an array on the same code (cxn 13.8 pF), placed as OTRA1's Miller
 *     capacitor from LP to its z node (through a 2 kohm nulling resistor) rather than across R3 into n1.
 *     In the closed loop both places give the summer the pole 1/(2 pi R3 Cx); across R3 it also made
 *     OTRA1's own loop gain flat at Cx/cc above that pole, which crossed unity near 50 MHz with 21-24
@@ -61,7 +61,8 @@ xr3c r3_b n1 vss rppd w=2u l=48.5u
 *     falls at 20 dB/decade.
 xrzx cx1 z1 vss rppd w=2u l=15u
 xcx lp cx1 k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn={cxn}
-* --- R5: BP -> n1, sets Q (2 units plus a trimmed end piece lr5a; about 17.8 kohm). R5 feeds the
+* --- R5: BP -> n1, sets Q (2 units plus a trimmed end piece lr5a 22u: about 15.5 kohm at tt; 25u gave
+*     Q 1.92, 30u 1.81 with this OTRA, ac bench at tt). R5 feeds the
 *     negative damping that offsets the band-limits and Cx: Q moves about 4% per 1% of R5.
 xr5a bp r5_1 vss rppd w=2u l=48.5u
 xr5b r5_1 r5_2 vss rppd w=2u l=48.5u
