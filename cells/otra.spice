@@ -97,8 +97,6 @@ xsp vabp ib vss vss sg13_hv_nmos w=4u l=2u
 * ---- Miller capacitor cc (0.5 pF: 18.3 um square at 1.5 fF/um2) and nulling resistor about 2 kohm
 xcc o oc cap_cmim w={sqrt(cc/1.5e-3)} l={sqrt(cc/1.5e-3)}
 xrz oc z vss rppd w=2u l=15u
-* zp to z: 0.5 pF makes both output gates move together above the floating pair's corner
-xcb zp z cap_cmim w=18.25u l=18.25u
 * ---- estimated wire loads, schematic only (the drawn cell replaces them): 10 fF on the Miller and
 *      output-gate nodes and on each bias line that crosses the cell, 5 fF on the quad's and the
 *      mirrors' internal nodes

@@ -73,7 +73,9 @@ alter vdd ac = 1
 ac lin 1 455k 455k
 let vdd_p_db = db(v(p))
 let vdd_n_db = db(v(n))
-print vdd_p_db vdd_n_db
+let vdd_o_db = db(v(o))
+let vdd_oc_db = db(v(oc))
+print vdd_p_db vdd_n_db vdd_o_db vdd_oc_db
 alter vdd ac = 0
 dc vin 0.9 2.1 0.005
 let err = 1000*(v(o)-v(vin))
