@@ -1,32 +1,51 @@
-* bias: distribution of the bench's reference current, cascode gate voltages and the bias_ok flag.
+* bias: cascoded distribution of the bench's reference current, cascode gate voltages and bias_ok.
 * .subckt bias iref ib1 ib2 ib3 vcasn vcasp bias_ok vmidf vdda vss
 *   iref     10 uA flowing in from the bench's reference (the only current reference; no self-biased
-*            loop, so there is no start-up state to leave)
-*   ib1..3   10 uA each, pushed into the three OTRAs' bias diodes
-*   vcasn    NMOS cascode gate, about 1.25 V (one NMOS Vgs at 10 uA in a 1/2 device)
-*   vcasp    PMOS cascode gate, about vdda - 1.4 V (one PMOS Vsg at 10 uA in a 2/2 device)
-*   bias_ok  vdda-level flag, high only when iref flows, vdda is above about 2.7 V and the replica's
+*            loop, so there is no start-up state to leave). The pin sits at Vgs + 0.4 V
+*   ib1..3   10 uA each, pushed into the three OTRAs' bias diodes through cascoded PMOS mirrors
+*   vcasn    NMOS cascode gate for the OTRAs, vcasp PMOS cascode gate for the OTRAs and this block
+*   bias_ok  vdda-level flag, high only when iref flows, vdda is above about 2.5 V and the replica's
 *            filtered vmid (vmidf) is above about 1.3 V; the calibration starts only with it
 *   vmidf    the replica's RC-filtered vmid: the same node that charges the replica and sets vth,
 *            so a calibration never runs on a vmid that is still rising (gates only: no load on it)
-* Every mirror is L = 4 um (PMOS) or 2-4 um (NMOS): with the OTRA's diode at about 0.9 V the output
-* PMOS sees Vds from 2.1 to 2.7 V over 3.0-3.6 V; at L = 4 um that moves the current about 1%.
+* Chain, each step fed only by the one before (no loop): iref -> NMOS diode xmn0 -> cascoded NMOS
+* copies (their cascode gate is iref itself, 0.4 V above the diode through xrr) -> cascoded PMOS diode
+* pd and the vcasp diode -> cascoded PMOS copies: ib1..3 and the vcasn diode. A cascode on every
+* copy keeps vdda off the OTRA currents: the drain of an uncascoded copy moves with the rail.
+* Cascode margins (Vds - Vdsat of every cascode and cascoded device, here and in the OTRA): block
+* deck benches/blocks/otra_casc.sp at each corner.
 .subckt bias iref ib1 ib2 ib3 vcasn vcasp bias_ok vmidf vdda vss
-* ---- reference: iref into the NMOS diode (4u/2u, Vgs about 0.92 V at 10 uA, as in the OTRA)
-xmn0 iref iref vss vss sg13_hv_nmos w=4u l=2u
-* NMOS copies: 10 uA into the PMOS diode, 10 uA out of the vcasp diode, 5 uA for the detectors' tails
-xmn1 pd iref vss vss sg13_hv_nmos w=4u l=2u
-xmn2 vcasp iref vss vss sg13_hv_nmos w=4u l=2u
-* ---- PMOS diode (8u/4u at 10 uA) and the three OTRA currents, each its own instance
-xmpd pd pd vdda vdda sg13_hv_pmos w=8u l=4u
-xmp1 ib1 pd vdda vdda sg13_hv_pmos w=8u l=4u
-xmp2 ib2 pd vdda vdda sg13_hv_pmos w=8u l=4u
-xmp3 ib3 pd vdda vdda sg13_hv_pmos w=8u l=4u
-* ---- vcasn: 10 uA from a PMOS copy into an NMOS diode of 1u/2u (Vgs about 1.25 V: the OTRA's
-*      cascoded NMOS mirror needs Vgs 0.93 V plus 0.3 V for its lower device)
-xmpcn vcasn pd vdda vdda sg13_hv_pmos w=8u l=4u
-xmncn vcasn vcasn vss vss sg13_hv_nmos w=1u l=2u
-* ---- vcasp: PMOS diode 2u/2u from vdda (Vsg about 1.4 V), 10 uA pulled by xmn2
+* ---- reference: iref through xrr (rppd 0.5u/80u, about 38 kohm: 0.4 V at 10 uA) into the NMOS diode
+*      xmn0 (4u/2u, Vgs about 0.92 V at 10 uA, as in the OTRA) in the wide-swing form: its cascode
+*      xmn0c (gate iref) sits between the diode and nref, the NMOS gate line, so the diode sees the
+*      copies' own Vds (about 0.35 V); a plain diode at 0.92 V left every copy 3% low
+xrr iref nref vss rppd w=0.5u l=80u
+xmn0c nref iref n0c vss sg13_hv_nmos w=4u l=1u
+xmn0 n0c nref vss vss sg13_hv_nmos w=4u l=2u
+* NMOS copies, cascoded from iref (their lower devices sit near 0.4 V of Vds): 10 uA out of the
+* PMOS diode pd, 10 uA out of the vcasp diode
+xmn1 n1c nref vss vss sg13_hv_nmos w=4u l=2u
+xmn1c pd iref n1c vss sg13_hv_nmos w=4u l=1u
+xmn2 n2c nref vss vss sg13_hv_nmos w=4u l=2u
+xmn2c vcasp iref n2c vss sg13_hv_nmos w=4u l=1u
+* ---- PMOS diode (8u/4u at 10 uA) in the wide-swing form: its cascode xmpdc (gate vcasp) sits between
+*      the diode's drain and pd, and pd drives the gates, so the copies see the diode's own Vds
+xmpd pdm pd vdda vdda sg13_hv_pmos w=8u l=4u
+xmpdc pd vcasp pdm vdda sg13_hv_pmos w=16u l=0.5u ng=2
+* the three OTRA currents, each its own cascoded copy
+xmp1 p1m pd vdda vdda sg13_hv_pmos w=8u l=4u
+xmp1c ib1 vcasp p1m vdda sg13_hv_pmos w=16u l=0.5u ng=2
+xmp2 p2m pd vdda vdda sg13_hv_pmos w=8u l=4u
+xmp2c ib2 vcasp p2m vdda sg13_hv_pmos w=16u l=0.5u ng=2
+xmp3 p3m pd vdda vdda sg13_hv_pmos w=8u l=4u
+xmp3c ib3 vcasp p3m vdda sg13_hv_pmos w=16u l=0.5u ng=2
+* ---- vcasn: 10 uA from a cascoded PMOS copy into an NMOS diode of 1u/3u (Vgs about 1.35 V at tt):
+*      the OTRA's cascoded NMOS mirrors (Vgs about 0.95 V) then keep about 0.4 V on their lower
+*      devices (1u/2u, 1.25 V, left xmnd 24 mV above saturation at ss_cold)
+xmpcn pcnm pd vdda vdda sg13_hv_pmos w=8u l=4u
+xmpcnc vcasn vcasp pcnm vdda sg13_hv_pmos w=16u l=0.5u ng=2
+xmncn vcasn vcasn vss vss sg13_hv_nmos w=1u l=3u
+* ---- vcasp: PMOS diode 2u/2u from vdda (Vsg about 1.4-1.5 V), 10 uA pulled by xmn2
 xmpcp vcasp vcasp vdda vdda sg13_hv_pmos w=2u l=2u
 * ---- bias_ok detectors ------------------------------------------------------------------------
 * reference vr about 1.3 V: 5 uA from a PMOS copy into an NMOS diode of 1u/4u
@@ -44,13 +63,13 @@ xrd6 vds5 vds6 vss rppd w=0.5u l=100u
 xrd7 vds6 vds7 vss rppd w=0.5u l=100u
 xrd8 vds7 vss vss rppd w=0.5u l=100u
 * comparator A: vdda sense against vr. NMOS pair 4u/2u, PMOS mirror 4u/4u, tail 5 uA
-xmta ta iref vss vss sg13_hv_nmos w=2u l=2u
+xmta ta nref vss vss sg13_hv_nmos w=2u l=2u
 xma1 ga vr ta vss sg13_hv_nmos w=4u l=2u
 xma2 oa vds ta vss sg13_hv_nmos w=4u l=2u
 xmla ga ga vdda vdda sg13_hv_pmos w=4u l=4u
 xmlb oa ga vdda vdda sg13_hv_pmos w=4u l=4u
 * comparator B: vmidf against vr
-xmtb tb iref vss vss sg13_hv_nmos w=2u l=2u
+xmtb tb nref vss vss sg13_hv_nmos w=2u l=2u
 xmb1 gb vr tb vss sg13_hv_nmos w=4u l=2u
 xmb2 ob vmidf tb vss sg13_hv_nmos w=4u l=2u
 xmlc gb gb vdda vdda sg13_hv_pmos w=4u l=4u
@@ -63,7 +82,7 @@ xmib_p sb ob vdda vdda sg13_hv_pmos w=1u l=1u
 xmib_n sb ob vss vss sg13_hv_nmos w=1u l=1u
 * iref present: a 10 uA NMOS copy against a 1 uA-class PMOS pull-up (0.5u/20u, gate at vss):
 * ri low when iref flows, high when it does not; inverted to si (high = iref present)
-xmni ri iref vss vss sg13_hv_nmos w=4u l=2u
+xmni ri nref vss vss sg13_hv_nmos w=4u l=2u
 xmpi ri vss vdda vdda sg13_hv_pmos w=0.5u l=20u
 xmic_p si ri vdda vdda sg13_hv_pmos w=1u l=1u
 xmic_n si ri vss vss sg13_hv_nmos w=1u l=1u

@@ -72,7 +72,7 @@ xmnm f d4 vss vss sg13_hv_nmos w=10u l=1u
 *      PMOS reference as xiab, so the two match by construction (a sink mirrored from ib instead left
 *      2.7 uA in z and 58 mV at o)
 xiab iab vbp vdda vdda sg13_hv_pmos w=32u l=2u ng=4
-xiabc zp vcasp iab vdda sg13_hv_pmos w=40u l=0.5u ng=4
+xiabc zp vcasp iab vdda sg13_hv_pmos w=20u l=0.5u ng=2
 xpab pab vbp vdda vdda sg13_hv_pmos w=8u l=2u
 xpabc dab vcasp pab vdda sg13_hv_pmos w=10u l=0.5u
 xdabc dab vcasn sabr vss sg13_hv_nmos w=2.5u l=0.5u
