@@ -27,9 +27,12 @@
 * output devices 0.5 um (speed).
 .subckt otra p n o vmid ib vcasn vcasp vdda vss z cc=0.5p
 * ---- local bias: ib (10 uA) into the NMOS diode xmbn gives ib's gate level; xmbp mirrors 10 uA into
-*      the PMOS diode xmpd, which gives vbp. Sources then scale by width at L = 2 um.
+*      the PMOS diode xmpd, which gives vbp. Sources then scale by width at L = 2 um. xmbp and the two
+*      stack feeds xsn, xsp are cascoded so that vbp, vabn, vabp follow the rail, not its ripple
+*      (BP supply gain -27.6 -> -28.4 dB at tt, code 15, a scratch run of the psrr netlist)
 xmbn ib ib vss vss sg13_hv_nmos w=4u l=2u
-xmbp vbp ib vss vss sg13_hv_nmos w=4u l=2u
+xmbp mbc ib vss vss sg13_hv_nmos w=4u l=2u
+xmbpc vbp vcasn mbc vss sg13_hv_nmos w=4u l=0.5u
 xmpd vbp vbp vdda vdda sg13_hv_pmos w=8u l=2u
 * ---- input quad, 40u/1u PMOS in four fingers (moderate inversion for gm at 40 uA), wells on sources
 xq1 g1 g1 p p sg13_hv_pmos w=40u l=1u ng=4
@@ -90,10 +93,12 @@ xmabp z vabp zp vdda sg13_hv_pmos w=16u l=0.5u ng=2
 * xd4 half of xmabp. The PMOS stack hangs from vdda, so the PMOS gate level tracks the rail
 xd1 vd1 vd1 vss vss sg13_hv_nmos w=4u l=0.5u
 xd2 vabn vabn vd1 vss sg13_hv_nmos w=4u l=0.5u
-xsn vabn vbp vdda vdda sg13_hv_pmos w=8u l=2u
+xsn snc vbp vdda vdda sg13_hv_pmos w=8u l=2u
+xsnc vabn vcasp snc vdda sg13_hv_pmos w=10u l=0.5u
 xd3 vd3 vd3 vdda vdda sg13_hv_pmos w=12u l=0.5u
 xd4 vabp vabp vd3 vdda sg13_hv_pmos w=8u l=0.5u
-xsp vabp ib vss vss sg13_hv_nmos w=4u l=2u
+xsp spc ib vss vss sg13_hv_nmos w=4u l=2u
+xspc vabp vcasn spc vss sg13_hv_nmos w=4u l=0.5u
 * ---- Miller capacitor cc (0.5 pF: 18.3 um square at 1.5 fF/um2) and nulling resistor about 2 kohm
 xcc o oc cap_cmim w={sqrt(cc/1.5e-3)} l={sqrt(cc/1.5e-3)}
 xrz oc z vss rppd w=2u l=15u

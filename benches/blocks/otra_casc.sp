@@ -48,6 +48,13 @@ let m_xb_xmp3c_mv = 1000*(abs(@n.xb.xmp3c.nsg13_hv_pmos[vds]) - abs(@n.xb.xmp3c.
 let m_xb_xmp3_mv = 1000*(abs(@n.xb.xmp3.nsg13_hv_pmos[vds]) - abs(@n.xb.xmp3.nsg13_hv_pmos[vdss]))
 let m_xb_xmpcnc_mv = 1000*(abs(@n.xb.xmpcnc.nsg13_hv_pmos[vds]) - abs(@n.xb.xmpcnc.nsg13_hv_pmos[vdss]))
 let m_xb_xmpcn_mv = 1000*(abs(@n.xb.xmpcn.nsg13_hv_pmos[vds]) - abs(@n.xb.xmpcn.nsg13_hv_pmos[vdss]))
+let m_xo_xmbpc_mv = 1000*(abs(@n.xo.xmbpc.nsg13_hv_nmos[vds]) - abs(@n.xo.xmbpc.nsg13_hv_nmos[vdss]))
+let m_xo_xmbp_mv = 1000*(abs(@n.xo.xmbp.nsg13_hv_nmos[vds]) - abs(@n.xo.xmbp.nsg13_hv_nmos[vdss]))
+let m_xo_xsnc_mv = 1000*(abs(@n.xo.xsnc.nsg13_hv_pmos[vds]) - abs(@n.xo.xsnc.nsg13_hv_pmos[vdss]))
+let m_xo_xsn_mv = 1000*(abs(@n.xo.xsn.nsg13_hv_pmos[vds]) - abs(@n.xo.xsn.nsg13_hv_pmos[vdss]))
+let m_xo_xspc_mv = 1000*(abs(@n.xo.xspc.nsg13_hv_nmos[vds]) - abs(@n.xo.xspc.nsg13_hv_nmos[vdss]))
+let m_xo_xsp_mv = 1000*(abs(@n.xo.xsp.nsg13_hv_nmos[vds]) - abs(@n.xo.xsp.nsg13_hv_nmos[vdss]))
+print m_xo_xmbpc_mv m_xo_xmbp_mv m_xo_xsnc_mv m_xo_xsn_mv m_xo_xspc_mv m_xo_xsp_mv
 let vcasn_v = v(vcasn)
 let vcasp_v = v(vcasp)
 let z_v = v(z)
