@@ -18,7 +18,8 @@
 * ---- reference: iref through xrr (rppd 0.5u/80u, about 38 kohm: 0.4 V at 10 uA) into the NMOS diode
 *      xmn0 (4u/2u, Vgs about 0.92 V at 10 uA, as in the OTRA) in the wide-swing form: its cascode
 *      xmn0c (gate iref) sits between the diode and nref, the NMOS gate line, so the diode sees the
-*      copies' own Vds (about 0.35 V); a plain diode at 0.92 V left every copy 3% low
+*      copies' own Vds (about 0.35 V), and the copies carry 10.0 uA (a plain diode at its own Vgs
+*      of 0.92 V would put it 3% above theirs)
 xrr iref nref vss rppd w=0.5u l=80u
 xmn0c nref iref n0c vss sg13_hv_nmos w=4u l=1u
 xmn0 n0c nref vss vss sg13_hv_nmos w=4u l=2u
@@ -41,7 +42,7 @@ xmp3 p3m pd vdda vdda sg13_hv_pmos w=8u l=4u
 xmp3c ib3 vcasp p3m vdda sg13_hv_pmos w=16u l=0.5u ng=2
 * ---- vcasn: 10 uA from a cascoded PMOS copy into an NMOS diode of 1u/3u (Vgs about 1.35 V at tt):
 *      the OTRA's cascoded NMOS mirrors (Vgs about 0.95 V) then keep about 0.4 V on their lower
-*      devices (1u/2u, 1.25 V, left xmnd 24 mV above saturation at ss_cold)
+*      devices, at least 150 mV above saturation at ss_cold
 xmpcn pcnm pd vdda vdda sg13_hv_pmos w=8u l=4u
 xmpcnc vcasn vcasp pcnm vdda sg13_hv_pmos w=16u l=0.5u ng=2
 xmncn vcasn vcasn vss vss sg13_hv_nmos w=1u l=3u

@@ -19,16 +19,15 @@
 * cancels, and LP at the end of an RC ladder on OTRA1's output whose two poles stand for LP's two
 * zeros, each through a follower (cells/outbuf.spice): at the OTRA outputs LP and BP stay nearly flat
 * above 3 f0 (BP 17 dB, LP 22 dB down at 10 f0; docs/failures.md 20, 22).
-* Sizes at tt (schematic): Cn 14.6 pF puts the band-pass centre (at the BP output) at 458.2 kHz at
-* code 15 (453.5 kHz at code 16 before the LP ladder loaded OTRA1; kappa about 0.82 of the RC corner
-* 1/(2 pi R C(16)) = 552 kHz), Q 2.068 (`signoff sim ... ac --corner tt`); BP 26.7 dB and LP 43.7 dB
-* down at 10 f0.
+* Sizes at tt (schematic): Cn 14.4 pF puts the band-pass centre (at the BP output) at 453.2 kHz at
+* code 16 (kappa about 0.81 of the RC corner 1/(2 pi R C(16)) = 560 kHz), Q 2.024 (1.934 and 2.070 at
+* codes 0 and 31) (`signoff sim ... ac --corner tt`); BP 25.1 dB and LP 43.1 dB down at 10 f0.
 *
 * Resistors: the project's unit rppd w=2u l=48.5u (about 6.3 kohm at tt; 128.5 ohm/um plus ~64 ohm of
 * ends, from an op deck at tt), every unit a separate instance so that each draws its own mismatch.
 * R = 3 units = 18.9 kohm: 18.9 kohm keeps OTRA output current at 0.5 V / 6 kohm. (The architecture's
 * macromodel put the BP peak at 0.95 of the RC corner with C(16) = 17.5 pF; with this OTRA and the
-* larger Cx the measured ratio is lower, and Cn was scaled to 14.6 pF from the ac bench.)
+* larger Cx the measured ratio is lower, and Cn was scaled to 14.4 pF from the ac bench.)
 * The OTRA p input of OTRA2 carries no branch: its virtual ground is held at vmid inside the OTRA.
 *
 * Ports: in lpo bpo hp vmid k4..k0 kb4..kb0 ib1 ib2 ib3 vcasn vcasp vdda vss
@@ -36,7 +35,7 @@
 *   k = code bits (vdda level, from lvlshift), kb = their complements; clp = the capacitor of the
 *   RC pole ahead of the LP follower.
 .subckt core in lpo bpo hp vmid k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 ib1 ib2 ib3 vcasn vcasp vdda vss
-+ lrs=45.0u lr5a=22u cxn=13.8p cc=0.5p cn=14.6p clp=5.6p
++ lrs=45.0u lr5a=20u cxn=13.8p cc=0.5p cn=14.4p clp=5.6p
 * --- the three OTRAs (o of OTRA1 is LP, of OTRA2 BP, of OTRA3 HP)
 xo1 p1 n1 lp vmid ib1 vcasn vcasp vdda vss z1 otra cc={cc}
 xo2 p2 n2 bp vmid ib2 vcasn vcasp vdda vss z2 otra cc={cc}
@@ -61,9 +60,9 @@ xr3c r3_b n1 vss rppd w=2u l=48.5u
 *     falls at 20 dB/decade.
 xrzx cx1 z1 vss rppd w=2u l=15u
 xcx lp cx1 k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn={cxn}
-* --- R5: BP -> n1, sets Q (2 units plus a trimmed end piece lr5a 22u: about 15.5 kohm at tt; 25u gave
-*     Q 1.92, 30u 1.81 with this OTRA, ac bench at tt). R5 feeds the
-*     negative damping that offsets the band-limits and Cx: Q moves about 4% per 1% of R5.
+* --- R5: BP -> n1, sets Q (2 units plus a trimmed end piece lr5a: about 15.2 kohm at tt with lr5a
+*     20u). R5 feeds the negative damping that offsets the band-limits and Cx: Q moves about 4%
+*     per 1% of R5.
 xr5a bp r5_1 vss rppd w=2u l=48.5u
 xr5b r5_1 r5_2 vss rppd w=2u l=48.5u
 xr5z r5_2 n1 vss rppd w=2u l={lr5a}

@@ -29,7 +29,6 @@
 * ---- local bias: ib (10 uA) into the NMOS diode xmbn gives ib's gate level; xmbp mirrors 10 uA into
 *      the PMOS diode xmpd, which gives vbp. Sources then scale by width at L = 2 um. xmbp and the two
 *      stack feeds xsn, xsp are cascoded so that vbp, vabn, vabp follow the rail, not its ripple
-*      (BP supply gain -27.6 -> -28.4 dB at tt, code 15, a scratch run of the psrr netlist)
 xmbn ib ib vss vss sg13_hv_nmos w=4u l=2u
 xmbp mbc ib vss vss sg13_hv_nmos w=4u l=2u
 xmbpc vbp vcasn mbc vss sg13_hv_nmos w=4u l=0.5u
@@ -43,15 +42,15 @@ xq3 z g1 n n sg13_hv_pmos w=40u l=1u ng=4
 xs1 g1 ib vss vss sg13_hv_nmos w=16u l=2u ng=2
 xs2 g2 ib vss vss sg13_hv_nmos w=16u l=2u ng=2
 * ---- 80 uA sources into p and n, gates from the CM loop (vgt), cascoded on vcasp: the cascode keeps
-*      vdda off the inputs (vdda -> p below -70 dB in the block deck where the bare source gave -32 dB)
+*      vdda off the inputs (vdda -> p, n -70 to -85 dB at 455 kHz, otra_frozen block deck)
 xtp tp vgt vdda vdda sg13_hv_pmos w=64u l=1u ng=8
 xtpc p vcasp tp vdda sg13_hv_pmos w=64u l=0.5u ng=8
 xtn tn vgt vdda vdda sg13_hv_pmos w=64u l=1u ng=8
 xtnc n vcasp tn vdda sg13_hv_pmos w=64u l=0.5u ng=8
 * ---- CM loop: differential difference pair, NMOS pairs (p, vmid) and (n, vmid), 10 uA tails; p and n
 *      on the PMOS diode side (p up -> gd down -> vgt up -> less current into p). NMOS input: its PMOS
-*      load sits at the same Vsg as xtp, so no device of the loop runs out of Vds (a PMOS-input DDA
-*      left its output pair in triode and the loop dead)
+*      load sits at the same Vsg as xtp, so no device of the loop runs out of Vds (a PMOS input pair
+*      would sit with its sources near 2.6 V and its output side in triode)
 xta ta ib vss vss sg13_hv_nmos w=8u l=2u
 xtb tb ib vss vss sg13_hv_nmos w=8u l=2u
 xpa gd p ta vss sg13_hv_nmos w=10u l=1u
@@ -61,8 +60,8 @@ xrb vgt vmid tb vss sg13_hv_nmos w=10u l=1u
 xla gd gd vdda vdda sg13_hv_pmos w=8u l=1u
 xlb vgt gd vdda vdda sg13_hv_pmos w=8u l=1u
 * the CM loop's dominant pole: 2 pF from vgt to vdda (the sources' Vsg stays quiet), with a 5 kohm
-*   zero (xrg): 0.25 pF alone left a peak near 100 MHz in OTRA2's return ratio (gain margin 7.7 dB at
-*   ss_hot), 2 pF alone 9.6 dB at ff_cold; loop bench
+*   zero (xrg): the CM loop then adds no peak to an OTRA's return ratio near 50-100 MHz, where OTRA2
+*   (p open) would otherwise lose its gain margin (loop bench: >= 15 dB at every corner)
 xcg vdda cg cap_cmim w=36.5u l=36.5u
 xrg cg vgt vss rppd w=2u l=38u
 * ---- wide-swing cascode NMOS mirror (10u/1u at 40 uA), input d4 (xq4's drain), output z
@@ -72,8 +71,8 @@ xmnmc z vcasn f vss sg13_hv_nmos w=10u l=0.5u
 xmnm f d4 vss vss sg13_hv_nmos w=10u l=1u
 * ---- class-AB bias current through the floating pair: 40 uA into zp (xiab) and 40 uA out of z
 *      (xsab), both cascoded; xsab's gate is a cascoded NMOS diode fed by a 10 uA copy of the same
-*      PMOS reference as xiab, so the two match by construction (a sink mirrored from ib instead left
-*      2.7 uA in z and 58 mV at o)
+*      PMOS reference as xiab, so the two match by construction: whatever of one is not taken by the
+*      other flows into z, and a few uA there is tens of mV at o
 xiab iab vbp vdda vdda sg13_hv_pmos w=32u l=2u ng=4
 xiabc zp vcasp iab vdda sg13_hv_pmos w=20u l=0.5u ng=2
 xpab pab vbp vdda vdda sg13_hv_pmos w=8u l=2u
