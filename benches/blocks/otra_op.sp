@@ -3,8 +3,8 @@ otra_op: one OTRA as a non-inverting transresistance amplifier, operating point 
 vdd vdda 0 {vdd}
 vmid vmid 0 dc 1.5
 iib vdda ib dc 10u
-vcn vcasn 0 dc 1.25
-vcp vcasp 0 dc {vdd-1.35}
+vcn vcasn 0 dc 1.38
+vcp vcasp 0 dc {vdd-1.48}
 vin vin 0 dc 1.5 ac 1
 rin vin p 18.9k
 rf o n 18.9k
@@ -12,7 +12,7 @@ rl o vmid 6k
 xo p n o vmid ib vcasn vcasp vdda 0 z otra
 .control
 op
-print v(p)-v(vmid) v(n)-v(vmid) v(o)-v(vmid) v(xo.z) v(xo.vb) v(xo.xr)
+print v(p)-v(vmid) v(n)-v(vmid) v(o)-v(vmid) v(z) v(xo.zp) v(xo.vgt)
 print -i(vdd)
 ac dec 20 1k 1g
 let g = db(v(o))
