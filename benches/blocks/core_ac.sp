@@ -4,8 +4,8 @@ vmid vmid 0 dc 1.5
 i1 vdda ib1 dc 10u
 i2 vdda ib2 dc 10u
 i3 vdda ib3 dc 10u
-vcn vcasn 0 dc 1.25
-vcp vcasp 0 dc {vdd-1.35}
+vcn vcasn 0 dc 1.38
+vcp vcasp 0 dc {vdd-1.48}
 vin vs 0 dc 1.5 ac 1 pulse(1.5 1.55 2u 5n 5n 20u 40u)
 rsrc vs in 50
 vk4 k4 0 {vdd}
