@@ -41,7 +41,7 @@ ripple-phases: cosim
 	for c in tt ss_cold ss_hot ff_cold; do $(SIGNOFF) sim $(CONFIG) cal_ripple --corner $$c || exit 1; done
 
 unit:
-	$(PYTHON) -m unittest tests.test_margins tests.test_thd tests.test_cal_measures tests.test_spicerun -v
+	$(PYTHON) -m unittest tests.test_margins tests.test_thd tests.test_cal_measures tests.test_spicerun tests.test_centring -v
 
 two-codes:
 	$(PYTHON) -m unittest tests.test_two_codes -v

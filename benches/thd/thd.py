@@ -1,16 +1,14 @@
-#!/usr/bin/env python3
 """Total harmonic distortion of a periodic waveform, by a discrete Fourier sum over whole periods.
 
-Used after the thd deck (benches/thd.sp), which writes the LP output, linearised to a fixed step,
-to $SIGNOFF_DIR/thd_lp.txt (ngspice wrdata: time value). The last NPER whole periods of the fundamental
+Used by the thd bench (benches/thd/run.py), which writes the LP output, linearised to a fixed step,
+to $SIGNOFF_DIR/thd_lp.txt (ngspice wrdata: time value), and by the psrr bench for the amplitude of
+the supply tone at the BP output. The last NPER whole periods of the fundamental
 are taken; each harmonic k = 1..KMAX has amplitude |2/N sum v(t) exp(-j 2 pi k f t)|;
-THD = sqrt(sum_{k>=2} A_k^2) / A_1, in percent. Prints lp_thd_pct and lp_fund_mv.
+THD = sqrt(sum_{k>=2} A_k^2) / A_1, in percent.
 A missing file, non-numeric rows, a record shorter than NPER periods or a step that is not constant
-is an error, and no figure is printed.
+is an error (ThdError), and the bench prints no figure.
 """
 import math
-import os
-import sys
 
 F0 = 50e3
 NPER = 2
@@ -61,21 +59,3 @@ def thd(t, v, f0=F0, nper=NPER, kmax=KMAX):
     if amps[0] <= 0:
         raise ThdError("no fundamental")
     return 100.0 * math.sqrt(sum(a * a for a in amps[1:])) / amps[0], amps[0]
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ThdError("SIGNOFF_DIR is not set")
-    t, v = read_record(os.path.join(folder, "thd_lp.txt"))
-    pct, a1 = thd(t, v)
-    print(f"lp_thd_pct = {pct:.5f}")
-    print(f"lp_fund_mv = {1000 * a1:.3f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except ThdError as exc:
-        print(f"BENCH ERROR: {exc}", file=sys.stderr)
-        sys.exit(1)

@@ -1,0 +1,183 @@
+"""Decks of the filter benches (ac, psrr, thd, noise, loop) and the one centring-code search they share.
+
+Every filter bench simulates the analog top (cells/tokbiq.spice: core, bias, replica, comparator and
+the level shifters) with DC supplies. The trim code comes as the calibration logic gives it: DC
+levels on vddd into the kit's sg13g2_buf_2 buffers, then through the level shifters to the switches
+(no ideal source stands on a code line). The replica is held in reset (rep_rst high, rep_run low,
+rep_code 16) and the strobe is low, as after a calibration.
+
+Sources: vdda {vdd} (AC and a sine on it where the bench asks), vddd {vddd}; vmid from a 1.5 V
+source through 1 kohm; iref 10 uA from the vdda rail; the input from a 50 ohm source referred to the
+mid-rail source node vref, so that a bench that moves vref moves the input's reference with it.
+Pin load (the next IF stage, README): 10 kohm to vref with 2 pF on each of lp, bp and hp. vref is
+the stiff reference of the next stage, not the filter's vmid pin, which sits behind 1 kohm.
+
+The centring code is the code whose band-pass centre is nearest 455 kHz: one deck measures the
+centre and Q (caltb.bp_measure, the cal bench's own measure) at codes 0 and 31 and along a bisection
+on the centre, and nearest_code picks among the codes measured (the bisection's last two bracket
+455 kHz, so the nearest code is among them).
+"""
+import math
+import re
+
+import caltb
+import spicerun as sr
+
+TARGET_HZ = 455e3
+LOGIC_IN = (["rst", "run", "cclk"] + [f"rc{b}" for b in (4, 3, 2, 1, 0)] +
+            [f"cc{b}" for b in (4, 3, 2, 1, 0)])
+
+OBUF = """.subckt obuf a x vddd vss
+xb x a vddd vss sg13g2_buf_2
+xw x vss cparasitic c=10f
+.ends
+"""
+
+PIN_LOAD = """* pin load: the next IF stage, 10 kohm to its reference and 2 pF
+rl_lp lp vref 10k
+cl_lp lp 0 2p
+rl_bp bp vref 10k
+cl_bp bp 0 2p
+rl_hp hp vref 10k
+cl_hp hp 0 2p
+"""
+
+TOP = "xt in lp bp hp vmid iref vdda vddd 0 cc4 cc3 cc2 cc1 cc0 rc4 rc3 rc2 rc1 rc0 rst run cclk cmp bok {top}\n"
+
+# each OTRA's inputs and output against vmid, at the operating point (OTRA3's output is the hp pin)
+LEVELS = "".join(
+    f"let o{i}_{t}_mv = 1000*(v({'xt.xcore.' + n if n else 'hp'})-v(vmid))\n"
+    for i, nodes in ((1, ("p1", "n1", "lp")), (2, ("p2", "n2", "bp")), (3, ("p3", "n3", None)))
+    for t, n in zip(("p", "n", "o"), nodes)) + "print " + " ".join(
+    f"o{i}_{t}_mv" for i in (1, 2, 3) for t in ("p", "n", "o")) + "\n"
+LEVEL_NAMES = [f"o{i}_{t}_mv" for i in (1, 2, 3) for t in ("p", "n", "o")]
+
+
+def includes(header, netlist, extra=()):
+    root = sr.root()
+    pdk = sr.env("PDK_ROOT")
+    files = [header, netlist, f"{root}/cells/core.spice", f"{root}/cells/tokbiq.spice",
+             f"{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"] + list(extra)
+    return "".join(f".include {f}\n" for f in files)
+
+
+def code_lines(code, vddd):
+    """alter lines that put CODE on the core's buffer inputs (vddd levels)."""
+    return "".join(f"alter vb_cc{b} dc = {vddd if bit else 0}\n"
+                   for b, bit in zip((4, 3, 2, 1, 0), sr.code_bits(code)))
+
+
+def top_deck(title, header, netlist, vddd, code, control, vdda_src="dc {vdd}", vref_src="dc 1.5",
+             vin_src="dc 0 ac 1", top="tokbiq", extra_includes=(), extra="", vddd_src="{vddd}",
+             iref_src="dc 10u", logic=None, nodeset=True):
+    """A deck of the analog top at CODE with the given control block (ngspice lines). vdda_src,
+    vref_src, vin_src, vddd_src and iref_src are the sources' values after their nodes; vin is
+    referred to vref. logic: {input: source value} in place of a DC level on that logic input's
+    buffer (rst, run, cclk, rc4..rc0, cc4..cc0). nodeset: the signal nodes' mid-rail start."""
+    if set(logic or {}) - set(LOGIC_IN):
+        raise sr.BenchError(f"no logic input {sorted(set(logic) - set(LOGIC_IN))}")
+    rest = {"rst": vddd, "rc4": vddd}
+    bits = dict(zip((4, 3, 2, 1, 0), sr.code_bits(code)))
+    srcs = ""
+    for n in LOGIC_IN:
+        lvl = rest.get(n, 0)
+        if n in ("cc4", "cc3", "cc2", "cc1", "cc0"):
+            lvl = vddd if bits[int(n[2])] else 0
+        srcs += f"vb_{n} b_{n} 0 {(logic or {}).get(n, f'dc {lvl}')}\n"
+        srcs += f"xo_{n} b_{n} {n} vddd 0 obuf\n"
+    if "\n" in title:
+        raise sr.BenchError("a deck title is one line")
+    return f"""{title}
+{includes(header, netlist, extra_includes)}vddd vddd 0 {vddd_src}
+vdda vdda 0 {vdda_src}
+vm vref 0 {vref_src}
+rvm vref vmid 1k
+iref vdda iref {iref_src}
+vin vs vref {vin_src}
+rsrc vs in 50
+{PIN_LOAD}{OBUF}{srcs}{TOP.format(top=top)}{caltb.NODESET if nodeset else ""}{extra}.control
+{control}.endc
+.end
+"""
+
+
+SET_CODE = """let b4 = floor(code/16)
+let b3 = floor(code/8) - 2*floor(code/16)
+let b2 = floor(code/4) - 2*floor(code/8)
+let b1 = floor(code/2) - 2*floor(code/4)
+let b0 = code - 2*floor(code/2)
+""" + "".join(f"let v{b} = b{b}*{{vddd}}\nalter vb_cc{b} dc = $&v{b}\n" for b in (4, 3, 2, 1, 0))
+
+
+def search_control(vddd, target=TARGET_HZ):
+    """Control lines: the operating point's OTRA levels, then the band-pass centre and Q at codes 0
+    and 31 and at the codes of a bisection on the centre (it falls as the code rises), each printed
+    as search_code, f0_s and q_s in turn (caltb.bp_measure, the cal bench's measure). About seven
+    AC runs in place of 32. The pick among the codes measured is nearest_code's, in Python."""
+    measure = (SET_CODE.format(vddd=vddd) + "let search_code = code\nprint search_code\n" +
+               caltb.bp_measure("s") +
+               "set acp = $curplot\nlet {$tab}.fm = f0_s\nsetplot $tab\ndestroy $acp\n")
+    return ("op\n" + LEVELS + "setplot new\nset tab = $curplot\nlet fm = 0\n"
+            "let code = 0\n" + measure + "let code = 31\n" + measure +
+            "let lo = 0\nlet hi = 31\nwhile hi - lo > 1\nlet code = floor((lo + hi)/2)\n" + measure +
+            f"if fm gt {target:.6e}\nlet lo = code\nelse\nlet hi = code\nend\nend\n")
+
+
+def parse_search(log):
+    """{code: (f0_hz, q)} from a search's log: each search_code line followed by its f0_s and q_s.
+    A code without both figures, a figure that is not a positive number, a code outside 0..31 or a
+    log with no code is an error."""
+    num = sr.NUM
+    rows = re.findall(rf"^\s*(search_code|f0_s|q_s)\s*=\s*(\S+)\s*$", log, re.M)
+    out, i = {}, 0
+    while i < len(rows):
+        names = [r[0] for r in rows[i:i + 3]]
+        if names != ["search_code", "f0_s", "q_s"]:
+            raise sr.BenchError(f"search: figures out of order at {rows[i:i + 3]}")
+        vals = []
+        for _, v in rows[i:i + 3]:
+            if not re.fullmatch(num, v):
+                raise sr.BenchError(f"search: {v!r} is not a number")
+            vals.append(float(v))
+        code = int(round(vals[0]))
+        if code != vals[0]:
+            raise sr.BenchError(f"search: code {vals[0]} is not an integer")
+        sr.code_bits(code)
+        if not (math.isfinite(vals[1]) and vals[1] > 0 and math.isfinite(vals[2]) and vals[2] > 0):
+            raise sr.BenchError(f"search: code {code}: centre {vals[1]} Hz, Q {vals[2]}")
+        out[code] = (vals[1], vals[2])
+        i += 3
+    if not out:
+        raise sr.BenchError("search: no code measured")
+    return out
+
+
+def nearest_code(centres, target=TARGET_HZ):
+    """The code whose centre frequency is nearest TARGET. centres: {code: f0_hz} (or (f0, q)).
+    An exact tie goes to the lower code. Fewer than two codes, a code outside 0..31 or a centre that
+    is not a positive number is an error."""
+    if len(centres) < 2:
+        raise sr.BenchError("nearest code: fewer than two codes measured")
+    best = None
+    for code in sorted(centres):
+        f0 = centres[code][0] if isinstance(centres[code], tuple) else centres[code]
+        sr.code_bits(code)
+        if not isinstance(f0, (int, float)) or not math.isfinite(f0) or f0 <= 0:
+            raise sr.BenchError(f"nearest code: centre of code {code} is {f0!r}")
+        if best is None or abs(f0 - target) < best[1]:
+            best = (code, abs(f0 - target))
+    return best[0]
+
+
+def centring_code(header, netlist, folder, vddd, name="search"):
+    """Runs the search in FOLDER; returns (centring code, {code: (f0, q)} of the codes measured, which
+    always hold 0 and 31, and the OTRA levels)."""
+    log = sr.run(top_deck(f"{name}: band-pass centre and Q, bisection on the code", header, netlist,
+                          vddd, 16, search_control(vddd)), name, folder)
+    table = parse_search(log)
+    for c in (0, 31):
+        if c not in table:
+            raise sr.BenchError(f"search: code {c} was not measured")
+    f = sr.figures(log)
+    levels = {n: sr.need(f, n) for n in LEVEL_NAMES}
+    return nearest_code(table), table, levels

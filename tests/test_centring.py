@@ -1,0 +1,103 @@
+"""Tests of the filter benches' centring-code search (benches/lib/coretb.py): the nearest code, the
+search log's reading, and bad input that must fail."""
+import os
+import sys
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+import spicerun as sr  # noqa: E402
+import coretb  # noqa: E402
+
+
+def search_log(rows):
+    return "".join(f"search_code = {c:e}\nf0_s = {f:e}\nq_s = {q:e}\n" for c, f, q in rows)
+
+
+class Nearest(unittest.TestCase):
+    def test_nearer_above(self):
+        # 458 kHz is 3 kHz off, 450 kHz 5 kHz off: the code of 458 kHz
+        self.assertEqual(coretb.nearest_code({15: 458e3, 16: 450e3}), 15)
+
+    def test_nearer_below(self):
+        # the same distances the other way round: 452 kHz (3 kHz) beats 460 kHz (5 kHz)
+        self.assertEqual(coretb.nearest_code({15: 460e3, 16: 452e3}), 16)
+
+    def test_not_the_lower_code_by_default(self):
+        # a bisection's lower end (code 6) is not taken when the upper one is nearer
+        self.assertEqual(coretb.nearest_code({6: 446.5e3, 5: 466.4e3, 7: 437e3}), 6)
+        self.assertEqual(coretb.nearest_code({6: 443.0e3, 5: 456.4e3}), 5)
+
+    def test_order_of_the_table_does_not_matter(self):
+        a = {0: 628e3, 31: 356e3, 15: 458e3, 16: 450e3}
+        b = dict(reversed(list(a.items())))
+        self.assertEqual(coretb.nearest_code(a), coretb.nearest_code(b))
+
+    def test_tuples_of_centre_and_q(self):
+        self.assertEqual(coretb.nearest_code({15: (458e3, 2.06), 16: (450e3, 2.07)}), 15)
+
+    def test_exact_tie_takes_the_lower_code(self):
+        self.assertEqual(coretb.nearest_code({16: 451e3, 15: 459e3}), 15)
+
+    def test_target_outside_the_range_takes_the_end(self):
+        self.assertEqual(coretb.nearest_code({0: 430e3, 31: 300e3}), 0)
+        self.assertEqual(coretb.nearest_code({0: 900e3, 31: 600e3}), 31)
+
+    def test_bad_input_fails(self):
+        for bad in ({}, {15: 458e3}, {15: 458e3, 16: -1.0}, {15: 458e3, 16: float("nan")},
+                    {15: 458e3, 32: 450e3}, {15: 458e3, 16: "450e3"}):
+            with self.assertRaises(sr.BenchError, msg=repr(bad)):
+                coretb.nearest_code(bad)
+
+
+class ReadSearch(unittest.TestCase):
+    def test_known_log(self):
+        rows = [(0, 628.18e3, 1.97), (31, 355.6e3, 2.11), (15, 458.1e3, 2.06), (16, 449.9e3, 2.063)]
+        table = coretb.parse_search(search_log(rows))
+        self.assertEqual(sorted(table), [0, 15, 16, 31])
+        self.assertAlmostEqual(table[15][0], 458.1e3)
+        self.assertAlmostEqual(table[16][1], 2.063)
+        self.assertEqual(coretb.nearest_code(table), 15)
+
+    def test_other_figures_between_are_ignored(self):
+        log = "o1_p_mv = 1.0\n" + search_log([(0, 6e5, 2.0)]) + "noise = 3\n" + search_log([(31, 3e5, 2.1)])
+        self.assertEqual(sorted(coretb.parse_search(log)), [0, 31])
+
+    def test_missing_q_fails(self):
+        log = search_log([(0, 6e5, 2.0)]) + "search_code = 1.5e1\nf0_s = 4.5e5\n"
+        with self.assertRaises(sr.BenchError):
+            coretb.parse_search(log)
+
+    def test_garbled_number_fails(self):
+        with self.assertRaises(sr.BenchError):
+            coretb.parse_search("search_code = 1.5e1\nf0_s = 4.5e5x\nq_s = 2.0\n")
+
+    def test_non_integer_code_fails(self):
+        with self.assertRaises(sr.BenchError):
+            coretb.parse_search(search_log([(15.5, 4.5e5, 2.0)]))
+
+    def test_empty_log_fails(self):
+        with self.assertRaises(sr.BenchError):
+            coretb.parse_search("no figures here\n")
+
+    def test_non_positive_centre_fails(self):
+        with self.assertRaises(sr.BenchError):
+            coretb.parse_search(search_log([(15, 0.0, 2.0)]))
+
+
+class Deck(unittest.TestCase):
+    def test_code_lines_put_the_bits_msb_first(self):
+        lines = coretb.code_lines(22, 1.2)   # 10110
+        self.assertIn("alter vb_cc4 dc = 1.2", lines)
+        self.assertIn("alter vb_cc3 dc = 0", lines)
+        self.assertIn("alter vb_cc2 dc = 1.2", lines)
+        self.assertIn("alter vb_cc1 dc = 1.2", lines)
+        self.assertIn("alter vb_cc0 dc = 0", lines)
+
+    def test_code_out_of_range_fails(self):
+        with self.assertRaises(sr.BenchError):
+            coretb.code_lines(32, 1.2)
+
+
+if __name__ == "__main__":
+    unittest.main()
