@@ -9,6 +9,8 @@
 #                   one bench at tt through signoff sim (BENCH_FLAGS adds options, e.g. --corner ss_hot)
 #   make blocks     the block decks under benches/blocks at tt
 #   make ripple-phases  cal_ripple at every corner (long; its results gate nothing)
+#   make crossings  every block deck at the four corners and the crossings beyond them, into
+#                   doc/crossings.md (long; outside CI)
 #   make signoff    signoff run on each configuration in signoff/
 #   make clean
 # Only a last line of SIGNOFF PASS from `signoff run` is signed off.
@@ -22,7 +24,7 @@ BENCH_FLAGS ?=
 BENCHES := ac loop psrr thd power noise cal_ripple
 PYTHON ?= python3
 
-.PHONY: all cal test unit two-codes blocks signoff clean $(BENCHES) ripple-phases
+.PHONY: all cal test unit two-codes blocks signoff clean $(BENCHES) ripple-phases crossings
 
 all: cosim
 
@@ -41,12 +43,15 @@ ripple-phases: cosim
 	for c in tt ss_cold ss_hot ff_cold; do $(SIGNOFF) sim $(CONFIG) cal_ripple --corner $$c || exit 1; done
 
 unit:
-	$(PYTHON) -m unittest tests.test_margins tests.test_thd tests.test_cal_measures tests.test_spicerun tests.test_centring -v
+	$(PYTHON) -m unittest tests.test_margins tests.test_thd tests.test_cal_measures tests.test_spicerun tests.test_centring tests.test_crossings -v
 
 two-codes:
 	$(PYTHON) -m unittest tests.test_two_codes -v
 
 test: unit two-codes rtl-lint rtl-test rtl-test-planted cosim-smoke
+
+crossings:
+	$(PYTHON) tools/crossings.py
 
 blocks:
 	for d in benches/blocks/*.sp; do tools/simblock $$d tt > /dev/null || exit 1; echo "$$d ok"; done
