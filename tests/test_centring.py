@@ -85,6 +85,29 @@ class ReadSearch(unittest.TestCase):
             coretb.parse_search(search_log([(15, 0.0, 2.0)]))
 
 
+class Netlist(unittest.TestCase):
+    def check(self, text, cell):
+        import tempfile
+        with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as fh:
+            fh.write(text)
+        try:
+            return coretb.netlist_has(fh.name, cell)
+        finally:
+            os.unlink(fh.name)
+
+    def test_drawn_core_found(self):
+        self.assertTrue(self.check("* x\n.subckt core in lpo bpo\n.ends\n", "core"))
+        self.assertTrue(self.check(".SUBCKT core in\n.ends\n", "core"))
+
+    def test_other_cells_are_not_the_core(self):
+        self.assertFalse(self.check(".subckt core_probe in\n.ends\n.subckt otra p n\n.ends\n", "core"))
+        self.assertFalse(self.check("* .subckt core in\n", "core"))
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(sr.BenchError):
+            coretb.netlist_has("/nonexistent/cells.spice", "core")
+
+
 class Deck(unittest.TestCase):
     def test_code_lines_put_the_bits_msb_first(self):
         lines = coretb.code_lines(22, 1.2)   # 10110

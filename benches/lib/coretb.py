@@ -53,11 +53,27 @@ LEVELS = "".join(
 LEVEL_NAMES = [f"o{i}_{t}_mv" for i in (1, 2, 3) for t in ("p", "n", "o")]
 
 
+def netlist_has(netlist, cell):
+    """True when the sign-off's block netlist defines CELL itself (a drawn cell, extracted)."""
+    try:
+        with open(netlist) as fh:
+            text = fh.read()
+    except OSError as exc:
+        raise sr.BenchError(f"cannot read the block netlist {netlist}: {exc}") from exc
+    return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I) is not None
+
+
 def includes(header, netlist, extra=()):
+    """The corner header, the sign-off's block netlist, the levels above the listed blocks (the core,
+    unless the netlist holds it as a drawn and extracted cell, and the analog top) and the kit's
+    standard cells."""
     root = sr.root()
     pdk = sr.env("PDK_ROOT")
-    files = [header, netlist, f"{root}/cells/core.spice", f"{root}/cells/tokbiq.spice",
-             f"{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"] + list(extra)
+    files = [header, netlist]
+    if not netlist_has(netlist, "core"):
+        files.append(f"{root}/cells/core.spice")
+    files += [f"{root}/cells/tokbiq.spice",
+              f"{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"] + list(extra)
     return "".join(f".include {f}\n" for f in files)
 
 
