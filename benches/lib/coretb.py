@@ -45,11 +45,16 @@ cl_hp hp 0 2p
 TOP = "xt in lp bp hp vmid iref vdda vddd 0 cc4 cc3 cc2 cc1 cc0 rc4 rc3 rc2 rc1 rc0 rst run cclk cmp bok {top}\n"
 
 # each OTRA's inputs and output against vmid, at the operating point (OTRA3's output is the hp pin)
-LEVELS = "".join(
-    f"let o{i}_{t}_mv = 1000*(v({'xt.xcore.' + n if n else 'hp'})-v(vmid))\n"
-    for i, nodes in ((1, ("p1", "n1", "lp")), (2, ("p2", "n2", "bp")), (3, ("p3", "n3", None)))
-    for t, n in zip(("p", "n", "o"), nodes)) + "print " + " ".join(
-    f"o{i}_{t}_mv" for i in (1, 2, 3) for t in ("p", "n", "o")) + "\n"
+def levels_lines(core="xt.xcore"):
+    """ngspice lines that print each OTRA's inputs and output against vmid; CORE is the core's
+    instance path (xt.xcore in the analog top, xc for the core alone)."""
+    nodes = ((1, ("p1", "n1", "lp")), (2, ("p2", "n2", "bp")), (3, ("p3", "n3", None)))
+    return "".join(f"let o{i}_{t}_mv = 1000*(v({core + '.' + n if n else 'hp'})-v(vmid))\n"
+                   for i, ns in nodes for t, n in zip(("p", "n", "o"), ns)) + "print " + " ".join(
+        f"o{i}_{t}_mv" for i in (1, 2, 3) for t in ("p", "n", "o")) + "\n"
+
+
+LEVELS = levels_lines()
 LEVEL_NAMES = [f"o{i}_{t}_mv" for i in (1, 2, 3) for t in ("p", "n", "o")]
 
 
@@ -77,10 +82,14 @@ def includes(header, netlist, extra=()):
     return "".join(f".include {f}\n" for f in files)
 
 
-def code_lines(code, vddd):
-    """alter lines that put CODE on the core's buffer inputs (vddd levels)."""
-    return "".join(f"alter vb_cc{b} dc = {vddd if bit else 0}\n"
-                   for b, bit in zip((4, 3, 2, 1, 0), sr.code_bits(code)))
+def code_lines(code, vddd, vdd=None):
+    """alter lines that put CODE on the core: on its buffer inputs at vddd levels (the analog top),
+    or, with VDD given, on the core's own k and kb inputs at vdda levels (the core alone)."""
+    bits = zip((4, 3, 2, 1, 0), sr.code_bits(code))
+    if vdd is None:
+        return "".join(f"alter vb_cc{b} dc = {vddd if bit else 0}\n" for b, bit in bits)
+    return "".join(f"alter vk{b} dc = {vdd if bit else 0}\nalter vkb{b} dc = {0 if bit else vdd}\n"
+                   for b, bit in bits)
 
 
 def top_deck(title, header, netlist, vddd, code, control, vdda_src="dc {vdd}", vref_src="dc 1.5",
@@ -117,23 +126,32 @@ rsrc vs in 50
 """
 
 
-SET_CODE = """let b4 = floor(code/16)
+BITS = """let b4 = floor(code/16)
 let b3 = floor(code/8) - 2*floor(code/16)
 let b2 = floor(code/4) - 2*floor(code/8)
 let b1 = floor(code/2) - 2*floor(code/4)
 let b0 = code - 2*floor(code/2)
-""" + "".join(f"let v{b} = b{b}*{{vddd}}\nalter vb_cc{b} dc = $&v{b}\n" for b in (4, 3, 2, 1, 0))
+"""
 
 
-def search_control(vddd, target=TARGET_HZ):
+def set_code(vddd, vdd=None):
+    """Control lines that put the control-language vector code on the core (drives as code_lines)."""
+    if vdd is None:
+        return BITS + "".join(f"let v{b} = b{b}*{vddd}\nalter vb_cc{b} dc = $&v{b}\n"
+                              for b in (4, 3, 2, 1, 0))
+    return BITS + "".join(f"let v{b} = b{b}*{vdd}\nlet w{b} = {vdd} - v{b}\n"
+                          f"alter vk{b} dc = $&v{b}\nalter vkb{b} dc = $&w{b}\n" for b in (4, 3, 2, 1, 0))
+
+
+def search_control(vddd, target=TARGET_HZ, vdd=None, core="xt.xcore"):
     """Control lines: the operating point's OTRA levels, then the band-pass centre and Q at codes 0
     and 31 and at the codes of a bisection on the centre (it falls as the code rises), each printed
     as search_code, f0_s and q_s in turn (caltb.bp_measure, the cal bench's measure). About seven
     AC runs in place of 32. The pick among the codes measured is nearest_code's, in Python."""
-    measure = (SET_CODE.format(vddd=vddd) + "let search_code = code\nprint search_code\n" +
+    measure = (set_code(vddd, vdd) + "let search_code = code\nprint search_code\n" +
                caltb.bp_measure("s") +
                "set acp = $curplot\nlet {$tab}.fm = f0_s\nsetplot $tab\ndestroy $acp\n")
-    return ("op\n" + LEVELS + "setplot new\nset tab = $curplot\nlet fm = 0\n"
+    return ("op\n" + levels_lines(core) + "setplot new\nset tab = $curplot\nlet fm = 0\n"
             "let code = 0\n" + measure + "let code = 31\n" + measure +
             "let lo = 0\nlet hi = 31\nwhile hi - lo > 1\nlet code = floor((lo + hi)/2)\n" + measure +
             f"if fm gt {target:.6e}\nlet lo = code\nelse\nlet hi = code\nend\nend\n")
@@ -185,11 +203,51 @@ def nearest_code(centres, target=TARGET_HZ):
     return best[0]
 
 
-def centring_code(header, netlist, folder, vddd, name="search"):
+def core_deck(title, header, netlist, vdd, code, control, vin_src="dc 0 ac 1", extra=""):
+    """A deck of the core alone (the drawn core's own configuration): the core biased by the
+    project's bias block (cells/bias.spice, a schematic cell of this deck, unless the netlist holds
+    it), iref 10 uA from its own quiet rail, vmid a quiet 1.5 V source through 1 kohm, the input from
+    50 ohm referred to that source, the code as vdda-level DC on k and kb (as the level shifters hold
+    them at rest), the pins loaded by the next stage."""
+    if "\n" in title:
+        raise sr.BenchError("a deck title is one line")
+    root = sr.root()
+    files = [header, netlist]
+    if not netlist_has(netlist, "core"):
+        files.append(f"{root}/cells/core.spice")
+    if not netlist_has(netlist, "bias"):
+        files.append(f"{root}/cells/bias.spice")
+    bits = dict(zip((4, 3, 2, 1, 0), sr.code_bits(code)))
+    srcs = "".join(f"vk{b} k{b} 0 dc {vdd if bits[b] else 0}\nvkb{b} kb{b} 0 dc {0 if bits[b] else vdd}\n"
+                   for b in (4, 3, 2, 1, 0))
+    inc = "".join(f".include {f}\n" for f in files)
+    return f"""{title}
+{inc}vdd vdda 0 dc {{vdd}}
+vrail rail 0 dc {{vdd}}
+iref rail iref dc 10u
+vm vref 0 dc 1.5
+rvm vref vmid 1k
+vin vs vref {vin_src}
+rsrc vs in 50
+{PIN_LOAD}{srcs}xb iref ib1 ib2 ib3 vcasn vcasp bok vmid vdda 0 bias
+xc in lp bp hp vmid k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 ib1 ib2 ib3 vcasn vcasp vdda 0 core
+.nodeset v(vmid)=1.5 v(in)=1.5 v(lp)=1.5 v(bp)=1.5 v(hp)=1.5 v(xc.lp)=1.5 v(xc.bp)=1.5
+{extra}.control
+{control}.endc
+.end
+"""
+
+
+def centring_code(header, netlist, folder, vddd, name="search", vdd=None):
     """Runs the search in FOLDER; returns (centring code, {code: (f0, q)} of the codes measured, which
-    always hold 0 and 31, and the OTRA levels)."""
-    log = sr.run(top_deck(f"{name}: band-pass centre and Q, bisection on the code", header, netlist,
-                          vddd, 16, search_control(vddd)), name, folder)
+    always hold 0 and 31, and the OTRA levels). With VDD given, on the core alone (core_deck), else
+    on the analog top (top_deck)."""
+    title = f"{name}: band-pass centre and Q, bisection on the code"
+    if vdd is None:
+        deck = top_deck(title, header, netlist, vddd, 16, search_control(vddd))
+    else:
+        deck = core_deck(title, header, netlist, vdd, 16, search_control(vddd, vdd=vdd, core="xc"))
+    log = sr.run(deck, name, folder)
     table = parse_search(log)
     for c in (0, 31):
         if c not in table:
