@@ -1,29 +1,89 @@
 * replica: the calibration's RC, a copy of the filter's time constant judged against a fixed window.
-* .subckt replica vmid rst run k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vrep vth vmidf vdda vss lfine=21u
-*   vmid     the bench's mid-rail reference (gates elsewhere; this block is its only DC load)
+* .subckt replica vmid rst run k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vrep vth vmidf vdda vss lrep=...
+*   vmid     the bench's mid-rail reference (gates elsewhere; this block is its only DC load: none,
+*            its filter feeds a gate)
 *   rst      vdda-level, high = vrep shorted to vss (reset); its fall opens the charge window
-*   run      vdda-level, high = R_rep connected to vmidf; its fall closes the window and freezes vrep
+*   run      vdda-level, high = R_rep connected to vref; its fall closes the window and freezes vrep
 *   k, kb    the replica's own code (the search's trial), vdda level
 *   vrep     replica capacitor node, to the comparator's inp
-*   vth      threshold alpha vmidf, alpha = 12/19 = 0.632, to the comparator's inn
-*   vmidf    RC-filtered vmid: charges R_rep, feeds the divider, and tells the bias block vmid is up
-* With rst falling at t0 and run falling at t0 + 8 T, vrep = vmidf (1 - exp(-8T / R_rep C_rep)) and
+*   vth      threshold alpha vref, alpha = 12/19 = 0.632, to the comparator's inn
+*   vmidf    RC-filtered vmid: the reference buffer's input, and tells the bias block vmid is up
+*   lrep     THE REPLICA'S TARGET: length of R_rep's end piece (see "Target" below)
+* With rst falling at t0 and run falling at t0 + 8 T, vrep = vref (1 - exp(-8T / R_rep C_rep)) and
 * vrep > vth exactly when R_rep C_rep < 8 T: the comparator says "time constant too short", the search
-* keeps the bit (more capacitance). Charge and threshold both come from vmidf, so the decision is
-* ratiometric: vdda and the level of vmid drop out, and only R_rep C_rep against 8 T is judged.
-* R_rep (rppd, the filter's own unit resistor) and C_rep (carray, cn = 8.75 pF, half the filter's
-* 17.5 pF unit scale: the unit cell is then 169 fF against the core's 308 fF) track the filter's R
-* and C over the corners, so the code that gives R_rep C_rep = 8 T also puts the filter on 455 kHz.
-* Target: at tt the filter's band-pass peak is 455 kHz at code 16 (benches/blocks/core_ac.sp), so
-* R_rep C_rep(16.5) = 1 us (half an LSB added so that the search's truncation rounds):
-* C_rep(16.5) = 9.23 pF, R_rep about 106 kohm = 16 units plus the end piece lfine, set from the
-* crossing times of benches/blocks/replica_tau.sp at tt (vrep reaches vth 1.000 us after rst falls
-* at code 16.5, interpolated between codes 16 and 17).
-.subckt replica vmid rst run k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vrep vth vmidf vdda vss lfine=21u
+* keeps the bit (more capacitance). Charge and threshold both come from vref, one node driven by a
+* buffer from vmidf, so the decision is ratiometric: vdda, the level of vmid and the buffer's own
+* offset drop out, and only R_rep C_rep against 8 T is judged.
+* R_rep (rppd, the filter's own unit resistor) and C_rep (carray with the core's cn = 14.6 pF: the
+* core's unit cell, 283 fF) track the filter's R and C over the corners, so the code that gives
+* R_rep C_rep = 8 T also puts the filter on 455 kHz.
+* Threshold: vth sits on a second carray on the replica's own code (C_th = C_rep at every code), so a
+* common-mode kick of the comparator moves both inputs alike; its divider is stiff enough (about
+* 10 kohm Thevenin, 200 ns with C_th at code 31) that the dip when a trial connects uncharged units
+* (up to 8 of 46) is gone to 0.1% before the next strobe, 10 cycles later.
+* Target: R_rep C_rep(x) = 1 us at the code x the search should find at tt. The search truncates, so
+* x = (the AC centring code) + 0.5. R_rep = 9 units plus the end piece lrep (128.6 ohm/um, about
+* 64 ohm of ends): 63.0 kohm at tt with lrep = 48.3 um.
+* Set from benches/blocks/replica_tau.sp at tt (the comparator on vrep and vth: its input pair's gates
+* add about half a code to C_rep): t15 = 1.00726 us and t16 = 1.02726 us with 10 units and an end
+* piece of 11.6 um (64.6 kohm); the cal bench's AC gave 458.2 kHz at code 15 and 450.0 kHz at 16
+* (centring code 15.39, so x = 15.89 and t(x) = 1.0251 us); R_rep scaled by 1/1.0251.
+* To set it from a run: the crossing times at codes c and c+1 of replica_tau give t(x) by
+* interpolation; R_rep_new = R_rep / t(x) (t in us): lrep_new = lrep - (1 - 1/t) R_rep / 128.6 ohm
+* (R_rep about 63.0 kohm: lrep moves 4.9 um per 1%). From the cal bench instead: a settled f0 high
+* by e% (the code on the centring code) wants R_rep lower by e%: lrep_new = lrep - 4.9 um x e.
+* If lrep would leave 10-100 um, move a whole unit (6.3 kohm, 49 um) between the units and lrep.
+.subckt refbuf in o x g vdda vss
+* refbuf: the replica's reference buffer, vref = vmidf + (Vsg(m1) - Vgs(m0)) (about 1.3 V at tt).
+*   in   high-impedance input (gate of m0); o the stiff output (10-26 ohm at 10 kHz, 15-64 ohm at
+*        1 MHz over the four corners, benches/blocks/refbuf.sp); x m1's drain, g m2's gate: tied
+*        together at the instance (x = g is the loop); the block deck opens the loop between them
+* A flipped voltage follower: m1 (PMOS, its gate one NMOS Vgs below the input) carries a fixed
+* 4 x 5 uA, so its source o sits one Vsg above its gate (107-174 uA in all over the corners, loads
+* included; 137 uA at tt); m2 (NMOS, gate on m1's drain) sinks what the
+* pull-up source (24 x 5 uA) leaves over from the loads (divider about 32 uA, R_rep up to 20 uA).
+* A rise of o raises m1's current, lifts x and makes m2 sink more: local feedback of gain about 50.
+* The level shift (m0 follower then m1) leaves o near vmidf; its offset and drift cancel, since o
+* feeds both R_rep and the threshold divider.
+* Loop: dominant pole at x (0.5 pF with a 3.3 kohm nulling resistor, zero near the o pole).
+* ---- bias: 10 units of 0.5u x 100u rppd (about 48 kohm each) from vdda into an NMOS diode, 5 uA at
+*      tt (4-6 uA over 3.0-3.6 V and the corners: the follower needs no accurate current)
+xrb1 vdda b1 vss rppd w=0.5u l=100u
+xrb2 b1 b2 vss rppd w=0.5u l=100u
+xrb3 b2 b3 vss rppd w=0.5u l=100u
+xrb4 b3 b4 vss rppd w=0.5u l=100u
+xrb5 b4 b5 vss rppd w=0.5u l=100u
+xrb6 b5 b6 vss rppd w=0.5u l=100u
+xrb7 b6 b7 vss rppd w=0.5u l=100u
+xrb8 b7 b8 vss rppd w=0.5u l=100u
+xrb9 b8 b9 vss rppd w=0.5u l=100u
+xrb10 b9 nb vss rppd w=0.5u l=100u
+xmbd nb nb vss vss sg13_hv_nmos w=4u l=2u
+* ---- level shift: NMOS follower at 5 uA
+xm0 vdda in a vss sg13_hv_nmos w=4u l=1u
+xmb0 a nb vss vss sg13_hv_nmos w=4u l=2u
+* ---- follower: m1 40u/0.5u (wide: gm of about 0.35 mS at 20 uA, which sets o's own pole), its
+*      well on o; m1's sink 4 x 5 uA; m2 20u/0.5u
+xm1 x a o o sg13_hv_pmos w=40u l=0.5u ng=4
+xmb1 x nb vss vss sg13_hv_nmos w=16u l=2u ng=2
+xm2 o g vss vss sg13_hv_nmos w=20u l=0.5u ng=2
+* ---- pull-up: 24 x 5 uA from a PMOS mirror (l = 1u: less capacitance on o than l = 2u)
+xmbp pb nb vss vss sg13_hv_nmos w=4u l=2u
+xmpd pb pb vdda vdda sg13_hv_pmos w=4u l=1u
+xmup o pb vdda vdda sg13_hv_pmos w=96u l=1u ng=8
+* ---- compensation: 0.5 pF on x through 3.3 kohm: loop gain 51-54 dB, unity at 103-306 MHz, phase
+*      margin 81-98 deg over the corners with R_rep and the divider on o (refbuf deck); in a sizing
+*      run with 0.3 pF on o the resistor took the margin from 26-48 deg to 59-81 deg
+xrz x xz vss rppd w=2u l=25u
+xcc xz vss cap_cmim w=18.26u l=18.26u
+.ends refbuf
+.subckt replica vmid rst run k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vrep vth vmidf vdda vss lrep=48.3u
 * ---- vmid filter: one unit (6.3 kohm) and 30 pF, corner 0.84 MHz; 8 MHz on vmid is cut by 19 dB.
-*      The divider's 6 uA drops 38 mV across it (ratiometric: like resistors).
+*      It feeds a gate only: no drop across it.
 xrf vmid vmidf vss rppd w=2u l=48.5u
 xcf vmidf vss cap_cmim w=141u l=141u
+* ---- the one stiff node: vref feeds R_rep and the threshold divider
+xbuf vmidf vref bx bx vdda vss refbuf
 * ---- switch drivers: rst and run pass through identical inverter pairs into identical NMOS
 *      switches (10u/0.45u), so the two falling edges that bound the window are delayed alike
 xdr1p rstb rst vdda vdda sg13_hv_pmos w=2u l=0.45u
@@ -34,8 +94,9 @@ xdu1p runb run vdda vdda sg13_hv_pmos w=2u l=0.45u
 xdu1n runb run vss vss sg13_hv_nmos w=1u l=0.45u
 xdu2p rung runb vdda vdda sg13_hv_pmos w=8u l=0.45u
 xdu2n rung runb vss vss sg13_hv_nmos w=4u l=0.45u
-* ---- run switch (NMOS, Vgs about 1.8 V at vmidf 1.45 V: about 400 ohm, 0.4% of R_rep) and R_rep
-xsrun vmidf rung ra vss sg13_hv_nmos w=10u l=0.45u
+* ---- run switch (NMOS, Vgs about 2 V at vref 1.3 V: about 300 ohm, 0.5% of R_rep) and R_rep:
+*      9 units and the end piece lrep (the target)
+xsrun vref rung ra vss sg13_hv_nmos w=10u l=0.45u
 xrr1 ra r1 vss rppd w=2u l=48.5u
 xrr2 r1 r2 vss rppd w=2u l=48.5u
 xrr3 r2 r3 vss rppd w=2u l=48.5u
@@ -45,44 +106,40 @@ xrr6 r5 r6 vss rppd w=2u l=48.5u
 xrr7 r6 r7 vss rppd w=2u l=48.5u
 xrr8 r7 r8 vss rppd w=2u l=48.5u
 xrr9 r8 r9 vss rppd w=2u l=48.5u
-xrr10 r9 r10 vss rppd w=2u l=48.5u
-xrr11 r10 r11 vss rppd w=2u l=48.5u
-xrr12 r11 r12 vss rppd w=2u l=48.5u
-xrr13 r12 r13 vss rppd w=2u l=48.5u
-xrr14 r13 r14 vss rppd w=2u l=48.5u
-xrr15 r14 r15 vss rppd w=2u l=48.5u
-xrr16 r15 r16 vss rppd w=2u l=48.5u
-xrrf r16 vrep vss rppd w=2u l={lfine}
-* ---- C_rep: carray copy, bot at vss (the NMOS of each gate alone conducts, Vgs = vdda)
-xcrep vrep vss k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn=8.75p
+xrrf r9 vrep vss rppd w=2u l={lrep}
+* ---- C_rep: carray with the core's cn, top on vrep, bot at vss (the NMOS of each gate conducts with
+*      Vgs = vdda; off branches' units shorted to vrep)
+xcrep vrep vss k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn=14.6p
 * ---- reset shunt (10u/0.45u, about 150 ohm): with run high during reset the R_rep current leaves
-*      about 2 mV on vrep, and the switch's channel charge at its fall takes about as much back
+*      about 3 mV on vrep, and the switch's channel charge at its fall takes about as much back
 xsrst vrep rstg vss vss sg13_hv_nmos w=10u l=0.45u
-* ---- threshold: 7 over 12 units of rppd (1u x 48.5u, about 12 kohm each, 6 uA), ratio 12/19,
-*      every unit its own instance, decoupled by an always-on carray copy (69 unit cells of C_rep's
-*      kind: equal to C_rep at code 31)
-xrt1 vmidf t1 vss rppd w=1u l=48.5u
-xrt2 t1 t2 vss rppd w=1u l=48.5u
-xrt3 t2 t3 vss rppd w=1u l=48.5u
-xrt4 t3 t4 vss rppd w=1u l=48.5u
-xrt5 t4 t5 vss rppd w=1u l=48.5u
-xrt6 t5 t6 vss rppd w=1u l=48.5u
-xrt7 t6 vth vss rppd w=1u l=48.5u
-xrb1 vth b1 vss rppd w=1u l=48.5u
-xrb2 b1 b2 vss rppd w=1u l=48.5u
-xrb3 b2 b3 vss rppd w=1u l=48.5u
-xrb4 b3 b4 vss rppd w=1u l=48.5u
-xrb5 b4 b5 vss rppd w=1u l=48.5u
-xrb6 b5 b6 vss rppd w=1u l=48.5u
-xrb7 b6 b7 vss rppd w=1u l=48.5u
-xrb8 b7 b8 vss rppd w=1u l=48.5u
-xrb9 b8 b9 vss rppd w=1u l=48.5u
-xrb10 b9 b10 vss rppd w=1u l=48.5u
-xrb11 b10 b11 vss rppd w=1u l=48.5u
-xrb12 b11 vss vss rppd w=1u l=48.5u
-xcth vth vss vdda vdda vdda vdda vdda vss vss vss vss vss vdda vss carray cn=8.75p
-* ---- estimated wire loads: 50 fF on vrep and vth (route to the comparator), 20 fF on ra
+* ---- threshold: 7 over 12 units of rppd (4u x 34u, about 2.2 kohm each, 42 kohm in all, 31 uA at
+*      1.3 V), ratio 12/19, every unit its own instance; Thevenin 9.8 kohm
+xrt1 vref t1 vss rppd w=4u l=34u
+xrt2 t1 t2 vss rppd w=4u l=34u
+xrt3 t2 t3 vss rppd w=4u l=34u
+xrt4 t3 t4 vss rppd w=4u l=34u
+xrt5 t4 t5 vss rppd w=4u l=34u
+xrt6 t5 t6 vss rppd w=4u l=34u
+xrt7 t6 vth vss rppd w=4u l=34u
+xrb1 vth b1 vss rppd w=4u l=34u
+xrb2 b1 b2 vss rppd w=4u l=34u
+xrb3 b2 b3 vss rppd w=4u l=34u
+xrb4 b3 b4 vss rppd w=4u l=34u
+xrb5 b4 b5 vss rppd w=4u l=34u
+xrb6 b5 b6 vss rppd w=4u l=34u
+xrb7 b6 b7 vss rppd w=4u l=34u
+xrb8 b7 b8 vss rppd w=4u l=34u
+xrb9 b8 b9 vss rppd w=4u l=34u
+xrb10 b9 b10 vss rppd w=4u l=34u
+xrb11 b10 b11 vss rppd w=4u l=34u
+xrb12 b11 vss vss rppd w=4u l=34u
+* ---- C_th: the same carray on the same code as C_rep, top on vth
+xcth vth vss k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn=14.6p
+* ---- estimated wire loads: 50 fF on vrep and vth (route to the comparator), 20 fF on ra, 100 fF on
+*      vref (buffer to R_rep and the divider, and the divider's own poly over the substrate)
 xwrep vrep vss cparasitic c=50f
 xwth vth vss cparasitic c=50f
 xwra ra vss cparasitic c=20f
+xwref vref vss cparasitic c=100f
 .ends replica
