@@ -1,6 +1,10 @@
 comparator: decisions at +-1 mV, decision time, kickback, supply current, hold with clk low
-* inp and inn from sources at 0.95 V +- vd/2 through 10 kohm, each with 10 pF to vss (as the
-* replica presents). clk: a vddd-level 8 MHz pulse (0.2 ns edges) through a sg13g2_buf_1 on vddd
+* Loaded as used: inp (vrep) on the replica's C_rep and inn (vth) on its C_th, each a carray with the
+* core's cn (14.6 pF) on the same code, inn behind the threshold divider's Thevenin 9.8 kohm. inp
+* comes through 10 kohm here (in use R_rep is off during the strobe; 10 kohm x 10.7-19.5 pF is
+* 107-195 ns, so the decision, about 10 ns, sees a bare capacitor either way). Sources at vcm =
+* 0.83 V (alpha vref at tt) +- vd/2. xc at code 0 (10.7 pF, the largest kick in volts); xc31, a
+* second comparator on the same clock at code 31 (19.5 pF), gives the kickback figures *_31. clk: a vddd-level 8 MHz pulse (0.2 ns edges) through a sg13g2_buf_1 on vddd
 * into a lvlshift on vdda, high 62.5 ns (decide), low 62.5 ns (reset); 28 strobes, the first at
 * 200 ns, the last at 3575 ns, then clk stays low.
 * vd: -1 mV to 1150 ns, +1 mV to 2350 ns, -1 mV after (1 ns steps; 12 input time constants per
@@ -26,7 +30,7 @@ comparator: decisions at +-1 mV, decision time, kickback, supply current, hold w
 *                  low, 0.8-1 us after the clock stops (inputs settled again); i_vddd_rest the same
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
-.param vcm=0.95
+.param vcm=0.83
 vdd vdda 0 pwl(0 0 100n {vdd})
 vdc vddac 0 pwl(0 0 100n {vdd})
 vdl vddd 0 pwl(0 0 100n {vddd})
@@ -35,9 +39,17 @@ vdq vdddc 0 pwl(0 0 100n {vddd})
 vp sp 0 pwl(0 {vcm-0.0005} 1150n {vcm-0.0005} 1151n {vcm+0.0005} 2350n {vcm+0.0005} 2351n {vcm-0.0005})
 vn sn 0 pwl(0 {vcm+0.0005} 1150n {vcm+0.0005} 1151n {vcm-0.0005} 2350n {vcm-0.0005} 2351n {vcm+0.0005})
 rp sp inp 10k
-rn sn inn 10k
-cp inp 0 10p
-cn inn 0 10p
+rn sn inn 9.8k
+vk0 klo 0 0
+vkb0 khi 0 {vdd}
+xap inp 0 klo klo klo klo klo khi khi khi khi khi vdda 0 carray cn=14.6p
+xan inn 0 klo klo klo klo klo khi khi khi khi khi vdda 0 carray cn=14.6p
+rp31 sp inp31 10k
+rn31 sn inn31 9.8k
+xap31 inp31 0 khi khi khi khi khi klo klo klo klo klo vdda 0 carray cn=14.6p
+xan31 inn31 0 khi khi khi khi khi klo klo klo klo klo vdda 0 carray cn=14.6p
+xc31 inp31 inn31 clk q31 vddac vdddc 0 comparator
+xqb31 qbuf31 q31 vddd 0 sg13g2_buf_1
 * clock chain: pulse -> stdcell buffer (vddd) -> lvlshift -> comparator clk
 vck ck0 0 pulse(0 {vddd} 200n 0.2n 0.2n 62.3n 125n 28)
 xbuf ckd ck0 vddd 0 sg13g2_buf_1
@@ -46,7 +58,7 @@ xc inp inn clk q vddac vdddc 0 comparator
 * q drives one stdcell input, as in the top
 xqb qbuf q vddd 0 sg13g2_buf_1
 .control
-save v(inp) v(inn) v(clk) v(q) v(xc.outp) v(xc.outn) v(vdda) v(vddd) i(vdc) i(vdq)
+save v(inp) v(inn) v(inp31) v(inn31) v(clk) v(q) v(xc.outp) v(xc.outn) v(vdda) v(vddd) i(vdc) i(vdq)
 tran 20p 4600n
 let va = v(vdda)
 let vl = v(vddd)
@@ -102,6 +114,22 @@ meas tran pdmax_n max vdiff from=3450n to=$tdn
 meas tran pdmin_n min vdiff from=3450n to=$tdn
 meas tran pcmax_n max vcmi from=3450n to=$tdn
 meas tran pcmin_n min vcmi from=3450n to=$tdn
+* ---- the same at code 31 (xc31), over the full period
+let vdiff31 = v(inp31) - v(inn31)
+let vcmi31 = (v(inp31) + v(inn31))/2
+meas tran wd0_p find vdiff31 at=2199n
+meas tran wdmax_p max vdiff31 from=2200n to=2324n
+meas tran wdmin_p min vdiff31 from=2200n to=2324n
+meas tran wd0_n find vdiff31 at=3449n
+meas tran wdmax_n max vdiff31 from=3450n to=3574n
+meas tran wdmin_n min vdiff31 from=3450n to=3574n
+meas tran wc0_p find vcmi31 at=2199n
+meas tran wcmax_p max vcmi31 from=2200n to=2324n
+meas tran wcmin_p min vcmi31 from=2200n to=2324n
+meas tran wde_p find vdiff31 at=2324n
+meas tran wde_n find vdiff31 at=3574n
+meas tran q31_pos find v(q31) at=2445n
+meas tran q31_neg find v(q31) at=3695n
 * ---- residual before the last strobe of each group
 meas tran vde_p find vdiff at=2324n
 meas tran vde_n find vdiff at=3574n
@@ -126,6 +154,13 @@ let kick_diff_pre = max(pd_p, pd_n)
 let pc_p = 1000*max(pcmax_p - vc0_p, vc0_p - pcmin_p)
 let pc_n = 1000*max(pcmax_n - vc0_n, vc0_n - pcmin_n)
 let kick_cm_pre = max(pc_p, pc_n)
+let kd31_p = 1000*max(wdmax_p - wd0_p, wd0_p - wdmin_p)
+let kd31_n = 1000*max(wdmax_n - wd0_n, wd0_n - wdmin_n)
+let kick_diff_31 = max(kd31_p, kd31_n)
+let kick_cm_31 = 1000*max(wcmax_p - wc0_p, wc0_p - wcmin_p)
+let vd_err_31 = 1000*max(abs(wde_p - 0.001), abs(wde_n + 0.001))
+let q31p = q31_pos/vl[length(vl)-1]
+let q31n = q31_neg/vl[length(vl)-1]
 let vd_err_pos = 1000*vde_p - 1
 let vd_err_neg = 1000*vde_n + 1
 let i_vdda_avg = -ia_avg*1e6
@@ -150,6 +185,11 @@ echo "kick_diff_mv = $&kick_diff"
 echo "kick_diff_pre_mv = $&kick_diff_pre"
 echo "kick_cm_mv = $&kick_cm"
 echo "kick_cm_pre_mv = $&kick_cm_pre"
+echo "kick_diff_31_mv = $&kick_diff_31"
+echo "kick_cm_31_mv = $&kick_cm_31"
+echo "vd_err_31_mv = $&vd_err_31"
+echo "q31_pos = $&q31p"
+echo "q31_neg = $&q31n"
 echo "vd_err_pos_mv = $&vd_err_pos"
 echo "vd_err_neg_mv = $&vd_err_neg"
 echo "i_vdda_avg_ua = $&i_vdda_avg"
@@ -165,8 +205,14 @@ end
 if t_decide > 20
   echo "error: comparator decision time above 20 ns"
 end
-if kick_diff > 0.5
+if max(kick_diff, kick_diff_31) > 0.5
   echo "error: comparator differential kickback above 0.5 mV"
+end
+if max(abs(vd_err_31), 0) > 0.5
+  echo "error: comparator kickback residual above 0.5 mV at code 31"
+end
+if (q31p < 0.9) | (q31n > 0.1)
+  echo "error: comparator decisions wrong at code 31"
 end
 if max(abs(vd_err_pos), abs(vd_err_neg)) > 0.5
   echo "error: comparator kickback residual above 0.5 mV"
