@@ -24,8 +24,9 @@ def log_for(bits, t_start=0.6e-6, t_bok=3.0e-6, t_done=None):
     for n in ("strobe_phase_ns", "runoff_phase_ns", "strobe_dv1_mv", "strobe_dv2_mv", "strobe_dv3_mv",
               "strobe_dv4_mv", "strobe_dv5_mv", "range_err", "window_ns", "done_us", "ring_lp_mv",
               "ring_bp_mv", "ring_hp_mv", "settle_lp_mv", "settle_bp_mv", "settle_hp_mv", "settle_o1_mv",
-              "settle_o2_mv", "drawn_rsh",
-              "gate_k4_v"):
+              "settle_o2_mv", "drawn_rsh", "drawn_rsh_core",
+              "gate_k4_v", "strobe_vth_ratio1", "strobe_vth_ratio2", "strobe_vth_ratio3",
+              "strobe_vth_ratio4", "strobe_vth_ratio5", "rest_vth_ratio", "strobe_vref1_v", "rest_vref_v"):
         lines.append(f"{n} = 1.0")
     for i in (1, 2, 3):
         for t in ("p", "n", "o"):
@@ -98,6 +99,129 @@ class Ripple(unittest.TestCase):
         with self.assertRaises(sr.BenchError):
             ripple.worst_shift(16, {})
 
+
+
+class Settling(unittest.TestCase):
+    """caltb.settle_after on a decaying ring with a known envelope: v = 1.5 + A exp(-t/tau) cos(w t)
+    from the load at t = 1 us; the last sample beyond tol lies just before tau ln(A/tol)."""
+
+    @staticmethod
+    def ring(a=0.45, tau=1.4e-6, f=455e3, t_load=1e-6, t_end=12e-6, dt=5e-9, final=1.5):
+        import math
+        t = [i * dt for i in range(int(t_end / dt) + 1)]
+        v = [final if tt < t_load else
+             final + a * math.exp(-(tt - t_load) / tau) * math.cos(2 * math.pi * f * (tt - t_load))
+             for tt in t]
+        return t, v
+
+    def test_known_ring(self):
+        import math
+        t, v = self.ring()
+        ts, kick = caltb.settle_after(t, v, 1e-6, tol=5e-3)
+        bound = 1.4e-6 * math.log(0.45 / 5e-3)          # 6.30 us: the envelope reaches 5 mV
+        self.assertLessEqual(ts, bound)
+        self.assertGreater(ts, bound - 1.2e-6)           # within one period of it (2.2 us)
+        self.assertAlmostEqual(kick, 0.45, delta=0.005)
+
+    def test_factor_two_in_tau_shows(self):
+        t, v = self.ring(tau=0.7e-6)
+        ts_fast, _ = caltb.settle_after(t, v, 1e-6)
+        t, v = self.ring(tau=1.4e-6)
+        ts_slow, _ = caltb.settle_after(t, v, 1e-6)
+        self.assertGreater(ts_slow, 1.6 * ts_fast)
+
+    def test_negative_kick_counts(self):
+        t, v = self.ring(a=-0.3)
+        _, kick = caltb.settle_after(t, v, 1e-6)
+        self.assertAlmostEqual(kick, 0.3, delta=0.005)
+
+    def test_quiet_output_is_zero(self):
+        t, v = self.ring(a=0.0)
+        self.assertEqual(caltb.settle_after(t, v, 1e-6), (0.0, 0.0))
+
+    def test_unsettled_fails(self):
+        t, v = self.ring(tau=5e-6)
+        with self.assertRaises(sr.BenchError):
+            caltb.settle_after(t, v, 1e-6)
+
+    def test_bad_records_fail(self):
+        t, v = self.ring()
+        with self.assertRaises(sr.BenchError):
+            caltb.settle_after(t, v[:-1], 1e-6)         # unequal columns
+        with self.assertRaises(sr.BenchError):
+            caltb.settle_after(t, v, 20e-6)             # load after the record
+        with self.assertRaises(sr.BenchError):
+            caltb.settle_after(list(reversed(t)), v, 1e-6)
+
+    def test_read_settle(self):
+        import tempfile
+        n = len(caltb.SETTLE_NODES)
+        with tempfile.TemporaryDirectory() as tmp:
+            path = os.path.join(tmp, caltb.SETTLE_FILE)
+            with open(path, "w") as fh:
+                for i in range(4):
+                    fh.write(" ".join(f"{i * 1e-9:e} {1.5 + k * 0.1:e}" for k in range(n)) + "\n")
+            t, vals = caltb.read_settle(path)
+            self.assertEqual(len(t), 4)
+            self.assertAlmostEqual(vals["bp"][2], 1.6)
+            self.assertAlmostEqual(vals["hp"][0], 1.7)
+            with open(path, "a") as fh:
+                fh.write("1e-9 garbage\n")
+            with self.assertRaises(sr.BenchError):
+                caltb.read_settle(path)
+            with self.assertRaises(sr.BenchError):
+                caltb.read_settle(os.path.join(tmp, "none.txt"))
+
+
+class LoadDeck(unittest.TestCase):
+    """The code-load run steps exactly the core code's five buffer inputs, MSB first, at T_LOAD."""
+
+    def sources(self, a, b):
+        deck = caltb.load_deck("h.spice", "n.spice", a, b, 1.2)
+        return {l.split()[0]: l for l in deck.splitlines() if l.startswith("vb_")}
+
+    def test_steps_the_core_code_only(self):
+        src = self.sources(16, 15)
+        t = f"{caltb.T_LOAD:.4e}"
+        self.assertIn(f"pwl(0 1.2 {t} 1.2", src["vb_cc4"])      # bit 4 falls
+        self.assertTrue(src["vb_cc4"].rstrip(")").endswith(" 0.0"))
+        for b in (3, 2, 1, 0):                                      # bits 3..0 rise
+            self.assertIn(f"pwl(0 0.0 {t} 0.0", src[f"vb_cc{b}"])
+        for n in ("vb_cclk", "vb_rc4", "vb_rst", "vb_done"):
+            self.assertNotIn("pwl", src[n])
+
+    def test_swapped_codes_swap_levels(self):
+        a, b = self.sources(3, 24), self.sources(24, 3)
+        self.assertIn("pwl(0 0.0", a["vb_cc4"])
+        self.assertIn("pwl(0 1.2", b["vb_cc4"])
+
+    def test_bad_code_fails(self):
+        with self.assertRaises(sr.BenchError):
+            caltb.load_deck("h", "n", 16, 32, 1.2)
+
+
+class SameDraw(unittest.TestCase):
+    def test_equal_passes(self):
+        r = {"drawn_rsh": 0.31, "drawn_rsh_core": -1.2}
+        self.assertEqual(caltb.same_draw(r, dict(r)), ["drawn_rsh", "drawn_rsh_core"])
+
+    def test_differ_fails_either_device_either_order(self):
+        a = {"drawn_rsh": 0.31, "drawn_rsh_core": -1.2}
+        for key in a:
+            b = dict(a)
+            b[key] = a[key] + 0.5
+            with self.assertRaises(sr.BenchError):
+                caltb.same_draw(a, b)
+            with self.assertRaises(sr.BenchError):
+                caltb.same_draw(b, a)
+
+    def test_missing_or_nan_fails(self):
+        with self.assertRaises(sr.BenchError):
+            caltb.same_draw({"drawn_rsh": 1.0}, {"drawn_rsh": 1.0})
+        nan = float("nan")
+        with self.assertRaises(sr.BenchError):
+            caltb.same_draw({"drawn_rsh": nan, "drawn_rsh_core": 1.0},
+                            {"drawn_rsh": nan, "drawn_rsh_core": 1.0})
 
 
 class BandPassMeasure(unittest.TestCase):

@@ -4,6 +4,7 @@
 Command bench (decks in benches/lib/caltb.py). Run 1: transient from a supply ramp, vddd first,
 start at the earliest legal time, the search in d_cosim. Run 2: the same analog netlist with DC
 supplies and the code forced through the same buffers; AC at the settled code and at code 16.
+Run 3: the code load from 16 to the settled code on that netlist (runs 2 and 3 side by side).
 Figures: f0_khz (band-pass centre at the settled code), f0_mid_khz (at code 16, untrimmed), q,
 code, done_cycles (from the later of the start edge and bias_ok to done),
 start_to_done_cycles (from the start pin edge, waiting for bias_ok included), window_ns, range_err, bias_ok_us, done_us, ring_*_mv (peak-to-peak at lp, bp, hp
@@ -12,11 +13,20 @@ tail of the power-up transient; settle_*_mv the same over the last 1 us before d
 three OTRAs would show here; the search's strobes, replica switches and bit changes go on in that
 microsecond, so what they couple into the core is counted in it too; settle_o1_mv, settle_o2_mv
 the same at OTRA1's and OTRA2's own outputs, which the lp and bp pins see filtered above 3 f0),
-gate_k4_v (core MSB switch gate, both runs), drawn_rsh_run1/2 (the sheet-resistance
-draw of one replica resistor, both runs: the same mismatch sample in both), each OTRA's levels against vmid,
-tran_s (wall time of run 1), strobe_dv<k>_mv (vrep - vth at the k-th strobe: the margin of each
-decision).
+gate_k4_v (core MSB switch gate, both runs), drawn_rsh_run1/2 and drawn_rsh_core_run1/2 (the
+sheet-resistance draw of one replica resistor and one core resistor, both runs: the same mismatch
+sample in both, or the bench fails), each OTRA's levels against vmid, tran_s (wall time of run 1),
+strobe_dv<k>_mv (vrep - vth at the k-th strobe: the margin of each decision), strobe_vth_ratio<k>
+(vth/vref at the k-th strobe) against rest_vth_ratio (at the end of run 1), strobe_vref1_v and
+rest_vref_v (the reference at the first strobe and at rest), and after the code load at done, for lp,
+bp, hp and OTRA1's and OTRA2's own outputs (o1, o2): load_settle_<out>_us (from the load to the last
+excursion beyond 5 mV of the final value) and load_kick_<out>_mv (the largest excursion from it).
+The load is run 3: the same netlist with DC supplies, from its operating point at code 16 (the
+power-up code), the core code's buffer inputs stepped to the settled code at once, 9 us kept
+after (run 1 ends soon after done, so that the search stays within its time).
+The pins carry 10 kohm and 2 pF each (the next stage) in both runs.
 """
+import concurrent.futures
 import os
 import sys
 import time
@@ -31,11 +41,23 @@ def main():
     header, netlist = sr.env("SIGNOFF_HEADER"), sr.env("SIGNOFF_NETLIST")
     so = os.path.join(sr.root(), "build", "cosim", "tokbiq_cal.so")
     t0 = time.time()
-    log1 = sr.run(caltb.transient_deck(header, netlist, so), "cal_tran", folder)
+    log1 = sr.run(caltb.transient_deck(header, netlist, so, tstop=12.5e-6), "cal_tran", folder)
     tran_s = time.time() - t0
     r1 = caltb.parse_transient(log1)
-    log2 = sr.run(caltb.ac_deck(header, netlist, [r1["code"], 16], float(sr.env("SIGNOFF_VDDD"))), "cal_ac", folder)
+    vddd = float(sr.env("SIGNOFF_VDDD"))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        # runs 2 and 3 side by side, a folder each (each ngspice reads its own .spiceinit)
+        f2 = pool.submit(sr.run, caltb.ac_deck(header, netlist, [r1["code"], 16], vddd), "cal_ac",
+                         os.path.join(folder, "ac"))
+        load_folder = os.path.join(folder, "load")
+        f3 = pool.submit(sr.run, caltb.load_deck(header, netlist, 16, r1["code"], vddd), "cal_load",
+                         load_folder)
+        log2 = f2.result()
+        f3.result()
+    load = caltb.settle_figures(load_folder, caltb.T_LOAD)
     (at_code, at_mid), lv2 = caltb.parse_ac(log2, 2)
+    # both runs must be the same mismatch sample, or no figure of this bench stands
+    caltb.same_draw(r1, lv2)
     print(f"code = {r1['code']}")
     print(f"f0_khz = {at_code['f0'] / 1e3:.3f}")
     print(f"q = {at_code['q']:.4f}")
@@ -44,12 +66,18 @@ def main():
     for n in ("strobe_dv1_mv", "strobe_dv2_mv", "strobe_dv3_mv", "strobe_dv4_mv", "strobe_dv5_mv",
               "done_cycles", "start_to_done_cycles", "range_err", "window_ns", "bias_ok_us", "done_us",
               "ring_lp_mv", "ring_bp_mv", "ring_hp_mv", "settle_lp_mv", "settle_bp_mv", "settle_hp_mv",
-              "settle_o1_mv", "settle_o2_mv"):
+              "settle_o1_mv", "settle_o2_mv", "strobe_vth_ratio1", "strobe_vth_ratio2",
+              "strobe_vth_ratio3", "strobe_vth_ratio4", "strobe_vth_ratio5", "rest_vth_ratio",
+              "strobe_vref1_v", "rest_vref_v"):
         print(f"{n} = {r1[n]:g}")
+    for n, v in load.items():
+        print(f"{n} = {v:.3f}")
     print(f"gate_k4_v_run1 = {r1['gate_k4_v']:.4f}")
     print(f"gate_k4_v_run2 = {at_code['gate']:.4f}")
     print(f"drawn_rsh_run1 = {r1['drawn_rsh']:.6f}")
     print(f"drawn_rsh_run2 = {lv2['drawn_rsh']:.6f}")
+    print(f"drawn_rsh_core_run1 = {r1['drawn_rsh_core']:.6f}")
+    print(f"drawn_rsh_core_run2 = {lv2['drawn_rsh_core']:.6f}")
     for i in (1, 2, 3):
         for t in ("p", "n", "o"):
             print(f"o{i}_{t}_mv_run1 = {r1[f'o{i}_{t}_mv']:.3f}")

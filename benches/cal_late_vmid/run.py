@@ -23,7 +23,7 @@ def main():
     folder = sr.env("SIGNOFF_DIR")
     header, netlist = sr.env("SIGNOFF_HEADER"), sr.env("SIGNOFF_NETLIST")
     so = os.path.join(sr.root(), "build", "cosim", "tokbiq_cal.so")
-    decks = {"normal": caltb.transient_deck(header, netlist, so),
+    decks = {"normal": caltb.transient_deck(header, netlist, so, tstop=12.5e-6),
              "late": caltb.transient_deck(header, netlist, so, tstop=16e-6, vmid_delay=VMID_LATE)}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         # one folder a run: each ngspice reads its own .spiceinit

@@ -9,9 +9,12 @@ the same instant of every bit. Three rippled runs, in parallel:
   rise_at_strobe   a rising ripple edge centred on the decision instant
   fall_at_strobe   a falling ripple edge centred on it
   rise_at_runoff   a rising ripple edge centred on the run switch's opening
+  late_start       as rise_at_strobe, with the start pin raised 1 us after the quiet run's bias_ok
+                   rose (bias_ok settled): its cycles count from the start edge
 Then an AC run (the same analog netlist, DC supplies, code forced through the same buffers) at the
 rippled code that lies furthest from the quiet one.
-Figures: done_cycles (worst of the rippled runs, from the accepted start), code_shift_lsb (worst
+Runs go two at a time. Figures: done_cycles (worst of the rippled runs, from the later of the start
+edge and bias_ok's first rise after reset), code_shift_lsb (worst
 |rippled - quiet| code), code_quiet, code_<run>, strobe_phase_ns, runoff_phase_ns, f0_ripple_khz,
 each OTRA's levels in the quiet run.
 """
@@ -22,6 +25,12 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "lib"))
 import spicerun as sr  # noqa: E402
 import caltb  # noqa: E402
+
+
+# the rippled runs end 11.3 us after the earliest start (done at about 10.4 us at tt, 58-59 cycles
+# after bias_ok); the late start 1 us after bias_ok's first rise in the quiet run
+TSTOP = 12.5e-6
+LATE_START_AFTER_BIAS_OK = 1e-6
 
 
 def worst_shift(quiet, rippled):
@@ -36,14 +45,17 @@ def main():
     folder = sr.env("SIGNOFF_DIR")
     header, netlist = sr.env("SIGNOFF_HEADER"), sr.env("SIGNOFF_NETLIST")
     so = os.path.join(sr.root(), "build", "cosim", "tokbiq_cal.so")
-    quiet = caltb.parse_transient(sr.run(caltb.transient_deck(header, netlist, so), "quiet", folder))
+    quiet = caltb.parse_transient(sr.run(caltb.transient_deck(header, netlist, so, tstop=TSTOP), "quiet",
+                                         folder))
     ps, pr = quiet["strobe_phase_ns"], quiet["runoff_phase_ns"]
-    runs = {"rise_at_strobe": ps, "fall_at_strobe": ps - 62.5, "rise_at_runoff": pr}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    runs = {"rise_at_strobe": ps, "fall_at_strobe": ps - 62.5, "rise_at_runoff": pr, "late_start": ps}
+    t_late = quiet["bias_ok_us"] * 1e-6 + LATE_START_AFTER_BIAS_OK
+    decks = {n: caltb.transient_deck(header, netlist, so, tstop=TSTOP, ripple=ph) for n, ph in runs.items()}
+    decks["late_start"] = caltb.transient_deck(header, netlist, so, ripple=ps, t_start=t_late,
+                                               tstop=t_late + TSTOP - caltb.T_START)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         # one folder a run: each ngspice reads its own .spiceinit
-        futs = {n: pool.submit(sr.run, caltb.transient_deck(header, netlist, so, ripple=ph), n,
-                               os.path.join(folder, n))
-                for n, ph in runs.items()}
+        futs = {n: pool.submit(sr.run, decks[n], n, os.path.join(folder, n)) for n in runs}
         res = {n: caltb.parse_transient(f.result()) for n, f in futs.items()}
     codes = {n: r["code"] for n, r in res.items()}
     shift, worst = worst_shift(quiet["code"], codes)

@@ -9,12 +9,17 @@ the start; rst_n is released at 1.1 us, once vddd is up (the logic is held in re
 is valid: below about 0.9 V the down-shifter's first inverter cannot hold bias_ok low), and start
 rises at 1.2 us, the earliest legal time (the logic remembers it until bias_ok). Optional ripple: a 8 MHz square of 100 mV with 1 ns edges on vdda.
 
+Pins: lp, bp and hp each carry the next stage, 10 kohm to the mid-rail source (vm0, ahead of vmid's
+1 kohm, so the load current does not move vmid) and 2 pF, in both runs.
+
 AC (run 2): the same analog top and buffers with DC supplies; the code comes from DC levels into the
 same sg13g2_buf_2 buffers (in place of the bridges), so the level shifters and switches are driven
-as in run 1. A gate level of the core's MSB switch is printed with the code, and in both runs one drawn device
-parameter: nsmm_rsh (the sheet-resistance draw, in standard deviations) of the replica's first
-R_rep unit, which must agree between the runs (the same mismatch sample).
+as in run 1. A gate level of the core's MSB switch is printed with the code, and in both runs two drawn
+device parameters: nsmm_rsh (the sheet-resistance draw, in standard deviations) of the replica's first
+R_rep unit and of the core's first R5 unit, which must agree between the runs (the same mismatch
+sample; same_draw() fails the bench otherwise).
 """
+import math
 import os
 
 import spicerun as sr
@@ -35,6 +40,21 @@ xw x vss cparasitic c=10f
 .ends
 """
 
+PIN_LOAD = """rl_lp lp vm0 10k
+cl_lp lp 0 2p
+rl_bp bp vm0 10k
+cl_bp bp 0 2p
+rl_hp hp vm0 10k
+cl_hp hp 0 2p
+"""
+
+# the outputs whose settling after a code load is printed: the three pins and OTRA1's and OTRA2's own
+# outputs (the lp and bp pins see them filtered above 3 f0)
+SETTLE_NODES = (("lp", "v(lp)"), ("bp", "v(bp)"), ("hp", "v(hp)"), ("o1", "v(xt.xcore.lp)"),
+                ("o2", "v(xt.xcore.bp)"))
+SETTLE_FILE = "settle.txt"
+SETTLE_TOL = 5e-3
+
 TOP = "xt in lp bp hp vmid iref vdda vddd 0 cc4 cc3 cc2 cc1 cc0 rc4 rc3 rc2 rc1 rc0 rst run cclk cmp bok tokbiq\n"
 
 LEVELS = """let o1_p_mv = 1000*(v(xt.xcore.p1)-v(vmid))
@@ -47,6 +67,7 @@ let o3_p_mv = 1000*(v(xt.xcore.p3)-v(vmid))
 let o3_n_mv = 1000*(v(xt.xcore.n3)-v(vmid))
 let o3_o_mv = 1000*(v(hp)-v(vmid))
 let drawn_rsh = @n.xt.xrep.xrr1.nr1[nsmm_rsh]
+let drawn_rsh_core = @n.xt.xcore.xr5a.nr1[nsmm_rsh]
 """
 
 
@@ -68,10 +89,13 @@ def includes(header, netlist):
             f".include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n")
 
 
-def transient_deck(header, netlist, so_path, tstop=11.5e-6, ripple=None, vmid_delay=None):
+def transient_deck(header, netlist, so_path, tstop=15.5e-6, ripple=None, vmid_delay=None, t_start=T_START,
+                    settle=False):
     """Run 1. ripple: None, or the phase in ns (from the first clock edge, modulo 125 ns) at which a
     rising edge of the 8 MHz, 100 mV, 1 ns-edge ripple square on vdda is centred.
-    vmid_delay: None (vmid rises with vdda) or a time in s at which vmid starts to rise (late vmid)."""
+    vmid_delay: None (vmid rises with vdda) or a time in s at which vmid starts to rise (late vmid).
+    t_start: the start pin's rising edge. settle: write the outputs after done to SETTLE_FILE (for
+    settle_after)."""
     if not os.path.exists(so_path):
         raise sr.BenchError(f"co-simulation library {so_path} is missing (make cosim)")
     if ripple is None:
@@ -98,7 +122,7 @@ vclk clk_s 0 pulse(0 {{vddd}} {T_CLK0:.4e} 1n 1n {TCLK / 2 - 1e-9:.4e} {TCLK:.4e
 rclk clk_s clk 100
 vrst rstn_s 0 pwl(0 0 {T_RSTN:.4e} 0 {T_RSTN + 1e-9:.4e} {{vddd}})
 rrst rstn_s rstn 100
-vstart start_s 0 pwl(0 0 {T_START:.4e} 0 {T_START + 1e-9:.4e} {{vddd}})
+vstart start_s 0 pwl(0 0 {t_start:.4e} 0 {t_start + 1e-9:.4e} {{vddd}})
 rstart start_s start 100
 .model a2d adc_bridge in_low={{vddd/2}} in_high={{vddd/2}} rise_delay=50p fall_delay=50p
 ain [cmp bok start rstn clk] [d_cmp d_bias d_start d_rstn d_clk] a2d
@@ -108,16 +132,16 @@ acal [d_cmp d_bias d_start d_rstn d_clk]
 .model d2a dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} t_rise=0.2n t_fall=0.2n
 aout [d_re d_done d_busy d_cclk d_run d_rst {rc} {cc}]
 + [b_re b_done b_busy b_cclk b_run b_rst {rc.replace('d_', 'b_')} {cc.replace('d_', 'b_')}] d2a
-{OBUF}{bufs}{TOP}.control
-save clk start done re cclk run rst bok cmp xt.vrep xt.clk_a cc4 cc3 cc2 cc1 cc0 lp bp hp vmid xt.xcore.lp xt.xcore.bp vdda vddd xt.xrep.rstg xt.xrep.rung xt.vth xt.vmidf xt.xcore.p1 xt.xcore.n1 xt.xcore.p2 xt.xcore.n2 xt.xcore.p3 xt.xcore.n3 xt.k4
+{OBUF}{bufs}{TOP}{PIN_LOAD}.control
+save clk start done re cclk run rst bok cmp xt.vrep xt.clk_a cc4 cc3 cc2 cc1 cc0 lp bp hp vmid xt.xcore.lp xt.xcore.bp vdda vddd xt.xrep.rstg xt.xrep.rung xt.vth xt.vmidf xt.xrep.vref xt.xcore.p1 xt.xcore.n1 xt.xcore.p2 xt.xcore.n2 xt.xcore.p3 xt.xcore.n3 xt.k4
 tran 1n {tstop:.4e} 0 1n
 let vh = v(vddd)[length(v(vddd))-1] / 2
 meas tran t_clk0 when v(clk) = $&vh rise = 1
 meas tran t_start when v(start) = $&vh rise = 1
 meas tran t_done when v(done) = $&vh rise = 1
-* bias_ok's last rise before done: while vddd is still low (below about 0.9 V at ss_cold) the
-* down-shifter can pass a false high, which the logic, still in reset, ignores
-meas tran t_bok when v(bok) = $&vh rise = last to = $&t_done
+* bias_ok's first rise after the logic's reset is released: while vddd is still low (below about
+* 0.9 V at ss_cold) the down-shifter can pass a false high, which the logic, still in reset, ignores
+meas tran t_bok when v(bok) = $&vh rise = 1 from = {T_RSTN:.4e}
 meas tran t_rf when v(xt.xrep.rstg) = 1.5 fall = 1 from = $&t_bok
 meas tran t_nf when v(xt.xrep.rung) = 1.5 fall = 1 from = $&t_bok
 let tend = {tstop - 10e-9:.4e}
@@ -145,6 +169,24 @@ meas tran dv2 find dvr at = $&ts2
 meas tran dv3 find dvr at = $&ts3
 meas tran dv4 find dvr at = $&ts4
 meas tran dv5 find dvr at = $&ts5
+let vthr = v(xt.vth)/(v(xt.xrep.vref) + 1e-9)
+meas tran ra1 find vthr at = $&ts1
+meas tran ra2 find vthr at = $&ts2
+meas tran ra3 find vthr at = $&ts3
+meas tran ra4 find vthr at = $&ts4
+meas tran ra5 find vthr at = $&ts5
+meas tran rar find vthr at = $&tend
+meas tran vref1 find v(xt.xrep.vref) at = $&ts1
+meas tran vrefr find v(xt.xrep.vref) at = $&tend
+let strobe_vth_ratio1 = ra1
+let strobe_vth_ratio2 = ra2
+let strobe_vth_ratio3 = ra3
+let strobe_vth_ratio4 = ra4
+let strobe_vth_ratio5 = ra5
+let rest_vth_ratio = rar
+let strobe_vref1_v = vref1
+let rest_vref_v = vrefr
+print strobe_vth_ratio1 strobe_vth_ratio2 strobe_vth_ratio3 strobe_vth_ratio4 strobe_vth_ratio5 rest_vth_ratio strobe_vref1_v rest_vref_v
 let strobe_dv1_mv = dv1*1000
 let strobe_dv2_mv = dv2*1000
 let strobe_dv3_mv = dv3*1000
@@ -193,11 +235,93 @@ let o3_p_mv = 1000*(v(xt.xcore.p3)[nend]-v(vmid)[nend])
 let o3_n_mv = 1000*(v(xt.xcore.n3)[nend]-v(vmid)[nend])
 let o3_o_mv = 1000*(v(hp)[nend]-v(vmid)[nend])
 let drawn_rsh = @n.xt.xrep.xrr1.nr1[nsmm_rsh]
+let drawn_rsh_core = @n.xt.xcore.xr5a.nr1[nsmm_rsh]
 let gate_k4_v = v(xt.k4)[nend]
-print o1_p_mv o1_n_mv o1_o_mv o2_p_mv o2_n_mv o2_o_mv o3_p_mv o3_n_mv o3_o_mv drawn_rsh gate_k4_v
-.endc
+print o1_p_mv o1_n_mv o1_o_mv o2_p_mv o2_n_mv o2_o_mv o3_p_mv o3_n_mv o3_o_mv drawn_rsh drawn_rsh_core gate_k4_v
+{settle_lines(settle)}.endc
 .end
 """
+
+
+def settle_lines(settle):
+    """ngspice lines that write the outputs of SETTLE_NODES to SETTLE_FILE (time and value pairs)."""
+    if not settle:
+        return ""
+    return f"wrdata {SETTLE_FILE} " + " ".join(v for _, v in SETTLE_NODES) + "\n"
+
+
+def read_settle(path):
+    """SETTLE_FILE as (t, {name: values}); wrdata writes a time column before every vector."""
+    if not os.path.exists(path):
+        raise sr.BenchError(f"settling data {path} is missing")
+    rows = []
+    with open(path) as fh:
+        for line in fh:
+            parts = line.split()
+            if not parts:
+                continue
+            try:
+                rows.append([float(x) for x in parts])
+            except ValueError:
+                raise sr.BenchError(f"garbled line in {path}: {line.strip()[:60]}")
+    n = 2 * len(SETTLE_NODES)
+    if not rows or any(len(r) != n for r in rows):
+        raise sr.BenchError(f"{path}: expected {n} columns in every row")
+    t = [r[0] for r in rows]
+    return t, {name: [r[2 * i + 1] for r in rows] for i, (name, _) in enumerate(SETTLE_NODES)}
+
+
+def settle_after(t, v, t_load, tol=SETTLE_TOL, t_final=200e-9, t_quiet=1e-6):
+    """Settling of one output after a code load at t_load.
+
+    The final value is the mean over the last t_final of the record. Returns (t_settle, kick):
+    t_settle the time from t_load to the last sample that lies more than tol from the final value
+    (0 if none does), kick the largest |v - final| after t_load. The record must go on for t_quiet
+    (longer than half a period at f0) after the last such excursion, or the output has not settled
+    in the run: an error."""
+    if len(t) != len(v) or len(t) < 3:
+        raise sr.BenchError("settling record too short or unequal columns")
+    if any(b < a for a, b in zip(t, t[1:])):
+        raise sr.BenchError("settling record: time not increasing")
+    t_end = t[-1]
+    if not t[0] <= t_load < t_end - t_quiet:
+        raise sr.BenchError(f"code load at {t_load:g} s outside the record ({t[0]:g} to {t_end:g} s)")
+    tail = [x for tt, x in zip(t, v) if tt >= t_end - t_final]
+    final = sum(tail) / len(tail)
+    kick = 0.0
+    t_last = None
+    for tt, x in zip(t, v):
+        if tt < t_load:
+            continue
+        d = abs(x - final)
+        kick = max(kick, d)
+        if d > tol:
+            t_last = tt
+    if t_last is not None and t_last > t_end - t_quiet:
+        raise sr.BenchError(f"output not settled to {tol * 1e3:g} mV by the end of the run")
+    return (0.0 if t_last is None else t_last - t_load), kick
+
+
+def settle_figures(folder, t_done):
+    """settle_<out>_us and kick_<out>_mv after the code load at done, for every SETTLE_NODES output."""
+    t, vals = read_settle(os.path.join(folder, SETTLE_FILE))
+    out = {}
+    for name, _ in SETTLE_NODES:
+        ts, kick = settle_after(t, vals[name], t_done)
+        out[f"load_settle_{name}_us"] = ts * 1e6
+        out[f"load_kick_{name}_mv"] = kick * 1e3
+    return out
+
+
+def same_draw(run1, run2, names=("drawn_rsh", "drawn_rsh_core"), tol=1e-9):
+    """Both runs must simulate the same mismatch sample: each drawn parameter equal in both. Returns
+    the names compared; raises BenchError on a difference or a missing figure."""
+    for n in names:
+        if n not in run1 or n not in run2:
+            raise sr.BenchError(f"drawn parameter {n} missing from a run")
+        if not math.isfinite(run1[n]) or not math.isfinite(run2[n]) or abs(run1[n] - run2[n]) > tol:
+            raise sr.BenchError(f"the runs drew different samples: {n} {run1[n]!r} against {run2[n]!r}")
+    return list(names)
 
 
 def ripple_delay(phase_ns):
@@ -229,7 +353,9 @@ def parse_transient(log):
     for n in ("strobe_phase_ns", "runoff_phase_ns", "strobe_dv1_mv", "strobe_dv2_mv", "strobe_dv3_mv", "strobe_dv4_mv", "strobe_dv5_mv",
               "range_err", "window_ns", "bias_ok_us", "done_us", "ring_lp_mv", "ring_bp_mv",
               "ring_hp_mv", "settle_lp_mv", "settle_bp_mv", "settle_hp_mv", "settle_o1_mv",
-              "settle_o2_mv", "drawn_rsh", "gate_k4_v") + tuple(
+              "settle_o2_mv", "drawn_rsh", "drawn_rsh_core", "gate_k4_v", "strobe_vth_ratio1",
+              "strobe_vth_ratio2", "strobe_vth_ratio3", "strobe_vth_ratio4", "strobe_vth_ratio5",
+              "rest_vth_ratio", "strobe_vref1_v", "rest_vref_v") + tuple(
                   f"o{i}_{t}_mv" for i in (1, 2, 3) for t in ("p", "n", "o")):
         out[n] = sr.need(f, n)
     return out
@@ -268,8 +394,12 @@ print f0_{j} q_{j}
 # Starting guesses for run 2's operating point: the filter's signal nodes at mid-rail. Without them,
 # at ss_hot, the solver found no operating point (gmin and source stepping and the transient fallback
 # all failed; docs/failures.md 23). A nodeset only starts the solution; it is not a source.
+# The replica's reference buffer (a flipped follower: a local loop of high gain) gets its levels too:
+# without them the operating point at code 15 at tt was not found (gmin and source stepping and the
+# transient fallback failed), while codes 1, 7, 8, 16 and 31 converged.
 NODESET = (".nodeset v(vmid)=1.5 v(in)=1.5 v(lp)=1.5 v(bp)=1.5 v(hp)=1.5 v(xt.xcore.lp)=1.5 "
-           "v(xt.xcore.bp)=1.5\n")
+           "v(xt.xcore.bp)=1.5 v(xt.vmidf)=1.5 v(xt.xrep.vref)=1.3 v(xt.xrep.xbuf.a)=0.6 "
+           "v(xt.xrep.bx)=0.7 v(xt.vth)=0.82 v(xt.vrep)=0\n")
 
 
 def ac_deck(header, netlist, codes, vddd):
@@ -299,10 +429,48 @@ rvm vm0 vmid 1k
 iref vdda iref dc 10u
 vin vs 0 dc 1.5 ac 1
 rsrc vs in 50
-{srcs}{OBUF}{bufs}{TOP}{NODESET}.control
+{srcs}{OBUF}{bufs}{TOP}{PIN_LOAD}{NODESET}.control
 op
-{LEVELS}print o1_p_mv o1_n_mv o1_o_mv o2_p_mv o2_n_mv o2_o_mv o3_p_mv o3_n_mv o3_o_mv drawn_rsh
+{LEVELS}print o1_p_mv o1_n_mv o1_o_mv o2_p_mv o2_n_mv o2_o_mv o3_p_mv o3_n_mv o3_o_mv drawn_rsh drawn_rsh_core
 {body}.endc
+.end
+"""
+
+
+T_LOAD = 2e-6
+T_LOAD_AFTER = 9e-6
+
+
+def load_deck(header, netlist, code_from, code_to, vddd):
+    """Run 3: the code load at done on its own. The same analog netlist with DC supplies (as run 2),
+    started from its operating point at code_from; at T_LOAD the core code's buffer inputs step to
+    code_to (0.2 ns edges, all bits at once, as the logic's flops do), then T_LOAD_AFTER more for the
+    filter to settle. Writes the outputs of SETTLE_NODES to SETTLE_FILE (for settle_after, with the
+    load at T_LOAD)."""
+    bufs = outbufs()
+    levels = {"rst": vddd, "rc4": vddd}
+    srcs = ""
+    fb, tb = sr.code_bits(code_from), sr.code_bits(code_to)
+    for n in OUT_NAMES:
+        if n[:2] == "cc" and n[2:].isdigit():
+            i = (4, 3, 2, 1, 0).index(int(n[2]))
+            a, b = vddd * fb[i], vddd * tb[i]
+            srcs += (f"vb_{n} b_{n} 0 pwl(0 {a} {T_LOAD:.4e} {a} {T_LOAD + 0.2e-9:.4e} {b})\n")
+        else:
+            srcs += f"vb_{n} b_{n} 0 dc {levels.get(n, 0)}\n"
+    return f"""cal run 3: the code load, {code_from} to {code_to}, on the same analog netlist with DC supplies
+{includes(header, netlist)}
+vddd vddd 0 {{vddd}}
+vdda vdda 0 {{vdd}}
+vm vm0 0 1.5
+rvm vm0 vmid 1k
+iref vdda iref dc 10u
+vin vs 0 dc 1.5
+rsrc vs in 50
+{srcs}{OBUF}{bufs}{TOP}{PIN_LOAD}{NODESET}.control
+save {" ".join(v for _, v in SETTLE_NODES)}
+tran 1n {T_LOAD + T_LOAD_AFTER:.4e} 0 2n
+{settle_lines(True)}.endc
 .end
 """
 
@@ -312,5 +480,5 @@ def parse_ac(log, n):
     out = []
     for j in range(n):
         out.append({"f0": sr.need(f, f"f0_{j}"), "q": sr.need(f, f"q_{j}"), "gate": sr.need(f, f"gate_{j}")})
-    lv = {k: sr.need(f, k) for k in ["drawn_rsh"] + [f"o{i}_{t}_mv" for i in (1, 2, 3) for t in ("p", "n", "o")]}
+    lv = {k: sr.need(f, k) for k in ["drawn_rsh", "drawn_rsh_core"] + [f"o{i}_{t}_mv" for i in (1, 2, 3) for t in ("p", "n", "o")]}
     return out, lv
