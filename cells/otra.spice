@@ -86,16 +86,16 @@ xsabc z vcasn sab vss sg13_hv_nmos w=10u l=0.5u
 xmon o z vss vss sg13_hv_nmos w=20u l=0.5u ng=5
 xmop o zp vdda vdda sg13_hv_pmos w=60u l=0.5u ng=5
 * floating pair, 20 uA each at rest
-xmabn zp vabn z vss sg13_hv_nmos w=8u l=0.5u ng=2
-xmabp z vabp zp vdda sg13_hv_pmos w=16u l=0.5u ng=2
+xmabn zp vabn z vss sg13_hv_nmos w=24u l=1.5u ng=2
+xmabp z vabp zp vdda sg13_hv_pmos w=48u l=1.5u ng=2
 * translinear stacks at 10 uA: xd1 = one finger of xmon, xd2 half of xmabn; xd3 = one finger of xmop,
 * xd4 half of xmabp. The PMOS stack hangs from vdda, so the PMOS gate level tracks the rail
 xd1 vd1 vd1 vss vss sg13_hv_nmos w=4u l=0.5u
-xd2 vabn vabn vd1 vss sg13_hv_nmos w=4u l=0.5u
+xd2 vabn vabn vd1 vss sg13_hv_nmos w=12u l=1.5u
 xsn snc vbp vdda vdda sg13_hv_pmos w=8u l=2u
 xsnc vabn vcasp snc vdda sg13_hv_pmos w=10u l=0.5u
 xd3 vd3 vd3 vdda vdda sg13_hv_pmos w=12u l=0.5u
-xd4 vabp vabp vd3 vdda sg13_hv_pmos w=8u l=0.5u
+xd4 vabp vabp vd3 vdda sg13_hv_pmos w=24u l=1.5u
 xsp spc ib vss vss sg13_hv_nmos w=4u l=2u
 xspc vabp vcasn spc vss sg13_hv_nmos w=4u l=0.5u
 * ---- Miller capacitor cc (0.5 pF: 18.3 um square at 1.5 fF/um2) and nulling resistor about 2 kohm
