@@ -23,8 +23,8 @@
 * xsab. Translinear loops set the quiescent current: vabn = Vgs(xd1) + Vgs(xd2) from vss, vabp =
 * vdda - Vsg(xd3) - Vsg(xd4) from vdda, so the PMOS side's control tracks vdda. One inverting stage
 * from z to o: Cx from o to z stays a Miller capacitor (design review C4).
-* Lengths: current sources 2 um (output resistance, matching); quad and CM pairs 1 um; cascodes and
-* output devices 0.5 um (speed).
+* Lengths: current sources 2 um (output resistance, matching); quad and CM pairs 1 um; floating pair
+* and its translinear halves 1.5 um (below); cascodes and output devices 0.5 um (speed).
 .subckt otra p n o vmid ib vcasn vcasp vdda vss z cc=0.5p
 * ---- local bias: ib (10 uA) into the NMOS diode xmbn gives ib's gate level; xmbp mirrors 10 uA into
 *      the PMOS diode xmpd, which gives vbp. Sources then scale by width at L = 2 um. xmbp and the two
@@ -85,7 +85,12 @@ xsabc z vcasn sab vss sg13_hv_nmos w=10u l=0.5u
 *      60-70 uA each, several times that either way for +-0.5 V into 6 kohm plus the feedback branches
 xmon o z vss vss sg13_hv_nmos w=20u l=0.5u ng=5
 xmop o zp vdda vdda sg13_hv_pmos w=60u l=0.5u ng=5
-* floating pair, 20 uA each at rest
+* floating pair, 20 uA each at rest. zp rides on vdda while z stays put, so the rail sits across both
+*   devices' Vds: their output conductance changes the split of xiab's 40 uA, hence Vsg of xmop, and
+*   OTRA1's share of the band-pass supply gain came mainly from there (split-supply AC of the psrr
+*   deck, tt, schematic: -32.1 dB at L = 0.5 um, -38.2 dB at 1 um, -40.4 dB at 1.5 um). L = 1.5 um with
+*   W scaled keeps W/L, so the quiescent split and the pair's gm stay as at 0.5 um; the added gate
+*   area sits on zp and costs the loop bench about 1.6 degrees at tt (worst 52.1, was 53.7)
 xmabn zp vabn z vss sg13_hv_nmos w=24u l=1.5u ng=2
 xmabp z vabp zp vdda sg13_hv_pmos w=48u l=1.5u ng=2
 * translinear stacks at 10 uA: xd1 = one finger of xmon, xd2 half of xmabn; xd3 = one finger of xmop,
