@@ -1,5 +1,5 @@
 * carray: 5-bit binary cap_cmim trim array with switches on the virtual-ground side.
-* .subckt carray top bot k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss cn=17.5p
+* .subckt carray top bot nw k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss cn=17.5p
 *   top     array top plate (cap_cmim PLUS) of every unit cell
 *   bot     switch side (in the core an OTRA input at vmid ~1.5 V or OTRA1's Miller node; in the
 *           replica vss)
@@ -12,19 +12,20 @@
 * Off branches: an NMOS from the branch node to top, on with kb, shorts the off units' plates: they
 * hold no charge and load neither top nor bot, and the branch node has a defined level (top) instead
 * of floating on its units and the switches' junctions.
-* PMOS bulk: each gate's PMOS sits in its own n-well tied to its branch node (the fixed part's to nf).
-* Not vdda: with the switch at 1.5 V a vdda bulk costs 20% more Ron (tt: 241 vs 285 ohm for 10u/10u)
-* and puts the p+ junctions of the signal path on vdda, a supply path into the OTRA input. Not bot:
-* an off branch's node sits at top, and in Cx (top = OTRA1's output at 1.5 V, bot = its Miller node
-* at about 0.95 V) a well on bot forward-biased that p+ drain: 1.5 nA at tt, 188 nA at ss_hot with
-* top 1.5 V, and 131 uA at tt with top 2.0 V (op runs, Cx array at code 0, schematic). With the well
-* on the branch node every junction is at zero or reverse bias when the branch is on, and when it is
-* off the only p+ off its well's level is the source on bot: reverse in Cx and the replica, at most
-* the signal at the Rs junction (about 0.4 V peak at a 200 mV input) in C1 and C2.
-* Each well's capacitance to the substrate is modelled on its node (below): on bot while the branch
-* is on, on top while it is off.
+*   nw      the n-well of every switch PMOS (one well for the array): the higher-lying of top and
+*           bot at DC. C1 and C2 (top on the input resistor's far end, bot on the OTRA input, both
+*           near vmid): bot. Cx (top on OTRA1's output at 1.5 V, bot on its Miller node at about
+*           0.95 V): top. The replica's arrays (bot on vss): top.
+* PMOS bulk on nw, not vdda: with the switch at 1.5 V a vdda bulk costs 20% more Ron (tt: 241 vs
+* 285 ohm for 10u/10u) and puts the p+ junctions of the signal path on vdda, a supply path into the
+* OTRA input. Not on each branch node: with every well on its own branch node the operating point
+* of the filter at codes with off branches had a second solution (lp near 0.12 V, bp near 3.0 V),
+* which ngspice's op found from a zero start on the schematic and on the extraction (failure
+* notes); with nw on one node of fixed level the op is unique. In Cx a well on bot would
+* forward-bias the p+ drain on top (131 uA at tt with top at 2.0 V): hence top there.
+* The wells' capacitance to the substrate is modelled on nw (below).
 * Every unit cell is its own instance (its own mismatch draw, one cell in the common centroid).
-.subckt carray top bot k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss cn=17.5p
+.subckt carray top bot nw k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss cn=17.5p
 * unit cell side from Cu = 1.5 fF/um2 * s^2 + 40 aF/um * 4 s (the kit's nominal cmim_core area and
 * fringe; nominal constants on purpose, so the drawn size does not follow the corner), 5 nm grid
 .param cu = {cn*0.6/31}
@@ -72,7 +73,7 @@ xcf37 top nf cap_cmim w={sg} l={sg}
 xcf38 top nf cap_cmim w={sg} l={sg}
 * 38 fingers of 1.5 um: Ron 42 ohm at tt for the fixed part alone (carray_cap deck, code 0)
 xmnf nf vdda bot vss sg13_hv_nmos w={38*wf} l=0.45u ng=38
-xmpf nf vss bot nf sg13_hv_pmos w={38*wf} l=0.45u ng=38
+xmpf nf vss bot nw sg13_hv_pmos w={38*wf} l=0.45u ng=38
 * ---- bit 4: 16 units
 xc4_1 top n4 cap_cmim w={sg} l={sg}
 xc4_2 top n4 cap_cmim w={sg} l={sg}
@@ -93,7 +94,7 @@ xc4_16 top n4 cap_cmim w={sg} l={sg}
 * 16 fingers: same Ron*C as every branch; xms<i>: the off-state short (1u/0.45u in every branch: it
 * carries no current once the branch node has followed top, only the node's few fF of junctions)
 xmn4 n4 k4 bot vss sg13_hv_nmos w={16*wf} l=0.45u ng=16
-xmp4 n4 kb4 bot n4 sg13_hv_pmos w={16*wf} l=0.45u ng=16
+xmp4 n4 kb4 bot nw sg13_hv_pmos w={16*wf} l=0.45u ng=16
 xms4 n4 kb4 top vss sg13_hv_nmos w=1u l=0.45u
 * ---- bit 3: 8 units
 xc3_1 top n3 cap_cmim w={sg} l={sg}
@@ -106,7 +107,7 @@ xc3_7 top n3 cap_cmim w={sg} l={sg}
 xc3_8 top n3 cap_cmim w={sg} l={sg}
 * 8 fingers
 xmn3 n3 k3 bot vss sg13_hv_nmos w={8*wf} l=0.45u ng=8
-xmp3 n3 kb3 bot n3 sg13_hv_pmos w={8*wf} l=0.45u ng=8
+xmp3 n3 kb3 bot nw sg13_hv_pmos w={8*wf} l=0.45u ng=8
 xms3 n3 kb3 top vss sg13_hv_nmos w=1u l=0.45u
 * ---- bit 2: 4 units
 xc2_1 top n2 cap_cmim w={sg} l={sg}
@@ -115,20 +116,20 @@ xc2_3 top n2 cap_cmim w={sg} l={sg}
 xc2_4 top n2 cap_cmim w={sg} l={sg}
 * 4 fingers
 xmn2 n2 k2 bot vss sg13_hv_nmos w={4*wf} l=0.45u ng=4
-xmp2 n2 kb2 bot n2 sg13_hv_pmos w={4*wf} l=0.45u ng=4
+xmp2 n2 kb2 bot nw sg13_hv_pmos w={4*wf} l=0.45u ng=4
 xms2 n2 kb2 top vss sg13_hv_nmos w=1u l=0.45u
 * ---- bit 1: 2 units
 xc1_1 top n1 cap_cmim w={sg} l={sg}
 xc1_2 top n1 cap_cmim w={sg} l={sg}
 * 2 fingers
 xmn1 n1 k1 bot vss sg13_hv_nmos w={2*wf} l=0.45u ng=2
-xmp1 n1 kb1 bot n1 sg13_hv_pmos w={2*wf} l=0.45u ng=2
+xmp1 n1 kb1 bot nw sg13_hv_pmos w={2*wf} l=0.45u ng=2
 xms1 n1 kb1 top vss sg13_hv_nmos w=1u l=0.45u
 * ---- bit 0: 1 unit
 xc0_1 top n0 cap_cmim w={sg} l={sg}
 * 1 finger of 1.5 um (the kit's hv minimum length 0.45 um everywhere: least gate charge per ohm)
 xmn0 n0 k0 bot vss sg13_hv_nmos w={wf} l=0.45u ng=1
-xmp0 n0 kb0 bot n0 sg13_hv_pmos w={wf} l=0.45u ng=1
+xmp0 n0 kb0 bot nw sg13_hv_pmos w={wf} l=0.45u ng=1
 xms0 n0 kb0 top vss sg13_hv_nmos w=1u l=0.45u
 * ---- estimated wire loads: each branch node about 5 fF of routing to substrate, top and bot
 * buses 20 fF each (estimate for a 69-cell array, 16 um pitch)
@@ -140,17 +141,9 @@ xw1 n1 vss cparasitic c=5f
 xw0 n0 vss cparasitic c=5f
 xwt top vss cparasitic c=20f
 xwb bot vss cparasitic c=20f
-* ---- n-well of each PMOS to the substrate, an estimate from the well's size: n fingers at 1.1 um
-*      pitch plus 2 um of enclosure and tap, 4.3 um wide; at the kit's n-well-type junction densities
-*      (its deep-n-well diode: 0.07 fF/um2 and 0.47 fF/um at 0 V, mj 0.39, vj 0.34) and 0.6 of the
-*      zero-bias value (0.5-1.5 V reverse): cwell(n) = 0.82 n + 3.9 fF. 35 fF for the fixed part,
-*      45 fF for the five branches together (0.16 of a unit cell of the core's arrays)
-.param cw1 = 0.82f
-.param cw0 = 3.9f
-xwnf nf vss cparasitic c={38*cw1 + cw0}
-xwn4 n4 vss cparasitic c={16*cw1 + cw0}
-xwn3 n3 vss cparasitic c={8*cw1 + cw0}
-xwn2 n2 vss cparasitic c={4*cw1 + cw0}
-xwn1 n1 vss cparasitic c={2*cw1 + cw0}
-xwn0 n0 vss cparasitic c={cw1 + cw0}
+* ---- the n-well to the substrate, an estimate from its size: 69 fingers at 1.1 um pitch plus 2 um
+*      of enclosure and tap, 4.3 um wide, at the kit's n-well-type junction densities (its deep-n-well
+*      diode: 0.07 fF/um2 and 0.47 fF/um at 0 V, mj 0.39, vj 0.34) and 0.6 of the zero-bias value
+*      (0.5-1.5 V reverse): 0.82 fF a finger and 3.9 fF for the well's ends, about 60 fF in all on nw
+xwnw nw vss cparasitic c={69*0.82f + 3.9f}
 .ends carray

@@ -59,7 +59,7 @@ xr3c r3_b n1 vss rppd w=2u l=48.5u
 *     degrees of margin (docs/failures.md). Between o and z it is a Miller capacitor and that loop
 *     falls at 20 dB/decade.
 xrzx cx1 z1 vss rppd w=2u l=15u
-xcx lp cx1 k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn={cxn}
+xcx lp cx1 lp k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn={cxn}
 * --- R5: BP -> n1, sets Q (2 units plus a trimmed end piece lr5a: about 15.2 kohm at tt with lr5a
 *     20u). R5 feeds the negative damping that offsets the band-limits and Cx: Q moves about 4%
 *     per 1% of R5.
@@ -69,13 +69,13 @@ xr5z r5_2 n1 vss rppd w=2u l={lr5a}
 * --- OTRA2: inverting band-limited differentiator. Rs (lrs: R/3 less the typical switch and OTRA
 *     input resistance) then C2; R2 (3 units) feedback BP -> n2
 xrs2 lp js2 vss rppd w=2u l={lrs}
-xc2 js2 n2 k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn={cn}
+xc2 js2 n2 n2 k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn={cn}
 xr2a bp r2_a vss rppd w=2u l=48.5u
 xr2b r2_a r2_b vss rppd w=2u l=48.5u
 xr2c r2_b n2 vss rppd w=2u l=48.5u
 * --- OTRA3: non-inverting band-limited differentiator. Rs then C1 into p3; R1 (3 units) HP -> n3
 xrs1 bp js1 vss rppd w=2u l={lrs}
-xc1 js1 p3 k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn={cn}
+xc1 js1 p3 p3 k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn={cn}
 xr1a hp r1_a vss rppd w=2u l=48.5u
 xr1b r1_a r1_b vss rppd w=2u l=48.5u
 xr1c r1_b n3 vss rppd w=2u l=48.5u

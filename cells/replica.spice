@@ -109,7 +109,7 @@ xrr9 r8 r9 vss rppd w=2u l=48.5u
 xrrf r9 vrep vss rppd w=2u l={lrep}
 * ---- C_rep: carray with the core's cn, top on vrep, bot at vss (the NMOS of each gate conducts with
 *      Vgs = vdda; off branches' units shorted to vrep)
-xcrep vrep vss k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn=14.6p
+xcrep vrep vss vrep k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn=14.6p
 * ---- reset shunt (10u/0.45u, about 150 ohm): with run high during reset the R_rep current leaves
 *      about 3 mV on vrep, and the switch's channel charge at its fall takes about as much back
 xsrst vrep rstg vss vss sg13_hv_nmos w=10u l=0.45u
@@ -135,7 +135,7 @@ xrb10 b9 b10 vss rppd w=4u l=34u
 xrb11 b10 b11 vss rppd w=4u l=34u
 xrb12 b11 vss vss rppd w=4u l=34u
 * ---- C_th: the same carray on the same code as C_rep, top on vth
-xcth vth vss k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn=14.6p
+xcth vth vss vth k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn=14.6p
 * ---- estimated wire loads: 50 fF on vrep and vth (route to the comparator), 20 fF on ra, 100 fF on
 *      vref (buffer to R_rep and the divider, and the divider's own poly over the substrate)
 xwrep vrep vss cparasitic c=50f

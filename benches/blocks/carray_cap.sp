@@ -1,7 +1,7 @@
 carray_cap: capacitance top->bot and series resistance at 455 kHz, every code
 * xa: core C1/C2 array (cn 14.6p), xc: Cx array (cn 13.8p), both with bot held at 1.5 V (the OTRA
 * virtual ground); xr: replica array (the core's cn 14.6p) with bot at vss and top at 0.5 V DC.
-* C here is seen from bot: in xr it holds the branch wells that sit on top while a branch is off.
+* Each array's switch well (nw) as in its place: on bot in xa, on top in xc and xr.
 * k levels at vdda / 0 V from sources; C and R from the current into the bot source:
 * Z = 1/I(bot), C = -1/(w Im Z), R = Re Z. Codes swept 0..31 with alter.
 vdd vdda 0 {vdd}
@@ -21,9 +21,9 @@ vkb3 kb3 0 dc {vdd}
 vkb2 kb2 0 dc {vdd}
 vkb1 kb1 0 dc {vdd}
 vkb0 kb0 0 dc {vdd}
-xa ta ba k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda 0 carray cn=14.6p
-xc tc bc k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda 0 carray cn=13.8p
-xr tr br k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda 0 carray cn=14.6p
+xa ta ba ba k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda 0 carray cn=14.6p
+xc tc bc tc k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda 0 carray cn=13.8p
+xr tr br tr k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda 0 carray cn=14.6p
 .control
 op
 let vd = v(vdda)

@@ -42,12 +42,12 @@ rp sp inp 10k
 rn sn inn 9.8k
 vk0 klo 0 0
 vkb0 khi 0 {vdd}
-xap inp 0 klo klo klo klo klo khi khi khi khi khi vdda 0 carray cn=14.6p
-xan inn 0 klo klo klo klo klo khi khi khi khi khi vdda 0 carray cn=14.6p
+xap inp 0 inp klo klo klo klo klo khi khi khi khi khi vdda 0 carray cn=14.6p
+xan inn 0 inn klo klo klo klo klo khi khi khi khi khi vdda 0 carray cn=14.6p
 rp31 sp inp31 10k
 rn31 sn inn31 9.8k
-xap31 inp31 0 khi khi khi khi khi klo klo klo klo klo vdda 0 carray cn=14.6p
-xan31 inn31 0 khi khi khi khi khi klo klo klo klo klo vdda 0 carray cn=14.6p
+xap31 inp31 0 inp31 khi khi khi khi khi klo klo klo klo klo vdda 0 carray cn=14.6p
+xan31 inn31 0 inn31 khi khi khi khi khi klo klo klo klo klo vdda 0 carray cn=14.6p
 xc31 inp31 inn31 clk q31 vddac vdddc 0 comparator
 xqb31 qbuf31 q31 vddd 0 sg13g2_buf_1
 * clock chain: pulse -> stdcell buffer (vddd) -> lvlshift -> comparator clk
