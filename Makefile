@@ -10,6 +10,8 @@
 #   make blocks     the block decks under benches/blocks at tt
 #   make ripple-phases  cal_ripple at every corner (long; its results gate nothing)
 #   make signoff    signoff run on each configuration in signoff/
+#   make layout     the drawn core: layout/core.tcl in Magic -> build/layout/core.gds (never committed)
+#   make core-png   doc/core_layout.png from that GDS (KLayout batch mode)
 #   make clean
 # Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
@@ -22,7 +24,7 @@ BENCH_FLAGS ?=
 BENCHES := ac loop psrr thd power noise cal_ripple
 PYTHON ?= python3
 
-.PHONY: all cal test unit two-codes blocks signoff clean $(BENCHES) ripple-phases
+.PHONY: all cal test unit two-codes blocks signoff clean $(BENCHES) ripple-phases layout core-png
 
 all: cosim
 
@@ -53,6 +55,21 @@ blocks:
 
 signoff: cosim
 	for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) $(SIGNOFF) run $$c ;; esac; done
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/gdsfix.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	grep -q '^wrote ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/gdsfix.py build/layout/core.gds
+
+core-png: build/layout/core.gds
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/core.gds doc/core_layout.png
 
 clean:
 	rm -rf build

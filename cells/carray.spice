@@ -114,14 +114,4 @@ xc0_1 top n0 cap_cmim w={sg} l={sg}
 * 1 finger of 1.5 um (the kit's hv minimum length 0.45 um everywhere: least gate charge per ohm)
 xmn0 n0 k0 bot vss sg13_hv_nmos w={wf} l=0.45u ng=1
 xmp0 n0 kb0 bot bot sg13_hv_pmos w={wf} l=0.45u ng=1
-* ---- estimated wire loads: each branch node about 5 fF of routing to substrate, top and bot
-* buses 20 fF each (estimate for a 69-cell array, 16 um pitch)
-xwf nf vss cparasitic c=5f
-xw4 n4 vss cparasitic c=5f
-xw3 n3 vss cparasitic c=5f
-xw2 n2 vss cparasitic c=5f
-xw1 n1 vss cparasitic c=5f
-xw0 n0 vss cparasitic c=5f
-xwt top vss cparasitic c=20f
-xwb bot vss cparasitic c=20f
 .ends carray

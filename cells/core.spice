@@ -98,7 +98,19 @@ xbb js1 bpo bpo ib2 vdda vss outbuf
 xrla lp rl_a vss rppd w=2u l=48.5u
 xrlb rl_a rl_b vss rppd w=2u l=48.5u
 xrlc rl_b lpa vss rppd w=2u l=48.5u
-xcla lpa vss cap_cmim w={sqrt(clp/1.5e-3)} l={sqrt(clp/1.5e-3)}
+* clp as 12 unit cells of clp/12 (17.64 um squares): the kit's MIM generator stops at 30 um a side
+xcla1 lpa vss cap_cmim w={sqrt(clp/1.5e-3/12)} l={sqrt(clp/1.5e-3/12)}
+xcla2 lpa vss cap_cmim w={sqrt(clp/1.5e-3/12)} l={sqrt(clp/1.5e-3/12)}
+xcla3 lpa vss cap_cmim w={sqrt(clp/1.5e-3/12)} l={sqrt(clp/1.5e-3/12)}
+xcla4 lpa vss cap_cmim w={sqrt(clp/1.5e-3/12)} l={sqrt(clp/1.5e-3/12)}
+xcla5 lpa vss cap_cmim w={sqrt(clp/1.5e-3/12)} l={sqrt(clp/1.5e-3/12)}
+xcla6 lpa vss cap_cmim w={sqrt(clp/1.5e-3/12)} l={sqrt(clp/1.5e-3/12)}
+xcla7 lpa vss cap_cmim w={sqrt(clp/1.5e-3/12)} l={sqrt(clp/1.5e-3/12)}
+xcla8 lpa vss cap_cmim w={sqrt(clp/1.5e-3/12)} l={sqrt(clp/1.5e-3/12)}
+xcla9 lpa vss cap_cmim w={sqrt(clp/1.5e-3/12)} l={sqrt(clp/1.5e-3/12)}
+xcla10 lpa vss cap_cmim w={sqrt(clp/1.5e-3/12)} l={sqrt(clp/1.5e-3/12)}
+xcla11 lpa vss cap_cmim w={sqrt(clp/1.5e-3/12)} l={sqrt(clp/1.5e-3/12)}
+xcla12 lpa vss cap_cmim w={sqrt(clp/1.5e-3/12)} l={sqrt(clp/1.5e-3/12)}
 * ladder section 2: 9 unit resistors into clp/3
 xrl1 lpa rl_1 vss rppd w=2u l=48.5u
 xrl2 rl_1 rl_2 vss rppd w=2u l=48.5u
@@ -109,20 +121,10 @@ xrl6 rl_5 rl_6 vss rppd w=2u l=48.5u
 xrl7 rl_6 rl_7 vss rppd w=2u l=48.5u
 xrl8 rl_7 rl_8 vss rppd w=2u l=48.5u
 xrl9 rl_8 lpf vss rppd w=2u l=48.5u
-xclb lpf vss cap_cmim w={sqrt(clp/4.5e-3)} l={sqrt(clp/4.5e-3)}
+* clp/3 as 4 of the same unit cells
+xclb1 lpf vss cap_cmim w={sqrt(clp/1.5e-3/12)} l={sqrt(clp/1.5e-3/12)}
+xclb2 lpf vss cap_cmim w={sqrt(clp/1.5e-3/12)} l={sqrt(clp/1.5e-3/12)}
+xclb3 lpf vss cap_cmim w={sqrt(clp/1.5e-3/12)} l={sqrt(clp/1.5e-3/12)}
+xclb4 lpf vss cap_cmim w={sqrt(clp/1.5e-3/12)} l={sqrt(clp/1.5e-3/12)}
 xbl lpf lpo lpo ib1 vdda vss outbuf
-xwlo lpo vss cparasitic c=30f
-xwbo bpo vss cparasitic c=30f
-* --- estimated wire loads (schematic only; the drawn core replaces them): 30 fF on each OTRA output
-*     (about 300 um of route to four branches), 15 fF on each virtual ground and Rs junction
-xwlp lp vss cparasitic c=30f
-xwbp bp vss cparasitic c=30f
-xwhp hp vss cparasitic c=30f
-xwp1 p1 vss cparasitic c=15f
-xwn1 n1 vss cparasitic c=15f
-xwn2 n2 vss cparasitic c=15f
-xwp3 p3 vss cparasitic c=15f
-xwn3 n3 vss cparasitic c=15f
-xwj1 js1 vss cparasitic c=15f
-xwj2 js2 vss cparasitic c=15f
 .ends core
