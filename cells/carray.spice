@@ -1,18 +1,28 @@
 * carray: 5-bit binary cap_cmim trim array with switches on the virtual-ground side.
 * .subckt carray top bot k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss cn=17.5p
 *   top     array top plate (cap_cmim PLUS) of every unit cell
-*   bot     virtual-ground side (in the core an OTRA input at vmid ~1.5 V; in the replica vss)
+*   bot     switch side (in the core an OTRA input at vmid ~1.5 V or OTRA1's Miller node; in the
+*           replica vss)
 *   k<i>    vdda-level bit i, high = branch of 2^i units connected; kb<i> its complement
 *   cn      nominal capacitance; Cu = 0.6 cn/31, C(code) = (38 + code) Cu, 0.735 cn .. 1.335 cn
 * Each branch has one CMOS transmission gate (NMOS gate k, PMOS gate kb) between the cells' MINUS
-* plates and bot; the fixed 38 units get an always-on gate of the same kind. Switch width is one
-* 1.5 um finger per unit cell, so Ron*C is the same in every branch and the array is one capacitor
-* with one series resistance, Ron(code) = tau_sw / C(code).
-* PMOS bulk goes to bot, not vdda: with bot at 1.5 V a vdda bulk costs 20% more Ron (ron scratch op,
-* tt: 241 vs 285 ohm for 10u/10u) and puts the p+ junctions of the signal path on vdda, a supply
-* path into the OTRA input. The cost is one n-well per gate on the virtual-ground node (well to
-* substrate capacitance on an OTRA input, small signal only). In the replica bot = vss: the PMOS
-* is then off (Vsg = 0) and the NMOS alone conducts with Vgs = vdda, about 3x the core's overdrive.
+* plates (the branch node) and bot; the fixed 38 units get an always-on gate of the same kind. Switch
+* width is one 1.5 um finger per unit cell, so Ron*C is the same in every branch and the array is one
+* capacitor with one series resistance, Ron(code) = tau_sw / C(code).
+* Off branches: an NMOS from the branch node to top, on with kb, shorts the off units' plates: they
+* hold no charge and load neither top nor bot, and the branch node has a defined level (top) instead
+* of floating on its units and the switches' junctions.
+* PMOS bulk: each gate's PMOS sits in its own n-well tied to its branch node (the fixed part's to nf).
+* Not vdda: with the switch at 1.5 V a vdda bulk costs 20% more Ron (tt: 241 vs 285 ohm for 10u/10u)
+* and puts the p+ junctions of the signal path on vdda, a supply path into the OTRA input. Not bot:
+* an off branch's node sits at top, and in Cx (top = OTRA1's output at 1.5 V, bot = its Miller node
+* at about 0.95 V) a well on bot forward-biased that p+ drain: 1.5 nA at tt, 188 nA at ss_hot with
+* top 1.5 V, and 131 uA at tt with top 2.0 V (op runs, Cx array at code 0, schematic). With the well
+* on the branch node every junction is at zero or reverse bias when the branch is on, and when it is
+* off the only p+ off its well's level is the source on bot: reverse in Cx and the replica, at most
+* the signal at the Rs junction (about 0.4 V peak at a 200 mV input) in C1 and C2.
+* Each well's capacitance to the substrate is modelled on its node (below): on bot while the branch
+* is on, on top while it is off.
 * Every unit cell is its own instance (its own mismatch draw, one cell in the common centroid).
 .subckt carray top bot k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss cn=17.5p
 * unit cell side from Cu = 1.5 fF/um2 * s^2 + 40 aF/um * 4 s (the kit's nominal cmim_core area and
@@ -62,7 +72,7 @@ xcf37 top nf cap_cmim w={sg} l={sg}
 xcf38 top nf cap_cmim w={sg} l={sg}
 * 38 fingers of 1.5 um: Ron 42 ohm at tt for the fixed part alone (carray_cap deck, code 0)
 xmnf nf vdda bot vss sg13_hv_nmos w={38*wf} l=0.45u ng=38
-xmpf nf vss bot bot sg13_hv_pmos w={38*wf} l=0.45u ng=38
+xmpf nf vss bot nf sg13_hv_pmos w={38*wf} l=0.45u ng=38
 * ---- bit 4: 16 units
 xc4_1 top n4 cap_cmim w={sg} l={sg}
 xc4_2 top n4 cap_cmim w={sg} l={sg}
@@ -80,9 +90,11 @@ xc4_13 top n4 cap_cmim w={sg} l={sg}
 xc4_14 top n4 cap_cmim w={sg} l={sg}
 xc4_15 top n4 cap_cmim w={sg} l={sg}
 xc4_16 top n4 cap_cmim w={sg} l={sg}
-* 16 fingers: same Ron*C as every branch
+* 16 fingers: same Ron*C as every branch; xms<i>: the off-state short (1u/0.45u in every branch: it
+* carries no current once the branch node has followed top, only the node's few fF of junctions)
 xmn4 n4 k4 bot vss sg13_hv_nmos w={16*wf} l=0.45u ng=16
-xmp4 n4 kb4 bot bot sg13_hv_pmos w={16*wf} l=0.45u ng=16
+xmp4 n4 kb4 bot n4 sg13_hv_pmos w={16*wf} l=0.45u ng=16
+xms4 n4 kb4 top vss sg13_hv_nmos w=1u l=0.45u
 * ---- bit 3: 8 units
 xc3_1 top n3 cap_cmim w={sg} l={sg}
 xc3_2 top n3 cap_cmim w={sg} l={sg}
@@ -94,7 +106,8 @@ xc3_7 top n3 cap_cmim w={sg} l={sg}
 xc3_8 top n3 cap_cmim w={sg} l={sg}
 * 8 fingers
 xmn3 n3 k3 bot vss sg13_hv_nmos w={8*wf} l=0.45u ng=8
-xmp3 n3 kb3 bot bot sg13_hv_pmos w={8*wf} l=0.45u ng=8
+xmp3 n3 kb3 bot n3 sg13_hv_pmos w={8*wf} l=0.45u ng=8
+xms3 n3 kb3 top vss sg13_hv_nmos w=1u l=0.45u
 * ---- bit 2: 4 units
 xc2_1 top n2 cap_cmim w={sg} l={sg}
 xc2_2 top n2 cap_cmim w={sg} l={sg}
@@ -102,16 +115,19 @@ xc2_3 top n2 cap_cmim w={sg} l={sg}
 xc2_4 top n2 cap_cmim w={sg} l={sg}
 * 4 fingers
 xmn2 n2 k2 bot vss sg13_hv_nmos w={4*wf} l=0.45u ng=4
-xmp2 n2 kb2 bot bot sg13_hv_pmos w={4*wf} l=0.45u ng=4
+xmp2 n2 kb2 bot n2 sg13_hv_pmos w={4*wf} l=0.45u ng=4
+xms2 n2 kb2 top vss sg13_hv_nmos w=1u l=0.45u
 * ---- bit 1: 2 units
 xc1_1 top n1 cap_cmim w={sg} l={sg}
 xc1_2 top n1 cap_cmim w={sg} l={sg}
 * 2 fingers
 xmn1 n1 k1 bot vss sg13_hv_nmos w={2*wf} l=0.45u ng=2
-xmp1 n1 kb1 bot bot sg13_hv_pmos w={2*wf} l=0.45u ng=2
+xmp1 n1 kb1 bot n1 sg13_hv_pmos w={2*wf} l=0.45u ng=2
+xms1 n1 kb1 top vss sg13_hv_nmos w=1u l=0.45u
 * ---- bit 0: 1 unit
 xc0_1 top n0 cap_cmim w={sg} l={sg}
 * 1 finger of 1.5 um (the kit's hv minimum length 0.45 um everywhere: least gate charge per ohm)
 xmn0 n0 k0 bot vss sg13_hv_nmos w={wf} l=0.45u ng=1
-xmp0 n0 kb0 bot bot sg13_hv_pmos w={wf} l=0.45u ng=1
+xmp0 n0 kb0 bot n0 sg13_hv_pmos w={wf} l=0.45u ng=1
+xms0 n0 kb0 top vss sg13_hv_nmos w=1u l=0.45u
 .ends carray

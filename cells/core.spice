@@ -36,7 +36,7 @@
 *   k = code bits (vdda level, from lvlshift), kb = their complements; clp = the capacitor of the
 *   RC pole ahead of the LP follower.
 .subckt core in lpo bpo hp vmid k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 ib1 ib2 ib3 vcasn vcasp vdda vss
-+ lrs=45.0u lr5a=37u cxn=13.8p cc=0.5p cn=14.6p clp=5.6p
++ lrs=45.0u lr5a=22u cxn=13.8p cc=0.5p cn=14.6p clp=5.6p
 * --- the three OTRAs (o of OTRA1 is LP, of OTRA2 BP, of OTRA3 HP)
 xo1 p1 n1 lp vmid ib1 vcasn vcasp vdda vss z1 otra cc={cc}
 xo2 p2 n2 bp vmid ib2 vcasn vcasp vdda vss z2 otra cc={cc}

@@ -1,85 +1,104 @@
-* otra: operational transresistance amplifier, o - vmid = Rm (Ip - In), Ip and In the currents
-* flowing into the low-impedance inputs p and n, both held at vmid.
-* .subckt otra p n o vmid ib vcasn vcasp vdda vss z cc=1p
-*   ib     10 uA pushed in by the bias block (the OTRA's only current reference)
-*   vcasn  NMOS cascode gate (about 1.25 V), vcasp PMOS cascode gate (about vdda - 1.5 V)
-*   z      the high-impedance (Miller) node, brought out so that a compensation capacitor that must
-*          follow the trim code (the summer's Cx array in the core) can sit between o and z
-*   cc     the internal Miller capacitor
-*
-* Input: each input is a flipped voltage follower (FVF). M1 (NMOS follower, gate vb) holds the input
-* at vb - Vgs1 with a fixed 50 uA; M2 (PMOS, gate on the FVF's high-impedance node a) takes whatever
-* else the node needs, so a current Iin flowing in leaves M2 with 50 uA - Iin. The local loop makes
-* the input resistance 1/(gm1 gm2 ro_a), a few ohms at low frequency. M3 copies M2's current.
-* vb comes from a quarter-size replica FVF with no input current, whose input node an OTA holds at
-* vmid: both real inputs then sit at vmid to within the Vgs mismatch of M1 and M2 (a few mV), and
-* never at a threshold-set level. No input is tied to a source.
-* Difference: M3p pushes 50 uA - Ip into z; M3n's copy 50 uA - In is turned round by a cascode NMOS
-* mirror and pulled from z: the net current into z is In - Ip. z is a cascoded high-impedance node
-* (R0 in the megaohms).
-* Gain stage: z drives the NMOS common-source stage mo (120 uA), Miller-compensated from o to z by
-* cc through the nulling resistor rz. A rise of In pulls o down: o = Rm (Ip - In).
-* The output is class A: a PMOS source of 120 uA against an NMOS stage that can sink several times
-* that, enough for +-0.5 V into 6 kohm (83 uA); a push-pull output is not in this first cut.
-* Lengths: current sources 2 um (output resistance, matching); signal devices 1 um; cascodes and
-* the output NMOS 0.5 um (speed). Device data from a scratch dc sweep at tt: sg13_hv_nmos 10u/1u
-* gives 83 uA at Vgs 1.0 V (Vth about 0.65 V); PMOS about a third of that.
+* otra: operational transresistance amplifier, o - vmid = Rm (Ip - In), inputs p, n held at vmid.
+* .subckt otra p n o vmid ib vcasn vcasp vdda vss z cc=0.5p
+*   p, n   low-impedance inputs; Ip, In the currents flowing in. Both sit at vmid (no input is tied
+*          to a source)
+*   ib     10 uA pushed in by the bias block into the 4u/2u NMOS diode xmbn (the cell's only current
+*          reference; the output followers in the core share this diode as their bias gate)
+*   vcasn  NMOS cascode gate, vcasp PMOS cascode gate, from the bias block
+*   z      the high-impedance (Miller) node: the NMOS output gate, brought out so that a capacitor
+*          that must follow the trim code (the summer's Cx array) can sit between o and z
+*   cc     the internal Miller capacitor (o to z through the nulling resistor xrz)
+* Input: current-differencing stage of cross-coupled PMOS mirrors. xq1 (diode, source p) and xq3
+* (gate g1, source n) form one mirror, xq2 (diode, source n) and xq4 (gate g2, source p) the other;
+* the diodes carry a fixed 40 uA each, so g1 = p - Vsg and g2 = n - Vsg, and xq3/xq4 carry 40 uA +-
+* gm (vn - vp): between p and n the quad is a floating 1/gm, and both inputs sit at equal potential.
+* The common mode is held at vmid by a loop: the DDA xpa..xlb compares p and n with vmid and sets the
+* 80 uA sources xtp/xtn that feed p and n, so (Ip + In) leaves through those sources and vp, vn stay
+* at vmid within a few mV (never a threshold-set level). The quad's wells sit on their own sources (p
+* and n): no body effect, Vsg about 1 V, so g1, g2 sit near 0.5 V over the 40 uA NMOS sinks.
+* Difference at z: xq3 pushes 40 uA + (In - Ip)/2 into z, xq4's current 40 uA + (Ip - In)/2 is turned
+* round by the cascoded NMOS mirror xmnd/xmnm and pulled from z: the net is In - Ip.
+* Output: class-AB common-source pair xmon (NMOS, gate z) and xmop (PMOS, gate zp), driven from z
+* through the floating pair xmabn/xmabp (Monticelli), 40 uA fed into zp by xiab and taken from z by
+* xsab. Translinear loops set the quiescent current: vabn = Vgs(xd1) + Vgs(xd2) from vss, vabp =
+* vdda - Vsg(xd3) - Vsg(xd4) from vdda, so the PMOS side's control tracks vdda. One inverting stage
+* from z to o: Cx from o to z stays a Miller capacitor (design review C4).
+* Lengths: current sources 2 um (output resistance, matching); quad and CM pairs 1 um; cascodes and
+* output devices 0.5 um (speed).
 .subckt otra p n o vmid ib vcasn vcasp vdda vss z cc=0.5p
-* ---- local bias: ib (10 uA) into the NMOS diode mbn gives vbn; mbp mirrors 10 uA into the PMOS
-*      diode mpd, which gives vbp. Sources then scale by width at L = 2 um.
+* ---- local bias: ib (10 uA) into the NMOS diode xmbn gives ib's gate level; xmbp mirrors 10 uA into
+*      the PMOS diode xmpd, which gives vbp. Sources then scale by width at L = 2 um.
 xmbn ib ib vss vss sg13_hv_nmos w=4u l=2u
 xmbp vbp ib vss vss sg13_hv_nmos w=4u l=2u
 xmpd vbp vbp vdda vdda sg13_hv_pmos w=8u l=2u
-* ---- input p: FVF. Headroom: M1's drain (node a) sits at vdda - Vsg(M2) and its source at vmid, so
-*      at vdda = 3.0 V only about 0.5 V is left for M1's Vds. M1 40u/1u (four 10 um fingers) keeps its
-*      overdrive low, M2 and M3 80u/1u PMOS (eight fingers) keep Vsg low; with 10u/40u they left M1
-*      in triode at ss_hot and ss_cold (supply rejection 13-22 dB, docs/failures.md).
-xm1p ap vb p vss sg13_hv_nmos w=40u l=1u ng=4
-xm2p p ap vdda vdda sg13_hv_pmos w=80u l=1u ng=8
-xibp ap vbp vdda vdda sg13_hv_pmos w=40u l=2u ng=4
-* sink of 100 uA: M1's 50 uA plus M2's quiescent 50 uA; ten times the bias diode
-xskp p ib vss vss sg13_hv_nmos w=40u l=2u ng=4
-* compensation of the FVF loop: its dominant pole on node a, 0.5 pF to vdda (keeps M2's Vsg quiet)
-xcap vdda ap cap_cmim w=18.25u l=18.25u
-* ---- input n: the same cell
-xm1n an vb n vss sg13_hv_nmos w=40u l=1u ng=4
-xm2n n an vdda vdda sg13_hv_pmos w=80u l=1u ng=8
-xibn an vbp vdda vdda sg13_hv_pmos w=40u l=2u ng=4
-xskn n ib vss vss sg13_hv_nmos w=40u l=2u ng=4
-xcan vdda an cap_cmim w=18.25u l=18.25u
-
-
-* ---- copies and the difference at z
-xm3p c3p ap vdda vdda sg13_hv_pmos w=80u l=1u ng=8
-xm3pc z vcasp c3p vdda sg13_hv_pmos w=40u l=0.5u ng=4
-xm3n c3n an vdda vdda sg13_hv_pmos w=80u l=1u ng=8
-xm3nc d vcasp c3n vdda sg13_hv_pmos w=40u l=0.5u ng=4
-* wide-swing cascode NMOS mirror (10u/1u at 50 uA), input d, output z
-xmndc d vcasn e vss sg13_hv_nmos w=10u l=0.5u
-xmnd e d vss vss sg13_hv_nmos w=10u l=1u
+* ---- input quad, 40u/1u PMOS in four fingers (moderate inversion for gm at 40 uA), wells on sources
+xq1 g1 g1 p p sg13_hv_pmos w=40u l=1u ng=4
+xq4 d4 g2 p p sg13_hv_pmos w=40u l=1u ng=4
+xq2 g2 g2 n n sg13_hv_pmos w=40u l=1u ng=4
+xq3 z g1 n n sg13_hv_pmos w=40u l=1u ng=4
+* the diodes' 40 uA sinks (four times the bias diode); Vds = g1, g2, about 0.5 V
+xs1 g1 ib vss vss sg13_hv_nmos w=16u l=2u ng=2
+xs2 g2 ib vss vss sg13_hv_nmos w=16u l=2u ng=2
+* ---- 80 uA sources into p and n, gates from the CM loop (vgt), cascoded on vcasp: the cascode keeps
+*      vdda off the inputs (vdda -> p below -70 dB in the block deck where the bare source gave -32 dB)
+xtp tp vgt vdda vdda sg13_hv_pmos w=64u l=1u ng=8
+xtpc p vcasp tp vdda sg13_hv_pmos w=64u l=0.5u ng=8
+xtn tn vgt vdda vdda sg13_hv_pmos w=64u l=1u ng=8
+xtnc n vcasp tn vdda sg13_hv_pmos w=64u l=0.5u ng=8
+* ---- CM loop: differential difference pair, NMOS pairs (p, vmid) and (n, vmid), 10 uA tails; p and n
+*      on the PMOS diode side (p up -> gd down -> vgt up -> less current into p). NMOS input: its PMOS
+*      load sits at the same Vsg as xtp, so no device of the loop runs out of Vds (a PMOS-input DDA
+*      left its output pair in triode and the loop dead)
+xta ta ib vss vss sg13_hv_nmos w=8u l=2u
+xtb tb ib vss vss sg13_hv_nmos w=8u l=2u
+xpa gd p ta vss sg13_hv_nmos w=10u l=1u
+xpb gd n tb vss sg13_hv_nmos w=10u l=1u
+xra vgt vmid ta vss sg13_hv_nmos w=10u l=1u
+xrb vgt vmid tb vss sg13_hv_nmos w=10u l=1u
+xla gd gd vdda vdda sg13_hv_pmos w=8u l=1u
+xlb vgt gd vdda vdda sg13_hv_pmos w=8u l=1u
+* the CM loop's dominant pole: 2 pF from vgt to vdda (the sources' Vsg stays quiet), with a 5 kohm
+*   zero (xrg): 0.25 pF alone left a peak near 100 MHz in OTRA2's return ratio (gain margin 7.7 dB at
+*   ss_hot), 2 pF alone 9.6 dB at ff_cold; loop bench
+* 2 pF as four 18.25 um unit cells (the kit's MIM generator stops at 30 um a side), 36.5 um square in all
+xcg1 vdda cg cap_cmim w=18.25u l=18.25u
+xcg2 vdda cg cap_cmim w=18.25u l=18.25u
+xcg3 vdda cg cap_cmim w=18.25u l=18.25u
+xcg4 vdda cg cap_cmim w=18.25u l=18.25u
+xrg cg vgt vss rppd w=2u l=38u
+* ---- wide-swing cascode NMOS mirror (10u/1u at 40 uA), input d4 (xq4's drain), output z
+xmndc d4 vcasn e vss sg13_hv_nmos w=10u l=0.5u
+xmnd e d4 vss vss sg13_hv_nmos w=10u l=1u
 xmnmc z vcasn f vss sg13_hv_nmos w=10u l=0.5u
-xmnm f d vss vss sg13_hv_nmos w=10u l=1u
-* ---- gain stage: NMOS CS (20u/0.5u, 120 uA at Vgs about 0.85 V), PMOS source 12x the diode
-xmon o z vss vss sg13_hv_nmos w=20u l=0.5u ng=2
-xmop o vbp vdda vdda sg13_hv_pmos w=96u l=2u ng=8
-* Miller capacitor cc (0.5 pF: 18.3 um square at 1.5 fF/um2) and nulling resistor about 2 kohm (1/gm
-* of mon). With a feedback resistor R the closed OTRA has a pole at 1/(2 pi R cc): 17 MHz for 18.9 k
+xmnm f d4 vss vss sg13_hv_nmos w=10u l=1u
+* ---- class-AB bias current through the floating pair: 40 uA into zp (xiab) and 40 uA out of z
+*      (xsab), both cascoded; xsab's gate is a cascoded NMOS diode fed by a 10 uA copy of the same
+*      PMOS reference as xiab, so the two match by construction (a sink mirrored from ib instead left
+*      2.7 uA in z and 58 mV at o)
+xiab iab vbp vdda vdda sg13_hv_pmos w=32u l=2u ng=4
+xiabc zp vcasp iab vdda sg13_hv_pmos w=40u l=0.5u ng=4
+xpab pab vbp vdda vdda sg13_hv_pmos w=8u l=2u
+xpabc dab vcasp pab vdda sg13_hv_pmos w=10u l=0.5u
+xdabc dab vcasn sabr vss sg13_hv_nmos w=2.5u l=0.5u
+xdab sabr dab vss vss sg13_hv_nmos w=4u l=2u
+xsab sab dab vss vss sg13_hv_nmos w=16u l=2u ng=4
+xsabc z vcasn sab vss sg13_hv_nmos w=10u l=0.5u
+* ---- output pair: NMOS 20u/0.5u (5 fingers of 4u), PMOS 60u/0.5u (5 fingers of 12u); quiescent
+*      60-70 uA each, several times that either way for +-0.5 V into 6 kohm plus the feedback branches
+xmon o z vss vss sg13_hv_nmos w=20u l=0.5u ng=5
+xmop o zp vdda vdda sg13_hv_pmos w=60u l=0.5u ng=5
+* floating pair, 20 uA each at rest
+xmabn zp vabn z vss sg13_hv_nmos w=8u l=0.5u ng=2
+xmabp z vabp zp vdda sg13_hv_pmos w=16u l=0.5u ng=2
+* translinear stacks at 10 uA: xd1 = one finger of xmon, xd2 half of xmabn; xd3 = one finger of xmop,
+* xd4 half of xmabp. The PMOS stack hangs from vdda, so the PMOS gate level tracks the rail
+xd1 vd1 vd1 vss vss sg13_hv_nmos w=4u l=0.5u
+xd2 vabn vabn vd1 vss sg13_hv_nmos w=4u l=0.5u
+xsn vabn vbp vdda vdda sg13_hv_pmos w=8u l=2u
+xd3 vd3 vd3 vdda vdda sg13_hv_pmos w=12u l=0.5u
+xd4 vabp vabp vd3 vdda sg13_hv_pmos w=8u l=0.5u
+xsp vabp ib vss vss sg13_hv_nmos w=4u l=2u
+* ---- Miller capacitor cc (0.5 pF: 18.3 um square at 1.5 fF/um2) and nulling resistor about 2 kohm
 xcc o oc cap_cmim w={sqrt(cc/1.5e-3)} l={sqrt(cc/1.5e-3)}
 xrz oc z vss rppd w=2u l=15u
-* ---- replica FVF at a quarter of the size (12.5 uA): one finger of each real device, so that
-*      finger geometry matches; input xr, no input current
-xm1r ar vb xr vss sg13_hv_nmos w=10u l=1u
-xm2r xr ar vdda vdda sg13_hv_pmos w=20u l=1u ng=2
-xibr ar vbp vdda vdda sg13_hv_pmos w=10u l=2u
-xskr xr ib vss vss sg13_hv_nmos w=10u l=2u
-xcar vdda ar cap_cmim w=8.15u l=8.15u
-* ---- OTA that holds xr at vmid by moving vb: NMOS pair 10u/1u, PMOS mirror, tail 10 uA.
-*      vmid on the diode side (non-inverting), xr on the output side: xr low -> vb up -> xr up.
-xmta tl ib vss vss sg13_hv_nmos w=4u l=2u
-xmia ga vmid tl vss sg13_hv_nmos w=10u l=1u
-xmib vb xr tl vss sg13_hv_nmos w=10u l=1u
-xmla ga ga vdda vdda sg13_hv_pmos w=8u l=2u
-xmlb vb ga vdda vdda sg13_hv_pmos w=8u l=2u
-* vb's dominant pole: 1 pF to vss
-xcvb vb vss cap_cmim w=25.8u l=25.8u
 .ends otra
