@@ -285,10 +285,13 @@ set WIDE {vdda vss}
 proc tw {n} { expr {$n in $::WIDE ? 0.6 : 0.15} }
 proc tp {n} { expr {$n in $::WIDE ? 2.0 : 0.8} }
 
-# rows: list of {name items}; an item {cell w h pins ?draw?}, or {gap W}
+# rows: list of {name items}; an item {cell w h pins ?draw?}, or {gap W}.
+# Channel c lies below row c and holds one Metal3 track for each net of the up pins of row c-1
+# and the down pins of row c. Up pins rise on Metal2; down pins drop on Metal4 (a device pin is
+# lifted through a Via2 and a Via3 where it sits), so the straps from above and below never
+# meet. Tracks whose spans do not overlap share a lane.
 proc build {rows x0 y0 ports} {
   set nr [llength $rows]
-  # the pins of each row, relative to the row's lower left corner
   for {set r 0} {$r < $nr} {incr r} {
     set x 0; set h 0; set pins($r) {}; set put($r) {}
     foreach it [lindex $rows $r 1] {
@@ -300,39 +303,71 @@ proc build {rows x0 y0 ports} {
       set h [expr {max($h,$hh)}]
     }
     set hgt($r) $h
+    set wid($r) $x
   }
-  # channel c lies below row c: the up pins of row c-1 and the down pins of row c. The two
-  # halves share tracks when the straps cannot meet (Metal2 from below, Metal4 from above).
+  # the channel of each pin, and the nets that need a trunk (found in more than one channel)
+  for {set r 0} {$r < $nr} {incr r} {
+    foreach p $pins($r) {
+      set c [expr {[lindex $p 2] eq "up" ? $r+1 : $r}]
+      lappend xs($c,[lindex $p 4]) [lindex $p 0]
+      dict lappend chans([lindex $p 4]) $c 1
+    }
+  }
+  # two spines, one at each side: a net's trunk goes to the side nearer the middle of its pins
+  set wrow 0
+  for {set r 0} {$r < $nr} {incr r} { set wrow [expr {max($wrow, $wid($r))}] }
+  set trunks {}; set left {}; set right {}
+  foreach n [lsort [array names chans]] {
+    if {[dict size $chans($n)] < 2} continue
+    lappend trunks $n
+    set all {}
+    foreach k [array names xs "*,$n"] { set all [concat $all $xs($k)] }
+    set mid [expr {([tcl::mathfunc::min {*}$all] + [tcl::mathfunc::max {*}$all]) / 2.0}]
+    if {$mid < $wrow / 2.0} { lappend left $n } else { lappend right $n }
+  }
+  set xt $x0
+  foreach n $left { set xt [expr {$xt + [tp $n]/2}]; set tx($n) $xt; set xt [expr {$xt + [tp $n]/2}] }
+  set xr [expr {$xt + 3.0}]
+  set xt [expr {$xr + $wrow + 3.0}]
+  foreach n $right { set xt [expr {$xt + [tp $n]/2}]; set tx($n) $xt; set xt [expr {$xt + [tp $n]/2}] }
+  # lanes: left-edge packing of the tracks' spans in each channel, supplies in lanes of their own
   for {set c 0} {$c <= $nr} {incr c} {
-    set lo {}; set hi {}; set lolay {}; set hilay {}
-    if {$c > 0} { foreach p $pins([expr {$c-1}]) { if {[lindex $p 2] eq "up"} { lappend lo [lindex $p 4]; lappend lolay [lindex $p 3] } } }
-    if {$c < $nr} { foreach p $pins($c) { if {[lindex $p 2] eq "down"} { lappend hi [lindex $p 4]; lappend hilay [lindex $p 3] } } }
-    set merged [expr {[lsearch -not -glob $lolay m2*] < 0 && [lsearch -not -exact $hilay m4] < 0}]
-    set lo [lsort -unique $lo]; set hi [lsort -unique $hi]
-    if {$merged} { set lo [lsort -unique [concat $lo $hi]]; set hi {} }
-    set ch($c,lo) $lo; set ch($c,hi) $hi; set ch($c,merged) $merged
-    set hl 1.0; foreach n $lo { set hl [expr {$hl + [tp $n]}] }
-    set hh 1.0; foreach n $hi { set hh [expr {$hh + [tp $n]}] }
-    set ch($c,h) [expr {$hl + $hh + 0.6}]
-    set ch($c,hl) $hl
+    set spans {}
+    foreach k [array names xs "$c,*"] {
+      set n [lindex [split $k ,] 1]
+      set xa [expr {$xr + [tcl::mathfunc::min {*}$xs($k)] - 0.3}]
+      set xb [expr {$xr + [tcl::mathfunc::max {*}$xs($k)] + 0.3}]
+      if {[info exists tx($n)]} {
+        set xa [expr {min($xa, $tx($n) - [tw $n])}]; set xb [expr {max($xb, $tx($n) + [tw $n])}]
+      }
+      set span($c,$n) [list $xa $xb]
+      lappend spans [list $xa $xb $n]
+    }
+    set lanes {}
+    foreach sp [lsort -real -index 0 $spans] {
+      lassign $sp xa xb n
+      set wide [expr {$n in $::WIDE}]
+      set l 0
+      foreach ln $lanes {
+        lassign $ln end lw
+        if {$lw == $wide && $end + 0.8 < $xa} break
+        incr l
+      }
+      if {$l == [llength $lanes]} { lappend lanes [list $xb $wide] } else { lset lanes $l [list $xb $wide] }
+      set lane($c,$n) $l
+    }
+    set y 1.0; set k 0
+    foreach ln $lanes { set p [expr {[lindex $ln 1] ? 2.0 : 0.8}]; set ly($c,$k) [expr {$y + $p/2}]; set y [expr {$y + $p}]; incr k }
+    set ch($c) [expr {$y + 1.0}]
   }
-  # row heights and track heights
+  # rows and channels from the bottom up
   set y $y0
   for {set c 0} {$c <= $nr} {incr c} {
-    set t [expr {$y + 1.0}]
-    foreach n $ch($c,lo) { set t [expr {$t + [tp $n]/2}]; set ty($c,lo,$n) $t; set t [expr {$t + [tp $n]/2}] }
-    set t [expr {$y + $ch($c,h) - 1.0}]
-    foreach n $ch($c,hi) { set t [expr {$t - [tp $n]/2}]; set ty($c,hi,$n) $t; set t [expr {$t - [tp $n]/2}] }
-    set y [expr {$y + $ch($c,h)}]
+    set cy($c) $y
+    set y [expr {$y + $ch($c)}]
     if {$c < $nr} { set ry($c) $y; set y [expr {$y + $hgt($c)}] }
   }
-  # the spine: one trunk for each net found in more than one channel half
-  foreach k [array names ty] { lassign [split $k ,] c half n; lappend seen($n) $ty($k) }
-  set xs $x0; set trunks {}
-  foreach n [lsort [array names seen]] {
-    if {[llength $seen($n)] > 1} { set xs [expr {$xs + [tp $n]/2}]; set tx($n) $xs; set xs [expr {$xs + [tp $n]/2}]; lappend trunks $n }
-  }
-  set xr [expr {$xs + 3.0}]
+  foreach k [array names lane] { lassign [split $k ,] c n; set ty($k) [expr {$cy($c) + $ly($c,$lane($k))}] }
   # devices and straps
   for {set r 0} {$r < $nr} {incr r} {
     foreach p $put($r) {
@@ -343,27 +378,32 @@ proc build {rows x0 y0 ports} {
     foreach p $pins($r) {
       lassign $p dx dy dir lay n
       set px [expr {$xr + $dx}]; set py [expr {$ry($r) + $dy}]
-      if {$dir eq "up"} { set c [expr {$r+1}]; set half [expr {$ch($c,merged) ? "lo" : "lo"}] } else {
-        set c $r; set half [expr {$ch($c,merged) ? "lo" : "hi"}] }
-      set t $ty($c,$half,$n)
-      switch $lay {
-        m2   { rect metal2 [expr {$px-0.1}] $py [expr {$px+0.1}] $t; via via2 $px $t }
-        m2v1 { via via1 $px $py; rect metal2 [expr {$px-0.15}] $py [expr {$px+0.15}] $t; via via2 $px $t }
-        m4   { rect metal4 [expr {$px-0.15}] $py [expr {$px+0.15}] $t; via via3 $px $t }
+      set c [expr {$dir eq "up" ? $r+1 : $r}]
+      set t $ty($c,$n)
+      if {$lay eq "m2v1"} { via via1 $px $py }
+      if {$dir eq "up"} {
+        rect metal2 [expr {$px-0.1}] $py [expr {$px+0.1}] $t; via via2 $px $t
+      } else {
+        if {$lay ne "m4"} {
+          # the lift: Metal2 and Metal3 pads of 0.15 um2 (M2.d, M3.d) under a Via2 and a Via3
+          rect metal2 [expr {$px-0.15}] [expr {$py-0.25}] [expr {$px+0.15}] [expr {$py+0.25}]
+          rect metal3 [expr {$px-0.15}] [expr {$py-0.25}] [expr {$px+0.15}] [expr {$py+0.25}]
+          via via2 $px $py; via via3 $px $py
+        }
+        rect metal4 [expr {$px-0.15}] $py [expr {$px+0.15}] $t; via via3 $px $t
       }
-      lappend ext($c,$half,$n) $px
     }
   }
   # tracks, trunks and their vias
-  foreach k [array names ext] {
-    lassign [split $k ,] c half n
-    set xa [expr {[tcl::mathfunc::min {*}$ext($k)] - 0.3}]; set xb [expr {[tcl::mathfunc::max {*}$ext($k)] + 0.3}]
-    if {[info exists tx($n)]} { set xa [expr {min($xa, $tx($n) - [tw $n])}]; via via3 $tx($n) $ty($k) [tw $n] }
+  foreach k [array names span] {
+    lassign [split $k ,] c n
+    lassign $span($k) xa xb
     rect metal3 $xa [expr {$ty($k) - [tw $n]}] $xb [expr {$ty($k) + [tw $n]}]
+    if {[info exists tx($n)]} { via via3 $tx($n) $ty($k) [tw $n]; lappend tys($n) $ty($k) }
     if {![info exists lab($n)]} { set lab($n) [list $xa $ty($k)] }
   }
   foreach n $trunks {
-    set ys [lsort -real $seen($n)]
+    set ys [lsort -real $tys($n)]
     rect metal4 [expr {$tx($n) - [tw $n]}] [expr {[lindex $ys 0] - [tw $n]}] [expr {$tx($n) + [tw $n]}] [expr {[lindex $ys end] + [tw $n]}]
   }
   # ports, labelled on a Metal3 track of their net in this cell
@@ -375,7 +415,7 @@ proc build {rows x0 y0 ports} {
     port make $i
     incr i
   }
-  puts "trunks: [llength $trunks], spine [expr {$xs - $x0}] um wide"
+  puts "trunks: [llength $left] left, [llength $right] right"
 }
 
 # ---------------------------------------------------------------- the circuit
@@ -454,7 +494,7 @@ foreach a $arrays sw [list [switches c1 js1 p3] [switches c2 js2 n2] [switches c
   foreach it $sw { set w [expr {$w + [lindex $it 1] + 2.0}] }
   set srow [concat $srow $sw [list [list gap [expr {max(0, [lindex $a 1] - $w)}]]]]
 }
-set rows [list [list nmos $nrow] [list pmos $prow] [list res $rrow] [list caps $crow] \
+set rows [list [list nmos $nrow] [list pmos $prow] [list passive [concat $rrow $crow]] \
               [list switches $srow] [list arrays $arrays]]
 load core -silent
 box values 0 0 0 0
