@@ -9,6 +9,7 @@ core ac: the drawn core's band-pass Q at its centring code (the code whose BP ce
 *   code_centre                        that code (an AC run at each of the 32 codes finds it)
 *   f0_c0_khz q_c0 f0_c31_khz q_c31    at codes 0 and 31
 *   bp_rej_db, lp_rej_db               BP at 10 f0 below its peak; LP at 10 f0 below its DC gain
+* The operating point of each run comes from a transient from rest (optran, below).
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/bias.spice
 vdd vdda 0 {vdd}
@@ -31,6 +32,12 @@ vkb0 kb0 0 {vdd}
 xb iref ib1 ib2 ib3 vcasn vcasp bok vmid vdda 0 bias
 xc in lp bp hp vmid k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 ib1 ib2 ib3 vcasn vcasp vdda 0 core
 .control
+* Each operating point (one for each AC run) is found by a transient from rest, 60 us with the
+* supplies on (ngspice optran): Newton's iteration from zero lands, at codes that switch array
+* branches off, in a second DC state in which the off branches' well junctions conduct (lp near
+* 0.1 V, bp near 3.1 V at code 0), a state that a power-up transient at the same code does not
+* reach (scratch op and 60 us power-up runs at code 0, tt, schematic).
+optran 0 0 0 100n 60u 0
 op
 let vdv = v(vdda)
 setplot new
