@@ -7,21 +7,26 @@
 # Floorplan (bottom to top), and why:
 #   row 0  NMOS of the three OTRAs and the two followers: one p-substrate row, each device in
 #          its own substrate guard ring (latch-up ties within a few um of every N+ region)
-#   row 1  PMOS of the same: one n-well guard ring each, on vdda
-#   row 2  every rppd in one row: the 48.5 um filter units interdigitated string by string
-#          (R1 R2 R3 R4 Rin R5 and the ladder side by side, so a gradient moves all ratios
-#          alike), one dummy unit at each end of the row; the short units (Rs, R5's end piece,
-#          the nulling resistors) in rows of their own length beside them
-#   row 3  the single MIM capacitors (OTRA compensation, follower Miller caps) and the LP
-#          ladder's 16 unit cells (clp = 12 units, clp/3 = 4 units in the middle)
-#   row 4  the trim-array switches, one CMOS gate per branch, under their arrays
-#   row 5  the three trim arrays C1, C2, Cx: 69 unit cells each in a common-centroid map
+#   row 1  PMOS of the same: an n-well guard ring each, on vdda (the OTRA input quad's on
+#          their own sources)
+#   row 2  the passives. Every rppd: the 48.5 um filter units interdigitated string by string
+#          (Rin R4 R3 R5 R2 R1 and the ladder's, one unit of each in turn, so a gradient moves
+#          all ratios alike), a dummy unit at each end; the short units (Rs, R5's end piece,
+#          the CM-loop zero and nulling resistors) in rows of their own length beside them.
+#          Then the MIM capacitors: each OTRA's 2 pF (four 18.25 um cells) and Miller cc, the
+#          followers' cc, and the LP ladder's 16 unit cells (clp = 12 in two rows of 6,
+#          clp/3 = 4 beside them)
+#   row 3  the trim-array switches under their own arrays: one CMOS gate per branch, each
+#          PMOS in its own well, and the branch's off-state short
+#   row 4  the three trim arrays C1, C2, Cx: 69 unit cells each in a common-centroid map
 #          (branch units placed in point-symmetric pairs outward from the centre), a ring
 #          of shorted dummy cells round each
-# Wiring: every device pin goes straight up or down on Metal2 (Metal4 from the capacitors)
-# to a horizontal Metal3 track of its net in the channel above or below its row; a net
-# that lives in more than one channel also gets a vertical Metal4 trunk in the spine on
-# the left, with a Via3 where each of its tracks meets it. Supplies get 1.2 um tracks.
+# Wiring: every device pin goes straight up on Metal2 or down on Metal4 (lifted through a
+# Via2 and a Via3 where it sits) to a horizontal Metal3 track of its net in the channel
+# above or below its row, so the straps from the two rows of a channel never meet; tracks
+# whose spans do not overlap share a lane. A net found in more than one channel also gets a
+# vertical Metal4 trunk in a spine at the side of the core nearer its pins, with a Via3 where
+# each of its tracks meets it. Supplies get 1.2 um tracks and trunks.
 # Ports are labelled on their Metal3 tracks in this top cell.
 
 set outdir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
@@ -283,7 +288,7 @@ proc place {cell x y} {
 set NI 0
 set WIDE {vdda vss}
 proc tw {n} { expr {$n in $::WIDE ? 0.6 : 0.15} }
-proc tp {n} { expr {$n in $::WIDE ? 2.0 : 0.8} }
+proc tp {n} { expr {$n in $::WIDE ? 2.0 : 0.6} }
 
 # rows: list of {name items}; an item {cell w h pins ?draw?}, or {gap W}.
 # Channel c lies below row c and holds one Metal3 track for each net of the up pins of row c-1
@@ -357,7 +362,7 @@ proc build {rows x0 y0 ports} {
       set lane($c,$n) $l
     }
     set y 1.0; set k 0
-    foreach ln $lanes { set p [expr {[lindex $ln 1] ? 2.0 : 0.8}]; set ly($c,$k) [expr {$y + $p/2}]; set y [expr {$y + $p}]; incr k }
+    foreach ln $lanes { set p [expr {[lindex $ln 1] ? 2.0 : 0.6}]; set ly($c,$k) [expr {$y + $p/2}]; set y [expr {$y + $p}]; incr k }
     set ch($c) [expr {$y + 1.0}]
   }
   # rows and channels from the bottom up
@@ -485,7 +490,7 @@ set rrow [list [res 48.5 $units] [res 45 {{vss vss} {lp js2} {bp js1} {vss vss}}
 # the LP ladder's capacitors: clp = 12 units and clp/3 = 4 units of 17.64 um (5.6 pF / 12 each)
 set su [snap5 [expr {sqrt(5.6e-12/1.5e-3/12)*1e6}]]
 set crow [concat [otra_c o1 lp] [otra_c o2 bp] [otra_c o3 hp] [obuf_c bl lpo] [obuf_c bb bpo] \
-              [list [cells $su {aaaa aaaa aaaa} lpa {a vss}] [cells $su {aa aa} lpf {a vss}]]]
+              [list [cells $su {aaaaaa aaaaaa} lpa {a vss}] [cells $su {aa aa} lpf {a vss}]]]
 set arrays [list [carray c1 14.6e-12 js1 p3] [carray c2 14.6e-12 js2 n2] [carray cx 13.8e-12 lp cx1]]
 # the switches under their own array
 set srow {}
