@@ -23,7 +23,8 @@
 * which ngspice's op found from a zero start on the schematic and on the extraction (failure
 * notes); with nw on one node of fixed level the op is unique. In Cx a well on bot would
 * forward-bias the p+ drain on top (131 uA at tt with top at 2.0 V): hence top there.
-* The wells' capacitance to the substrate is modelled on nw (below).
+* No wire loads in this cell: it is drawn in the core, whose extraction carries them; the replica adds
+* its own estimate around its arrays (cells/replica.spice).
 * Every unit cell is its own instance (its own mismatch draw, one cell in the common centroid).
 .subckt carray top bot nw k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss cn=17.5p
 * unit cell side from Cu = 1.5 fF/um2 * s^2 + 40 aF/um * 4 s (the kit's nominal cmim_core area and
@@ -131,19 +132,4 @@ xc0_1 top n0 cap_cmim w={sg} l={sg}
 xmn0 n0 k0 bot vss sg13_hv_nmos w={wf} l=0.45u ng=1
 xmp0 n0 kb0 bot nw sg13_hv_pmos w={wf} l=0.45u ng=1
 xms0 n0 kb0 top vss sg13_hv_nmos w=1u l=0.45u
-* ---- estimated wire loads: each branch node about 5 fF of routing to substrate, top and bot
-* buses 20 fF each (estimate for a 69-cell array, 16 um pitch)
-xwf nf vss cparasitic c=5f
-xw4 n4 vss cparasitic c=5f
-xw3 n3 vss cparasitic c=5f
-xw2 n2 vss cparasitic c=5f
-xw1 n1 vss cparasitic c=5f
-xw0 n0 vss cparasitic c=5f
-xwt top vss cparasitic c=20f
-xwb bot vss cparasitic c=20f
-* ---- the n-well to the substrate, an estimate from its size: 69 fingers at 1.1 um pitch plus 2 um
-*      of enclosure and tap, 4.3 um wide, at the kit's n-well-type junction densities (its deep-n-well
-*      diode: 0.07 fF/um2 and 0.47 fF/um at 0 V, mj 0.39, vj 0.34) and 0.6 of the zero-bias value
-*      (0.5-1.5 V reverse): 0.82 fF a finger and 3.9 fF for the well's ends, about 60 fF in all on nw
-xwnw nw vss cparasitic c={69*0.82f + 3.9f}
 .ends carray

@@ -62,7 +62,11 @@ xlb vgt gd vdda vdda sg13_hv_pmos w=8u l=1u
 * the CM loop's dominant pole: 2 pF from vgt to vdda (the sources' Vsg stays quiet), with a 5 kohm
 *   zero (xrg): the CM loop then adds no peak to an OTRA's return ratio near 50-100 MHz, where OTRA2
 *   (p open) would otherwise lose its gain margin (loop bench: >= 15 dB at every corner)
-xcg vdda cg cap_cmim w=36.5u l=36.5u
+* as four 18.25 um unit cells: the kit's MIM generator stops at 30 um a side
+xcg1 vdda cg cap_cmim w=18.25u l=18.25u
+xcg2 vdda cg cap_cmim w=18.25u l=18.25u
+xcg3 vdda cg cap_cmim w=18.25u l=18.25u
+xcg4 vdda cg cap_cmim w=18.25u l=18.25u
 xrg cg vgt vss rppd w=2u l=38u
 * ---- wide-swing cascode NMOS mirror (10u/1u at 40 uA), input d4 (xq4's drain), output z
 xmndc d4 vcasn e vss sg13_hv_nmos w=10u l=0.5u
@@ -106,23 +110,4 @@ xspc vabp vcasn spc vss sg13_hv_nmos w=4u l=0.5u
 * ---- Miller capacitor cc (0.5 pF: 18.3 um square at 1.5 fF/um2) and nulling resistor about 2 kohm
 xcc o oc cap_cmim w={sqrt(cc/1.5e-3)} l={sqrt(cc/1.5e-3)}
 xrz oc z vss rppd w=2u l=15u
-* ---- estimated wire loads, schematic only (the drawn cell replaces them): 10 fF on the Miller and
-*      output-gate nodes and on each bias line that crosses the cell, 5 fF on the quad's and the
-*      mirrors' internal nodes
-xwz z vss cparasitic c=10f
-xwzp zp vss cparasitic c=10f
-xwg1 g1 vss cparasitic c=5f
-xwg2 g2 vss cparasitic c=5f
-xwd4 d4 vss cparasitic c=5f
-xwe e vss cparasitic c=5f
-xwf f vss cparasitic c=5f
-xwgd gd vss cparasitic c=5f
-xwgt vgt vss cparasitic c=10f
-xwib ib vss cparasitic c=10f
-xwbp vbp vss cparasitic c=10f
-xwcn vcasn vss cparasitic c=10f
-xwcp vcasp vss cparasitic c=10f
-xwan vabn vss cparasitic c=5f
-xwap vabp vss cparasitic c=5f
-xwdb dab vss cparasitic c=5f
 .ends otra

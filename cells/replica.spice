@@ -142,4 +142,11 @@ xwrep vrep vss cparasitic c=50f
 xwth vth vss cparasitic c=50f
 xwra ra vss cparasitic c=20f
 xwref vref vss cparasitic c=100f
+* ---- the arrays' own loads (the carray cell carries none: it is drawn in the core): on each array's
+*      top, its 20 fF bus and its switch well on nw (= top here): 69 fingers at 0.82 fF and 3.9 fF of
+*      well ends, about 60 fF, from the well's size at the kit's n-well-type junction densities (its
+*      deep-n-well diode: 0.07 fF/um2 and 0.47 fF/um at 0 V, mj 0.39, vj 0.34, at 0.6 of zero bias);
+*      each branch node's 5 fF of route is left out (under 0.1% of a branch's cells)
+xwrept vrep vss cparasitic c={20f + 69*0.82f + 3.9f}
+xwtht vth vss cparasitic c={20f + 69*0.82f + 3.9f}
 .ends replica
