@@ -397,15 +397,9 @@ print f0_{j} q_{j}
 # The replica's reference buffer (a flipped follower: a local loop of high gain) gets its levels too:
 # without them the operating point at code 15 at tt was not found (gmin and source stepping and the
 # transient fallback failed), while codes 1, 7, 8, 16 and 31 converged.
-# The code's retiming latches (coderetime): at any DC point the held code equals the input code, but
-# from a zero start the solver also finds each latch's metastable point, where q and qb sit at the
-# trip level and the drivers put k and kb both high (op at code 16, tt: k4 = kb4 = 3.23 V, the
-# filter's outputs 0.6 to 1.6 V off vmid). Started at code 0 they settle on the input code.
 NODESET = (".nodeset v(vmid)=1.5 v(in)=1.5 v(lp)=1.5 v(bp)=1.5 v(hp)=1.5 v(xt.xcore.lp)=1.5 "
            "v(xt.xcore.bp)=1.5 v(xt.vmidf)=1.5 v(xt.xrep.vref)=1.3 v(xt.xrep.xbuf.a)=0.6 "
-           "v(xt.xrep.bx)=0.7 v(xt.vth)=0.82 v(xt.vrep)=0 "
-           + " ".join(f"v(xt.xret.m{i})=0 v(xt.xret.q{i})=0 v(xt.xret.qb{i})=3.0" for i in range(5))
-           + "\n")
+           "v(xt.xrep.bx)=0.7 v(xt.vth)=0.82 v(xt.vrep)=0\n")
 
 
 def ac_deck(header, netlist, codes, vddd):
