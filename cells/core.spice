@@ -19,7 +19,7 @@
 * Outputs: HP is OTRA3's output. BP is taken at the Rs-C1 junction, where its band-limit's zero
 * cancels, and LP at the end of an RC ladder on OTRA1's output whose two poles stand for LP's two
 * zeros, each through a follower (cells/outbuf.spice): at the OTRA outputs LP and BP stay nearly flat
-* above 3 f0 (BP 17 dB, LP 22 dB down at 10 f0; docs/failures.md 20, 22).
+* above 3 f0 (BP 17 dB, LP 22 dB down at 10 f0; doc/failures.md 20, 22).
 * Sizes at tt (schematic): Cn 14.4 pF puts the band-pass centre (at the BP output) at 453.2 kHz at
 * code 16 (kappa about 0.81 of the RC corner 1/(2 pi R C(16)) = 560 kHz), Q 2.024 (1.934 and 2.070 at
 * codes 0 and 31) (`signoff sim ... ac --corner tt`); BP 25.1 dB and LP 43.1 dB down at 10 f0.
@@ -57,7 +57,7 @@ xr3c r3_b n1 vss rppd w=2u l=48.5u
 *     capacitor from LP to its z node (through a 2 kohm nulling resistor) rather than across R3 into n1.
 *     In the closed loop both places give the summer the pole 1/(2 pi R3 Cx); across R3 it also made
 *     OTRA1's own loop gain flat at Cx/cc above that pole, which crossed unity near 50 MHz with 21-24
-*     degrees of margin (docs/failures.md). Between o and z it is a Miller capacitor and that loop
+*     degrees of margin (doc/failures.md). Between o and z it is a Miller capacitor and that loop
 *     falls at 20 dB/decade.
 xrzx cx1 z1 vss rppd w=2u l=15u
 xcx lp cx1 lp k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn={cxn}
@@ -91,7 +91,7 @@ xr1c r1_b n3 vss rppd w=2u l=48.5u
 *     the pin. The poles do not move with the code as the zeros do, but their R and C are the
 *     filter's own kinds. Nothing may load js2 (it feeds OTRA2's virtual ground: an RC there moved
 *     Q from 2.06 to 1.78), and a follower that made the pole itself from gm/C (9.4 pF Miller)
-*     left the LP pin a loop gain of about 3.6 at 455 kHz: vdda -> LP -15.1 dB (docs/failures.md
+*     left the LP pin a loop gain of about 3.6 at 455 kHz: vdda -> LP -15.1 dB (doc/failures.md
 *     22). The ladder loads OTRA1 with 18.9 kohm at most, one more branch like R2. HP is OTRA3's
 *     output itself.
 xbb js1 bpo bpo ib2 vdda vss outbuf

@@ -11,7 +11,7 @@
 *   cc     Miller capacitor
 * Why a buffer: each band-limited differentiator's output carries the zero of its Rs (near 3 f0), so
 * the OTRA outputs LP and BP have almost no upper stopband. At the Rs-C1 junction BP's zero is
-* cancelled by the pole of Rs with C1, and LP's two are matched by an RC ladder (docs/failures.md
+* cancelled by the pole of Rs with C1, and LP's two are matched by an RC ladder (doc/failures.md
 * 20, 22); neither the junction (it feeds OTRA3's virtual ground through the array) nor the ladder's
 * end can drive a pin.
 * Two-stage Miller op amp in unity feedback: NMOS pair (in on the output-side device, fb on the

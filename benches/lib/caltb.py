@@ -393,7 +393,7 @@ print f0_{j} q_{j}
 
 # Starting guesses for run 2's operating point: the filter's signal nodes at mid-rail. Without them,
 # at ss_hot, the solver found no operating point (gmin and source stepping and the transient fallback
-# all failed; docs/failures.md 23). A nodeset only starts the solution; it is not a source.
+# all failed; doc/failures.md 23). A nodeset only starts the solution; it is not a source.
 # The replica's reference buffer (a flipped follower: a local loop of high gain) gets its levels too:
 # without them the operating point at code 15 at tt was not found (gmin and source stepping and the
 # transient fallback failed), while codes 1, 7, 8, 16 and 31 converged.

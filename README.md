@@ -34,7 +34,7 @@ outbuf.spice, bias.spice, carray.spice, replica.spice, comparator.spice, lvlshif
 lvldown.spice (leaf blocks), core.spice (three OTRAs, the resistors, the C1, C2 and Cx arrays, the
 two output followers) and tokbiq.spice (the analog top). The bp pin is a follower from the Rs-C1
 junction, where the band-limit's zero near 3 f0 cancels; the lp pin a follower after an RC ladder on
-OTRA1's output, whose two poles near 3 f0 stand for LP's two zeros (docs/failures.md 20, 22); hp is
+OTRA1's output, whose two poles near 3 f0 stand for LP's two zeros (doc/failures.md 20, 22); hp is
 OTRA3's output. The search is rtl/tokbiq_cal.sv; benches co-simulate it in ngspice's d_cosim through
 Verilator (rtl/tokbiq_cal_wrap.sv, mk/cosim.mk), behind the kit's transistor buffers on vddd.
 
@@ -79,12 +79,12 @@ Figures that miss stand in signoff/pending with their best values.
   is fed from the Rs-C1 junction, where its zero cancels; LP's from a two-section RC ladder on
   OTRA1's output, whose two poles near 3 f0 stand for LP's two zeros.
 - otra has a fifth signal port, z (its Miller node): the summer's Cx array sits between LP and
-  OTRA1's z instead of across R3 (docs/failures.md 4-7); Cx is 13.8 pF, not about 3 pF, and R5 is
+  OTRA1's z instead of across R3 (doc/failures.md 4-7); Cx is 13.8 pF, not about 3 pF, and R5 is
   two units.
 - bias has a port vmidf (the replica's filtered vmid) and bias_ok needs it above about 1.3 V
   (1.19-1.36 V over the corners, mtrip in `tools/simblock benches/blocks/bias_op.sp CORNER`; review
   R4); carray has a vdda port (its CMOS switches' wells).
-- rst_n reloads core code 16 instead of keeping the last loaded code (docs/review.md, D8).
+- rst_n reloads core code 16 instead of keeping the last loaded code (doc/design_review.rst, D8).
 - Each OTRA takes about 480 uA at tt, not 400 uA (474 uA in `tools/simblock
   benches/blocks/otra_op.sp tt`: 484 uA from vdda less the deck's own 10 uA bias), and the two
   followers 122 uA each (power 6.05 mW against the 6.6 mW row, power bench); the OTRA's output is
@@ -111,6 +111,6 @@ on signoff/pending.
 cells/ (circuits), benches/ (sign-off benches: plain decks and command benches; benches/blocks/ block
 decks for tools/simblock), rtl/ (the search and its co-simulation wrapper), tests/ (the project's
 tests; tests/cases/ inputs it wrote), signoff/ (configuration, locked limits copy, pending list),
-docs/review.md (the review table), doc/design_review.rst (the second review's cases), docs/failures.md
+doc/design_review.rst (the review table), doc/design_review.rst (the second review's cases), doc/failures.md
 (design failures, cause and fix). There is no datasheet yet (signoff/pending, datasheet); the results
 table above stands in for it.
