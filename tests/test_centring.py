@@ -103,6 +103,25 @@ class Netlist(unittest.TestCase):
         self.assertFalse(self.check(".subckt core_probe in\n.ends\n.subckt otra p n\n.ends\n", "core"))
         self.assertFalse(self.check("* .subckt core in\n", "core"))
 
+    def cell_files(self, text, cells):
+        import tempfile
+        with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as fh:
+            fh.write(text)
+        try:
+            return [os.path.basename(f) for f in sr.cell_files(fh.name, cells)]
+        finally:
+            os.unlink(fh.name)
+
+    def test_cell_files_leave_out_what_the_netlist_defines(self):
+        self.assertEqual(self.cell_files(".subckt core in\n.ends\n", ("core", "otra", "bias")),
+                         ["otra.spice", "bias.spice"])
+        self.assertEqual(self.cell_files(".subckt bias a\n.ends\n", ("core", "otra", "bias")),
+                         ["core.spice", "otra.spice"])
+
+    def test_cell_files_missing_file_fails(self):
+        with self.assertRaises(sr.BenchError):
+            self.cell_files("* empty\n", ("nokit_cell",))
+
     def test_missing_netlist_fails(self):
         with self.assertRaises(sr.BenchError):
             coretb.netlist_has("/nonexistent/cells.spice", "core")

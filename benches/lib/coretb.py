@@ -58,25 +58,16 @@ LEVELS = levels_lines()
 LEVEL_NAMES = [f"o{i}_{t}_mv" for i in (1, 2, 3) for t in ("p", "n", "o")]
 
 
-def netlist_has(netlist, cell):
-    """True when the sign-off's block netlist defines CELL itself (a drawn cell, extracted)."""
-    try:
-        with open(netlist) as fh:
-            text = fh.read()
-    except OSError as exc:
-        raise sr.BenchError(f"cannot read the block netlist {netlist}: {exc}") from exc
-    return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I) is not None
+netlist_has = sr.netlist_has
 
 
 def includes(header, netlist, extra=()):
-    """The corner header, the sign-off's block netlist, the levels above the listed blocks (the core,
-    unless the netlist holds it as a drawn and extracted cell, and the analog top) and the kit's
-    standard cells."""
+    """The corner header, the sign-off's block netlist, the project's cells that it does not define
+    (sr.cell_files: the core among them unless it comes drawn and extracted), the analog top and the
+    kit's standard cells."""
     root = sr.root()
     pdk = sr.env("PDK_ROOT")
-    files = [header, netlist]
-    if not netlist_has(netlist, "core"):
-        files.append(f"{root}/cells/core.spice")
+    files = [header, netlist] + sr.cell_files(netlist)
     files += [f"{root}/cells/tokbiq.spice",
               f"{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"] + list(extra)
     return "".join(f".include {f}\n" for f in files)
@@ -211,12 +202,7 @@ def core_deck(title, header, netlist, vdd, code, control, vin_src="dc 0 ac 1", e
     them at rest), the pins loaded by the next stage."""
     if "\n" in title:
         raise sr.BenchError("a deck title is one line")
-    root = sr.root()
-    files = [header, netlist]
-    if not netlist_has(netlist, "core"):
-        files.append(f"{root}/cells/core.spice")
-    if not netlist_has(netlist, "bias"):
-        files.append(f"{root}/cells/bias.spice")
+    files = [header, netlist] + sr.cell_files(netlist)
     bits = dict(zip((4, 3, 2, 1, 0), sr.code_bits(code)))
     srcs = "".join(f"vk{b} k{b} 0 dc {vdd if bits[b] else 0}\nvkb{b} kb{b} 0 dc {0 if bits[b] else vdd}\n"
                    for b in (4, 3, 2, 1, 0))

@@ -102,3 +102,34 @@ def main_guard(fn):
     except BenchError as exc:
         print(f"BENCH ERROR: {exc}", file=sys.stderr)
         sys.exit(1)
+
+
+# The project's cells below the analog top, each in cells/<name>.spice. A bench includes the file of
+# each one that the sign-off's block netlist does not define (a drawn cell comes extracted in the
+# netlist, a listed schematic cell as its file; the others come from their files here).
+PROJECT_CELLS = ("core", "otra", "carray", "outbuf", "coderetime", "refbuf", "bias", "replica",
+                 "lvlshift", "lvldown", "comparator")
+
+
+def netlist_has(netlist, cell):
+    """True when the sign-off's block netlist defines CELL itself."""
+    try:
+        with open(netlist) as fh:
+            text = fh.read()
+    except OSError as exc:
+        raise BenchError(f"cannot read the block netlist {netlist}: {exc}") from exc
+    return re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I) is not None
+
+
+def cell_files(netlist, cells=PROJECT_CELLS):
+    """The cells/<name>.spice files of the project's cells that the netlist does not define; a
+    missing file is an error."""
+    out = []
+    for c in cells:
+        if netlist_has(netlist, c):
+            continue
+        f = os.path.join(root(), "cells", f"{c}.spice")
+        if not os.path.exists(f):
+            raise BenchError(f"cell file {f} is missing")
+        out.append(f)
+    return out
