@@ -120,7 +120,7 @@ class Netlist(unittest.TestCase):
 
     def test_cell_files_missing_file_fails(self):
         with self.assertRaises(sr.BenchError):
-            self.cell_files("* empty\n", ("nokit_cell",))
+            self.cell_files("* empty\n", ("no_such_cell",))
 
     def test_missing_netlist_fails(self):
         with self.assertRaises(sr.BenchError):
