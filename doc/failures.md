@@ -1,6 +1,7 @@
 # Design failures met, with cause and fix
 
-Each entry names the run that showed it. All figures are from the schematic (no layout exists yet).
+Each entry names the run that showed it. Figures are from the schematic unless an entry says the
+extraction of the drawn core.
 
 ## Filter core and OTRA
 
@@ -143,3 +144,50 @@ Each entry names the run that showed it. All figures are from the schematic (no 
     (122 uA a follower, was 133; power 6.05 mW at tt, was 6.12, `signoff sim ... power --corner
     tt`), and the cell has a fed-back input fb, tied to o in the core, where the block deck opens
     the loop on the cell itself (same loop gain, margin and input range as the copy gave).
+
+## The specified OTRA, the trim array's wells and the code's retiming
+
+25. **OTRA with the specified input stage, attempt 1: a plain current-differencing stage**
+    (benches/blocks/otra_frozen.sp, the OTRA block deck whose figures were frozen on the
+    flipped-follower cell first). Cross-coupled PMOS mirrors fed straight into the gain stage gave R0
+    of 3.17 Mohm (at the architecture's 3 Mohm floor) and a virtual-ground offset of -33 mV against
+    vmid. Cause: the mirrors' outputs were not cascoded, and nothing held the inputs' common mode at
+    vmid. Fix: a common-mode loop that sets the quad's feed currents from p and n against vmid, and
+    cascoded NMOS mirrors into z.
+26. **Attempt 2: the common-mode loop dead, then a -58 mV output offset** (same deck). A cascoded
+    PMOS pair in the common-mode amplifier had no headroom at 3.0 V and the loop did nothing; with an
+    NMOS pair it worked. The class-AB output's translinear references, each from its own diode
+    string, left a mismatch of -58 mV at the output. Fix: both translinear stacks from one common
+    reference (xd1-xd4 sized as fractions of the output devices).
+27. **Attempt 3: OTRA2's gain margin 7.7 dB at ss_hot** (loop bench). The common-mode loop's own
+    pole sat near the filter's crossover. Fix: 2 pF on its high-impedance node with a 5 kohm zero.
+    The cell kept (cells/otra.spice) then held the frozen figures except supply rejection with 346 uA
+    against the flipped-follower cell's 503 uA (OTRA block deck and filter benches, tt, schematic,
+    no pin load): input resistance 65-123 ohm over the corners (the flipped follower's about 25),
+    R0 10.5-32 Mohm, loop-bench phase margin 56.3-61.8 deg, LP THD 0.034%, analog power 4.50 mW,
+    but BP supply rejection 31.7-33.4 dB against the flipped follower's 44.5-46.8 dB.
+28. **BP supply rejection down to 32 dB with the new OTRA** (psrr bench, tt, split-supply AC of each
+    OTRA's share). Cause: OTRA1's floating pair (xmabn/xmabp) has zp riding on vdda while z stays,
+    so the rail sits across both devices' Vds, and their output conductance moves the split of the
+    40 uA feed, hence the PMOS output device's Vsg. Fix: the pair and its translinear halves at
+    L = 1.5 um with W scaled (same W/L, same quiescent split): OTRA1's share -32.1 dB at L = 0.5 um,
+    -38.2 dB at 1 um, -40.4 dB at 1.5 um; the added gate area on zp cost the loop bench about 1.6 deg
+    at tt.
+29. **A second operating point of the filter with the trim switches' wells on their branch nodes**
+    (ac bench and the core's own ac deck, tt, schematic and extraction). With each switch PMOS in its
+    own well tied to its branch node, ngspice's op found from a zero start a state with lp near
+    0.12 V and bp near 3.0 V at codes with off branches, and a transient from rest was needed to
+    reach the working point. Fix: one well for every switch PMOS of an array on a port nw, tied to
+    the higher-lying of the array's two terminals (bot for C1 and C2, top for Cx and the replica's
+    arrays); the op is then unique at every code tried.
+30. **The code's retiming latches: a metastable DC point, then a latch that closed too late**
+    (ac bench, tt; benches/blocks/coderetime.sp). The first retiming cell held its latches closed at
+    rest and opened them for a delayed pulse after any bit changed. At DC the op found each latch at
+    its trip point, where q and qb are equal and the drivers put k and kb both high (k4 = kb4 =
+    3.23 V at code 16; the filter's outputs 0.6-1.6 V off vmid), and at code 23 found no operating
+    point. Fix: latches transparent at rest, closed while any bit differs from its delayed copy, so
+    every DC point has en high and one solution. Its first sizing (a fast inverter into 100 fF)
+    delayed the data by only 0.6 ns, so the latches had reopened before bit 4 arrived 1.4 ns late:
+    1.57 ns of skew at the switches. With an inverter of L = 2 um into 150 fF the data waits
+    2.3 ns and the skew is 0.20 ns at tt and ss_cold, 0.15 ns at ff_cold.
+
