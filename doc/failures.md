@@ -166,6 +166,24 @@ extraction of the drawn core.
     no pin load): input resistance 65-123 ohm over the corners (the flipped follower's about 25),
     R0 10.5-32 Mohm, loop-bench phase margin 56.3-61.8 deg, LP THD 0.034%, analog power 4.50 mW,
     but BP supply rejection 31.7-33.4 dB against the flipped follower's 44.5-46.8 dB.
+
+    Both cells in the same block deck, `tools/simblock benches/blocks/otra_frozen.sp CORNER`
+    (schematic; the flipped-follower cell and its bias block from commit 211b625 with the deck of
+    c5b8fdb, the kept cell at commit a5749e9), tt / ss_cold / ss_hot / ff_cold:
+
+    | figure | flipped-follower cell | cell kept |
+    |---|---|---|
+    | quiescent current, uA | 503 / 492 / 497 / 510 | 340 / 333 / 339 / 342 |
+    | input resistance at p, 455 kHz, ohm | 75 / 55 / 95 / 59 | 94 / 87 / 127 / 68 |
+    | input resistance at n, 455 kHz, ohm | 91 / 63 / 114 / 70 | 29 / 25 / 41 / 20 |
+    | R0, Mohm | 13.2 / 13.0 / 10.9 / 16.1 | 15.0 / 25.7 / 9.5 / 23.0 |
+    | virtual ground p against vmid, mV | -2.2 / -6.5 / -5.5 / +0.9 | +1.3 / +1.3 / +1.6 / +1.2 |
+    | vdda -> p at 455 kHz, dB | -40.4 / -38.9 / -37.5 / -41.0 | -76.5 / -73.6 / -72.0 / -80.3 |
+    | output at +-0.5 V into 6 kohm, error, mV | -0.4, -2.3 / -0.4, -2.3 / -0.5, -2.1 / -0.4, -2.4 | -2.4, -0.9 / -3.3, -2.4 / -2.0, +0.2 / -3.5, -2.5 |
+
+    The kept cell holds the frozen figures with two thirds of the current, except the input
+    resistance at p at ss_hot (127 against 95 ohm; the architecture's budget is 400 ohm, and its
+    drift over the corners 59 ohm against 150) and the filter's supply rejection (entry 28).
 28. **BP supply rejection down to 32 dB with the new OTRA** (psrr bench, tt, split-supply AC of each
     OTRA's share). Cause: OTRA1's floating pair (xmabn/xmabp) has zp riding on vdda while z stays,
     so the rail sits across both devices' Vds, and their output conductance moves the split of the
