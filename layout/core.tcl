@@ -16,8 +16,8 @@
 #          Then the MIM capacitors: each OTRA's 2 pF (four 18.25 um cells) and Miller cc, the
 #          followers' cc, and the LP ladder's 16 unit cells (clp = 12 in two rows of 6,
 #          clp/3 = 4 beside them)
-#   row 3  the trim-array switches under their own arrays: one CMOS gate per branch, each
-#          PMOS in its own well, and the branch's off-state short
+#   row 3  the trim-array switches under their own arrays: one CMOS gate per branch, every
+#          PMOS well of an array on its port nw, and the branch's off-state short
 #   row 4  the three trim arrays C1, C2, Cx: 69 unit cells each in a common-centroid map
 #          (branch units placed in point-symmetric pairs outward from the centre), a ring
 #          of shorted dummy cells round each
@@ -258,16 +258,17 @@ proc carray {pre cn top bot} {
   set s [snap5 $su]
   cells $s [ccmap] $top [dict create f ${pre}_nf 4 ${pre}_n4 3 ${pre}_n3 2 ${pre}_n2 1 ${pre}_n1 0 ${pre}_n0]
 }
-# the switches of one array: one CMOS gate of 1.5 um fingers per branch (2^i fingers), each PMOS
-# in its own well on its branch node, and the branch's off-state short (1u/0.45u NMOS to top)
-proc switches {pre top bot} {
+# the switches of one array: one CMOS gate of 1.5 um fingers per branch (2^i fingers), and the
+# branch's off-state short (1u/0.45u NMOS to top). Every PMOS well is tied to the array's port nw
+# (cells/carray.spice: the higher-lying of top and bot), each PMOS in its own guard ring on it
+proc switches {pre top bot nw} {
   set out {}
   lappend out [nmos 1.5 0.45 38 ${pre}_nf vdda $bot]
-  lappend out [pmos 1.5 0.45 38 ${pre}_nf vss $bot ${pre}_nf]
+  lappend out [pmos 1.5 0.45 38 ${pre}_nf vss $bot $nw]
   foreach i {4 3 2 1 0} {
     set nf [expr {1 << $i}]
     lappend out [nmos 1.5 0.45 $nf ${pre}_n$i k$i $bot]
-    lappend out [pmos 1.5 0.45 $nf ${pre}_n$i kb$i $bot ${pre}_n$i]
+    lappend out [pmos 1.5 0.45 $nf ${pre}_n$i kb$i $bot $nw]
     lappend out [nmos 1 0.45 1 ${pre}_n$i kb$i $top]
   }
   return $out
@@ -428,9 +429,12 @@ proc build {rows x0 y0 ports} {
 # Matched devices stand side by side in the same orientation: the input quad (q1 q4 q2 q3, each
 # in its own well on its source), the diodes' sinks (s1 s2), the 80 uA sources and their
 # cascodes (tp tn, tpc tnc), the CM loop's pairs and tails (pa pb ra rb, ta tb, la lb), the
-# cascoded NMOS mirror (mnd mnm, mndc mnmc), the class-AB references (d1 d2, d3 d4).
+# cascoded NMOS mirror (mnd mnm, mndc mnmc), the class-AB references (d1 d2, d3 d4). The
+# bias mirror ib -> vbp and the stack feeds (mbp sp, sn) stand next to their cascodes (mbpc
+# spc, snc), which share the source node's short strap.
 proc otra_n {x p n o ib z} {
-  list [nmos 4 2 1 $ib $ib vss] [nmos 4 2 1 ${x}_vbp $ib vss] [nmos 4 2 1 ${x}_vabp $ib vss] \
+  list [nmos 4 2 1 $ib $ib vss] [nmos 4 2 1 ${x}_mbc $ib vss] [nmos 4 2 1 ${x}_spc $ib vss] \
+       [nmos 4 0.5 1 ${x}_vbp vcasn ${x}_mbc] [nmos 4 0.5 1 ${x}_vabp vcasn ${x}_spc] \
        [nmos 8 2 2 ${x}_g1 $ib vss] [nmos 8 2 2 ${x}_g2 $ib vss] \
        [nmos 8 2 1 ${x}_ta $ib vss] [nmos 8 2 1 ${x}_tb $ib vss] \
        [nmos 10 1 1 ${x}_gd $p ${x}_ta] [nmos 10 1 1 ${x}_gd $n ${x}_tb] \
@@ -439,20 +443,20 @@ proc otra_n {x p n o ib z} {
        [nmos 10 0.5 1 ${x}_d4 vcasn ${x}_e] [nmos 10 0.5 1 $z vcasn ${x}_f] \
        [nmos 2.5 0.5 1 ${x}_dab vcasn ${x}_sabr] [nmos 4 2 1 ${x}_sabr ${x}_dab vss] \
        [nmos 4 2 4 ${x}_sab ${x}_dab vss] [nmos 10 0.5 1 $z vcasn ${x}_sab] \
-       [nmos 4 0.5 1 ${x}_vd1 ${x}_vd1 vss] [nmos 4 0.5 1 ${x}_vabn ${x}_vabn ${x}_vd1] \
-       [nmos 4 0.5 2 ${x}_zp ${x}_vabn $z] [nmos 4 0.5 5 $o $z vss]
+       [nmos 4 0.5 1 ${x}_vd1 ${x}_vd1 vss] [nmos 12 1.5 1 ${x}_vabn ${x}_vabn ${x}_vd1] \
+       [nmos 12 1.5 2 ${x}_zp ${x}_vabn $z] [nmos 4 0.5 5 $o $z vss]
 }
 proc otra_p {x p n o ib z} {
   list [pmos 8 2 1 ${x}_vbp ${x}_vbp vdda] [pmos 8 2 4 ${x}_iab ${x}_vbp vdda] [pmos 8 2 1 ${x}_pab ${x}_vbp vdda] \
-       [pmos 8 2 1 ${x}_vabn ${x}_vbp vdda] \
+       [pmos 8 2 1 ${x}_snc ${x}_vbp vdda] [pmos 10 0.5 1 ${x}_vabn vcasp ${x}_snc] \
        [pmos 10 1 4 ${x}_g1 ${x}_g1 $p $p] [pmos 10 1 4 ${x}_d4 ${x}_g2 $p $p] \
        [pmos 10 1 4 ${x}_g2 ${x}_g2 $n $n] [pmos 10 1 4 $z ${x}_g1 $n $n] \
        [pmos 8 1 8 ${x}_tp ${x}_vgt vdda] [pmos 8 1 8 ${x}_tn ${x}_vgt vdda] \
        [pmos 8 0.5 8 $p vcasp ${x}_tp] [pmos 8 0.5 8 $n vcasp ${x}_tn] \
        [pmos 8 1 1 ${x}_gd ${x}_gd vdda] [pmos 8 1 1 ${x}_vgt ${x}_gd vdda] \
-       [pmos 10 0.5 4 ${x}_zp vcasp ${x}_iab] [pmos 10 0.5 1 ${x}_dab vcasp ${x}_pab] \
-       [pmos 12 0.5 1 ${x}_vd3 ${x}_vd3 vdda] [pmos 8 0.5 1 ${x}_vabp ${x}_vabp ${x}_vd3] \
-       [pmos 8 0.5 2 $z ${x}_vabp ${x}_zp] [pmos 12 0.5 5 $o ${x}_zp vdda]
+       [pmos 10 0.5 2 ${x}_zp vcasp ${x}_iab] [pmos 10 0.5 1 ${x}_dab vcasp ${x}_pab] \
+       [pmos 12 0.5 1 ${x}_vd3 ${x}_vd3 vdda] [pmos 24 1.5 1 ${x}_vabp ${x}_vabp ${x}_vd3] \
+       [pmos 24 1.5 2 $z ${x}_vabp ${x}_zp] [pmos 12 0.5 5 $o ${x}_zp vdda]
 }
 # MIM: the CM loop's 2 pF (four 18.25 um cells) and the Miller cc (0.5 pF)
 proc otra_c {x o} {
@@ -484,17 +488,17 @@ set nrow [concat [otra_n o1 p1 n1 lp ib1 z1] [otra_n o2 p2 n2 bp ib2 z2] [otra_n
               [obuf_n bl lpf lpo ib1] [obuf_n bb js1 bpo ib2]]
 set prow [concat [otra_p o1 p1 n1 lp ib1 z1] [otra_p o2 p2 n2 bp ib2 z2] [otra_p o3 p3 n3 hp ib3 z3] \
               [obuf_p bl lpo] [obuf_p bb bpo]]
-set rrow [list [res 48.5 $units] [res 45 {{vss vss} {lp js2} {bp js1} {vss vss}}] [res 22 {{r5_2 n1}}] \
+set rrow [list [res 48.5 $units] [res 45 {{vss vss} {lp js2} {bp js1} {vss vss}}] [res 20 {{r5_2 n1}}] \
               [res 38 {{o1_cg o1_vgt} {o2_cg o2_vgt} {o3_cg o3_vgt}}] \
               [res 15 {{cx1 z1} {o1_oc z1} {o2_oc z2} {o3_oc z3} {bl_oc bl_d2} {bb_oc bb_d2}}]]
 # the LP ladder's capacitors: clp = 12 units and clp/3 = 4 units of 17.64 um (5.6 pF / 12 each)
 set su [snap5 [expr {sqrt(5.6e-12/1.5e-3/12)*1e6}]]
 set crow [concat [otra_c o1 lp] [otra_c o2 bp] [otra_c o3 hp] [obuf_c bl lpo] [obuf_c bb bpo] \
               [list [cells $su {aaaaaa aaaaaa} lpa {a vss}] [cells $su {aa aa} lpf {a vss}]]]
-set arrays [list [carray c1 14.6e-12 js1 p3] [carray c2 14.6e-12 js2 n2] [carray cx 13.8e-12 lp cx1]]
+set arrays [list [carray c1 14.4e-12 js1 p3] [carray c2 14.4e-12 js2 n2] [carray cx 13.8e-12 lp cx1]]
 # the switches under their own array
 set srow {}
-foreach a $arrays sw [list [switches c1 js1 p3] [switches c2 js2 n2] [switches cx lp cx1]] {
+foreach a $arrays sw [list [switches c1 js1 p3 p3] [switches c2 js2 n2 n2] [switches cx lp cx1 lp]] {
   set w -2.0
   foreach it $sw { set w [expr {$w + [lindex $it 1] + 2.0}] }
   set srow [concat $srow $sw [list [list gap [expr {max(0, [lindex $a 1] - $w)}]]]]
