@@ -431,7 +431,7 @@ proc build {rows x0 y0 ports} {
 # cascodes (tp tn, tpc tnc), the CM loop's pairs and tails (pa pb ra rb, ta tb, la lb), the
 # cascoded NMOS mirror (mnd mnm, mndc mnmc), the class-AB references (d1 d2, d3 d4). The
 # bias mirror ib -> vbp and the stack feeds (mbp sp, sn) stand next to their cascodes (mbpc
-# spc, snc), which share the source node's short strap.
+# spc, snc), so the node between each pair is a short track.
 proc otra_n {x p n o ib z} {
   list [nmos 4 2 1 $ib $ib vss] [nmos 4 2 1 ${x}_mbc $ib vss] [nmos 4 2 1 ${x}_spc $ib vss] \
        [nmos 4 0.5 1 ${x}_vbp vcasn ${x}_mbc] [nmos 4 0.5 1 ${x}_vabp vcasn ${x}_spc] \
