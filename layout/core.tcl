@@ -17,7 +17,13 @@
 #          followers' cc, and the LP ladder's 16 unit cells (clp = 12 in two rows of 6,
 #          clp/3 = 4 beside them)
 #   row 3  the trim-array switches under their own arrays: one CMOS gate per branch, every
-#          PMOS well of an array on its port nw, and the branch's off-state short
+#          PMOS well of an array on its port nw, and the branch's off-state short. Their gate
+#          contacts are below, so drains and sources go up into the channel under the array
+#          and a branch node never leaves it. (With the gates on top, each branch node ran down
+#          to the channel below, along a side trunk and back up: the branch tracks lay side by
+#          side for hundreds of um, and that coupling, which counts only between a branch on
+#          and one off, made the code's steps in f0 uneven: 5.8 and 9.3 kHz at codes 11 to 13,
+#          tt, extraction; now 8.3 and 7.5.)
 #   row 4  the three trim arrays C1, C2, Cx: 69 unit cells each in a common-centroid map
 #          (branch units placed in point-symmetric pairs outward from the centre), a ring
 #          of shorted dummy cells round each
@@ -76,10 +82,12 @@ proc gen {type params} {
 # (arrays and MIM caps, through their "draw" procedure).
 
 # A MOS with the gate contacts on top: gates go up, drains, sources and the guard ring down.
-proc mos {type w l nf d g s b} {
-  set par [list w $w l $l nf $nf guard 1 topc 1 botc 0]
-  # with no gate contact below, the generator's implant stops 0.22 um short of the gate's lower
-  # end (pSD.i, pSD.j): a guard ring set 1.2 um out leaves room for it
+# flip 1: the gate contacts below, gates down and drains and sources up (the trim switches,
+# whose branch nodes thus meet their array in the channel between them).
+proc mos {type w l nf d g s b {flip 0}} {
+  set par [list w $w l $l nf $nf guard 1 topc [expr {!$flip}] botc $flip]
+  # with no gate contact at one end, the generator's implant stops 0.22 um short of the gate's
+  # end there (pSD.i, pSD.j): a guard ring set 1.2 um out leaves room for it
   lappend par set_y_to_guard 1.2
   lassign [gen $type $par] cell bb labs
   lassign $bb x1 y1 x2 y2
@@ -91,12 +99,13 @@ proc mos {type w l nf d g s b} {
     set yg [lindex [dict get $labs G0] 1]
   }
   set yb [lindex [dict get $labs B] 1]
+  set sd [expr {$flip ? "up" : "down"}]; set gd [expr {$flip ? "down" : "up"}]
   set pins {}
   for {set i 0} {$i <= $nf} {incr i} {
-    lappend pins [list [expr {$x0 + $i*$pitch - $x1}] [expr {-$y1}] down m2 [expr {$i % 2 ? $s : $d}]]
+    lappend pins [list [expr {$x0 + $i*$pitch - $x1}] [expr {-$y1}] $sd m2 [expr {$i % 2 ? $s : $d}]]
   }
   for {set i 0} {$i < $nf} {incr i} {
-    lappend pins [list [expr {$x0 + ($i+0.5)*$pitch - $x1}] [expr {$yg - $y1}] up m2 $g]
+    lappend pins [list [expr {$x0 + ($i+0.5)*$pitch - $x1}] [expr {$yg - $y1}] $gd [expr {$flip ? "m2g" : "m2"}] $g]
   }
   # bulk: a via on the guard ring's lower left corner, clear of the drain/source straps
   lappend pins [list [expr {$x0 - 0.51 - $x1}] [expr {$yb - $y1}] down m2v1 $b]
@@ -263,13 +272,13 @@ proc carray {pre cn top bot} {
 # (cells/carray.spice: the higher-lying of top and bot), each PMOS in its own guard ring on it
 proc switches {pre top bot nw} {
   set out {}
-  lappend out [nmos 1.5 0.45 38 ${pre}_nf vdda $bot]
-  lappend out [pmos 1.5 0.45 38 ${pre}_nf vss $bot $nw]
+  lappend out [mos sg13_hv_nmos 1.5 0.45 38 ${pre}_nf vdda $bot vss 1]
+  lappend out [mos sg13_hv_pmos 1.5 0.45 38 ${pre}_nf vss $bot $nw 1]
   foreach i {4 3 2 1 0} {
     set nf [expr {1 << $i}]
-    lappend out [nmos 1.5 0.45 $nf ${pre}_n$i k$i $bot]
-    lappend out [pmos 1.5 0.45 $nf ${pre}_n$i kb$i $bot $nw]
-    lappend out [nmos 1 0.45 1 ${pre}_n$i kb$i $top]
+    lappend out [mos sg13_hv_nmos 1.5 0.45 $nf ${pre}_n$i k$i $bot vss 1]
+    lappend out [mos sg13_hv_pmos 1.5 0.45 $nf ${pre}_n$i kb$i $bot $nw 1]
+    lappend out [mos sg13_hv_nmos 1 0.45 1 ${pre}_n$i kb$i $top vss 1]
   }
   return $out
 }
@@ -390,6 +399,12 @@ proc build {rows x0 y0 ports} {
       if {$dir eq "up"} {
         rect metal2 [expr {$px-0.1}] $py [expr {$px+0.1}] $t; via via2 $px $t
       } else {
+        if {$lay eq "m2g"} {
+          # a gate contact's lift stands just below its 0.29 um Metal2, away from the diffusion:
+          # the drain and source stripes lie half a finger pitch (0.415 um) beside the contact,
+          # too near for a via's Metal2
+          set py [expr {$py-0.395}]
+        }
         if {$lay ne "m4"} {
           # the lift: Metal2 and Metal3 pads of 0.15 um2 (M2.d, M3.d) under a Via2 and a Via3
           rect metal2 [expr {$px-0.15}] [expr {$py-0.25}] [expr {$px+0.15}] [expr {$py+0.25}]
