@@ -16,8 +16,8 @@
 #          Then the MIM capacitors: each OTRA's 2 pF (four 18.25 um cells) and Miller cc, the
 #          followers' cc, and the LP ladder's 16 unit cells (clp = 12 in two rows of 6,
 #          clp/3 = 4 beside them)
-#   row 3  the trim-array switches under their own arrays: one CMOS gate per branch, every
-#          PMOS well of an array on its port nw, and the branch's off-state short. Their gate
+#   row 3  the trim-array switches under their own arrays: one CMOS gate per branch, each
+#          array's PMOS in one n-well on its port nw, and the branch's off-state short. Their gate
 #          contacts are below, so drains and sources go up into the channel under the array
 #          and a branch node never leaves it. (With the gates on top, each branch node ran down
 #          to the channel below, along a side trunk and back up: the branch tracks lay side by
@@ -268,19 +268,21 @@ proc carray {pre cn top bot} {
   cells $s [ccmap] $top [dict create f ${pre}_nf 4 ${pre}_n4 3 ${pre}_n3 2 ${pre}_n2 1 ${pre}_n1 0 ${pre}_n0]
 }
 # the switches of one array: one CMOS gate of 1.5 um fingers per branch (2^i fingers), and the
-# branch's off-state short (1u/0.45u NMOS to top). Every PMOS well is tied to the array's port nw
-# (cells/carray.spice: the higher-lying of top and bot), each PMOS in its own guard ring on it
+# branch's off-state short (1u/0.45u NMOS to top). The array's PMOS stand in one n-well on its
+# port nw (cells/carray.spice: the higher-lying of top and bot): being of one height, they are
+# set so that neighbours share a side of their guard rings (the generator's n+ tap ring is
+# 0.3 um wide, 0.62 um inside its n-well's edge, so cells overlap by 1.54 um), and the wells
+# merge. The NMOS follow, each in its own substrate ring.
 proc switches {pre top bot nw} {
-  set out {}
-  lappend out [mos sg13_hv_nmos 1.5 0.45 38 ${pre}_nf vdda $bot vss 1]
-  lappend out [mos sg13_hv_pmos 1.5 0.45 38 ${pre}_nf vss $bot $nw 1]
+  set p [list [mos sg13_hv_pmos 1.5 0.45 38 ${pre}_nf vss $bot $nw 1]]
+  set n [list [mos sg13_hv_nmos 1.5 0.45 38 ${pre}_nf vdda $bot vss 1]]
   foreach i {4 3 2 1 0} {
     set nf [expr {1 << $i}]
-    lappend out [mos sg13_hv_nmos 1.5 0.45 $nf ${pre}_n$i k$i $bot vss 1]
-    lappend out [mos sg13_hv_pmos 1.5 0.45 $nf ${pre}_n$i kb$i $bot $nw 1]
-    lappend out [mos sg13_hv_nmos 1 0.45 1 ${pre}_n$i kb$i $top vss 1]
+    lappend p [list gap -3.54] [mos sg13_hv_pmos 1.5 0.45 $nf ${pre}_n$i kb$i $bot $nw 1]
+    lappend n [mos sg13_hv_nmos 1.5 0.45 $nf ${pre}_n$i k$i $bot vss 1]
+    lappend n [mos sg13_hv_nmos 1 0.45 1 ${pre}_n$i kb$i $top vss 1]
   }
-  return $out
+  return [concat $p $n]
 }
 
 # ---------------------------------------------------------------- placing and wiring
@@ -515,7 +517,7 @@ set arrays [list [carray c1 14.4e-12 js1 p3] [carray c2 14.4e-12 js2 n2] [carray
 set srow {}
 foreach a $arrays sw [list [switches c1 js1 p3 p3] [switches c2 js2 n2 n2] [switches cx lp cx1 lp]] {
   set w -2.0
-  foreach it $sw { set w [expr {$w + [lindex $it 1] + 2.0}] }
+  foreach it $sw { set w [expr {$w + [lindex $it 1] + ([lindex $it 0] eq "gap" ? 0 : 2.0)}] }
   set srow [concat $srow $sw [list [list gap [expr {max(0, [lindex $a 1] - $w)}]]]]
 }
 set rows [list [list nmos $nrow] [list pmos $prow] [list passive [concat $rrow $crow]] \
