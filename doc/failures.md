@@ -209,3 +209,24 @@ extraction of the drawn core.
     1.57 ns of skew at the switches. With an inverter of L = 2 um into 150 fF the data waits
     2.3 ns and the skew is 0.20 ns at tt and ss_cold, 0.15 ns at ff_cold.
 
+## The drawn core
+
+31. **Uneven code steps on the extraction** (`signoff sim signoff/core.toml ac`, tt, extraction).
+    With the trim switches' gate contacts on top, each branch node went down to the channel below,
+    along a side trunk and back up to its array, and neighbouring branch tracks ran side by side for
+    hundreds of um; their coupling counts only when one branch is on and its neighbour off. The step
+    from code 11 to 12 came out at 5.8 kHz and 12 to 13 at 9.3 kHz, with a dip of Q at code 12
+    (1.948 against 1.994). Removing only those branch-to-branch capacitors from the extracted netlist
+    evened the steps, which confirmed the cause. Fix: gate contacts below, drains and sources up into
+    the channel under their own array: steps 8.3 and 7.5 kHz, Q rising steadily with the code.
+    About 130-145 fF between each array's bit-4 and fixed-part tracks remains (the code-15-to-16
+    step, where it would show, was not checked).
+32. **DRC M2.b, 858 errors, on the first flipped switches** (signoff run signoff/core.toml). The via
+    stack at each gate contact brought 0.3 um of Metal2 to within 0.165 um of the drain and source
+    stripes; narrowing the Metal2 left a notch instead (1,716 errors). Fix: the via stack 0.395 um
+    below the contact, abutting the generator's own gate Metal2.
+33. **Tried and reverted: vss shield tracks between the branch tracks under the arrays** (core ac,
+    tt and ss_hot, extraction). They cut the main coupling (C1 n4 to nf 185 to 99 fF) but added about
+    0.3 pF to vss on the always-on branch, which sits on the OTRA input: Q fell (tt 1.994 to 1.921,
+    ss_hot 1.883 to 1.849) and the steps stayed uneven, since that part came from the side trunks.
+
