@@ -1,7 +1,7 @@
 # Tokbiq: self-calibrating 455 kHz OTRA biquad on IHP SG13G2.
 #
-#   make cal        the main job: calibrate at tt from power-up (the cal bench through signoff sim),
-#                   then print the code, f0, Q and the cycles to done
+#   make cal        the main job: calibrate at tt from power-up (the cal bench through signoff sim, on the
+#                   drawn core's extraction), then print the code, f0, Q and the cycles to done
 #   make test       the project's own tests (measurements, logic, co-simulation, two codes); .ci/run
 #                   calls it
 #   make cosim      the calibration logic's co-simulation library (Verilator, vlnggen)
@@ -30,7 +30,7 @@ PYTHON ?= python3
 
 all: cosim
 
-cal: cosim
+cal: cosim layout
 	$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0 $(BENCH_FLAGS)
 	@log=build/signoff/tokbiq.sim.cal/spec/cal/tt/command.log; \
 	 test -f $$log || { echo "cal: no log $$log"; exit 1; }; \
@@ -38,10 +38,10 @@ cal: cosim
 	   v=$$(grep -E "^$$n = " $$log | tail -1); \
 	   test -n "$$v" || { echo "cal: figure $$n missing"; exit 1; }; echo "$$v"; done
 
-$(BENCHES): cosim
+$(BENCHES): cosim layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0 $(BENCH_FLAGS)
 
-ripple-phases: cosim
+ripple-phases: cosim layout
 	for c in tt ss_cold ss_hot ff_cold; do $(SIGNOFF) sim $(CONFIG) cal_ripple --corner $$c || exit 1; done
 
 unit:
@@ -58,7 +58,7 @@ crossings:
 blocks:
 	for d in benches/blocks/*.sp; do tools/simblock $$d tt > /dev/null || exit 1; echo "$$d ok"; done
 
-signoff: cosim
+signoff: cosim layout
 	for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) $(SIGNOFF) run $$c ;; esac; done
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
