@@ -173,11 +173,106 @@ class Settling(unittest.TestCase):
                 caltb.read_settle(os.path.join(tmp, "none.txt"))
 
 
+REPLICA = """.subckt replica vmid rst run vrep vss lrep=48.3u
+xsrun vref rung ra vss sg13_hv_nmos w=10u l=0.45u
+xrr1 ra r1 vss rppd w=2u l=48.5u
+xrr2 r1 r2 vss rppd w=2u
++ l=48.5u
+xrrf r9 vrep vss rppd w=2u l={lrep}
+xwrept vrep vss cparasitic c={20f + 69*0.82f + 3.9f}
+.ends replica
+"""
+
+# the schematic's core: R5's first unit is xr5a, from bp to r5_1
+CORE_SCH = """.subckt core in lpo bpo hp vmid vdda vss cn=14.4p
+xrin1 in rin_a vss rppd w=2u l=48.5u
+* xr5x bp r5_1 vss rppd w=2u l=48.5u   (a comment: never a device)
+xr5a bp r5_1 vss rppd w=2u l=48.5u
+xr5b r5_1 r5_2 vss rppd w=2u l=48.5u
+xc2 js2 n2 n2 k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn={cn}
+.ends core
+"""
+
+# a drawn and extracted core (Magic's flat netlist): net names kept, instance names not, the ends of
+# R5's first unit written the other way round
+CORE_EXT = """.subckt core in lpo bpo hp vmid vdda vss
+X0 rin_a in vss rppd w = 2u l = 48.5u
+X17 xo1_a xo1_b vss sg13_hv_nmos w=4u l=1u
+X23 r5_1 bp vss rppd w=2u l=48.5u
+X24 r5_1 r5_2 vss rppd w=2u l=48.5u
+.ends
+"""
+
+
+def netlist_file(tmp, *texts):
+    path = os.path.join(tmp, "cells.spice")
+    with open(path, "w") as fh:
+        fh.write("\n".join(texts))
+    return path
+
+
+class DrawnProbes(unittest.TestCase):
+    """caltb.drawn_probes: the replica's and the core's resistor found by their ends, in the netlist
+    that the decks include (the core from the sign-off's netlist when it holds it)."""
+
+    def probes(self, *texts):
+        import tempfile
+        with tempfile.TemporaryDirectory() as tmp:
+            return caltb.drawn_probes(netlist_file(tmp, *texts))
+
+    def test_schematic_core_from_cells(self):
+        p = self.probes(REPLICA)                    # no core in the netlist: cells/core.spice
+        self.assertEqual(p["drawn_rsh"], "@n.xt.xrep.xrr1.nr1[nsmm_rsh]")
+        self.assertEqual(p["drawn_rsh_core"], "@n.xt.xcore.xr5a.nr1[nsmm_rsh]")
+
+    def test_known_units(self):
+        rep = caltb.find_unit(caltb.subckt_lines(REPLICA, "replica"), ("ra", "r1"), "replica", False)
+        self.assertEqual(rep, "xrr1")
+        core = caltb.find_unit(caltb.subckt_lines(CORE_SCH, "core"), ("bp", "r5_1"), "core", True)
+        self.assertEqual(core, "xr5a")
+
+    def test_extracted_core_either_order(self):
+        for text in (REPLICA + CORE_EXT, CORE_EXT + REPLICA):
+            p = self.probes(text)
+            self.assertEqual(p["drawn_rsh_core"], "@n.xt.xcore.x23.nr1[nsmm_rsh]")
+
+    def test_extracted_core_without_r5_falls_back_to_a_core_rppd(self):
+        ext = CORE_EXT.replace("X23 r5_1 bp", "X23 r5_9 bp")
+        self.assertEqual(self.probes(REPLICA, ext)["drawn_rsh_core"], "@n.xt.xcore.x0.nr1[nsmm_rsh]")
+
+    def test_no_core_device_fails(self):
+        ext = "\n".join(l for l in CORE_EXT.splitlines() if "rppd" not in l) + "\n"
+        with self.assertRaises(sr.BenchError):
+            self.probes(REPLICA, ext)
+
+    def test_no_replica_unit_fails(self):
+        with self.assertRaises(sr.BenchError):
+            self.probes(REPLICA.replace("xrr1 ra r1", "xrr1 ra rx"), CORE_SCH)
+        with self.assertRaises(sr.BenchError):
+            self.probes(CORE_SCH)                   # no replica at all
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(sr.BenchError):
+            caltb.drawn_probes("/nonexistent/cells.spice")
+
+    def test_includes_take_the_drawn_core(self):
+        import tempfile
+        os.environ.setdefault("PDK_ROOT", "/opt/pdk/ihp-sg13g2")
+        with tempfile.TemporaryDirectory() as tmp:
+            drawn = caltb.includes("h.spice", netlist_file(tmp, REPLICA, CORE_EXT))
+            sch = caltb.includes("h.spice", netlist_file(tmp, REPLICA))
+        self.assertNotIn("cells/core.spice", drawn)
+        self.assertIn("cells/core.spice", sch)
+
+
 class LoadDeck(unittest.TestCase):
     """The code-load run steps exactly the core code's five buffer inputs, MSB first, at T_LOAD."""
 
     def sources(self, a, b):
-        deck = caltb.load_deck("h.spice", "n.spice", a, b, 1.2)
+        import tempfile
+        os.environ.setdefault("PDK_ROOT", "/opt/pdk/ihp-sg13g2")
+        with tempfile.TemporaryDirectory() as tmp:
+            deck = caltb.load_deck("h.spice", netlist_file(tmp, REPLICA), a, b, 1.2)
         return {l.split()[0]: l for l in deck.splitlines() if l.startswith("vb_")}
 
     def test_steps_the_core_code_only(self):
@@ -197,7 +292,7 @@ class LoadDeck(unittest.TestCase):
 
     def test_bad_code_fails(self):
         with self.assertRaises(sr.BenchError):
-            caltb.load_deck("h", "n", 16, 32, 1.2)
+            self.sources(16, 32)
 
 
 class SameDraw(unittest.TestCase):
@@ -222,6 +317,40 @@ class SameDraw(unittest.TestCase):
         with self.assertRaises(sr.BenchError):
             caltb.same_draw({"drawn_rsh": nan, "drawn_rsh_core": 1.0},
                             {"drawn_rsh": nan, "drawn_rsh_core": 1.0})
+
+
+class VthErrors(unittest.TestCase):
+    """caltb.vth_errors: each strobe's threshold ratio against the rest value, in percent."""
+
+    def run1(self, ratios, rest=0.6):
+        r = {f"strobe_vth_ratio{k}": v for k, v in enumerate(ratios, 1)}
+        r["rest_vth_ratio"] = rest
+        return r
+
+    def test_known_answer(self):
+        first, worst = caltb.vth_errors(self.run1([0.597, 0.6006, 0.6, 0.6, 0.6]))
+        self.assertAlmostEqual(first, -0.5)
+        self.assertAlmostEqual(worst, -0.5)
+
+    def test_worst_either_place_and_sign(self):
+        a = [0.6, 0.6, 0.6012, 0.6, 0.5994]        # +0.2% at strobe 3, -0.1% at strobe 5
+        for ratios in (a, list(reversed(a))):
+            first, worst = caltb.vth_errors(self.run1(ratios))
+            self.assertAlmostEqual(worst, 0.2)
+        self.assertAlmostEqual(caltb.vth_errors(self.run1(a))[0], 0.0)
+        b = [-x + 1.2 for x in a]                   # the same errors with opposite signs
+        self.assertAlmostEqual(caltb.vth_errors(self.run1(b))[1], -0.2)
+
+    def test_garbled_fails(self):
+        for bad in (float("nan"), 0.0, -0.6, None, "0.6"):
+            r = self.run1([0.6] * 5)
+            r["strobe_vth_ratio2"] = bad
+            with self.assertRaises(sr.BenchError):
+                caltb.vth_errors(r)
+        r = self.run1([0.6] * 5)
+        del r["rest_vth_ratio"]
+        with self.assertRaises(sr.BenchError):
+            caltb.vth_errors(r)
 
 
 class BandPassMeasure(unittest.TestCase):

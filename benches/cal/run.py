@@ -3,9 +3,13 @@
 
 Command bench (decks in benches/lib/caltb.py). Run 1: transient from a supply ramp, vddd first,
 start at the earliest legal time, the search in d_cosim. Run 2: the same analog netlist with DC
-supplies and the code forced through the same buffers; AC at the settled code and at code 16.
+supplies and the code forced through the same buffers; AC at the settled code, at code 16 and at the
+settled code's neighbours.
 Run 3: the code load from 16 to the settled code on that netlist (runs 2 and 3 side by side).
 Figures: f0_khz (band-pass centre at the settled code), f0_mid_khz (at code 16, untrimmed), q,
+f0_code_m1_khz and f0_code_p1_khz (the centres one code below and above the settled one, where they
+exist) and code_from_centre (the code among these three whose centre is nearest 455 kHz, less the
+settled code: 0 when the search found the centring code, as the ac bench's search defines it),
 code, done_cycles (from the later of the start edge and bias_ok to done),
 start_to_done_cycles (from the start pin edge, waiting for bias_ok included), window_ns, range_err, bias_ok_us, done_us, ring_*_mv (peak-to-peak at lp, bp, hp
 with the core held at code 16 during the search, from 2 us after bias_ok to done, which holds the
@@ -17,7 +21,9 @@ gate_k4_v (core MSB switch gate, both runs), drawn_rsh_run1/2 and drawn_rsh_core
 sheet-resistance draw of one replica resistor and one core resistor, both runs: the same mismatch
 sample in both, or the bench fails), each OTRA's levels against vmid, tran_s (wall time of run 1),
 strobe_dv<k>_mv (vrep - vth at the k-th strobe: the margin of each decision), strobe_vth_ratio<k>
-(vth/vref at the k-th strobe) against rest_vth_ratio (at the end of run 1), strobe_vref1_v and
+(vth/vref at the k-th strobe) against rest_vth_ratio (at the end of run 1), strobe1_vth_err_pct and
+strobe_vth_err_max_pct (the first strobe's ratio and the worst of the five against the rest value, in
+percent: the decisions wait until vth has settled to 0.1%), strobe_vref1_v and
 rest_vref_v (the reference at the first strobe and at rest), and after the code load at done, for lp,
 bp, hp and OTRA1's and OTRA2's own outputs (o1, o2): load_settle_<out>_us (from the load to the last
 excursion beyond 5 mV of the final value) and load_kick_<out>_mv (the largest excursion from it).
@@ -34,6 +40,7 @@ import time
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "lib"))
 import spicerun as sr  # noqa: E402
 import caltb  # noqa: E402
+import coretb  # noqa: E402
 
 
 def main():
@@ -45,17 +52,23 @@ def main():
     tran_s = time.time() - t0
     r1 = caltb.parse_transient(log1)
     vddd = float(sr.env("SIGNOFF_VDDD"))
+    # the settled code's neighbours, whose centres show whether it is the code nearest 455 kHz
+    near = [c for c in (r1["code"] - 1, r1["code"] + 1) if 0 <= c <= 31]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         # runs 2 and 3 side by side, a folder each (each ngspice reads its own .spiceinit)
-        f2 = pool.submit(sr.run, caltb.ac_deck(header, netlist, [r1["code"], 16], vddd), "cal_ac",
-                         os.path.join(folder, "ac"))
+        f2 = pool.submit(sr.run, caltb.ac_deck(header, netlist, [r1["code"], 16] + near, vddd),
+                         "cal_ac", os.path.join(folder, "ac"))
         load_folder = os.path.join(folder, "load")
         f3 = pool.submit(sr.run, caltb.load_deck(header, netlist, 16, r1["code"], vddd), "cal_load",
                          load_folder)
         log2 = f2.result()
         f3.result()
     load = caltb.settle_figures(load_folder, caltb.T_LOAD)
-    (at_code, at_mid), lv2 = caltb.parse_ac(log2, 2)
+    acs, lv2 = caltb.parse_ac(log2, 2 + len(near))
+    at_code, at_mid = acs[0], acs[1]
+    centres = {r1["code"]: at_code["f0"]}
+    centres.update({c: a["f0"] for c, a in zip(near, acs[2:])})
+    off = coretb.nearest_code(centres) - r1["code"]
     # both runs must be the same mismatch sample, or no figure of this bench stands
     caltb.same_draw(r1, lv2)
     print(f"code = {r1['code']}")
@@ -63,6 +76,9 @@ def main():
     print(f"q = {at_code['q']:.4f}")
     print(f"f0_mid_khz = {at_mid['f0'] / 1e3:.3f}")
     print(f"q_mid = {at_mid['q']:.4f}")
+    for c, a in zip(near, acs[2:]):
+        print(f"f0_code_{'m1' if c < r1['code'] else 'p1'}_khz = {a['f0'] / 1e3:.3f}")
+    print(f"code_from_centre = {off}")
     for n in ("strobe_dv1_mv", "strobe_dv2_mv", "strobe_dv3_mv", "strobe_dv4_mv", "strobe_dv5_mv",
               "done_cycles", "start_to_done_cycles", "range_err", "window_ns", "bias_ok_us", "done_us",
               "ring_lp_mv", "ring_bp_mv", "ring_hp_mv", "settle_lp_mv", "settle_bp_mv", "settle_hp_mv",
@@ -70,6 +86,9 @@ def main():
               "strobe_vth_ratio3", "strobe_vth_ratio4", "strobe_vth_ratio5", "rest_vth_ratio",
               "strobe_vref1_v", "rest_vref_v"):
         print(f"{n} = {r1[n]:g}")
+    first, worst = caltb.vth_errors(r1)
+    print(f"strobe1_vth_err_pct = {first:.4f}")
+    print(f"strobe_vth_err_max_pct = {worst:.4f}")
     for n, v in load.items():
         print(f"{n} = {v:.3f}")
     print(f"gate_k4_v_run1 = {r1['gate_k4_v']:.4f}")

@@ -18,7 +18,16 @@ as in run 1. A gate level of the core's MSB switch is printed with the code, and
 device parameters: nsmm_rsh (the sheet-resistance draw, in standard deviations) of the replica's first
 R_rep unit and of the core's first R5 unit, which must agree between the runs (the same mismatch
 sample; same_draw() fails the bench otherwise).
+
+Both devices are found by what they connect, in the netlist that the decks include (drawn_probes):
+R_rep's first unit is the rppd from ra to r1 in the replica, R5's first unit the rppd from bp to r5_1
+in the core. A drawn and extracted cell keeps the schematic's net names but not its instance names
+(Magic's flat netlist), so the instance's name is read from there. A core with no such unit falls
+back to its first rppd (a core device all the same); a core or replica with no rppd at all fails.
+The core comes from the sign-off's netlist when it holds the core (drawn and extracted), else from
+cells/core.spice, as in the filter benches (coretb.includes).
 """
+import re
 import math
 import os
 
@@ -66,8 +75,6 @@ let o2_o_mv = 1000*(v(xt.xcore.bp)-v(vmid))
 let o3_p_mv = 1000*(v(xt.xcore.p3)-v(vmid))
 let o3_n_mv = 1000*(v(xt.xcore.n3)-v(vmid))
 let o3_o_mv = 1000*(v(hp)-v(vmid))
-let drawn_rsh = @n.xt.xrep.xrr1.nr1[nsmm_rsh]
-let drawn_rsh_core = @n.xt.xcore.xr5a.nr1[nsmm_rsh]
 """
 
 
@@ -81,12 +88,106 @@ def outbufs():
     return "".join(f"xo_{n} b_{n} {n} vddd 0 obuf\n" for n in OUT_NAMES)
 
 
+def read_netlist(netlist):
+    try:
+        with open(netlist) as fh:
+            return fh.read()
+    except OSError as exc:
+        raise sr.BenchError(f"cannot read the block netlist {netlist}: {exc}") from exc
+
+
+def subckt_lines(text, name):
+    """The instance lines of subcircuit NAME in a SPICE text (continuations joined, comments dropped),
+    or None when the text does not define it."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    body, inside = None, False
+    for line in lines:
+        low = line.lower().split()
+        if low[0] == ".subckt" and len(low) > 1 and low[1] == name.lower():
+            body, inside = [], True
+        elif inside and low[0] == ".ends":
+            inside = False
+        elif inside:
+            body.append(line)
+    return body
+
+
+def rppd_units(lines):
+    """[(instance name, [nodes])] of the rppd instances among subcircuit lines (x-lines whose model,
+    the last word that is no parameter, is rppd). Parameter expressions in braces are one word."""
+    out = []
+    for line in lines:
+        flat = re.sub(r"\{[^}]*\}", "{}", line)
+        flat = re.sub(r"\s*=\s*", "=", flat)
+        words = flat.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        plain = [i for i, w in enumerate(words) if "=" not in w]
+        model = plain[-1]
+        if model > 1 and words[model].lower() == "rppd":
+            out.append((words[0].lower(), [w.lower() for w in words[1:model]]))
+    return out
+
+
+def find_unit(lines, ends, cell, fallback):
+    """The instance name of the rppd unit of CELL's subcircuit LINES whose two ends are ENDS (either
+    order); with FALLBACK, the first rppd of the cell if none is; else an error."""
+    if lines is None:
+        raise sr.BenchError(f"no subcircuit {cell} in the netlists the decks include")
+    units = rppd_units(lines)
+    want = {e.lower() for e in ends}
+    for name, nodes in units:
+        if len(nodes) >= 2 and set(nodes[:2]) == want:
+            return name
+    if fallback and units:
+        return units[0][0]
+    raise sr.BenchError(f"{cell}: no rppd unit between {' and '.join(ends)}"
+                        + (" and no rppd at all" if fallback else ""))
+
+
+def core_file(netlist):
+    """The file that defines the core: the sign-off's netlist when it holds it (drawn and extracted),
+    else the schematic cells/core.spice."""
+    if subckt_lines(read_netlist(netlist), "core") is not None:
+        return netlist
+    return os.path.join(sr.root(), "cells", "core.spice")
+
+
+def drawn_probes(netlist):
+    """{figure: ngspice probe} of the two drawn parameters both runs print: the replica's first R_rep
+    unit (ra to r1) and the core's first R5 unit (bp to r5_1; the core's first rppd if it has no such
+    unit). Read from the netlists the decks include; either device missing is an error."""
+    text = read_netlist(netlist)
+    rep = find_unit(subckt_lines(text, "replica"), ("ra", "r1"), "replica", fallback=False)
+    cf = core_file(netlist)
+    core = find_unit(subckt_lines(text if cf == netlist else read_netlist(cf), "core"),
+                     ("bp", "r5_1"), "core", fallback=True)
+    return {"drawn_rsh": f"@n.xt.xrep.{rep}.nr1[nsmm_rsh]",
+            "drawn_rsh_core": f"@n.xt.xcore.{core}.nr1[nsmm_rsh]"}
+
+
+def probe_lines(netlist):
+    """ngspice let lines of the drawn parameters (drawn_probes)."""
+    return "".join(f"let {n} = {p}\n" for n, p in drawn_probes(netlist).items())
+
+
 def includes(header, netlist):
     root = sr.root()
     pdk = sr.env("PDK_ROOT")
-    return (f".include {header}\n.include {netlist}\n"
-            f".include {root}/cells/core.spice\n.include {root}/cells/tokbiq.spice\n"
-            f".include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n")
+    files = [header, netlist]
+    if core_file(netlist) != netlist:
+        files.append(f"{root}/cells/core.spice")
+    files += [f"{root}/cells/tokbiq.spice",
+              f"{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
+    return "".join(f".include {f}\n" for f in files)
 
 
 def transient_deck(header, netlist, so_path, tstop=15.5e-6, ripple=None, vmid_delay=None, t_start=T_START,
@@ -234,9 +335,7 @@ let o2_o_mv = 1000*(v(xt.xcore.bp)[nend]-v(vmid)[nend])
 let o3_p_mv = 1000*(v(xt.xcore.p3)[nend]-v(vmid)[nend])
 let o3_n_mv = 1000*(v(xt.xcore.n3)[nend]-v(vmid)[nend])
 let o3_o_mv = 1000*(v(hp)[nend]-v(vmid)[nend])
-let drawn_rsh = @n.xt.xrep.xrr1.nr1[nsmm_rsh]
-let drawn_rsh_core = @n.xt.xcore.xr5a.nr1[nsmm_rsh]
-let gate_k4_v = v(xt.k4)[nend]
+{probe_lines(netlist)}let gate_k4_v = v(xt.k4)[nend]
 print o1_p_mv o1_n_mv o1_o_mv o2_p_mv o2_n_mv o2_o_mv o3_p_mv o3_n_mv o3_o_mv drawn_rsh drawn_rsh_core gate_k4_v
 {settle_lines(settle)}.endc
 .end
@@ -322,6 +421,20 @@ def same_draw(run1, run2, names=("drawn_rsh", "drawn_rsh_core"), tol=1e-9):
         if not math.isfinite(run1[n]) or not math.isfinite(run2[n]) or abs(run1[n] - run2[n]) > tol:
             raise sr.BenchError(f"the runs drew different samples: {n} {run1[n]!r} against {run2[n]!r}")
     return list(names)
+
+
+def vth_errors(run1):
+    """The threshold's ratio at each strobe against its rest value, in percent: (first, worst), the
+    first strobe's signed error and the largest magnitude over the five strobes (signed). A missing,
+    non-finite or non-positive ratio is an error."""
+    names = [f"strobe_vth_ratio{k}" for k in range(1, 6)] + ["rest_vth_ratio"]
+    for n in names:
+        v = run1.get(n)
+        if not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
+            raise sr.BenchError(f"threshold ratio {n} is {v!r}")
+    rest = run1["rest_vth_ratio"]
+    errs = [100 * (run1[n] / rest - 1) for n in names[:5]]
+    return errs[0], max(errs, key=abs)
 
 
 def ripple_delay(phase_ns):
@@ -431,7 +544,7 @@ vin vs 0 dc 1.5 ac 1
 rsrc vs in 50
 {srcs}{OBUF}{bufs}{TOP}{PIN_LOAD}{NODESET}.control
 op
-{LEVELS}print o1_p_mv o1_n_mv o1_o_mv o2_p_mv o2_n_mv o2_o_mv o3_p_mv o3_n_mv o3_o_mv drawn_rsh drawn_rsh_core
+{LEVELS}{probe_lines(netlist)}print o1_p_mv o1_n_mv o1_o_mv o2_p_mv o2_n_mv o2_o_mv o3_p_mv o3_n_mv o3_o_mv drawn_rsh drawn_rsh_core
 {body}.endc
 .end
 """
