@@ -1,6 +1,6 @@
 carray_cap: capacitance top->bot and series resistance at 455 kHz, every code
-* xa: core C1/C2 array (cn 14.6p), xc: Cx array (cn 13.8p), both with bot held at 1.5 V (the OTRA
-* virtual ground); xr: replica array (the core's cn 14.6p) with bot at vss and top at 0.5 V DC.
+* xa: core C1/C2 array (cn 14.4p, cells/core.spice), xc: Cx array (cn 13.8p), both with bot held at 1.5 V (the OTRA
+* virtual ground); xr: replica array (the core's cn 14.4p) with bot at vss and top at 0.5 V DC.
 * Each array's switch well (nw) as in its place: on bot in xa, on top in xc and xr.
 * k levels at vdda / 0 V from sources; C and R from the current into the bot source:
 * Z = 1/I(bot), C = -1/(w Im Z), R = Re Z. Codes swept 0..31 with alter.
@@ -21,9 +21,9 @@ vkb3 kb3 0 dc {vdd}
 vkb2 kb2 0 dc {vdd}
 vkb1 kb1 0 dc {vdd}
 vkb0 kb0 0 dc {vdd}
-xa ta ba ba k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda 0 carray cn=14.6p
+xa ta ba ba k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda 0 carray cn=14.4p
 xc tc bc tc k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda 0 carray cn=13.8p
-xr tr br tr k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda 0 carray cn=14.6p
+xr tr br tr k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda 0 carray cn=14.4p
 .control
 op
 let vd = v(vdda)
@@ -105,9 +105,9 @@ end
 let c0 = ca[0]*1e12
 let c16 = ca[16]*1e12
 let c31 = ca[31]*1e12
-let c0n = ca[0]/14.6e-12
-let c31n = ca[31]/14.6e-12
-let lsbp = 100*lsba/14.6e-12
+let c0n = ca[0]/14.4e-12
+let c31n = ca[31]/14.4e-12
+let lsbp = 100*lsba/14.4e-12
 let r0 = ra[0]
 let r16 = ra[16]
 let r31 = ra[31]

@@ -1,10 +1,10 @@
 comparator: decisions at +-1 mV, decision time, kickback, supply current, hold with clk low
 * Loaded as used: inp (vrep) on the replica's C_rep and inn (vth) on its C_th, each a carray with the
-* core's cn (14.6 pF) on the same code, inn behind the threshold divider's Thevenin 9.8 kohm. inp
-* comes through 10 kohm here (in use R_rep is off during the strobe; 10 kohm x 10.7-19.5 pF is
-* 107-195 ns, so the decision, about 10 ns, sees a bare capacitor either way). Sources at vcm =
-* 0.83 V (alpha vref at tt) +- vd/2. xc at code 0 (10.7 pF, the largest kick in volts); xc31, a
-* second comparator on the same clock at code 31 (19.5 pF), gives the kickback figures *_31. clk: a vddd-level 8 MHz pulse (0.2 ns edges) through a sg13g2_buf_1 on vddd
+* core's cn (14.4 pF, cells/core.spice) on the same code, inn behind the threshold divider's Thevenin 9.8 kohm. inp
+* comes through 10 kohm here (in use R_rep is off during the strobe; 10 kohm x 10.6-19.2 pF is
+* 106-192 ns, so the decision, about 10 ns, sees a bare capacitor either way). Sources at vcm =
+* 0.83 V (alpha vref at tt) +- vd/2. xc at code 0 (10.6 pF, the largest kick in volts); xc31, a
+* second comparator on the same clock at code 31 (19.2 pF), gives the kickback figures *_31. clk: a vddd-level 8 MHz pulse (0.2 ns edges) through a sg13g2_buf_1 on vddd
 * into a lvlshift on vdda, high 62.5 ns (decide), low 62.5 ns (reset); 28 strobes, the first at
 * 200 ns, the last at 3575 ns, then clk stays low.
 * vd: -1 mV to 1150 ns, +1 mV to 2350 ns, -1 mV after (1 ns steps; 12 input time constants per
@@ -42,12 +42,12 @@ rp sp inp 10k
 rn sn inn 9.8k
 vk0 klo 0 0
 vkb0 khi 0 {vdd}
-xap inp 0 inp klo klo klo klo klo khi khi khi khi khi vdda 0 carray cn=14.6p
-xan inn 0 inn klo klo klo klo klo khi khi khi khi khi vdda 0 carray cn=14.6p
+xap inp 0 inp klo klo klo klo klo khi khi khi khi khi vdda 0 carray cn=14.4p
+xan inn 0 inn klo klo klo klo klo khi khi khi khi khi vdda 0 carray cn=14.4p
 rp31 sp inp31 10k
 rn31 sn inn31 9.8k
-xap31 inp31 0 inp31 khi khi khi khi khi klo klo klo klo klo vdda 0 carray cn=14.6p
-xan31 inn31 0 inn31 khi khi khi khi khi klo klo klo klo klo vdda 0 carray cn=14.6p
+xap31 inp31 0 inp31 khi khi khi khi khi klo klo klo klo klo vdda 0 carray cn=14.4p
+xan31 inn31 0 inn31 khi khi khi khi khi klo klo klo klo klo vdda 0 carray cn=14.4p
 xc31 inp31 inn31 clk q31 vddac vdddc 0 comparator
 xqb31 qbuf31 q31 vddd 0 sg13g2_buf_1
 * clock chain: pulse -> stdcell buffer (vddd) -> lvlshift -> comparator clk
@@ -58,7 +58,7 @@ xc inp inn clk q vddac vdddc 0 comparator
 * q drives one stdcell input, as in the top
 xqb qbuf q vddd 0 sg13g2_buf_1
 .control
-save v(inp) v(inn) v(inp31) v(inn31) v(clk) v(q) v(xc.outp) v(xc.outn) v(vdda) v(vddd) i(vdc) i(vdq)
+save v(inp) v(inn) v(inp31) v(inn31) v(clk) v(q) v(q31) v(xc.outp) v(xc.outn) v(vdda) v(vddd) i(vdc) i(vdq)
 tran 20p 4600n
 let va = v(vdda)
 let vl = v(vddd)

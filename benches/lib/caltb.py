@@ -190,6 +190,19 @@ def includes(header, netlist):
     return "".join(f".include {f}\n" for f in files)
 
 
+# Run 1's step control. ngspice lowers trtol from 7 to 1 whenever XSPICE 'A' devices are present (the
+# bridges and d_cosim here), which held every step to a seventh of what the analog truncation error
+# allows: xtrtol sets the default 7 back. The largest step is 10 ns (it was 1 ns; with none at all the
+# run stopped on "timestep too small" at a clock edge, docs/failures.md 15). reltol stays at the
+# header's 1e-4: at 1e-3 the run stopped on "timestep too small" at 1.57 us. Scratch runs of this deck
+# at tt (schematic, the replica before its retarget; wall times with other runs on the machine):
+# 1 ns with trtol 1 (as before) 12.3k points with 5 ns, 252 s; xtrtol 7 with 1 ns 17.4k points,
+# 292 s; with 5 ns 8.4k, 194 s; with 10 ns 7.4k, 157 s. Every one settled on code 15 with the same
+# five strobe margins to 0.01 mV (-4.47, 69.8, 32.3, 14.6, 6.02 mV) and the same ring figures.
+TRAN_TMAX = 10e-9
+XTRTOL = 7
+
+
 def transient_deck(header, netlist, so_path, tstop=15.5e-6, ripple=None, vmid_delay=None, t_start=T_START,
                     settle=False):
     """Run 1. ripple: None, or the phase in ns (from the first clock edge, modulo 125 ns) at which a
@@ -233,9 +246,10 @@ acal [d_cmp d_bias d_start d_rstn d_clk]
 .model d2a dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} t_rise=0.2n t_fall=0.2n
 aout [d_re d_done d_busy d_cclk d_run d_rst {rc} {cc}]
 + [b_re b_done b_busy b_cclk b_run b_rst {rc.replace('d_', 'b_')} {cc.replace('d_', 'b_')}] d2a
-{OBUF}{bufs}{TOP}{PIN_LOAD}.control
+{OBUF}{bufs}{TOP}{PIN_LOAD}.option xtrtol={XTRTOL}
+.control
 save clk start done re cclk run rst bok cmp xt.vrep xt.clk_a cc4 cc3 cc2 cc1 cc0 lp bp hp vmid xt.xcore.lp xt.xcore.bp vdda vddd xt.xrep.rstg xt.xrep.rung xt.vth xt.vmidf xt.xrep.vref xt.xcore.p1 xt.xcore.n1 xt.xcore.p2 xt.xcore.n2 xt.xcore.p3 xt.xcore.n3 xt.k4
-tran 1n {tstop:.4e} 0 1n
+tran 1n {tstop:.4e} 0 {TRAN_TMAX:.4e}
 let vh = v(vddd)[length(v(vddd))-1] / 2
 meas tran t_clk0 when v(clk) = $&vh rise = 1
 meas tran t_start when v(start) = $&vh rise = 1
