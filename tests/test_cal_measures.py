@@ -16,10 +16,12 @@ T = 125e-9
 T0 = 20.5e-9
 
 
-def log_for(bits, t_start=0.6e-6, t_bok=3.0e-6, t_done=None):
+def log_for(bits, t_start=0.6e-6, t_bok=3.0e-6, t_done=None, ts1=None, bok_rstn=0.01):
     t_done = t_done if t_done is not None else T0 + 77 * T + 0.3e-9
+    ts1 = ts1 if ts1 is not None else max(t_start, t_bok) + 12.5 * T
     lines = [f"t_clk0 = {T0:e}", f"t_start = {t_start:e}", f"t_done = {t_done:e}",
-             f"bias_ok_us = {t_bok * 1e6:e}"]
+             f"bias_ok_us = {t_bok * 1e6:e}", f"ts1 = {ts1:e}", f"bok_rstn = {bok_rstn:e}",
+             "vh = 6.0e-01"]
     lines += [f"bit{b} = {v:e}" for b, v in zip((4, 3, 2, 1, 0), bits)]
     for n in ("strobe_phase_ns", "runoff_phase_ns", "strobe_dv1_mv", "strobe_dv2_mv", "strobe_dv3_mv",
               "strobe_dv4_mv", "strobe_dv5_mv", "range_err", "window_ns", "done_us", "ring_lp_mv",
@@ -74,6 +76,16 @@ class Codes(unittest.TestCase):
         log = log_for([1, 0, 0, 0, 0]).replace("window_ns = 1.0\n", "")
         with self.assertRaises(sr.BenchError):
             caltb.parse_transient(log)
+
+    def test_bias_ok_high_at_reset_release_fails(self):
+        with self.assertRaises(sr.BenchError):
+            caltb.parse_transient(log_for([1, 0, 0, 0, 1], bok_rstn=1.08))
+        caltb.parse_transient(log_for([1, 0, 0, 0, 1], bok_rstn=0.59))
+
+    def test_strobe_before_bias_ok_fails(self):
+        with self.assertRaises(sr.BenchError):
+            caltb.parse_transient(log_for([1, 0, 0, 0, 1], t_bok=3.0e-6, ts1=2.77e-6))
+        caltb.parse_transient(log_for([1, 0, 0, 0, 1], t_bok=3.0e-6, ts1=3.01e-6))
 
     def test_garbled_bit_fails(self):
         with self.assertRaises(sr.BenchError):

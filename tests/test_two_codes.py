@@ -14,7 +14,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 import spicerun as sr  # noqa: E402
 import caltb  # noqa: E402
 
-LEAVES = ["otra", "outbuf", "bias", "carray", "replica", "lvlshift", "lvldown", "comparator"]
+LEAVES = ["otra", "outbuf", "bias", "carray", "replica", "lvlshift", "lvldown", "comparator", "coderetime",
+          "refbuf"]
 
 
 class TwoCodes(unittest.TestCase):

@@ -54,9 +54,10 @@ def main():
     vddd = float(sr.env("SIGNOFF_VDDD"))
     # the settled code's neighbours, whose centres show whether it is the code nearest 455 kHz
     near = [c for c in (r1["code"] - 1, r1["code"] + 1) if 0 <= c <= 31]
+    extra = [c for c in near if c != 16]          # code 16 is measured anyway
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         # runs 2 and 3 side by side, a folder each (each ngspice reads its own .spiceinit)
-        f2 = pool.submit(sr.run, caltb.ac_deck(header, netlist, [r1["code"], 16] + near, vddd),
+        f2 = pool.submit(sr.run, caltb.ac_deck(header, netlist, [r1["code"], 16] + extra, vddd),
                          "cal_ac", os.path.join(folder, "ac"))
         load_folder = os.path.join(folder, "load")
         f3 = pool.submit(sr.run, caltb.load_deck(header, netlist, 16, r1["code"], vddd), "cal_load",
@@ -64,10 +65,11 @@ def main():
         log2 = f2.result()
         f3.result()
     load = caltb.settle_figures(load_folder, caltb.T_LOAD)
-    acs, lv2 = caltb.parse_ac(log2, 2 + len(near))
+    acs, lv2 = caltb.parse_ac(log2, 2 + len(extra))
     at_code, at_mid = acs[0], acs[1]
+    by_code = {16: at_mid, **dict(zip(extra, acs[2:]))}
     centres = {r1["code"]: at_code["f0"]}
-    centres.update({c: a["f0"] for c, a in zip(near, acs[2:])})
+    centres.update({c: by_code[c]["f0"] for c in near})
     off = coretb.nearest_code(centres) - r1["code"]
     # both runs must be the same mismatch sample, or no figure of this bench stands
     caltb.same_draw(r1, lv2)
@@ -76,8 +78,8 @@ def main():
     print(f"q = {at_code['q']:.4f}")
     print(f"f0_mid_khz = {at_mid['f0'] / 1e3:.3f}")
     print(f"q_mid = {at_mid['q']:.4f}")
-    for c, a in zip(near, acs[2:]):
-        print(f"f0_code_{'m1' if c < r1['code'] else 'p1'}_khz = {a['f0'] / 1e3:.3f}")
+    for c in near:
+        print(f"f0_code_{'m1' if c < r1['code'] else 'p1'}_khz = {by_code[c]['f0'] / 1e3:.3f}")
     print(f"code_from_centre = {off}")
     for n in ("strobe_dv1_mv", "strobe_dv2_mv", "strobe_dv3_mv", "strobe_dv4_mv", "strobe_dv5_mv",
               "done_cycles", "start_to_done_cycles", "range_err", "window_ns", "bias_ok_us", "done_us",

@@ -257,6 +257,10 @@ meas tran t_done when v(done) = $&vh rise = 1
 * bias_ok's first rise after the logic's reset is released: while vddd is still low (below about
 * 0.9 V at ss_cold) the down-shifter can pass a false high, which the logic, still in reset, ignores
 meas tran t_bok when v(bok) = $&vh rise = 1 from = {T_RSTN:.4e}
+* bias_ok as the logic leaves reset: it must read low there (vdda is not up yet), or the logic takes
+* the start at once and bias_ok's first rise after reset, above, comes later than the search
+meas tran bok_rstn find v(bok) at = {T_RSTN:.4e}
+print vh
 meas tran t_rf when v(xt.xrep.rstg) = 1.5 fall = 1 from = $&t_bok
 meas tran t_nf when v(xt.xrep.rung) = 1.5 fall = 1 from = $&t_bok
 let tend = {tstop - 10e-9:.4e}
@@ -472,6 +476,12 @@ def parse_transient(log):
     if not t_clk0 < t_start < t_done:
         raise sr.BenchError(f"edges out of order: clk {t_clk0}, start {t_start}, done {t_done}")
     t_bok = sr.need(f, "bias_ok_us") * 1e-6
+    # the logic must leave reset with bias_ok low and make its first decision after bias_ok's rise
+    if sr.need(f, "bok_rstn") > sr.need(f, "vh"):
+        raise sr.BenchError(f"bias_ok high ({f['bok_rstn']:.3f} V) as the logic leaves reset")
+    if sr.need(f, "ts1") <= t_bok:
+        raise sr.BenchError(f"first strobe at {f['ts1'] * 1e6:.3f} us, before bias_ok rose at "
+                            f"{t_bok * 1e6:.3f} us")
     # the calibration starts at the later of the start edge and bias_ok (a start edge that comes
     # first is remembered until bias_ok rises): cycles are counted from there
     cycles = done_cycles(t_clk0, max(t_start, t_bok), t_done, TCLK)
@@ -534,8 +544,13 @@ def ac_deck(header, netlist, codes, vddd):
     Prints for code index j: f0_j (Hz), q_j, gate_j (MSB switch gate of the core, V)."""
     bufs = outbufs()
     # the buffers' inputs at rest after a search: replica in reset (rst high, run low), code 16 on
-    # the replica, no strobe; the core code set per AC run below
+    # the replica, no strobe; the core code starts at the first code asked for (the first operating
+    # point, whose OTRA levels are printed, is that code's: at code 0, where every branch is off, it
+    # was not found at tt once the replica took the core's unit cell) and is set per AC run below
+    if not codes:
+        raise sr.BenchError("run 2: no code to measure")
     levels = {"rst": vddd, "rc4": vddd}
+    levels.update({f"cc{b}": vddd * bit for b, bit in zip((4, 3, 2, 1, 0), sr.code_bits(codes[0]))})
     srcs = "".join(f"vb_{n} b_{n} 0 dc {levels.get(n, 0)}\n" for n in OUT_NAMES)
     fixed = ""
     body = ""
