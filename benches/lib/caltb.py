@@ -193,13 +193,15 @@ def includes(header, netlist):
 # Run 1's step control. ngspice lowers trtol from 7 to 1 whenever XSPICE 'A' devices are present (the
 # bridges and d_cosim here), which held every step to a seventh of what the analog truncation error
 # allows: xtrtol sets the default 7 back. The largest step is 10 ns (it was 1 ns; with none at all the
-# run stopped on "timestep too small" at a clock edge, docs/failures.md 15). reltol stays at the
-# header's 1e-4: at 1e-3 the run stopped on "timestep too small" at 1.57 us. Scratch runs of this deck
-# at tt (schematic, the replica before its retarget; wall times with other runs on the machine):
-# 1 ns with trtol 1 (as before) 12.3k points with 5 ns, 252 s; xtrtol 7 with 1 ns 17.4k points,
-# 292 s; with 5 ns 8.4k, 194 s; with 10 ns 7.4k, 157 s. Every one settled on code 15 with the same
-# five strobe margins to 0.01 mV (-4.47, 69.8, 32.3, 14.6, 6.02 mV) and the same ring figures.
+# run stopped on "timestep too small" at a clock edge, docs/failures.md 15). reltol 3e-4 in place of
+# the header's 1e-4 (at 1e-3 the run stopped on "timestep too small" at 1.57 us, tt). Scratch runs of
+# this deck (schematic; wall times with other runs on the machine), tt: 1 ns and trtol 1 (as before)
+# 373 s; xtrtol 7 with 1 ns 17.4k points, 292 s; 5 ns 8.4k, 194 s; 10 ns 7.4k, 157 s; 20 ns 7.1k,
+# 168 s; 10 ns and reltol 3e-4 5.9k, 115 s. ss_cold: 10 ns 324 s, with reltol 3e-4 218 s; ff_cold
+# 309 s and 244 s. Every variant settled on the same code with the same five strobe margins to
+# 0.03 mV (tt: -3.22, 71.0, 33.6, 15.9, 7.28 mV) and the same ring and settle figures.
 TRAN_TMAX = 10e-9
+TRAN_RELTOL = 3e-4
 XTRTOL = 7
 
 
@@ -246,7 +248,7 @@ acal [d_cmp d_bias d_start d_rstn d_clk]
 .model d2a dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} t_rise=0.2n t_fall=0.2n
 aout [d_re d_done d_busy d_cclk d_run d_rst {rc} {cc}]
 + [b_re b_done b_busy b_cclk b_run b_rst {rc.replace('d_', 'b_')} {cc.replace('d_', 'b_')}] d2a
-{OBUF}{bufs}{TOP}{PIN_LOAD}.option xtrtol={XTRTOL}
+{OBUF}{bufs}{TOP}{PIN_LOAD}.option xtrtol={XTRTOL} reltol={TRAN_RELTOL:g}
 .control
 save clk start done re cclk run rst bok cmp xt.vrep xt.clk_a cc4 cc3 cc2 cc1 cc0 lp bp hp vmid xt.xcore.lp xt.xcore.bp vdda vddd xt.xrep.rstg xt.xrep.rung xt.vth xt.vmidf xt.xrep.vref xt.xcore.p1 xt.xcore.n1 xt.xcore.p2 xt.xcore.n2 xt.xcore.p3 xt.xcore.n3 xt.k4
 tran 1n {tstop:.4e} 0 {TRAN_TMAX:.4e}
