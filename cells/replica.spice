@@ -14,26 +14,35 @@
 * keeps the bit (more capacitance). Charge and threshold both come from vref, one node driven by a
 * buffer from vmidf, so the decision is ratiometric: vdda, the level of vmid and the buffer's own
 * offset drop out, and only R_rep C_rep against 8 T is judged.
-* R_rep (rppd, the filter's own unit resistor) and C_rep (carray with the core's cn = 14.6 pF: the
-* core's unit cell, 283 fF) track the filter's R and C over the corners, so the code that gives
-* R_rep C_rep = 8 T also puts the filter on 455 kHz.
+* R_rep (rppd, the filter's own unit resistor) and C_rep (carray with cn = 14.4 pF, the core's
+* parameter cn in cells/core.spice, so the same unit cell: 13.58 um a side, 279 fF) track the filter's
+* R and C over the corners, so the code that gives R_rep C_rep = 8 T also puts the filter on 455 kHz.
+* CN below must equal the core's cn: both arrays here take it from the one parameter cn of this cell.
 * Threshold: vth sits on a second carray on the replica's own code (C_th = C_rep at every code), so a
 * common-mode kick of the comparator moves both inputs alike; its divider is stiff enough (about
-* 10 kohm Thevenin, 200 ns with C_th at code 31) that the dip when a trial connects uncharged units
+* 10 kohm Thevenin, 190 ns with C_th at code 31) that the dip when a trial connects uncharged units
 * (up to 8 of 46) is gone to 0.1% before the next strobe, 10 cycles later.
 * Target: R_rep C_rep(x) = 1 us at the code x the search should find at tt. The search truncates, so
-* x = (the AC centring code) + 0.5. R_rep = 9 units plus the end piece lrep (128.6 ohm/um, about
-* 64 ohm of ends): 63.0 kohm at tt with lrep = 48.3 um.
-* Set from benches/blocks/replica_tau.sp at tt (the comparator on vrep and vth: its input pair's gates
-* add about half a code to C_rep): t15 = 1.00726 us and t16 = 1.02726 us with 10 units and an end
-* piece of 11.6 um (64.6 kohm); the cal bench's AC gave 458.2 kHz at code 15 and 450.0 kHz at 16
-* (centring code 15.39, so x = 15.89 and t(x) = 1.0251 us); R_rep scaled by 1/1.0251.
+* x = (the AC centring point) + 0.5. R_rep = 9 units plus the end piece lrep (128.6 ohm/um, about
+* 64 ohm of ends): 63.6 kohm at tt with lrep = 53.2 um.
+* Set at tt (schematic) on the core's unit cell: the cal bench's run 2 gives 456.9 kHz at code 15 and
+* 448.8 kHz at 16 (centring point 15.24, so x = 15.74). The arrays at cn 14.6 pF had crossed at
+* 15.57 (strobe margins +6.0 mV at code 15, -4.5 mV at 16); 14.4 pF takes 1.3% off C_rep, so R_rep
+* was raised 1.0% (lrep 48.3 -> 53.2 um). Then: replica_tau t15 = 0.98775 us, t16 = 1.00545 us
+* (1 us at 15.69); cal bench margins +7.3 mV at 15, -3.2 mV at 16 (crossing 15.69), code 15.
+* Over the corners (cal bench, schematic): tt 15 and ss_hot 5, each the ac bench's centring code;
+* ff_cold 29 (crossing 29.61; the ac bench found no operating point there, so no centring code);
+* ss_cold 6 for a centring code of 7 (crossing 6.64 for 7.26). The replica does not follow the core
+* there: replica_tau's t15 against tt is 1.194 at ss_cold and 1.220 at ss_hot, the core's f0 at
+* code 15 (ac bench) 1/1.179 and 1/1.227: the replica is 1.25% slow at ss_cold and 0.6% fast at
+* ss_hot. No lrep serves all four: tt allows R_rep at most 0.57% higher, ss_cold needs 0.79%.
 * To set it from a run: the crossing times at codes c and c+1 of replica_tau give t(x) by
 * interpolation; R_rep_new = R_rep / t(x) (t in us): lrep_new = lrep - (1 - 1/t) R_rep / 128.6 ohm
-* (R_rep about 63.0 kohm: lrep moves 4.9 um per 1%). From the cal bench instead: a settled f0 high
+* (R_rep about 63.6 kohm: lrep moves 4.9 um per 1%). From the cal bench instead: a settled f0 high
 * by e% (the code on the centring code) wants R_rep lower by e%: lrep_new = lrep - 4.9 um x e.
 * If lrep would leave 10-100 um, move a whole unit (6.3 kohm, 49 um) between the units and lrep.
-.subckt replica vmid rst run k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vrep vth vmidf vdda vss lrep=48.3u
+.subckt replica vmid rst run k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vrep vth vmidf vdda vss lrep=53.2u
++ cn=14.4p
 * ---- vmid filter: one unit (6.3 kohm) and 30 pF, corner 0.84 MHz; 8 MHz on vmid is cut by 19 dB.
 *      It feeds a gate only: no drop across it.
 xrf vmid vmidf vss rppd w=2u l=48.5u
@@ -65,7 +74,7 @@ xrr9 r8 r9 vss rppd w=2u l=48.5u
 xrrf r9 vrep vss rppd w=2u l={lrep}
 * ---- C_rep: carray with the core's cn, top on vrep, bot at vss (the NMOS of each gate conducts with
 *      Vgs = vdda; off branches' units shorted to vrep)
-xcrep vrep vss vrep k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn=14.6p
+xcrep vrep vss vrep k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn={cn}
 * ---- reset shunt (10u/0.45u, about 150 ohm): with run high during reset the R_rep current leaves
 *      about 3 mV on vrep, and the switch's channel charge at its fall takes about as much back
 xsrst vrep rstg vss vss sg13_hv_nmos w=10u l=0.45u
@@ -91,7 +100,7 @@ xrb10 b9 b10 vss rppd w=4u l=34u
 xrb11 b10 b11 vss rppd w=4u l=34u
 xrb12 b11 vss vss rppd w=4u l=34u
 * ---- C_th: the same carray on the same code as C_rep, top on vth
-xcth vth vss vth k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn=14.6p
+xcth vth vss vth k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss carray cn={cn}
 * ---- estimated wire loads: 50 fF on vrep and vth (route to the comparator), 20 fF on ra, 100 fF on
 *      vref (buffer to R_rep and the divider, and the divider's own poly over the substrate)
 xwrep vrep vss cparasitic c=50f
