@@ -541,6 +541,15 @@ NODESET = (".nodeset v(vmid)=1.5 v(in)=1.5 v(lp)=1.5 v(bp)=1.5 v(hp)=1.5 v(xt.xc
            "v(xt.xrep.bx)=0.7 v(xt.vth)=0.82 v(xt.vrep)=0\n")
 
 
+# Runs 2 and 3 start from an operating point of the whole top with DC supplies. At ff_cold the
+# solver found none at codes 28 and 30 (dynamic and true gmin stepping, source stepping and the
+# transient fallback all failed; the ac bench's search stopped the same way at code 0), at ss_cold
+# code 7 needed source stepping, and at tt code 0 failed. A 1 Tohm shunt from every node to ground
+# (ngspice rshunt, 1.5 pA at mid-rail, against node impedances of at most some Mohm) lets dynamic
+# gmin stepping finish: op at ff_cold, code 28, in 15 s (scratch run of this deck).
+RSHUNT = ".option rshunt=1e12\n"
+
+
 def ac_deck(header, netlist, codes, vddd):
     """Run 2: DC supplies, the code forced through the same buffers, an AC run per code.
     Prints for code index j: f0_j (Hz), q_j, gate_j (MSB switch gate of the core, V)."""
@@ -573,7 +582,7 @@ rvm vm0 vmid 1k
 iref vdda iref dc 10u
 vin vs 0 dc 1.5 ac 1
 rsrc vs in 50
-{srcs}{OBUF}{bufs}{TOP}{PIN_LOAD}{NODESET}.control
+{srcs}{OBUF}{bufs}{TOP}{PIN_LOAD}{NODESET}{RSHUNT}.control
 op
 {LEVELS}{probe_lines(netlist)}print o1_p_mv o1_n_mv o1_o_mv o2_p_mv o2_n_mv o2_o_mv o3_p_mv o3_n_mv o3_o_mv drawn_rsh drawn_rsh_core
 {body}.endc
@@ -611,7 +620,7 @@ rvm vm0 vmid 1k
 iref vdda iref dc 10u
 vin vs 0 dc 1.5
 rsrc vs in 50
-{srcs}{OBUF}{bufs}{TOP}{PIN_LOAD}{NODESET}.control
+{srcs}{OBUF}{bufs}{TOP}{PIN_LOAD}{NODESET}{RSHUNT}.control
 save {" ".join(v for _, v in SETTLE_NODES)}
 tran 1n {T_LOAD + T_LOAD_AFTER:.4e} 0 2n
 {settle_lines(True)}.endc
