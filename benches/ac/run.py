@@ -43,7 +43,8 @@ def main():
     code, table, levels = coretb.centring_code(header, netlist, folder, vddd)
     f0, q = table[code]
     log = sr.run(coretb.top_deck("ac: gains and rejection at the centring code", header, netlist,
-                                 vddd, code, DETAIL.format(f0=f"{f0:.6e}")), "detail", folder)
+                                 vddd, code, DETAIL.format(f0=f"{f0:.6e}"), rshunt=True),
+                 "detail", folder)
     f = sr.figures(log)
     for n, v in levels.items():
         print(f"{n} = {v:.4f}")

@@ -94,11 +94,13 @@ def code_lines(code, vddd, vdd=None):
 
 def top_deck(title, header, netlist, vddd, code, control, vdda_src="dc {vdd}", vref_src="dc 1.5",
              vin_src="dc 0 ac 1", top="tokbiq", extra_includes=(), extra="", vddd_src="{vddd}",
-             iref_src="dc 10u", logic=None, nodeset=True):
+             iref_src="dc 10u", logic=None, nodeset=True, rshunt=False):
     """A deck of the analog top at CODE with the given control block (ngspice lines). vdda_src,
     vref_src, vin_src, vddd_src and iref_src are the sources' values after their nodes; vin is
     referred to vref. logic: {input: source value} in place of a DC level on that logic input's
-    buffer (rst, run, cclk, rc4..rc0, cc4..cc0). nodeset: the signal nodes' mid-rail start."""
+    buffer (rst, run, cclk, rc4..rc0, cc4..cc0). nodeset: the signal nodes' mid-rail start.
+    rshunt: the 1 Tohm shunt on every node of the cal bench's AC runs (caltb.RSHUNT), without which
+    the search found no operating point at ff_cold, code 0."""
     if set(logic or {}) - set(LOGIC_IN):
         raise sr.BenchError(f"no logic input {sorted(set(logic) - set(LOGIC_IN))}")
     rest = {"rst": vddd, "rc4": vddd}
@@ -120,7 +122,7 @@ rvm vref vmid 1k
 iref vdda iref {iref_src}
 vin vs vref {vin_src}
 rsrc vs in 50
-{PIN_LOAD}{OBUF}{srcs}{TOP.format(top=top)}{caltb.NODESET if nodeset else ""}{extra}.control
+{PIN_LOAD}{OBUF}{srcs}{TOP.format(top=top)}{caltb.NODESET if nodeset else ""}{caltb.RSHUNT if rshunt else ""}{extra}.control
 {control}.endc
 .end
 """
@@ -244,7 +246,7 @@ def centring_code(header, netlist, folder, vddd, name="search", vdd=None):
     on the analog top (top_deck)."""
     title = f"{name}: band-pass centre and Q, bisection on the code"
     if vdd is None:
-        deck = top_deck(title, header, netlist, vddd, 16, search_control(vddd))
+        deck = top_deck(title, header, netlist, vddd, 16, search_control(vddd), rshunt=True)
     else:
         deck = core_deck(title, header, netlist, vdd, 16, search_control(vddd, vdd=vdd, core="xc"))
     log = sr.run(deck, name, folder)
