@@ -3,7 +3,9 @@
 
 Command bench (decks in benches/lib/caltb.py). Run 1: transient from a supply ramp, vddd first,
 start at the earliest legal time, the search in d_cosim. Run 2: the same analog netlist with DC
-supplies and the code forced through the same buffers; AC at the settled code and at code 16.
+supplies and the code forced through the same buffers; AC at the settled code and at code 16 (the
+settled code's neighbours were tried as well: at ss_cold the operating point at code 7 needed gmin
+and source stepping, and run 2 did not end within the bench's 30 minutes).
 Run 3: the code load from 16 to the settled code on that netlist (runs 2 and 3 side by side).
 Figures: f0_khz (band-pass centre at the settled code), f0_mid_khz (at code 16, untrimmed), q,
 code, done_cycles (from the later of the start edge and bias_ok to done),
@@ -17,13 +19,16 @@ gate_k4_v (core MSB switch gate, both runs), drawn_rsh_run1/2 and drawn_rsh_core
 sheet-resistance draw of one replica resistor and one core resistor, both runs: the same mismatch
 sample in both, or the bench fails), each OTRA's levels against vmid, tran_s (wall time of run 1),
 strobe_dv<k>_mv (vrep - vth at the k-th strobe: the margin of each decision), strobe_vth_ratio<k>
-(vth/vref at the k-th strobe) against rest_vth_ratio (at the end of run 1), strobe_vref1_v and
+(vth/vref at the k-th strobe) against rest_vth_ratio (at the end of run 1), strobe1_vth_err_pct and
+strobe_vth_err_max_pct (the first strobe's ratio and the worst of the five against the rest value, in
+percent: the decisions wait until vth has settled to 0.1%), strobe_vref1_v and
 rest_vref_v (the reference at the first strobe and at rest), and after the code load at done, for lp,
 bp, hp and OTRA1's and OTRA2's own outputs (o1, o2): load_settle_<out>_us (from the load to the last
 excursion beyond 5 mV of the final value) and load_kick_<out>_mv (the largest excursion from it).
 The load is run 3: the same netlist with DC supplies, from its operating point at code 16 (the
 power-up code), the core code's buffer inputs stepped to the settled code at once, 9 us kept
-after (run 1 ends soon after done, so that the search stays within its time).
+after (run 1 ends at 11.5 us, about 1 us after done at the latest corner (10.4 us at ss_cold and
+ss_hot), so that the search stays within its time).
 The pins carry 10 kohm and 2 pF each (the next stage) in both runs.
 """
 import concurrent.futures
@@ -41,7 +46,7 @@ def main():
     header, netlist = sr.env("SIGNOFF_HEADER"), sr.env("SIGNOFF_NETLIST")
     so = os.path.join(sr.root(), "build", "cosim", "tokbiq_cal.so")
     t0 = time.time()
-    log1 = sr.run(caltb.transient_deck(header, netlist, so, tstop=12.5e-6), "cal_tran", folder)
+    log1 = sr.run(caltb.transient_deck(header, netlist, so, tstop=11.5e-6), "cal_tran", folder)
     tran_s = time.time() - t0
     r1 = caltb.parse_transient(log1)
     vddd = float(sr.env("SIGNOFF_VDDD"))
@@ -70,6 +75,9 @@ def main():
               "strobe_vth_ratio3", "strobe_vth_ratio4", "strobe_vth_ratio5", "rest_vth_ratio",
               "strobe_vref1_v", "rest_vref_v"):
         print(f"{n} = {r1[n]:g}")
+    first, worst = caltb.vth_errors(r1)
+    print(f"strobe1_vth_err_pct = {first:.4f}")
+    print(f"strobe_vth_err_max_pct = {worst:.4f}")
     for n, v in load.items():
         print(f"{n} = {v:.3f}")
     print(f"gate_k4_v_run1 = {r1['gate_k4_v']:.4f}")

@@ -18,7 +18,16 @@ as in run 1. A gate level of the core's MSB switch is printed with the code, and
 device parameters: nsmm_rsh (the sheet-resistance draw, in standard deviations) of the replica's first
 R_rep unit and of the core's first R5 unit, which must agree between the runs (the same mismatch
 sample; same_draw() fails the bench otherwise).
+
+Both devices are found by what they connect, in the netlist that the decks include (drawn_probes):
+R_rep's first unit is the rppd from ra to r1 in the replica, R5's first unit the rppd from bp to r5_1
+in the core. A drawn and extracted cell keeps the schematic's net names but not its instance names
+(Magic's flat netlist), so the instance's name is read from there. A core with no such unit falls
+back to its first rppd (a core device all the same); a core or replica with no rppd at all fails.
+The core comes from the sign-off's netlist when it holds the core (drawn and extracted), else from
+cells/core.spice, as in the filter benches (coretb.includes).
 """
+import re
 import math
 import os
 
@@ -66,8 +75,6 @@ let o2_o_mv = 1000*(v(xt.xcore.bp)-v(vmid))
 let o3_p_mv = 1000*(v(xt.xcore.p3)-v(vmid))
 let o3_n_mv = 1000*(v(xt.xcore.n3)-v(vmid))
 let o3_o_mv = 1000*(v(hp)-v(vmid))
-let drawn_rsh = @n.xt.xrep.xrr1.nr1[nsmm_rsh]
-let drawn_rsh_core = @n.xt.xcore.xr5a.nr1[nsmm_rsh]
 """
 
 
@@ -81,12 +88,121 @@ def outbufs():
     return "".join(f"xo_{n} b_{n} {n} vddd 0 obuf\n" for n in OUT_NAMES)
 
 
+def read_netlist(netlist):
+    try:
+        with open(netlist) as fh:
+            return fh.read()
+    except OSError as exc:
+        raise sr.BenchError(f"cannot read the block netlist {netlist}: {exc}") from exc
+
+
+def subckt_lines(text, name):
+    """The instance lines of subcircuit NAME in a SPICE text (continuations joined, comments dropped),
+    or None when the text does not define it."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    body, inside = None, False
+    for line in lines:
+        low = line.lower().split()
+        if low[0] == ".subckt" and len(low) > 1 and low[1] == name.lower():
+            body, inside = [], True
+        elif inside and low[0] == ".ends":
+            inside = False
+        elif inside:
+            body.append(line)
+    return body
+
+
+def rppd_units(lines):
+    """[(instance name, [nodes])] of the rppd instances among subcircuit lines (x-lines whose model,
+    the last word that is no parameter, is rppd). Parameter expressions in braces are one word."""
+    out = []
+    for line in lines:
+        flat = re.sub(r"\{[^}]*\}", "{}", line)
+        flat = re.sub(r"\s*=\s*", "=", flat)
+        words = flat.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        plain = [i for i, w in enumerate(words) if "=" not in w]
+        model = plain[-1]
+        if model > 1 and words[model].lower() == "rppd":
+            out.append((words[0].lower(), [w.lower() for w in words[1:model]]))
+    return out
+
+
+def find_unit(lines, ends, cell, fallback):
+    """The instance name of the rppd unit of CELL's subcircuit LINES whose two ends are ENDS (either
+    order); with FALLBACK, the first rppd of the cell if none is; else an error."""
+    if lines is None:
+        raise sr.BenchError(f"no subcircuit {cell} in the netlists the decks include")
+    units = rppd_units(lines)
+    want = {e.lower() for e in ends}
+    for name, nodes in units:
+        if len(nodes) >= 2 and set(nodes[:2]) == want:
+            return name
+    if fallback and units:
+        return units[0][0]
+    raise sr.BenchError(f"{cell}: no rppd unit between {' and '.join(ends)}"
+                        + (" and no rppd at all" if fallback else ""))
+
+
+def core_file(netlist):
+    """The file that defines the core: the sign-off's netlist when it holds it (drawn and extracted),
+    else the schematic cells/core.spice."""
+    if subckt_lines(read_netlist(netlist), "core") is not None:
+        return netlist
+    return os.path.join(sr.root(), "cells", "core.spice")
+
+
+def drawn_probes(netlist):
+    """{figure: ngspice probe} of the two drawn parameters both runs print: the replica's first R_rep
+    unit (ra to r1) and the core's first R5 unit (bp to r5_1; the core's first rppd if it has no such
+    unit). Read from the netlists the decks include; either device missing is an error."""
+    text = read_netlist(netlist)
+    rep = find_unit(subckt_lines(text, "replica"), ("ra", "r1"), "replica", fallback=False)
+    cf = core_file(netlist)
+    core = find_unit(subckt_lines(text if cf == netlist else read_netlist(cf), "core"),
+                     ("bp", "r5_1"), "core", fallback=True)
+    return {"drawn_rsh": f"@n.xt.xrep.{rep}.nr1[nsmm_rsh]",
+            "drawn_rsh_core": f"@n.xt.xcore.{core}.nr1[nsmm_rsh]"}
+
+
+def probe_lines(netlist):
+    """ngspice let lines of the drawn parameters (drawn_probes)."""
+    return "".join(f"let {n} = {p}\n" for n, p in drawn_probes(netlist).items())
+
+
 def includes(header, netlist):
     root = sr.root()
     pdk = sr.env("PDK_ROOT")
-    return (f".include {header}\n.include {netlist}\n"
-            f".include {root}/cells/core.spice\n.include {root}/cells/tokbiq.spice\n"
-            f".include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n")
+    files = [header, netlist]
+    if core_file(netlist) != netlist:
+        files.append(f"{root}/cells/core.spice")
+    files += [f"{root}/cells/tokbiq.spice",
+              f"{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
+    return "".join(f".include {f}\n" for f in files)
+
+
+# Run 1's step control. ngspice lowers trtol from 7 to 1 whenever XSPICE 'A' devices are present (the
+# bridges and d_cosim here), which held every step to a seventh of what the analog truncation error
+# allows: xtrtol sets the default 7 back. The largest step is 10 ns (it was 1 ns; with none at all the
+# run stopped on "timestep too small" at a clock edge, docs/failures.md 15). reltol 3e-4 in place of
+# the header's 1e-4 (at 1e-3 the run stopped on "timestep too small" at 1.57 us, tt). Scratch runs of
+# this deck (schematic; wall times with other runs on the machine), tt: 1 ns and trtol 1 (as before)
+# 373 s; xtrtol 7 with 1 ns 17.4k points, 292 s; 5 ns 8.4k, 194 s; 10 ns 7.4k, 157 s; 20 ns 7.1k,
+# 168 s; 10 ns and reltol 3e-4 5.9k, 115 s. ss_cold: 10 ns 324 s, with reltol 3e-4 218 s; ff_cold
+# 309 s and 244 s. Every variant settled on the same code with the same five strobe margins to
+# 0.03 mV (tt: -3.22, 71.0, 33.6, 15.9, 7.28 mV) and the same ring and settle figures.
+TRAN_TMAX = 10e-9
+TRAN_RELTOL = 3e-4
+XTRTOL = 7
 
 
 def transient_deck(header, netlist, so_path, tstop=15.5e-6, ripple=None, vmid_delay=None, t_start=T_START,
@@ -132,9 +248,10 @@ acal [d_cmp d_bias d_start d_rstn d_clk]
 .model d2a dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} t_rise=0.2n t_fall=0.2n
 aout [d_re d_done d_busy d_cclk d_run d_rst {rc} {cc}]
 + [b_re b_done b_busy b_cclk b_run b_rst {rc.replace('d_', 'b_')} {cc.replace('d_', 'b_')}] d2a
-{OBUF}{bufs}{TOP}{PIN_LOAD}.control
+{OBUF}{bufs}{TOP}{PIN_LOAD}.option xtrtol={XTRTOL} reltol={TRAN_RELTOL:g}
+.control
 save clk start done re cclk run rst bok cmp xt.vrep xt.clk_a cc4 cc3 cc2 cc1 cc0 lp bp hp vmid xt.xcore.lp xt.xcore.bp vdda vddd xt.xrep.rstg xt.xrep.rung xt.vth xt.vmidf xt.xrep.vref xt.xcore.p1 xt.xcore.n1 xt.xcore.p2 xt.xcore.n2 xt.xcore.p3 xt.xcore.n3 xt.k4
-tran 1n {tstop:.4e} 0 1n
+tran 1n {tstop:.4e} 0 {TRAN_TMAX:.4e}
 let vh = v(vddd)[length(v(vddd))-1] / 2
 meas tran t_clk0 when v(clk) = $&vh rise = 1
 meas tran t_start when v(start) = $&vh rise = 1
@@ -142,6 +259,10 @@ meas tran t_done when v(done) = $&vh rise = 1
 * bias_ok's first rise after the logic's reset is released: while vddd is still low (below about
 * 0.9 V at ss_cold) the down-shifter can pass a false high, which the logic, still in reset, ignores
 meas tran t_bok when v(bok) = $&vh rise = 1 from = {T_RSTN:.4e}
+* bias_ok as the logic leaves reset: it must read low there (vdda is not up yet), or the logic takes
+* the start at once and bias_ok's first rise after reset, above, comes later than the search
+meas tran bok_rstn find v(bok) at = {T_RSTN:.4e}
+print vh
 meas tran t_rf when v(xt.xrep.rstg) = 1.5 fall = 1 from = $&t_bok
 meas tran t_nf when v(xt.xrep.rung) = 1.5 fall = 1 from = $&t_bok
 let tend = {tstop - 10e-9:.4e}
@@ -234,9 +355,7 @@ let o2_o_mv = 1000*(v(xt.xcore.bp)[nend]-v(vmid)[nend])
 let o3_p_mv = 1000*(v(xt.xcore.p3)[nend]-v(vmid)[nend])
 let o3_n_mv = 1000*(v(xt.xcore.n3)[nend]-v(vmid)[nend])
 let o3_o_mv = 1000*(v(hp)[nend]-v(vmid)[nend])
-let drawn_rsh = @n.xt.xrep.xrr1.nr1[nsmm_rsh]
-let drawn_rsh_core = @n.xt.xcore.xr5a.nr1[nsmm_rsh]
-let gate_k4_v = v(xt.k4)[nend]
+{probe_lines(netlist)}let gate_k4_v = v(xt.k4)[nend]
 print o1_p_mv o1_n_mv o1_o_mv o2_p_mv o2_n_mv o2_o_mv o3_p_mv o3_n_mv o3_o_mv drawn_rsh drawn_rsh_core gate_k4_v
 {settle_lines(settle)}.endc
 .end
@@ -324,6 +443,20 @@ def same_draw(run1, run2, names=("drawn_rsh", "drawn_rsh_core"), tol=1e-9):
     return list(names)
 
 
+def vth_errors(run1):
+    """The threshold's ratio at each strobe against its rest value, in percent: (first, worst), the
+    first strobe's signed error and the largest magnitude over the five strobes (signed). A missing,
+    non-finite or non-positive ratio is an error."""
+    names = [f"strobe_vth_ratio{k}" for k in range(1, 6)] + ["rest_vth_ratio"]
+    for n in names:
+        v = run1.get(n)
+        if not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
+            raise sr.BenchError(f"threshold ratio {n} is {v!r}")
+    rest = run1["rest_vth_ratio"]
+    errs = [100 * (run1[n] / rest - 1) for n in names[:5]]
+    return errs[0], max(errs, key=abs)
+
+
 def ripple_delay(phase_ns):
     """Start time of the ripple square (from 3 us on) whose rising edge is centred at
     t_clk0 + phase_ns modulo the clock period (edges are 1 ns: centred 0.5 ns after the start)."""
@@ -345,6 +478,12 @@ def parse_transient(log):
     if not t_clk0 < t_start < t_done:
         raise sr.BenchError(f"edges out of order: clk {t_clk0}, start {t_start}, done {t_done}")
     t_bok = sr.need(f, "bias_ok_us") * 1e-6
+    # the logic must leave reset with bias_ok low and make its first decision after bias_ok's rise
+    if sr.need(f, "bok_rstn") > sr.need(f, "vh"):
+        raise sr.BenchError(f"bias_ok high ({f['bok_rstn']:.3f} V) as the logic leaves reset")
+    if sr.need(f, "ts1") <= t_bok:
+        raise sr.BenchError(f"first strobe at {f['ts1'] * 1e6:.3f} us, before bias_ok rose at "
+                            f"{t_bok * 1e6:.3f} us")
     # the calibration starts at the later of the start edge and bias_ok (a start edge that comes
     # first is remembered until bias_ok rises): cycles are counted from there
     cycles = done_cycles(t_clk0, max(t_start, t_bok), t_done, TCLK)
@@ -402,13 +541,27 @@ NODESET = (".nodeset v(vmid)=1.5 v(in)=1.5 v(lp)=1.5 v(bp)=1.5 v(hp)=1.5 v(xt.xc
            "v(xt.xrep.bx)=0.7 v(xt.vth)=0.82 v(xt.vrep)=0\n")
 
 
+# Runs 2 and 3 start from an operating point of the whole top with DC supplies. At ff_cold the
+# solver found none at codes 28 and 30 (dynamic and true gmin stepping, source stepping and the
+# transient fallback all failed; the ac bench's search stopped the same way at code 0), at ss_cold
+# code 7 needed source stepping, and at tt code 0 failed. A 1 Tohm shunt from every node to ground
+# (ngspice rshunt, 1.5 pA at mid-rail, against node impedances of at most some Mohm) lets dynamic
+# gmin stepping finish: op at ff_cold, code 28, in 15 s (scratch run of this deck).
+RSHUNT = ".option rshunt=1e12\n"
+
+
 def ac_deck(header, netlist, codes, vddd):
     """Run 2: DC supplies, the code forced through the same buffers, an AC run per code.
     Prints for code index j: f0_j (Hz), q_j, gate_j (MSB switch gate of the core, V)."""
     bufs = outbufs()
     # the buffers' inputs at rest after a search: replica in reset (rst high, run low), code 16 on
-    # the replica, no strobe; the core code set per AC run below
+    # the replica, no strobe; the core code starts at the first code asked for (the first operating
+    # point, whose OTRA levels are printed, is that code's: at code 0, where every branch is off, it
+    # was not found at tt once the replica took the core's unit cell) and is set per AC run below
+    if not codes:
+        raise sr.BenchError("run 2: no code to measure")
     levels = {"rst": vddd, "rc4": vddd}
+    levels.update({f"cc{b}": vddd * bit for b, bit in zip((4, 3, 2, 1, 0), sr.code_bits(codes[0]))})
     srcs = "".join(f"vb_{n} b_{n} 0 dc {levels.get(n, 0)}\n" for n in OUT_NAMES)
     fixed = ""
     body = ""
@@ -429,9 +582,9 @@ rvm vm0 vmid 1k
 iref vdda iref dc 10u
 vin vs 0 dc 1.5 ac 1
 rsrc vs in 50
-{srcs}{OBUF}{bufs}{TOP}{PIN_LOAD}{NODESET}.control
+{srcs}{OBUF}{bufs}{TOP}{PIN_LOAD}{NODESET}{RSHUNT}.control
 op
-{LEVELS}print o1_p_mv o1_n_mv o1_o_mv o2_p_mv o2_n_mv o2_o_mv o3_p_mv o3_n_mv o3_o_mv drawn_rsh drawn_rsh_core
+{LEVELS}{probe_lines(netlist)}print o1_p_mv o1_n_mv o1_o_mv o2_p_mv o2_n_mv o2_o_mv o3_p_mv o3_n_mv o3_o_mv drawn_rsh drawn_rsh_core
 {body}.endc
 .end
 """
@@ -467,7 +620,7 @@ rvm vm0 vmid 1k
 iref vdda iref dc 10u
 vin vs 0 dc 1.5
 rsrc vs in 50
-{srcs}{OBUF}{bufs}{TOP}{PIN_LOAD}{NODESET}.control
+{srcs}{OBUF}{bufs}{TOP}{PIN_LOAD}{NODESET}{RSHUNT}.control
 save {" ".join(v for _, v in SETTLE_NODES)}
 tran 1n {T_LOAD + T_LOAD_AFTER:.4e} 0 2n
 {settle_lines(True)}.endc
