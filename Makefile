@@ -10,7 +10,7 @@
 #   make blocks     the block decks under benches/blocks at tt
 #   make ripple-phases  cal_ripple at every corner (long; its results gate nothing)
 #   make crossings  every block deck at the four corners and the crossings beyond them, into
-#                   doc/crossings.md (long; outside CI)
+#                   doc/crossings.md (long; outside CI; CROSSINGS_FLAGS="-j 1" for one run at a time)
 #   make signoff    signoff run on each configuration in signoff/
 #   make layout     the drawn core: layout/core.tcl in Magic -> build/layout/core.gds (never committed)
 #   make core-png   doc/core_layout.png from that GDS (KLayout batch mode)
@@ -53,7 +53,7 @@ two-codes:
 test: unit two-codes rtl-lint rtl-test rtl-test-planted cosim-smoke
 
 crossings:
-	$(PYTHON) tools/crossings.py
+	$(PYTHON) tools/crossings.py $(CROSSINGS_FLAGS)
 
 blocks:
 	for d in benches/blocks/*.sp; do tools/simblock $$d tt > /dev/null || exit 1; echo "$$d ok"; done

@@ -4,9 +4,10 @@ sign-off corners and at the crossings that the specification's ranges allow beyo
 (tools/header.sh: x_ss_cold, x_ff_hot, x_ss_bcs, x_ff_wcs), through tools/simblock, and writes
 doc/crossings.md: one table a block, a row per figure the deck prints as 'name = number', a column a
 corner. A run that fails is written as FAILED in every row of its column, with the reason; a figure
-a run did not print is written as '-'. Two runs at a time, each in its own folder.
+a run did not print is written as '-'. Two runs at a time (at most), each in its own folder.
 
-Usage: tools/crossings.py [DECK ...]   (default: every block deck); `make crossings`. Exits 1
+Usage: tools/crossings.py [-j N] [DECK ...]   (default: every block deck, two runs at a time;
+-j 1 runs one at a time); `make crossings`. Exits 1
 when any run failed (the table is written all the same).
 The table is generated: do not edit it by hand, rerun this.
 """
@@ -65,10 +66,16 @@ def table(name, results):
 
 
 def main(argv):
+    jobs_n = 2
+    if argv[:1] == ["-j"]:
+        if len(argv) < 2 or argv[1] not in ("1", "2"):
+            print("crossings: -j takes 1 or 2", file=sys.stderr)
+            return 2
+        jobs_n, argv = int(argv[1]), argv[2:]
     decks = argv or sorted(d for d in glob.glob(os.path.join(ROOT, "benches", "blocks", "*.sp"))
                            if os.path.basename(d) not in SKIP)
     jobs = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs_n) as pool:
         for d in decks:
             for c in CORNERS:
                 jobs[(d, c)] = pool.submit(run, d, c)
