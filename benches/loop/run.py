@@ -19,7 +19,8 @@ well as rep_rst (as in benches/blocks/refbuf.sp): R_rep from vref into vrep held
 current) and the threshold divider on its output.
 Prints each OTRA's levels against vmid, the centring code, pm_deg and gm_db (worst of the OTRAs),
 pm_follower_deg and gm_follower_db (worst of the followers), pm_refbuf_deg and gm_refbuf_db (the
-reference buffer, with fu_refbuf_mhz and gm_bound_refbuf), and per loop i (1-3 the OTRAs, 4 the LP
+reference buffer, with fu_refbuf_mhz, gm_bound_refbuf, and at its operating point vref and the
+drop across R_rep, refbuf_vref_v and refbuf_rrep_v), and per loop i (1-3 the OTRAs, 4 the LP
 follower, 5 the BP follower) and code tag (c0, cm, c31) pm_o<i>_<tag>, gm_o<i>_<tag>,
 fu_o<i>_<tag>_mhz and gm_bound_o<i>_<tag> = 1 where arg T never reached 180 degrees below 2 GHz and
 the gain margin printed is the lower bound -|T(2 GHz)| in dB.
@@ -182,11 +183,13 @@ def main():
     for tag, code, loops in runs:
         control += coretb.code_lines(code, vddd) + injections(tag, loops)
     # the reference buffer last, with R_rep connected (rep_run high; rep_rst holds vrep at vss)
-    control += f"alter vb_run dc = {vddd}\n" + injections("ref", {REFBUF: ("xt.xrep", "xt.xrep.bx")})
-    sr.run(coretb.top_deck("loop: return ratio at each OTRA output, in each output follower and in "
-                           "the reference buffer", header, netlist, vddd, 16, control,
-                           vin_src="dc 0 ac 0", top="tokbiq_probe", extra_includes=paths),
-           "loop", folder)
+    control += (f"alter vb_run dc = {vddd}\nop\nlet refbuf_vref_v = v(xt.xrep.vref)\n"
+                "let refbuf_rrep_v = v(xt.xrep.ra) - v(xt.xrep.vrep)\nprint refbuf_vref_v refbuf_rrep_v\n"
+                + injections("ref", {REFBUF: ("xt.xrep", "xt.xrep.bx")}))
+    log = sr.run(coretb.top_deck("loop: return ratio at each OTRA output, in each output follower and "
+                                 "in the reference buffer", header, netlist, vddd, 16, control,
+                                 vin_src="dc 0 ac 0", top="tokbiq_probe", extra_includes=paths),
+                 "loop", folder)
     pms, gms, lines = [], [], []
     pms_f, gms_f = [], []
     for tag, code, loops in runs:
@@ -202,6 +205,10 @@ def main():
                 pms_f.append(pm)
                 gms_f.append(gm)
     pm_r, gm_r, fu_r, bound_r = loop_margins(folder, "ref", REFBUF)
+    ref = {n: float(v) for n, v in re.findall(rf"^\s*(refbuf_vref_v|refbuf_rrep_v)\s*=\s*({sr.NUM})\s*$",
+                                                log, re.M)}
+    if set(ref) != {"refbuf_vref_v", "refbuf_rrep_v"}:
+        raise sr.BenchError("loop: the reference buffer's operating point was not printed")
     for n, v in levels.items():
         print(f"{n} = {v:.4f}")
     print(f"code_centre = {centre}")
@@ -214,6 +221,8 @@ def main():
     print(f"pm_refbuf_deg = {pm_r:.3f}")
     print(f"gm_refbuf_db = {gm_r:.3f}")
     print(f"gm_bound_refbuf = {int(bound_r)}")
+    for n, v in ref.items():
+        print(f"{n} = {v:.4f}")
     print(f"fu_refbuf_mhz = {fu_r / 1e6:.4f}")
 
 
