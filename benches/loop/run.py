@@ -184,7 +184,7 @@ def main():
         control += coretb.code_lines(code, vddd) + injections(tag, loops)
     # the reference buffer last, with R_rep connected (rep_run high; rep_rst holds vrep at vss)
     control += (f"alter vb_run dc = {vddd}\nop\nlet refbuf_vref_v = v(xt.xrep.vref)\n"
-                "let refbuf_rrep_v = v(xt.xrep.ra) - v(xt.xrep.vrep)\nprint refbuf_vref_v refbuf_rrep_v\n"
+                "let refbuf_rrep_v = v(xt.xrep.ra) - v(xt.vrep)\nprint refbuf_vref_v refbuf_rrep_v\n"
                 + injections("ref", {REFBUF: ("xt.xrep", "xt.xrep.bx")}))
     log = sr.run(coretb.top_deck("loop: return ratio at each OTRA output, in each output follower and "
                                  "in the reference buffer", header, netlist, vddd, 16, control,
