@@ -6,8 +6,11 @@ doc/crossings.md: one table a block, a row per figure the deck prints as 'name =
 corner. A run that fails is written as FAILED in every row of its column, with the reason; a figure
 a run did not print is written as '-'. Two runs at a time (at most), each in its own folder.
 
-Usage: tools/crossings.py [-j N] [DECK ...]   (default: every block deck, two runs at a time;
--j 1 runs one at a time); `make crossings`. Exits 1
+Usage: tools/crossings.py [-j N] [--reuse] [DECK ...]   (default: every block deck, two runs at a
+time; -j 1 runs one at a time); `make crossings`. --reuse keeps a run already in build/blocks whose
+run.log and status (tools/simblock writes them) are newer than its deck, every cell, tools/header.sh
+and tools/simblock, and reads its figures from that log; the table says how many runs it kept.
+With DECKs named, the table holds those decks only and says so. Exits 1
 when any run failed (the table is written all the same).
 The table is generated: do not edit it by hand, rerun this.
 """
@@ -33,13 +36,45 @@ def figures(text):
     return out
 
 
-def run(deck, corner):
+def deps(deck):
+    """The files a block run rests on: its deck, every cell, the header script and simblock."""
+    return ([deck] + glob.glob(os.path.join(ROOT, "cells", "*.spice")) +
+            [os.path.join(ROOT, "tools", "header.sh"), os.path.join(ROOT, "tools", "simblock")])
+
+
+def kept(deck, corner):
+    """The result of a run already in build/blocks that is newer than everything it rests on, as
+    run() gives it, or None."""
+    folder = os.path.join(ROOT, "build", "blocks", os.path.basename(deck)[:-3], corner)
+    log, status = os.path.join(folder, "run.log"), os.path.join(folder, "status")
+    try:
+        since = min(os.path.getmtime(log), os.path.getmtime(status))
+        if any(os.path.getmtime(f) >= since for f in deps(deck)):
+            return None
+        with open(status) as fh:
+            st = fh.read().splitlines()
+        with open(log) as fh:
+            text = fh.read()
+    except OSError:
+        return None
+    if st[:1] == ["ok"]:
+        return figures(text), ""
+    if st[:1] == ["failed"]:
+        return None, (st[1] if len(st) > 1 else "simblock: FAILED")
+    return None
+
+
+def run(deck, corner, reuse=False):
+    if reuse:
+        old = kept(deck, corner)
+        if old is not None:
+            return old + (True,)
     proc = subprocess.run([os.path.join(ROOT, "tools", "simblock"), deck, corner],
                           capture_output=True, text=True, cwd=ROOT)
     if proc.returncode != 0:
         last = (proc.stderr.strip().splitlines() or ["no message"])[-1]
-        return None, last
-    return figures(proc.stdout), ""
+        return None, last, False
+    return figures(proc.stdout), "", False
 
 
 def table(name, results):
@@ -65,20 +100,51 @@ def table(name, results):
     return "\n".join(lines) + "\n"
 
 
+def read_notes():
+    """{deck file name: [note, ...]} from benches/blocks/crossings.notes: lines 'NAME.sp: text',
+    a line starting with two spaces continuing the note above; '#' lines are comments."""
+    out, last = {}, None
+    path = os.path.join(ROOT, "benches", "blocks", "crossings.notes")
+    if not os.path.exists(path):
+        return out
+    with open(path) as fh:
+        for line in fh:
+            if not line.strip() or line.startswith("#"):
+                continue
+            m = re.match(r"^(\S+\.sp):\s*(.*)$", line.rstrip())
+            if m:
+                out.setdefault(m.group(1), []).append(m.group(2))
+                last = m.group(1)
+            elif line.startswith("  ") and last:
+                out[last][-1] += " " + line.strip()
+            else:
+                raise SystemExit(f"crossings: unreadable line in {path}: {line.rstrip()}")
+    return out
+
+
 def main(argv):
-    jobs_n = 2
-    if argv[:1] == ["-j"]:
-        if len(argv) < 2 or argv[1] not in ("1", "2"):
-            print("crossings: -j takes 1 or 2", file=sys.stderr)
-            return 2
-        jobs_n, argv = int(argv[1]), argv[2:]
-    decks = argv or sorted(d for d in glob.glob(os.path.join(ROOT, "benches", "blocks", "*.sp"))
-                           if os.path.basename(d) not in SKIP)
+    jobs_n, reuse, names = 2, False, []
+    args = list(argv)
+    while args:
+        a = args.pop(0)
+        if a == "-j":
+            if not args or args[0] not in ("1", "2"):
+                print("crossings: -j takes 1 or 2", file=sys.stderr)
+                return 2
+            jobs_n = int(args.pop(0))
+        elif a == "--reuse":
+            reuse = True
+        else:
+            names.append(a)
+    argv = names
+    every = sorted(d for d in glob.glob(os.path.join(ROOT, "benches", "blocks", "*.sp"))
+                   if os.path.basename(d) not in SKIP)
+    decks = [os.path.abspath(d) for d in argv] or every
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs_n) as pool:
         for d in decks:
             for c in CORNERS:
-                jobs[(d, c)] = pool.submit(run, d, c)
+                jobs[(d, c)] = pool.submit(run, d, c, reuse)
     rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                          cwd=ROOT).stdout.strip() or "unknown"
     out = ["# Block decks at the corners and the crossings", "",
@@ -89,11 +155,23 @@ def main(argv):
            "wcs passives, 3.6 V, -40 C). Each column is one run of the block's deck through "
            "tools/simblock; FAILED means the run ended in an error, and the reason follows the table.",
            ""]
+    done = {k: f.result() for k, f in jobs.items()}
+    n_kept = sum(1 for r in done.values() if r[2])
+    if n_kept:
+        out += [f"{n_kept} of the {len(done)} runs were kept from earlier runs of this tool (--reuse: "
+                "each newer than its deck, every cell, tools/header.sh and tools/simblock).", ""]
+    if sorted(decks) != every:
+        out += [f"Decks: the {len(decks)} below, of the {len(every)} block decks; the others were not "
+                "run this time.", ""]
+    notes = read_notes()
     failed = 0
     for d in decks:
-        results = {c: jobs[(d, c)].result() for c in CORNERS}
+        results = {c: done[(d, c)][:2] for c in CORNERS}
         failed += sum(1 for c in CORNERS if results[c][0] is None)
         out.append(table(os.path.relpath(d, ROOT), results))
+        if notes.get(os.path.basename(d)):
+            out.append("Notes (benches/blocks/crossings.notes):\n\n" +
+                       "".join(f"- {n}\n" for n in notes[os.path.basename(d)]))
     path = os.path.join(ROOT, "doc", "crossings.md")
     with open(path, "w") as fh:
         fh.write("\n".join(out))

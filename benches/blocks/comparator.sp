@@ -58,7 +58,7 @@ xc inp inn clk q vddac vdddc 0 comparator
 * q drives one stdcell input, as in the top
 xqb qbuf q vddd 0 sg13g2_buf_1
 .control
-save v(inp) v(inn) v(inp31) v(inn31) v(clk) v(q) v(xc.outp) v(xc.outn) v(vdda) v(vddd) i(vdc) i(vdq)
+save v(inp) v(inn) v(inp31) v(inn31) v(clk) v(q) v(q31) v(xc.outp) v(xc.outn) v(vdda) v(vddd) i(vdc) i(vdq)
 tran 20p 4600n
 let va = v(vdda)
 let vl = v(vddd)
