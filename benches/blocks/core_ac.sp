@@ -28,7 +28,10 @@ let gbp = db(v(bp))
 let glp = db(v(lp))
 let ghp = db(v(hp))
 meas ac bpmax max gbp
-meas ac fpk when gbp=bpmax
+* the peak's frequency where the slope of gbp turns from rising to falling (a 'when gbp=bpmax' needs
+* the sweep to cross its own maximum, which the interpolation misses at some corners)
+let dgbp = deriv(gbp)
+meas ac fpk when dgbp=0 fall=1 from=100k
 meas ac lp0 find glp at=10k
 meas ac bp10 find gbp at=4.55meg
 meas ac lp10 find glp at=4.55meg
