@@ -8,6 +8,7 @@ the pass-band gains, the rejection at 10 f0 and the MOS share of the C2 branch's
 Figures: f0_khz, q, code_centre, f0_c0_khz, q_c0, f0_c31_khz, q_c31, bp_gain_db, lp_gain_db,
 bp_rej_db (BP at 10 f0 below its peak), lp_rej_db (LP at 10 f0 below its gain at 100 kHz),
 rs_mos_pct (switch and OTRA input resistance in the C2 branch, % of Rs, at f0), each OTRA's levels.
+Run 1's table of centre and Q against code is left in the run folder as code_f0.csv.
 """
 import os
 import sys
@@ -46,6 +47,10 @@ def main():
                                  vddd, code, DETAIL.format(f0=f"{f0:.6e}"), rshunt=True),
                  "detail", folder)
     f = sr.figures(log)
+    with open(os.path.join(folder, "code_f0.csv"), "w") as fh:
+        fh.write("code,f0_hz,q\n")
+        for c in sorted(table):
+            fh.write(f"{c},{table[c][0]:.6e},{table[c][1]:.6f}\n")
     for n, v in levels.items():
         print(f"{n} = {v:.4f}")
     print(f"code_centre = {code}")
