@@ -41,7 +41,7 @@
 * (R_rep about 63.6 kohm: lrep moves 4.9 um per 1%). From the cal bench instead: a settled f0 high
 * by e% (the code on the centring code) wants R_rep lower by e%: lrep_new = lrep - 4.9 um x e.
 * If lrep would leave 10-100 um, move a whole unit (6.3 kohm, 49 um) between the units and lrep.
-.subckt replica vmid rst run k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vrep vth vmidf vdda vss lrep=53.2u
+.subckt replica vmid rst run k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vrep vth vmidf vdda vss lrep=72.3u
 + cn=14.4p
 * ---- vmid filter: one unit (6.3 kohm) and 30 pF, corner 0.84 MHz; 8 MHz on vmid is cut by 19 dB.
 *      It feeds a gate only: no drop across it.
