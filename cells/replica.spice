@@ -22,26 +22,21 @@
 * common-mode kick of the comparator moves both inputs alike; its divider is stiff enough (about
 * 10 kohm Thevenin, 190 ns with C_th at code 31) that the dip when a trial connects uncharged units
 * (up to 8 of 46) is gone to 0.1% before the next strobe, 10 cycles later.
-* Target: R_rep C_rep(x) = 1 us at the code x the search should find at tt. The search truncates, so
+* Target: R_rep C_rep(x) = 1 us at the code x the search should find. The search truncates, so
 * x = (the AC centring point) + 0.5. R_rep = 9 units plus the end piece lrep (128.6 ohm/um, about
-* 64 ohm of ends): 63.6 kohm at tt with lrep = 53.2 um.
-* Set at tt (schematic) on the core's unit cell: the cal bench's run 2 gives 456.9 kHz at code 15 and
-* 448.8 kHz at 16 (centring point 15.24, so x = 15.74). The arrays at cn 14.6 pF had crossed at
-* 15.57 (strobe margins +6.0 mV at code 15, -4.5 mV at 16); 14.4 pF takes 1.3% off C_rep, so R_rep
-* was raised 1.0% (lrep 48.3 -> 53.2 um). Then: replica_tau t15 = 0.98775 us, t16 = 1.00545 us
-* (1 us at 15.69); cal bench margins +7.3 mV at 15, -3.2 mV at 16 (crossing 15.69), code 15.
-* Over the corners (cal bench, schematic): tt 15 and ss_hot 5, each the ac bench's centring code;
-* ff_cold 29 (crossing 29.61; the ac bench found no operating point there, so no centring code);
-* ss_cold 6 for a centring code of 7 (crossing 6.64 for 7.26). The replica does not follow the core
-* there: replica_tau's t15 against tt is 1.194 at ss_cold and 1.220 at ss_hot, the core's f0 at
-* code 15 (ac bench) 1/1.179 and 1/1.227: the replica is 1.25% slow at ss_cold and 0.6% fast at
-* ss_hot. No lrep serves all four: tt allows R_rep at most 0.57% higher, ss_cold needs 0.79%.
-* To set it from a run: the crossing times at codes c and c+1 of replica_tau give t(x) by
-* interpolation; R_rep_new = R_rep / t(x) (t in us): lrep_new = lrep - (1 - 1/t) R_rep / 128.6 ohm
-* (R_rep about 63.6 kohm: lrep moves 4.9 um per 1%). From the cal bench instead: a settled f0 high
-* by e% (the code on the centring code) wants R_rep lower by e%: lrep_new = lrep - 4.9 um x e.
-* If lrep would leave 10-100 um, move a whole unit (6.3 kohm, 49 um) between the units and lrep.
-.subckt replica vmid rst run k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vrep vth vmidf vdda vss lrep=72.3u
+* 64 ohm of ends): about 66 kohm at tt with lrep = 71.6 um. Set on the drawn core's extraction,
+* whose centring points lie 2 to 3 codes below the schematic's: centring codes (ac bench) tt 13,
+* ss_cold 4, ss_hot 3, ff_cold 27. The cal bench lands on each: ss_cold and ff_cold at 71.6 um,
+* tt and ss_hot at 72.3 um, where their last decisions kept 6.4 and 9.3 mV of margin (each
+* decision moves about 0.5 mV per 0.1% of R_rep); doc/failures.md, "The replica's target", gives
+* the three settings tried. The replica does not
+* follow the core exactly over the corners: the last decision's margin is 0.7 mV at
+* ss_cold (trial 5 rejected) and 0.6 mV at ff_cold (trial 27 kept), so the four corners leave a
+* window of about 0.27% in R_rep, and lrep sits in it.
+* To set it from a run: a settled f0 high by e% (the code on the centring code) wants R_rep lower by
+* e%: lrep_new = lrep - 5.1 um x e (R_rep about 66 kohm: lrep moves 5.1 um per 1%). If lrep would
+* leave 10-100 um, move a whole unit (6.3 kohm, 49 um) between the units and lrep.
+.subckt replica vmid rst run k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vrep vth vmidf vdda vss lrep=71.6u
 + cn=14.4p
 * ---- vmid filter: one unit (6.3 kohm) and 30 pF, corner 0.84 MHz; 8 MHz on vmid is cut by 19 dB.
 *      It feeds a gate only: no drop across it.

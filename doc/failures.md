@@ -230,3 +230,26 @@ extraction of the drawn core.
     0.3 pF to vss on the always-on branch, which sits on the OTRA input: Q fell (tt 1.994 to 1.921,
     ss_hot 1.883 to 1.849) and the steps stayed uneven, since that part came from the side trunks.
 
+
+## The replica's target
+
+34. **The search two codes above the centre on the drawn core** (cal bench on the extraction, tt,
+    lrep 53.2 um, an earlier run at commit e01da72's circuit): code 15 at 437.6 kHz (-3.8%), where
+    the ac bench's centring code on the extraction is 13 (451.3 kHz). Cause: the replica had been
+    set on the schematic core (centring code 15 at tt), and the drawn core's wiring adds
+    capacitance at the arrays and the OTRA inputs, so its centring codes lie 2 to 3 codes lower
+    (tt 13, ss_cold 4, ss_hot 3, ff_cold 27, against 15, 7, 5, 29 on the schematic); the replica is
+    not drawn and did not move. Three settings of R_rep's end piece, each with the cal bench on the
+    extraction (`signoff sim signoff/tokbiq.toml cal --corner ... --samples 0`):
+    - lrep 53.2 um (schematic target): tt code 15, 437.6 kHz (above).
+    - lrep 72.3 um (R_rep +3.9%, from the centring points and C proportional to 38 + code; commit
+      42d3a99): tt 13 (451.3 kHz, Q 1.981), ss_cold 4 (459.4 kHz), ss_hot 3 (451.6 kHz, Q 1.901),
+      ff_cold 26 (461.5 kHz, +1.4%) for a centring code of 27: the last trial, 27, was rejected by
+      0.09 mV.
+    - Kept: lrep 71.6 um (R_rep 0.14% lower): ss_cold 4 (459.4 kHz; trial 5 rejected by 0.68 mV)
+      and ff_cold 27 (455.3 kHz, Q 2.063; trial 27 kept by 0.58 mV). tt and ss_hot were not rerun
+      at 71.6 um before this note: their last decisions at 72.3 um had 6.4 and 9.3 mV of margin,
+      against about 0.7 mV of shift for this step.
+    The replica follows the extracted core to within a window of about 0.27% of R_rep across the
+    four corners; at ss_cold and ff_cold the last decision is decided by less than 1 mV, so the
+    comparator's offset (3 sigma 3 mV) moves those corners by one code in some mismatch samples.
