@@ -92,6 +92,86 @@ the table; the design failures met on the way are in doc/failures.md.
      - bias_ok allowed calibration before vmid settled
      - bias_ok also needs the replica's filtered vmid above about 1.3 V (1.19-1.36 V over corners, benches/blocks/bias_op.sp); cal_late_vmid bench and project row late_vmid_code_shift
      - the case held for the plan; fixed: with vmid 2 us late, bias_ok waits until about 7 us; code within 1 LSB of the normal run at tt
+   * - R5
+     - the threshold still settling during the search; R_rep loaded the vmid filter; bias_ok a level detector
+     - cells/refbuf.spice: one stiff node vref (a flipped-follower buffer from vmidf) feeds R_rep and the threshold divider, whose ratio cancels the buffer's offset; the threshold on its own array at the replica's code behind a divider of about 10 kohm. Cal bench prints strobe_vth_ratio1-5 against rest_vth_ratio, strobe1_vth_err_pct and strobe_vth_err_max_pct; block deck benches/blocks/replica_tau.sp (strobe<k>_vth_over_vref, vth_err_after_step_pct) and benches/blocks/refbuf.sp (loop gain, output impedance, start-up)
+     - cal bench, commit 42d3a99, extracted core: vth/vref within 0.033% of its rest value at every strobe at every corner (first strobe -0.0054% at tt, -0.0277% ss_cold, -0.0329% ss_hot, -0.0045% ff_cold), against 0.1%; the first window waits for it (done 59 cycles after the accepted start)
+   * - R6
+     - the replica array's off branches floated and the first window differed from later ones
+     - cells/carray.spice: each off unit's plates shorted by an NMOS to top, on kb (no charge, no load); benches/blocks/replica_tau.sp prints first_window_shift_mv (window 1 after 6 us of reset against the mean of windows 2-4)
+     - see doc/crossings.md (replica_tau, every corner and crossing; tools/crossings.py)
+   * - R7
+     - the comparator saw unequal, code-dependent input loads while its deck loaded both alike
+     - benches/blocks/comparator.sp loads both inputs as the top does: each on a replica array with the core's unit cell at the same code (0 and 31, two comparators on one clock), the threshold side behind the divider's 9.8 kohm, common mode 0.83 V; prints kick_diff, kick_cm at both codes
+     - see doc/crossings.md (comparator, every corner and crossing); the architecture's budget for differential kickback is 0.5 mV
+   * - R8
+     - replica unit capacitor not the core's; stale size comments
+     - cells/replica.spice: both replica arrays take the core's parameter cn (14.4 pF: the core's unit cell, 13.58 um a side, 279 fF); comments on otra.spice, core.spice, replica.spice brought to the present sizes; benches/blocks/carray_cap.sp measures the core's and the replica's arrays on that cell
+     - the replica's arrays are the core's unit cell (cells/replica.spice, parameter cn); the search lands on the ac bench's centring code at tt, ss_cold and ss_hot on the extraction (cal bench, 42d3a99; ff_cold: cal_centring on signoff/pending)
+   * - R9
+     - cascode mirrors with 24 mV of margin at ss_cold; block decks on an ideal vcasp
+     - cells/bias.spice as a cascoded distribution, vcasn raised; benches/blocks/otra_casc.sp prints Vds - Vdsat of every cascode and cascoded device of the OTRA and the bias block, at rest and with o at vmid +- 0.5 V; otra_frozen, otra_casc and bias_op biased from the bias cell
+     - see doc/crossings.md (otra_casc): margins at the four sign-off corners; the cascodes on the output gates leave saturation at the crossing x_ff_hot (benches/blocks/crossings.notes)
+   * - R10
+     - the code passed through 31 at done; hp kicked 0.45 V
+     - cells/coderetime.spice: one retiming point in the vdda domain (latches transparent at rest, closed while any bit is on its way), drivers scaled to their loads; benches/blocks/coderetime.sp prints the skew at the switches; cal bench run 3 loads the settled code from code 16 and prints load_settle_<out>_us (to within 5 mV) and load_kick_<out>_mv for lp, bp, hp, o1, o2
+     - skew at the switches 0.20 ns (tt, ss_cold) and 0.15 ns (ff_cold), coderetime deck; no intermediate code passes. Cal bench, 42d3a99, extracted core: settled to 5 mV within 2.5-5.1 us of the load at every corner; the largest kick is on hp, 0.93 V at tt (16 to 13) and 0.99 V at ff_cold (16 to 26), 0.26-0.27 V at ss_cold and ss_hot, when the 8-unit bit 3 joins (lp 37-121 mV, bp 41-134 mV). The kick is the switches' charge into OTRA3's virtual ground at one edge; it is a datasheet figure (architecture, "After the first circuit"), with no limit in the specification
+   * - R11
+     - bias_ok undershot to -0.44 V at its rise
+     - cells/lvldown.spice: pull-down cascoded under a vddd gate and 25 fF on the inner node; a weak pull-down on the input, gated by vddd; benches/blocks/lvldown.sp prints y_below_vss_mv and y_above_vddd_mv
+     - see doc/crossings.md (lvldown)
+   * - R12
+     - trim range off centre; search one code off the AC centring code
+     - replica target (cells/replica.spice lrep) set on the drawn core's extraction; cal bench code against the ac bench's centring code at every corner; signoff/pending rows cal_centring and spare_codes
+     - see the README's results (cal and ac benches on the extraction) and doc/failures.md (the replica's target)
+   * - R13
+     - wire loads missing on the OTRA's high-impedance and bias nodes, the bias lines and the array wells
+     - the core is drawn and extracted (layout/core.tcl, signoff/core.toml): its wiring, the OTRAs' internal nodes and the trim switches' wells come from the extraction, and the core's cells carry no estimate. Outside it, cells/tokbiq.spice puts 60 fF on each bias line (vcasn, vcasp, ib1-ib3) and 100 fF on each code line, and cells/replica.spice estimates its own wiring and its arrays' wells
+     - the sign-off's ac, cal and psrr benches run on the extracted core (signoff/tokbiq.toml, the core listed with its layout); the other benches on the schematic core with the top's estimates
+   * - R14
+     - the pins had no next stage
+     - every filter bench and the cal bench load lp, bp and hp with 10 kohm to mid-rail and 2 pF (benches/lib/coretb.py, caltb.py); stated in the README
+     - every figure in the README's table is with that load
+   * - R15
+     - the code reached the core from ideal sources in ac, psrr, thd, noise and loop
+     - benches/lib/coretb.py: the code through the kit's sg13g2 buffers on vddd and the level shifters and retiming cell, as in the cal bench's AC run; psrr run 3 shows the 50 mV, 455 kHz tone on vdda in a transient (bp_psrr_tran_db) beside the AC figure (bp_psrr_db)
+     - see the README's results (psrr bench, both figures)
+   * - R16
+     - the output followers' stability shown outside CI only
+     - loop bench: each OTRA at codes 0, centring and 31, both followers with the pin load, and the replica's reference buffer (pm_follower_deg, gm_follower_db, pm_refbuf_deg, gm_refbuf_db) at every corner; the row otra_pm gates the OTRAs
+     - see the README's results (loop bench)
+   * - R17
+     - cycles counted from bias_ok's last rise before done
+     - cal bench counts done_cycles from the later of the start edge and bias_ok's first rise after reset (caltb.parse_transient, tests/test_cal_measures.py); cal_ripple's quiet run raises start after bias_ok has settled
+     - 59 cycles at every corner (cal bench, 42d3a99, extracted core), against 64
+   * - R18
+     - the same-draw check gated nothing and compared a replica device only
+     - caltb.same_draw fails the bench when drawn_rsh or drawn_rsh_core (R_rep's first unit and R5's first unit in the core, found by their ends in the netlist) differ between the runs; tests in tests/test_cal_measures.py
+     - both draws equal in both runs at every corner and mismatch sample (signoff run)
+   * - R19
+     - copies of the centring search and of the centre-and-Q measurement
+     - one centring search (benches/lib/coretb.py, nearest code, used by ac, psrr, thd, noise, loop and the core's own ac bench) and one centre-and-Q measurement; tests/test_centring.py has unequal distances in both orders
+     - make test
+   * - C1
+     - the repairs were aimed at the OTRA that the same order replaced, and the range centred before kappa was final
+     - order of the work: the OTRA first against the frozen block deck (benches/blocks/otra_frozen.sp), three attempts (doc/failures.md 25-27), then the repairs on the cell kept, the replica's unit cell and target, the drawing, the range centring last on the extraction
+     - both cells' block-deck figures at the four corners in doc/failures.md 27; the specified structure kept (current-differencing input of cross-coupled mirrors, Miller-compensated common-source stage, class-AB push-pull output)
+   * - C2
+     - the threshold cannot settle within the cycle count; a buffer driving R_rep alone adds its offset
+     - as R5: one stiff node vref for R_rep and the divider; loop bench pm_refbuf_deg; refbuf block deck (output impedance, start-up)
+     - as R5; see the README's results (loop bench) and doc/crossings.md (refbuf)
+   * - C3
+     - off units tied to vss or AC ground would disable the replica's trim or load js2
+     - off units' plates shorted by a switch from the branch node to top, on kb (cells/carray.spice); replica_tau first window; ac bench Q at codes 0 and 31
+     - see doc/crossings.md (replica_tau) and the README's results (ac bench q_c0, q_c31)
+   * - C4
+     - a push-pull follower cannot swing at ss_cold; a second inverting stage makes Cx positive feedback
+     - cells/otra.spice: the push-pull is the common-source stage, driven from z with class-AB control that tracks vdda; otra_frozen swing into 6 kohm at ss_cold; loop bench at every corner
+     - output at +-0.5 V into 6 kohm within 3.5 mV at every sign-off corner (doc/failures.md 27); loop bench margins in the README
+   * - C5
+     - skew passes through 31 or 0; rst_n reloads code 16
+     - as R10 for the skew and the settling after the load. rst_n keeping the last loaded code is the logic's, with the logic bench: not built yet (signoff/pending logic_bench, logic_reset)
+     - as R10; rst_n case open
 
 Tokbiq: cases of the second review of the plan
 ----------------------------------------------

@@ -226,13 +226,22 @@ xc in lp bp hp vmid k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 ib1 ib2 ib3 vcasn vcasp v
 """
 
 
+# The search on the analog top solves with KLU. With the default solver (SPARSE 1.3) at ss_cold, on
+# the extracted core, the operating point at code 7 was lost: NaN in every node, and dynamic and true
+# gmin stepping, source stepping and the transient op all failed, both from code 15's solution and
+# from the nodeset start; with KLU (the same deck, the same tolerances) it converged through dynamic
+# gmin stepping in the same minutes. KLU breaks .noise (no noise run shares this deck).
+KLU = ".option klu\n"
+
+
 def centring_code(header, netlist, folder, vddd, name="search", vdd=None):
     """Runs the search in FOLDER; returns (centring code, {code: (f0, q)} of the codes measured, which
     always hold 0 and 31, and the OTRA levels). With VDD given, on the core alone (core_deck), else
     on the analog top (top_deck)."""
     title = f"{name}: band-pass centre and Q, bisection on the code"
     if vdd is None:
-        deck = top_deck(title, header, netlist, vddd, 16, search_control(vddd), rshunt=True)
+        deck = top_deck(title, header, netlist, vddd, 16, search_control(vddd), rshunt=True,
+                        extra=KLU)
     else:
         deck = core_deck(title, header, netlist, vdd, 16, search_control(vddd, vdd=vdd, core="xc"))
     log = sr.run(deck, name, folder)

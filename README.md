@@ -5,112 +5,147 @@ IHP SG13G2: simultaneous low-pass, band-pass and high-pass outputs at Q = 2 from
 transresistance amplifiers (OTRAs), sg13_hv devices on a 3.0-3.6 V analog rail. At power-up a
 successive-approximation search (SystemVerilog, on the 1.08-1.32 V logic rail) trims a replica RC
 against eight clock periods and loads the result into the filter's capacitor arrays, so that the
-band-pass centre lands within +-4% of 455 kHz. This is the first cut: every block in transistors,
-working at the typical corner, measured honestly everywhere else; nothing is drawn yet.
+band-pass centre lands within +-4% of 455 kHz.
+
+State: every block in transistors; the OTRA has the specified structure (a current-differencing
+input of cross-coupled mirrors, a Miller-compensated common-source stage, a class-AB push-pull
+output); the filter core is drawn, extracted and signed off on its own (signoff/core.toml). Not built
+yet, and listed in signoff/pending: the real-number model, the calibration logic's bench around it
+with its reset test, the logic's OpenROAD flow, their planted faults, and the datasheet (the results
+table below stands in for it).
 
 ## Block diagram
 
 ```
                       vdda 3.0-3.6 V                                 vddd 1.08-1.32 V
-   in ──►┌──────────────────────────── core ────────────────────────────────┐
-         │ OTRA1 (sum) ─► LP ─┬─ Rs ─ C2[k] ─► OTRA2 ─► BP                  │
-         │   ▲  R3, Cx[k]     └─ RC ladder (2 poles near 3 f0) ─► outbuf ───├──► lp
-         │   │  (OTRA1's Miller) BP ─► Rs ─┬─ C1[k] ─► OTRA3 ─► HP ─────────├──► hp
-         │   │  R5 ◄── BP, R2              └─ (js1) ─► outbuf ──────────────├──► bp
-         │   └──────── R4 ◄── HP, R1                                        │
-         └──────────────▲───────────────▲───────────────────────────────────┘
-                        │ k[4:0] (vdda)  │ ib1-3, vcasn, vcasp
-   iref ─► bias ────────┼────────────────┘     ┌──────────────────────────┐
+   in ──►┌──────────────────── core (drawn: layout/core.tcl) ─────────────────┐
+         │ OTRA1 (sum) ─► LP ─┬─ Rs ─ C2[k] ─► OTRA2 ─► BP                   │
+         │   ▲  R3, Cx[k]     └─ RC ladder (2 poles near 3 f0) ─► outbuf ────├──► lp
+         │   │  (OTRA1's Miller) BP ─► Rs ─┬─ C1[k] ─► OTRA3 ─► HP ──────────├──► hp
+         │   │  R5 ◄── BP, R2              └─ (js1) ─► outbuf ───────────────├──► bp
+         │   └──────── R4 ◄── HP, R1                                         │
+         └──────────────▲───────────────▲────────────────────────────────────┘
+                        │ k, kb (vdda)  │ ib1-3, vcasn, vcasp
+             coderetime ┤ (one retiming point, drivers scaled to load)
+   iref ─► bias ────────┼───────────────┘      ┌──────────────────────────┐
             │ bias_ok ──┼──► lvldown ─────────►│ tokbiq_cal (SAR, 8 MHz)  │◄─ clk rst_n start
    vmid ─► replica ─────┼─ vmidf ─► bias       │  rtl/tokbiq_cal.sv       │──► busy done range_err
-            R_rep, C_rep[r], vth = 12/19 vmidf │                          │
-            vrep, vth ─► comparator ─ cmp_out ►│ core_code, rep_code,     │
-                        ▲ lvlshift ×13 ◄────────│ rep_rst, rep_run, cmp_clk│
+            refbuf ─► vref ─► R_rep, C_rep[r]  │                          │
+                      └─► vth = 12/19 vref     │ core_code, rep_code,     │
+            vrep, vth ─► comparator ─ cmp_out ►│ rep_rst, rep_run, cmp_clk│
+                        ▲ lvlshift x13 ◄────────│                          │
                                                 └──────────────────────────┘
 ```
 
 Cells (one hand-written SPICE subcircuit a file, sizes with their reasons): cells/otra.spice,
-outbuf.spice, bias.spice, carray.spice, replica.spice, comparator.spice, lvlshift.spice,
-lvldown.spice (leaf blocks), core.spice (three OTRAs, the resistors, the C1, C2 and Cx arrays, the
-two output followers) and tokbiq.spice (the analog top). The bp pin is a follower from the Rs-C1
-junction, where the band-limit's zero near 3 f0 cancels; the lp pin a follower after an RC ladder on
-OTRA1's output, whose two poles near 3 f0 stand for LP's two zeros (doc/failures.md 20, 22); hp is
-OTRA3's output. The search is rtl/tokbiq_cal.sv; benches co-simulate it in ngspice's d_cosim through
-Verilator (rtl/tokbiq_cal_wrap.sv, mk/cosim.mk), behind the kit's transistor buffers on vddd.
+outbuf.spice, bias.spice, carray.spice, replica.spice, refbuf.spice, comparator.spice,
+coderetime.spice, lvlshift.spice, lvldown.spice (leaf blocks), core.spice (three OTRAs, the
+resistors, the C1, C2 and Cx arrays, the LP ladder and the two output followers: the drawn cell) and
+tokbiq.spice (the analog top). The search is rtl/tokbiq_cal.sv; benches co-simulate it in ngspice's
+d_cosim through Verilator (rtl/tokbiq_cal_wrap.sv, mk/cosim.mk), behind the kit's transistor
+buffers on vddd.
 
-## Results (schematic)
+## Pin load
 
-Every figure below is from the schematic (no extraction yet), from the run named. "signoff run" is
-`signoff run signoff/tokbiq.toml` as CI runs it, here on a clean clone of commit b5fdf73 (the runs
-at 1e9f96e and c9074c1, before the followers' unused branch was removed, differed only in power, in
-PSRR and the margins' last digits, and in wall times); "sim" is `signoff sim signoff/tokbiq.toml BENCH
---corner tt`; both leave their logs under build/signoff/. Rows the specification locks are in
-signoff/tokbiq.limits.toml; what is not met is in signoff/pending with its best figure.
+Every bench loads lp, bp and hp with the next IF stage: 10 kohm to the mid-rail reference and 2 pF
+(benches/lib/coretb.py and caltb.py, PIN_LOAD). The outputs sit at vmid (1.5 V); the input is
+referred to vmid through 50 ohm.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| BP centre after calibration, tt (f0_cal_tt) | 458.2 kHz (code 15) | 436.8-473.2 kHz | signoff run, cal bench at tt |
-| BP centre after calibration, ss_cold / ss_hot / ff_cold | 451.4 / 446.5 / 456.2 kHz (codes 7, 6, 29) | 436.8-473.2 kHz | signoff run, cal bench |
-| BP centre after calibration, 8 mismatch samples at tt | 446.2-463.3 kHz (codes 15 and 16) | 436.8-473.2 kHz | signoff run, cal bench |
-| BP centre after calibration within +-2%, four corners (stretch) | 446.5-458.2 kHz | 445.9-464.1 kHz | signoff run, cal bench |
-| BP centre at code 16, untrimmed, tt / ss_cold / ss_hot / ff_cold | 450.0 / 379.1 / 367.4 / 561.1 kHz | reported | signoff run, cal bench |
-| cycles from the accepted start to done | 59 | 64 | signoff run, cal_ripple bench |
-| code shift with 100 mV, 1 ns-edge 8 MHz ripple on the decision instant or the window's end | 0 LSB (tt, ss_hot, ff_cold), 1 LSB (ss_cold) | 1 LSB | signoff run, cal_ripple bench |
-| code shift with vmid rising 2 us after vdda, tt (project row) | 1 LSB | 1 LSB | signoff run, cal_late_vmid bench |
-| charge window, tt | 999.99 ns | 8 T +- 2 ns | signoff run, cal bench |
-| outputs after the supply ramp: peak-to-peak from 2 us after bias_ok to done / over the last 1 us before done, every corner and sample | 96-314 mV / 3.9-34.0 mV; tt 145 / 165 / 119 mV and 6.6 / 6.0 / 6.0 mV on lp / bp / hp; at OTRA1's and OTRA2's own outputs, which the pins see filtered above 3 f0, 4.9 / 5.1 mV over the last 1 us at tt, 4.1-33.3 mV at every corner and sample (settle_o1_mv, settle_o2_mv) (a Q = 2 response decaying, no sustained ring) | reported | signoff run, cal bench ring_*_mv, settle_*_mv |
-| band-pass Q at the centring code, every corner | 2.015-2.109 (1.97-2.12 at codes 0 and 31) | 1.8-2.2 | signoff run, ac bench |
-| supply rejection of BP at 455 kHz, every corner | 41.5-46.8 dB | >= 30 dB | signoff run, psrr bench |
-| supply gain vdda -> LP / HP at 455 kHz, every corner | -33.7 to -35.3 dB / -30.7 to -31.1 dB | reported | signoff run, psrr bench |
-| LP THD, 200 mV 50 kHz, every corner | 0.039-0.040% | <= 1% | signoff run, thd bench |
-| analog power, tt | 6.05 mW | <= 6.6 mW | signoff run, power bench |
-| worst OTRA phase / gain margin in the closed filter, tt / ss_cold / ss_hot / ff_cold | 50.1 / 53.4 / 51.7 / 48.2 deg; 19.2 / 21.7 / 20.1 / 18.1 dB | >= 45 deg / >= 10 dB | signoff run, loop bench |
-| BP noise 100 kHz-1 MHz (.noise estimate) | 337-439 uVrms | <= 80 (stretch) | signoff run, noise bench |
-| BP / LP rejection at 10 f0, every corner (project rows) | 26.0-27.3 / 41.0-46.0 dB | >= 20 / >= 30 dB | signoff run, ac bench |
-| time of one calibration transient, tt | 154.3 s and 162.3 s in two clean CI runs of this tree's circuit (commits 1e9f96e and c9074c1), with the sign-off's other runs sharing the cores (138-196 s at the tt samples, ss_hot and ff_cold; 280 s and 340 s at ss_cold) | <= 4 min | signoff run, cal bench tran_s |
+## Results
 
-Figures that miss stand in signoff/pending with their best values.
+Rows the specification locks are in signoff/tokbiq.limits.toml and signoff/core.limits.toml; what is
+not met stands in signoff/pending with its best figure. Source: "extraction" is the drawn core's
+extracted netlist (layout/core.tcl, extracted by the sign-off) inside the schematic analog top;
+"schematic" is the core's schematic. In signoff/tokbiq.toml the ac, cal and psrr benches run on the
+extraction, the loop, thd, noise, power, cal_ripple and cal_late_vmid benches on the schematic
+core. The runs are named in the last column.
+
+RESULTS_TABLE
+
+## The OTRA
+
+The specified structure was built and kept after three recorded attempts (doc/failures.md 25-27).
+The block deck `tools/simblock benches/blocks/otra_frozen.sp CORNER` (schematic) froze the earlier
+flipped-follower cell's figures first; both cells at tt / ss_cold / ss_hot / ff_cold:
+
+| figure | flipped-follower cell (commit 211b625) | cell kept (commit a5749e9) |
+|---|---|---|
+| quiescent current, uA | 503 / 492 / 497 / 510 | 340 / 333 / 339 / 342 |
+| input resistance at p, 455 kHz, ohm | 75 / 55 / 95 / 59 | 94 / 87 / 127 / 68 |
+| input resistance at n, 455 kHz, ohm | 91 / 63 / 114 / 70 | 29 / 25 / 41 / 20 |
+| R0, Mohm | 13.2 / 13.0 / 10.9 / 16.1 | 15.0 / 25.7 / 9.5 / 23.0 |
+| virtual ground p against vmid, mV | -2.2 / -6.5 / -5.5 / +0.9 | +1.3 / +1.3 / +1.6 / +1.2 |
+| vdda -> p at 455 kHz, dB | -40.4 / -38.9 / -37.5 / -41.0 | -76.5 / -73.6 / -72.0 / -80.3 |
+| output at +-0.5 V into 6 kohm, error, mV | -0.4, -2.3 / -0.4, -2.3 / -0.5, -2.1 / -0.4, -2.4 | -2.4, -0.9 / -3.3, -2.4 / -2.0, +0.2 / -3.5, -2.5 |
+
+The kept cell holds them with two thirds of the current, except the input resistance at p at ss_hot
+(127 against 95 ohm, within the architecture's 400 ohm and its 150 ohm drift); the filter's supply
+rejection, which fell with it, was repaired in the class-AB stage (doc/failures.md 28).
+
+## The drawn core
+
+layout/core.tcl (Magic, `make layout`, from the kit's device generators; the GDS goes to
+build/layout/ and is never committed) draws the three OTRAs, the filter and band-limit resistors,
+the three trim arrays with their switches, the LP ladder and the two output followers. Each array is
+a common-centroid map of the core's unit cell (cap_cmim, 13.58 um a side) in a ring of shorted
+dummies; the filter's unit resistors are interdigitated string by string with a dummy at each end;
+the OTRAs' input devices and mirrors sit side by side in one row each. Every port is labelled on
+metal. doc/core_layout.png (`make core-png`, KLayout batch mode) shows it.
+
+![drawn core](doc/core_layout.png)
+
+signoff/core.toml (kind analog, including the locked signoff/core.limits.toml) runs the kit's DRC,
+LVS against cells/core.spice and its children, and the core's band-pass Q on the extraction at every
+corner. The kit's DRC decks that the sign-off runs hold the two rules the specification names,
+latch-up LU.b and the wide-metal spacing on Metal1 to Metal5 and TopMetal2: DRC_STATEMENT
+
+A planted layout fault (tests/faults/ladder_unit_dropped.patch, a unit resistor left out of the LP
+ladder in the script) must fail LVS; a planted circuit fault (tests/faults/otra_cc_slip.patch, the
+OTRA's Miller capacitor a tenth of its size) must fail the loop bench's phase-margin row.
 
 ## Where the circuit departs from the architecture page
 
-- lp and bp come through two followers (cells/outbuf.spice, 0.40 mW each at tt: 122 uA from 3.3 V in
-  `tools/simblock benches/blocks/outbuf.sp tt`), not straight from OTRA1 and OTRA2: at the OTRA
-  outputs the band-limits' zeros leave LP and BP nearly flat above 3 f0 (review R1). BP's follower
-  is fed from the Rs-C1 junction, where its zero cancels; LP's from a two-section RC ladder on
-  OTRA1's output, whose two poles near 3 f0 stand for LP's two zeros.
+- lp and bp come through two followers (cells/outbuf.spice), not straight from OTRA1 and OTRA2: at
+  the OTRA outputs the band-limits' zeros leave LP and BP nearly flat above 3 f0 (review R1). BP's
+  follower is fed from the Rs-C1 junction, where its zero cancels; LP's from a two-section RC ladder
+  on OTRA1's output, whose two poles near 3 f0 stand for LP's two zeros.
 - otra has a fifth signal port, z (its Miller node): the summer's Cx array sits between LP and
-  OTRA1's z instead of across R3 (doc/failures.md 4-7); Cx is 13.8 pF, not about 3 pF, and R5 is
-  two units.
-- bias has a port vmidf (the replica's filtered vmid) and bias_ok needs it above about 1.3 V
-  (1.19-1.36 V over the corners, mtrip in `tools/simblock benches/blocks/bias_op.sp CORNER`; review
-  R4); carray has a vdda port (its CMOS switches' wells).
-- rst_n reloads core code 16 instead of keeping the last loaded code (doc/design_review.rst, D8).
-- Each OTRA takes about 480 uA at tt, not 400 uA (474 uA in `tools/simblock
-  benches/blocks/otra_op.sp tt`: 484 uA from vdda less the deck's own 10 uA bias), and the two
-  followers 122 uA each (power 6.05 mW against the 6.6 mW row, power bench); the OTRA's output is
-  class A, not push-pull.
-- The comparator's down-shifted output is inside the comparator cell; lvldown serves bias_ok.
+  OTRA1's z instead of across R3 (doc/failures.md 4-7). The push-pull output is the common-source
+  stage itself with class-AB control, so Cx stays across one inverting stage (review C4).
+- carray has a port nw: the switch PMOS of an array share one n-well, tied to the higher-lying of
+  its two terminals, so that the filter's operating point is unique (doc/failures.md 29).
+- The core code passes one retiming point in the vdda domain (cells/coderetime.spice) between the
+  level shifters and the arrays, so that every bit reaches its switches on one edge (review R10).
+- The replica's charge and threshold come from one stiff node, vref, driven by a buffer
+  (cells/refbuf.spice) from the filtered vmid, so the buffer's offset cancels (review R5, C2); the
+  threshold sits on its own array at the replica's code.
+- bias has a port vmidf and bias_ok needs the filtered vmid above about 1.3 V (review R4).
+- rst_n reloads core code 16 instead of keeping the last loaded code (review D8 and C5): the change
+  comes with the logic's own bench (signoff/pending, logic_bench).
+- Power: see the results table and signoff/pending (power_budget).
 
 ## Sign-off
 
 The project needs `signoff` (the group's tested sign-off tool, `signoff help`) on the machine, with
-ngspice 45 (OSDI), Icarus Verilog, Verilator, Yosys and the IHP SG13G2 kit under $PDK_ROOT. Only a
-last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all that fails is
-on signoff/pending.
+ngspice 45 (OSDI), Icarus Verilog, Verilator, Yosys, Magic, KLayout and the IHP SG13G2 kit under
+$PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that
+all that fails is on signoff/pending, which CI prints.
 
 ## On a fresh machine
 
     make cal      # the main job: calibrate at tt from power-up; prints code, f0, Q and cycles to done
     make test     # the project's tests: measurements, logic (Icarus), co-simulation, two-code AC
 
-`.ci/run` installs what it uses, builds everything from source, runs `make test`, runs
-`signoff run` on each configuration in signoff/ and prints signoff/pending.
+`.ci/run` installs what it uses, builds everything from source (the co-simulation library and the
+drawn core's GDS), runs `make test`, runs `signoff run` on each configuration in signoff/ and prints
+signoff/pending.
 
 ## Layout of the repository
 
-cells/ (circuits), benches/ (sign-off benches: plain decks and command benches; benches/blocks/ block
-decks for tools/simblock), rtl/ (the search and its co-simulation wrapper), tests/ (the project's
-tests; tests/cases/ inputs it wrote), signoff/ (configuration, locked limits copy, pending list),
-doc/design_review.rst (the review table), doc/design_review.rst (the second review's cases), doc/failures.md
-(design failures, cause and fix). There is no datasheet yet (signoff/pending, datasheet); the results
-table above stands in for it.
+cells/ (circuits), layout/ (the core's Magic script), benches/ (sign-off benches: command benches
+with their deck library in benches/lib; benches/blocks/ block decks for tools/simblock), rtl/ (the
+search and its co-simulation wrapper), tests/ (the project's tests; tests/cases/ inputs it wrote,
+tests/faults/ planted faults), signoff/ (configurations, locked limits copies, pending list), doc/
+(design_review.rst: the review table; failures.md: design failures, cause and fix; crossings.md:
+block decks at the corners and the crossings beyond them; records.md: long runs outside CI;
+core_layout.png).
