@@ -50,6 +50,12 @@ echo "start_us = $&start_us"
 echo "step_mv = $&step_mv"
 echo "step_settle_ns = $&step_settle_ns"
 echo "i_vdda_ua = $&i_vdda_ua"
+* start-up limit: within the 2 us that vmid's own rise takes at power-up. Checked here, in the
+* transient's plot: after the ac runs below start_us is not available there, and the check at the
+* end of the deck never ran
+if start_us > 3
+  echo "error: refbuf start-up slower than 3 us"
+end
 op
 alter iac ac=1
 ac dec 20 1k 100meg
@@ -80,12 +86,9 @@ echo "loop_gain_db = $&loop_gain_db"
 echo "loop_fu_mhz = $&loop_fu_mhz"
 echo "loop_pm_deg = $&loop_pm_deg"
 * limits: 45 degrees; 50 ohm to 1 MHz (about: 70 ohm at a slow corner is reported, not failed);
-* start-up within the 2 us that vmid's own rise takes at power-up
+* start-up: after the transient above
 if loop_pm_deg < 45
   echo "error: refbuf phase margin below 45 degrees"
-end
-if start_us > 3
-  echo "error: refbuf start-up slower than 3 us"
 end
 .endc
 .end
