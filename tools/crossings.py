@@ -3,8 +3,11 @@
 sign-off corners and at the crossings that the specification's ranges allow beyond them
 (tools/header.sh: x_ss_cold, x_ff_hot, x_ss_bcs, x_ff_wcs), through tools/simblock, and writes
 doc/crossings.md: one table a block, a row per figure the deck prints as 'name = number', a column a
-corner. A run that fails is written as FAILED in every row of its column, with the reason; a figure
-a run did not print is written as '-'. Two runs at a time (at most), each in its own folder.
+corner. The first row says whether each run passed (ok) or FAILED; a failed run's reason (its log's
+failing lines, as tools/simblock gives them: a deck's own limit that was missed, an ngspice error)
+follows the table, and the figures it printed before or despite the failure stay in its column, with
+FAILED in the rows of the figures it did not print; a figure a passing run did not print is written
+as '-'. Two runs at a time (at most), each in its own folder.
 
 Usage: tools/crossings.py [-j N] [--reuse] [DECK ...]   (default: every block deck, two runs at a
 time; -j 1 runs one at a time); `make crossings`. --reuse keeps a run already in build/blocks whose
@@ -60,7 +63,7 @@ def kept(deck, corner):
     if st[:1] == ["ok"]:
         return figures(text), ""
     if st[:1] == ["failed"]:
-        return None, (st[1] if len(st) > 1 else "simblock: FAILED")
+        return figures(text), (st[1] if len(st) > 1 else "simblock: FAILED")
     return None
 
 
@@ -72,30 +75,32 @@ def run(deck, corner, reuse=False):
     proc = subprocess.run([os.path.join(ROOT, "tools", "simblock"), deck, corner],
                           capture_output=True, text=True, cwd=ROOT)
     if proc.returncode != 0:
-        last = (proc.stderr.strip().splitlines() or ["no message"])[-1]
-        return None, last, False
+        last = (proc.stderr.strip().splitlines() or ["simblock: FAILED, no message"])[-1]
+        return figures(proc.stdout), last, False
     return figures(proc.stdout), "", False
 
 
 def table(name, results):
+    """results: {corner: (figures or None, reason)}; a run failed when its reason is not empty."""
     names = []
     for figs, _ in results.values():
         for n in (figs or {}):
             if n not in names:
                 names.append(n)
     lines = [f"## {name}", "", "| figure | " + " | ".join(CORNERS) + " |",
-             "|---|" + "---|" * len(CORNERS)]
+             "|---|" + "---|" * len(CORNERS),
+             "| (run) | " + " | ".join("FAILED" if results[c][1] else "ok" for c in CORNERS) + " |"]
     for n in names:
         cells = []
         for c in CORNERS:
-            figs, _ = results[c]
-            cells.append("FAILED" if figs is None else (f"{figs[n]:.4g}" if n in figs else "-"))
+            figs, why = results[c]
+            if figs and n in figs:
+                cells.append(f"{figs[n]:.4g}")
+            else:
+                cells.append("FAILED" if why else "-")
         lines.append(f"| {n} | " + " | ".join(cells) + " |")
-    if not names:
-        lines.append("| (no figure) | " + " | ".join("FAILED" if results[c][0] is None else "-"
-                                                   for c in CORNERS) + " |")
     for c in CORNERS:
-        if results[c][0] is None:
+        if results[c][1]:
             lines.append(f"\n{c}: FAILED: {results[c][1]}")
     return "\n".join(lines) + "\n"
 
@@ -153,7 +158,8 @@ def main(argv):
            "tools/header.sh: x_ss_cold (ss, typical passives, 3.0 V, -40 C), x_ff_hot (ff, typical "
            "passives, 3.0 V, 85 C), x_ss_bcs (ss with bcs passives, 3.0 V, 85 C), x_ff_wcs (ff with "
            "wcs passives, 3.6 V, -40 C). Each column is one run of the block's deck through "
-           "tools/simblock; FAILED means the run ended in an error, and the reason follows the table.",
+           "tools/simblock; FAILED means the run ended in an error or missed one of its deck's own "
+           "limits (the reason follows the table; the figures it printed stay in its column).",
            ""]
     done = {k: f.result() for k, f in jobs.items()}
     n_kept = sum(1 for r in done.values() if r[2])
@@ -167,7 +173,7 @@ def main(argv):
     failed = 0
     for d in decks:
         results = {c: done[(d, c)][:2] for c in CORNERS}
-        failed += sum(1 for c in CORNERS if results[c][0] is None)
+        failed += sum(1 for c in CORNERS if results[c][1])
         out.append(table(os.path.relpath(d, ROOT), results))
         if notes.get(os.path.basename(d)):
             out.append("Notes (benches/blocks/crossings.notes):\n\n" +
