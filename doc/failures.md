@@ -230,3 +230,24 @@ extraction of the drawn core.
     0.3 pF to vss on the always-on branch, which sits on the OTRA input: Q fell (tt 1.994 to 1.921,
     ss_hot 1.883 to 1.849) and the steps stayed uneven, since that part came from the side trunks.
 
+
+## The block decks at the crossings
+
+34. **The reference buffer's start-up check never ran** (benches/blocks/refbuf.sp, every corner of
+    `make crossings` at 42d3a99). The deck compared start_us with its 3 us limit at its end, after
+    the ac runs, where the transient's vectors are not available: ngspice warned and skipped the
+    check, and tools/simblock, which failed runs on error lines only, passed them. Fix: the check
+    sits in the transient's plot, and simblock fails a run on ngspice's "is not available" warning,
+    so that a check that cannot run fails. start_us is 0.999 us at all eight corners (vref within
+    0.1% by the end of the 1 us supply ramp); a scratch copy with the limit at 0.5 us now fails.
+35. **Comparator kickback after the decision above the deck's 0.5 mV at every corner**
+    (benches/blocks/comparator.sp, `make crossings` at 0ad883b, schematic): kick_diff_mv 1.62 at tt,
+    1.19-2.17 over the sign-off corners and 1.32-1.83 at the crossings; 0.68-1.22 mV at code 31.
+    Before the decision the kick is 0.07-0.08 mV, and 0.04-0.47 mV is left at the next strobe
+    (vd_err_*_mv). Cause (scratch copy of the tt run with 10.6 pF ideal capacitors in place of the
+    code-0 arrays): the regeneration leaves 0.52 mV across the inputs and the reset edge adds
+    0.3 mV (peak 0.82 mV: over the limit without the arrays too); with the arrays the reset edge's
+    peak is 1.62 mV, a spike of under a nanosecond across their switch resistance, after which
+    0.58-0.61 mV is held in both. Open: the cell's neutralising capacitors (40% of the pair) and
+    p1-p2 equaliser were sized on plain 10 pF inputs at 0.95 V; a resizing for the arrays at 0.83 V
+    needs the offset run, the decision time and the cal benches again.
