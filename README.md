@@ -97,7 +97,13 @@ metal. doc/core_layout.png (`make core-png`, KLayout batch mode) shows it.
 signoff/core.toml (kind analog, including the locked signoff/core.limits.toml) runs the kit's DRC,
 LVS against cells/core.spice and its children, and the core's band-pass Q on the extraction at every
 corner. The kit's DRC decks that the sign-off runs hold the two rules the specification names,
-latch-up LU.b and the wide-metal spacing on Metal1 to Metal5 and TopMetal2: DRC_STATEMENT
+latch-up LU.b and the wide-metal spacing on Metal1 to Metal5 and TopMetal2: read in the DRC logs of `signoff run signoff/core.toml --only drc` (commit 7ba2eb4;
+build/signoff/core/drc/front.log, back.log and extra.log), the kit's decks ihp-sg13g2.drc (the
+sign-off's two passes) and rule_decks/sg13g2_maximal.drc executed LU.b (7.2: the largest space from
+N+ active in p-well to a p-well tie), M1.e and M1.f through M5.e and M5.f (the spacing of wide lines
+on Metal1 to Metal5) and TM2.bR (5.25: the spacing of wide TopMetal2 lines), and each report holds
+0 items. The core draws no TopMetal2 (the deck counts 0 polygons on it), so TM2.bR had nothing to
+judge there. The project keeps no DRC script of its own.
 
 A planted layout fault (tests/faults/ladder_unit_dropped.patch, a unit resistor left out of the LP
 ladder in the script) must fail LVS; a planted circuit fault (tests/faults/otra_cc_slip.patch, the
