@@ -200,9 +200,16 @@ def includes(header, netlist):
 # 168 s; 10 ns and reltol 3e-4 5.9k, 115 s. ss_cold: 10 ns 324 s, with reltol 3e-4 218 s; ff_cold
 # 309 s and 244 s. Every variant settled on the same code with the same five strobe margins to
 # 0.03 mV (tt: -3.22, 71.0, 33.6, 15.9, 7.28 mV) and the same ring and settle figures.
+# The solver is KLU: on the drawn core's extraction (about 1100 MOS, 440 MIM units, 3700 wire
+# capacitors) Sparse 1.3 spent a third of run 1 in factor and solve (tt: 63 s and 16 s of 267 s, 23.6k
+# Newton iterations on 6.9k points). KLU took the same points and iterations with factor and solve
+# at 16 s and 4 s, and every figure of run 1 the same to 1e-4 mV (tt 174 s against 265 s; ss_cold
+# the same figures; doc/failures.md, calibration run time). KLU is for the transient only: it
+# breaks .noise.
 TRAN_TMAX = 10e-9
 TRAN_RELTOL = 3e-4
 XTRTOL = 7
+TRAN_SOLVER = "klu"
 
 
 def transient_deck(header, netlist, so_path, tstop=15.5e-6, ripple=None, vmid_delay=None, t_start=T_START,
@@ -248,7 +255,7 @@ acal [d_cmp d_bias d_start d_rstn d_clk]
 .model d2a dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} t_rise=0.2n t_fall=0.2n
 aout [d_re d_done d_busy d_cclk d_run d_rst {rc} {cc}]
 + [b_re b_done b_busy b_cclk b_run b_rst {rc.replace('d_', 'b_')} {cc.replace('d_', 'b_')}] d2a
-{OBUF}{bufs}{TOP}{PIN_LOAD}.option xtrtol={XTRTOL} reltol={TRAN_RELTOL:g}
+{OBUF}{bufs}{TOP}{PIN_LOAD}.option xtrtol={XTRTOL} reltol={TRAN_RELTOL:g} {TRAN_SOLVER}
 .control
 save clk start done re cclk run rst bok cmp xt.vrep xt.clk_a cc4 cc3 cc2 cc1 cc0 lp bp hp vmid xt.xcore.lp xt.xcore.bp vdda vddd xt.xrep.rstg xt.xrep.rung xt.vth xt.vmidf xt.xrep.vref xt.xcore.p1 xt.xcore.n1 xt.xcore.p2 xt.xcore.n2 xt.xcore.p3 xt.xcore.n3 xt.k4
 tran 1n {tstop:.4e} 0 {TRAN_TMAX:.4e}
