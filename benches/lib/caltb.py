@@ -202,10 +202,9 @@ def includes(header, netlist):
 # 0.03 mV (tt: -3.22, 71.0, 33.6, 15.9, 7.28 mV) and the same ring and settle figures.
 # The solver is KLU: on the drawn core's extraction (about 1100 MOS, 440 MIM units, 3700 wire
 # capacitors) Sparse 1.3 spent a third of run 1 in factor and solve (tt: 63 s and 16 s of 267 s, 23.6k
-# Newton iterations on 6.9k points). KLU took the same points and iterations with factor and solve
-# at 16 s and 4 s, and every figure of run 1 the same to 1e-4 mV (tt 174 s against 265 s; ss_cold
-# the same figures; doc/failures.md, calibration run time). KLU is for the transient only: it
-# breaks .noise.
+# Newton iterations on 6.9k points). KLU takes the same points and iterations, factor and solve 16 s
+# and 4 s; run 1 174.8 s against 264.9 s at tt, 163.2 s against 249.0 s at ss_cold, every figure
+# the same to 1e-4 mV (doc/failures.md 34-36). KLU is for the transient only: it breaks .noise.
 TRAN_TMAX = 10e-9
 TRAN_RELTOL = 3e-4
 XTRTOL = 7

@@ -230,3 +230,37 @@ extraction of the drawn core.
     0.3 pF to vss on the always-on branch, which sits on the OTRA input: Q fell (tt 1.994 to 1.921,
     ss_hot 1.883 to 1.849) and the steps stayed uneven, since that part came from the side trunks.
 
+
+## Calibration run time
+
+34. **One calibration transient over 4 minutes on the drawn core's extraction** (`signoff sim
+    signoff/tokbiq.toml cal --corner C --samples 0`, commit 42d3a99; core extracted, other blocks
+    schematic). Run 1 took 264.9 s at tt (code 13, f0 451.287 kHz) and 249.0 s at ss_cold (code 4,
+    459.436 kHz). A copy of run 1's deck with `rusage all` at every microsecond (tt) showed where:
+    6.9k timepoints, 1.2k of them rejected on the truncation error, 23.6k Newton iterations (3.4 a
+    point); 177 s in the device load (about 1100 PSP MOS, 440 MIM units, 106 rppd), 63 s in factor
+    and 16 s in solve (Sparse 1.3). Of the 92 clock cycles, the 62 in which the logic changes no
+    output take 26-34 points each, against 13 for the 10 ns largest step alone: the clock's edges are
+    breakpoints, after which ngspice drops to first order and a tenth of the step. The 31 cycles
+    around the five strobes and the code load take 115-267 points, at 10-50 ps steps while the
+    bridges, buffers, level shifters and comparator switch; the power-up ramps (0-3 us) 1.1k points.
+    Saving the output is not the cost (elapsed 174.3 s against 172.2 s of analysis, KLU run).
+35. **Kept: the KLU solver for run 1** (`.option klu` in benches/lib/caltb.py). The same points and
+    iterations; factor and solve 16 s and 4 s. `signoff sim ... cal`, extraction, commit 1a6b124:
+    tt 174.8 s, ss_cold 163.2 s (load average 2-4 on 8 cores), code, f0 and every other figure as
+    before to 1e-4 mV (strobe margins tt -21.45, 52.89, 15.34, -2.41, 6.42 mV; ss_cold -109.91,
+    -33.23, 9.92, -12.20, -1.37 mV). Scratch copy of run 1's deck at ff_cold: 179 s against 233 s
+    with Sparse, code 26 in both, fifth strobe margin -0.088 mV in both.
+36. **Tried and reverted: looser step control** (scratch copies of run 1's deck with KLU, tt unless
+    named; wall times move by 10% with the machine's load, points and iterations do not).
+    reltol 5e-4: 6.0k points, 20.5k iterations, 158 s, margins within 0.015 mV, ring within 0.013 mV;
+    ss_cold 161.5 s, margins within 0.026 mV; but ff_cold stopped on "timestep too small" at 1.38 us
+    (node vmid): the deck's 3e-4 stands. xtrtol 10: 6.4k points, ring_lp_mv 103.40 to 106.24 mV.
+    method=trap over the header's gear: 5.6k points, 130 s, ring_lp_mv 106.16 mV, margins up to
+    0.05 mV off. chgtol 1e-13: "timestep too small" at 1.42 us (vmid). itl4 30 and minbreak 5 ps:
+    the same points and iterations (no rejection was a Newton failure); abstol 1e-10: 1.5% fewer
+    iterations. Not tried: interp (resamples the vectors the measures read, saves no solver time);
+    saving fewer vectors (4 of 36 unused, output under 1%); a digital clock into the co-simulation,
+    which would drop the quiet cycles' breakpoints (about a fifth of the points) but moves every
+    logic edge by up to 0.5 ns and turns the measured t_clk0 into a constant, with ff_cold's fifth
+    decision on 0.09 mV.
