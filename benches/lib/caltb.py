@@ -193,7 +193,7 @@ def includes(header, netlist):
 # Run 1's step control. ngspice lowers trtol from 7 to 1 whenever XSPICE 'A' devices are present (the
 # bridges and d_cosim here), which held every step to a seventh of what the analog truncation error
 # allows: xtrtol sets the default 7 back. The largest step is 10 ns (it was 1 ns; with none at all the
-# run stopped on "timestep too small" at a clock edge, docs/failures.md 15). reltol 3e-4 in place of
+# run stopped on "timestep too small" at a clock edge, doc/failures.md 15). reltol 3e-4 in place of
 # the header's 1e-4 (at 1e-3 the run stopped on "timestep too small" at 1.57 us, tt). Scratch runs of
 # this deck (schematic; wall times with other runs on the machine), tt: 1 ns and trtol 1 (as before)
 # 373 s; xtrtol 7 with 1 ns 17.4k points, 292 s; 5 ns 8.4k, 194 s; 10 ns 7.4k, 157 s; 20 ns 7.1k,
