@@ -9,6 +9,10 @@
 #                   one bench at tt through signoff sim (BENCH_FLAGS adds options, e.g. --corner ss_hot)
 #   make blocks     the block decks under benches/blocks at tt
 #   make ripple-phases  cal_ripple at every corner (long; its results gate nothing)
+#   make rail-orders    the cal bench at tt with vdda before vddd and with vddd before vdda (review D7;
+#                   TOKBIQ_RAIL_ORDER for the bench), one after the other, into RAILS_OUT/<order>;
+#                   prints each order's code, f0, Q, done and cycles to done, and fails when a run
+#                   fails or a figure is missing (long: two cal runs; its results gate nothing)
 #   make crossings  every block deck at the four corners and the crossings beyond them, into
 #                   doc/crossings.md (long; outside CI; CROSSINGS_FLAGS="-j 1" for one run at a time)
 #   make signoff    signoff run on each configuration in signoff/
@@ -26,7 +30,8 @@ BENCH_FLAGS ?=
 BENCHES := ac loop psrr thd power noise cal_ripple
 PYTHON ?= python3
 
-.PHONY: all cal test unit two-codes blocks signoff clean $(BENCHES) ripple-phases crossings layout core-png
+.PHONY: all cal test unit two-codes blocks signoff clean $(BENCHES) ripple-phases rail-orders crossings \
+  layout core-png
 
 all: cosim
 
@@ -43,6 +48,28 @@ $(BENCHES): cosim layout
 
 ripple-phases: cosim layout
 	for c in tt ss_cold ss_hot ff_cold; do $(SIGNOFF) sim $(CONFIG) cal_ripple --corner $$c || exit 1; done
+
+RAIL_ORDERS := vdda_first vddd_first
+RAILS_OUT ?= build/rail-orders
+RAIL_FIGURES := vdda_first code f0_khz q done_us done_cycles start_to_done_cycles bias_ok_us tran_s
+
+rail-orders: cosim layout
+	@echo "rail-orders: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' (uncommitted changes)'), corner tt"; \
+	 fail=0; for o in $(RAIL_ORDERS); do \
+	   out=$(RAILS_OUT)/$$o; t0=$$(date +%s); echo "rail-orders: $$o"; \
+	   TOKBIQ_RAIL_ORDER=$$o $(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0 --out $$out $(BENCH_FLAGS) \
+	     || { echo "rail-orders: $$o: signoff sim failed"; fail=1; }; \
+	   echo "$$o wall_s = $$(( $$(date +%s) - t0 ))"; \
+	   log=$$out/spec/cal/tt/command.log; \
+	   test -f $$log || { echo "rail-orders: $$o: no log $$log"; fail=1; continue; }; \
+	   for n in $(RAIL_FIGURES); do \
+	     v=$$(grep -E "^$$n = " $$log | tail -1); \
+	     if test -n "$$v"; then echo "$$o $$v"; else echo "rail-orders: $$o: figure $$n missing"; fail=1; fi; \
+	   done; \
+	   want=0; test $$o = vdda_first && want=1; \
+	   grep -qx "vdda_first = $$want" $$log || { echo "rail-orders: $$o: the bench ran another order"; fail=1; }; \
+	 done; \
+	 test $$fail = 0 || { echo "rail-orders: FAILED"; exit 1; }; echo "rail-orders: both orders ran"
 
 unit:
 	$(PYTHON) -m unittest tests.test_margins tests.test_thd tests.test_cal_measures tests.test_spicerun tests.test_centring tests.test_crossings -v

@@ -82,6 +82,15 @@ class Codes(unittest.TestCase):
             caltb.parse_transient(log_for([1, 0, 0, 0, 1], bok_rstn=1.08))
         caltb.parse_transient(log_for([1, 0, 0, 0, 1], bok_rstn=0.59))
 
+    def test_bias_ok_high_at_reset_release_with_vdda_first(self):
+        # vdda first: bias_ok is up before vddd, so it may read high as the logic leaves reset; the
+        # search then counts from the start edge
+        r = caltb.parse_transient(log_for([1, 0, 0, 0, 1], t_start=T0 + 20.5 * T, t_bok=2.6e-6,
+                                          bok_rstn=1.08), "vdda_first")
+        self.assertEqual(r["done_cycles"], 77 - 20)
+        with self.assertRaises(sr.BenchError):
+            caltb.parse_transient(log_for([1, 0, 0, 0, 1], bok_rstn=1.08), "nokit_order")
+
     def test_strobe_before_bias_ok_fails(self):
         with self.assertRaises(sr.BenchError):
             caltb.parse_transient(log_for([1, 0, 0, 0, 1], t_bok=3.0e-6, ts1=2.77e-6))

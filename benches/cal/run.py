@@ -2,10 +2,14 @@
 """cal: the whole circuit calibrates itself from power-up; then the filter's AC at the settled code.
 
 Command bench (decks in benches/lib/caltb.py). Run 1: transient from a supply ramp, vddd first,
-start at the earliest legal time, the search in d_cosim. Run 2: the same analog netlist with DC
-supplies and the code forced through the same buffers; AC at the settled code and at code 16 (the
-settled code's neighbours were tried as well: at ss_cold the operating point at code 7 needed gmin
-and source stepping, and run 2 did not end within the bench's 30 minutes).
+start at the earliest legal time, the search in d_cosim. TOKBIQ_RAIL_ORDER=vdda_first in the
+environment brings vdda up first (review D7; `make rail-orders`): vddd then ramps from 2 to 3 us,
+the logic leaves reset at 3.1 us and start rises at 3.2 us, and run 1 ends 0.5 us later (12 us).
+Unset or vddd_first: the order above. The bench prints vdda_first = 1 or 0.
+Run 2: the same analog netlist with DC supplies and the code forced through the same buffers; AC at
+the settled code and at code 16 (the settled code's neighbours were tried as well: at ss_cold the
+operating point at code 7 needed gmin and source stepping, and run 2 did not end within the bench's
+30 minutes).
 Run 3: the code load from 16 to the settled code on that netlist (runs 2 and 3 side by side).
 Figures: f0_khz (band-pass centre at the settled code), f0_mid_khz (at code 16, untrimmed), q,
 code, done_cycles (from the later of the start edge and bias_ok to done),
@@ -41,14 +45,21 @@ import spicerun as sr  # noqa: E402
 import caltb  # noqa: E402
 
 
+# run 1's end in each rail order: vdda first starts the search at 3.2 us, about 0.2 us after bias_ok
+# rises in the other order, so that run keeps 0.5 us more
+TSTOP = {"vddd_first": 11.5e-6, "vdda_first": 12.0e-6}
+
+
 def main():
+    rails = caltb.rail_order(os.environ.get("TOKBIQ_RAIL_ORDER") or "vddd_first")
     folder = sr.env("SIGNOFF_DIR")
     header, netlist = sr.env("SIGNOFF_HEADER"), sr.env("SIGNOFF_NETLIST")
     so = os.path.join(sr.root(), "build", "cosim", "tokbiq_cal.so")
     t0 = time.time()
-    log1 = sr.run(caltb.transient_deck(header, netlist, so, tstop=11.5e-6), "cal_tran", folder)
+    log1 = sr.run(caltb.transient_deck(header, netlist, so, tstop=TSTOP[rails], rails=rails), "cal_tran",
+                  folder)
     tran_s = time.time() - t0
-    r1 = caltb.parse_transient(log1)
+    r1 = caltb.parse_transient(log1, rails)
     vddd = float(sr.env("SIGNOFF_VDDD"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         # runs 2 and 3 side by side, a folder each (each ngspice reads its own .spiceinit)
@@ -63,6 +74,7 @@ def main():
     (at_code, at_mid), lv2 = caltb.parse_ac(log2, 2)
     # both runs must be the same mismatch sample, or no figure of this bench stands
     caltb.same_draw(r1, lv2)
+    print(f"vdda_first = {int(rails == 'vdda_first')}")
     print(f"code = {r1['code']}")
     print(f"f0_khz = {at_code['f0'] / 1e3:.3f}")
     print(f"q = {at_code['q']:.4f}")

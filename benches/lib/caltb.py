@@ -8,6 +8,10 @@ vdda (a reference cannot lead its rail) unless a late vmid is asked for. The 8 M
 the start; rst_n is released at 1.1 us, once vddd is up (the logic is held in reset until its rail
 is valid: below about 0.9 V the down-shifter's first inverter cannot hold bias_ok low), and start
 rises at 1.2 us, the earliest legal time (the logic remembers it until bias_ok). Optional ripple: a 8 MHz square of 100 mV with 1 ns edges on vdda.
+The other rail order (rails="vdda_first", review D7): vdda, vmid and iref ramp first (0 to 2 us),
+then vddd (2 to 3 us); rst_n is released at 3.1 us, once vddd is up, and start rises at 3.2 us.
+There bias_ok may already be high as the logic leaves reset (vdda is up): that is legal, and the
+search starts at the start edge.
 
 Pins: lp, bp and hp each carry the next stage, 10 kohm to the mid-rail source (vm0, ahead of vmid's
 1 kohm, so the load current does not move vmid) and 2 pF, in both runs.
@@ -37,6 +41,19 @@ TCLK = 125e-9
 T_RSTN = 1.1e-6
 T_START = 1.2e-6
 T_CLK0 = 20e-9
+
+# The rail orders of run 1 (review D7): the supply ramps and, once vddd is up, the reset release and
+# the earliest start. vddd_first is the default of every bench.
+RAIL_ORDERS = ("vddd_first", "vdda_first")
+RAIL_TIMES = {"vddd_first": {"t_rstn": T_RSTN, "t_start": T_START},
+              "vdda_first": {"t_rstn": 3.1e-6, "t_start": 3.2e-6}}
+
+
+def rail_order(name):
+    """NAME checked against RAIL_ORDERS (an unknown order is an error)."""
+    if name not in RAIL_ORDERS:
+        raise sr.BenchError(f"rail order {name!r}: not one of {', '.join(RAIL_ORDERS)}")
+    return name
 
 
 def _bits(prefix):
@@ -205,23 +222,29 @@ TRAN_RELTOL = 3e-4
 XTRTOL = 7
 
 
-def transient_deck(header, netlist, so_path, tstop=15.5e-6, ripple=None, vmid_delay=None, t_start=T_START,
-                    settle=False):
+def transient_deck(header, netlist, so_path, tstop=15.5e-6, ripple=None, vmid_delay=None, t_start=None,
+                    settle=False, rails="vddd_first"):
     """Run 1. ripple: None, or the phase in ns (from the first clock edge, modulo 125 ns) at which a
     rising edge of the 8 MHz, 100 mV, 1 ns-edge ripple square on vdda is centred.
     vmid_delay: None (vmid rises with vdda) or a time in s at which vmid starts to rise (late vmid).
-    t_start: the start pin's rising edge. settle: write the outputs after done to SETTLE_FILE (for
-    settle_after)."""
+    t_start: the start pin's rising edge (None: the rail order's earliest, RAIL_TIMES). settle: write
+    the outputs after done to SETTLE_FILE (for settle_after). rails: the rail order (RAIL_ORDERS)."""
     if not os.path.exists(so_path):
         raise sr.BenchError(f"co-simulation library {so_path} is missing (make cosim)")
+    t_rstn = RAIL_TIMES[rail_order(rails)]["t_rstn"]
+    if t_start is None:
+        t_start = RAIL_TIMES[rails]["t_start"]
+    # vdda, vmid and iref ramp together: from 1 to 3 us after vddd, or from 0 to 2 us before it
+    ramp = "0 0 1u 0 3u" if rails == "vddd_first" else "0 0 2u"
+    vddd = "pwl(0 0 1u {vddd})" if rails == "vddd_first" else "pwl(0 0 2u 0 3u {vddd})"
     if ripple is None:
-        vdda = "vdda vdda 0 pwl(0 0 1u 0 3u {vdd})\n"
+        vdda = f"vdda vdda 0 pwl({ramp} {{vdd}})\n"
     else:
         # ramp plus a series square source: 100 mV, 1 ns edges, 8 MHz, from 3 us
-        vdda = ("vramp va0 0 pwl(0 0 1u 0 3u {vdd})\n"
+        vdda = (f"vramp va0 0 pwl({ramp} {{vdd}})\n"
                 f"vrip vdda va0 pulse(0 0.1 {ripple_delay(ripple):.5e} 1n 1n 61.5n 125n)\n")
     if vmid_delay is None:
-        vmid = "vm vm0 0 pwl(0 0 1u 0 3u 1.5)\n"
+        vmid = f"vm vm0 0 pwl({ramp} 1.5)\n"
     else:
         vmid = f"vm vm0 0 pwl(0 0 {vmid_delay:.4e} 0 {vmid_delay + 2e-6:.4e} 1.5)\n"
     rc = " ".join(f"d_rc{b}" for b in (4, 3, 2, 1, 0))
@@ -229,14 +252,14 @@ def transient_deck(header, netlist, so_path, tstop=15.5e-6, ripple=None, vmid_de
     bufs = outbufs()
     return f"""cal run 1: whole circuit from a supply ramp, search in d_cosim
 {includes(header, netlist)}
-vddd vddd 0 pwl(0 0 1u {{vddd}})
+vddd vddd 0 {vddd}
 {vdda}{vmid}rvm vm0 vmid 1k
-iref vdda iref pwl(0 0 1u 0 3u 10u)
+iref vdda iref pwl({ramp} 10u)
 vin vs vmid 0
 rsrc vs in 50
 vclk clk_s 0 pulse(0 {{vddd}} {T_CLK0:.4e} 1n 1n {TCLK / 2 - 1e-9:.4e} {TCLK:.4e})
 rclk clk_s clk 100
-vrst rstn_s 0 pwl(0 0 {T_RSTN:.4e} 0 {T_RSTN + 1e-9:.4e} {{vddd}})
+vrst rstn_s 0 pwl(0 0 {t_rstn:.4e} 0 {t_rstn + 1e-9:.4e} {{vddd}})
 rrst rstn_s rstn 100
 vstart start_s 0 pwl(0 0 {t_start:.4e} 0 {t_start + 1e-9:.4e} {{vddd}})
 rstart start_s start 100
@@ -256,12 +279,7 @@ let vh = v(vddd)[length(v(vddd))-1] / 2
 meas tran t_clk0 when v(clk) = $&vh rise = 1
 meas tran t_start when v(start) = $&vh rise = 1
 meas tran t_done when v(done) = $&vh rise = 1
-* bias_ok's first rise after the logic's reset is released: while vddd is still low (below about
-* 0.9 V at ss_cold) the down-shifter can pass a false high, which the logic, still in reset, ignores
-meas tran t_bok when v(bok) = $&vh rise = 1 from = {T_RSTN:.4e}
-* bias_ok as the logic leaves reset: it must read low there (vdda is not up yet), or the logic takes
-* the start at once and bias_ok's first rise after reset, above, comes later than the search
-meas tran bok_rstn find v(bok) at = {T_RSTN:.4e}
+{bok_meas(rails, t_rstn)}meas tran bok_rstn find v(bok) at = {t_rstn:.4e}
 print vh
 meas tran t_rf when v(xt.xrep.rstg) = 1.5 fall = 1 from = $&t_bok
 meas tran t_nf when v(xt.xrep.rung) = 1.5 fall = 1 from = $&t_bok
@@ -359,6 +377,22 @@ let o3_o_mv = 1000*(v(hp)[nend]-v(vmid)[nend])
 print o1_p_mv o1_n_mv o1_o_mv o2_p_mv o2_n_mv o2_o_mv o3_p_mv o3_n_mv o3_o_mv drawn_rsh drawn_rsh_core gate_k4_v
 {settle_lines(settle)}.endc
 .end
+"""
+
+
+def bok_meas(rails, t_rstn):
+    """ngspice lines measuring t_bok, bias_ok's rise, in either rail order."""
+    if rails == "vddd_first":
+        return f"""* bias_ok's first rise after the logic's reset is released: while vddd is still low (below about
+* 0.9 V at ss_cold) the down-shifter can pass a false high, which the logic, still in reset, ignores
+meas tran t_bok when v(bok) = $&vh rise = 1 from = {t_rstn:.4e}
+* bias_ok as the logic leaves reset: it must read low there (vdda is not up yet), or the logic takes
+* the start at once and bias_ok's first rise after reset, above, comes later than the search
+"""
+    return """* vdda first: bias_ok rises with vddd's ramp once vdda and the filtered vmid are up, and may be high
+* as the logic leaves reset; its last rise is the one that counts (a false high passed by the
+* down-shifter while vddd is low, and dropped again, comes before it)
+meas tran t_bok when v(bok) = $&vh rise = last
 """
 
 
@@ -466,8 +500,9 @@ def ripple_delay(phase_ns):
     return (3000.0 + d) * 1e-9
 
 
-def parse_transient(log):
-    """Code, cycles and window from run 1's log; any missing figure is an error."""
+def parse_transient(log, rails="vddd_first"):
+    """Code, cycles and window from run 1's log; any missing figure is an error. rails: the rail
+    order of the run (with vdda first, bias_ok may be high as the logic leaves reset)."""
     f = sr.figures(log)
     bits = [sr.need(f, f"bit{b}") for b in (4, 3, 2, 1, 0)]
     for b in bits:
@@ -479,7 +514,7 @@ def parse_transient(log):
         raise sr.BenchError(f"edges out of order: clk {t_clk0}, start {t_start}, done {t_done}")
     t_bok = sr.need(f, "bias_ok_us") * 1e-6
     # the logic must leave reset with bias_ok low and make its first decision after bias_ok's rise
-    if sr.need(f, "bok_rstn") > sr.need(f, "vh"):
+    if rail_order(rails) == "vddd_first" and sr.need(f, "bok_rstn") > sr.need(f, "vh"):
         raise sr.BenchError(f"bias_ok high ({f['bok_rstn']:.3f} V) as the logic leaves reset")
     if sr.need(f, "ts1") <= t_bok:
         raise sr.BenchError(f"first strobe at {f['ts1'] * 1e6:.3f} us, before bias_ok rose at "
