@@ -220,6 +220,11 @@ def includes(header, netlist):
 TRAN_TMAX = 10e-9
 TRAN_RELTOL = 3e-4
 XTRTOL = 7
+# With vdda first, reltol 3e-4 stopped on "timestep too small" (trouble with node vmid) at 0.63 us,
+# vdda about 1.0 V and vddd still 0, where every analog device is near threshold (tt, drawn core's
+# extraction); the same deck passed that point with the largest step at 1 ns, and ran to the end at the
+# header's reltol 1e-4 (code 13, as with vddd first; 340 s against 276 s). That order runs at 1e-4.
+TRAN_RELTOL_VDDA_FIRST = 1e-4
 
 
 def transient_deck(header, netlist, so_path, tstop=15.5e-6, ripple=None, vmid_delay=None, t_start=None,
@@ -232,6 +237,7 @@ def transient_deck(header, netlist, so_path, tstop=15.5e-6, ripple=None, vmid_de
     if not os.path.exists(so_path):
         raise sr.BenchError(f"co-simulation library {so_path} is missing (make cosim)")
     t_rstn = RAIL_TIMES[rail_order(rails)]["t_rstn"]
+    reltol = TRAN_RELTOL if rails == "vddd_first" else TRAN_RELTOL_VDDA_FIRST
     if t_start is None:
         t_start = RAIL_TIMES[rails]["t_start"]
     # vdda, vmid and iref ramp together: from 1 to 3 us after vddd, or from 0 to 2 us before it
@@ -271,7 +277,7 @@ acal [d_cmp d_bias d_start d_rstn d_clk]
 .model d2a dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} t_rise=0.2n t_fall=0.2n
 aout [d_re d_done d_busy d_cclk d_run d_rst {rc} {cc}]
 + [b_re b_done b_busy b_cclk b_run b_rst {rc.replace('d_', 'b_')} {cc.replace('d_', 'b_')}] d2a
-{OBUF}{bufs}{TOP}{PIN_LOAD}.option xtrtol={XTRTOL} reltol={TRAN_RELTOL:g}
+{OBUF}{bufs}{TOP}{PIN_LOAD}.option xtrtol={XTRTOL} reltol={reltol:g}
 .control
 save clk start done re cclk run rst bok cmp xt.vrep xt.clk_a cc4 cc3 cc2 cc1 cc0 lp bp hp vmid xt.xcore.lp xt.xcore.bp vdda vddd xt.xrep.rstg xt.xrep.rung xt.vth xt.vmidf xt.xrep.vref xt.xcore.p1 xt.xcore.n1 xt.xcore.p2 xt.xcore.n2 xt.xcore.p3 xt.xcore.n3 xt.k4
 tran 1n {tstop:.4e} 0 {TRAN_TMAX:.4e}
