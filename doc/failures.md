@@ -230,3 +230,17 @@ extraction of the drawn core.
     0.3 pF to vss on the always-on branch, which sits on the OTRA input: Q fell (tt 1.994 to 1.921,
     ss_hot 1.883 to 1.849) and the steps stayed uneven, since that part came from the side trunks.
 
+
+## Rail order
+
+34. **The level shifters conduct through while vdda is up and vddd is down** (vdda-first cal deck
+    of `make rail-orders`, scratch probe at reltol 1e-4, tt, drawn core's extraction): vdda drew
+    4.78 mA at 3.3 V with vddd at 0, against 1.47 mA once vddd was up. Cause: with vddd at 0 both
+    inputs of cells/lvlshift.spice are low, so both pull-downs are off; the latch settles with x high
+    and xb floating (1.97 V in cc4's shifter), and xb's output inverter conducts through (13
+    shifters). The code lines and replica switches are undefined in that state; the shifters take
+    their right states as vddd rises and the calibration ends on the same code as with vddd first
+    (doc/records.md, "Rail orders"). Tried in a scratch copy, not applied: a weak NMOS from x to vss
+    (0.5u/10u, gate on vdda) sets x low and xb high with vddd down, and vdda drew 1.46 mA there; it
+    costs a small static current while a is high and a slower rise of x, and would need the shifter
+    deck and the cal benches at every corner again. Open: the lead's decision.
