@@ -197,11 +197,16 @@ def probe_lines(netlist):
 
 
 def includes(header, netlist):
+    """The corner header, the sign-off's block netlist, and when that does not hold the core (benches
+    that list only the leaf blocks: cal_ripple, cal_late_vmid) the project's cell files it does not
+    define (sr.cell_files: the core's schematic and its children, otra and outbuf), then the analog
+    top and the kit's standard cells. With the core drawn, its schematic is a list of files: the
+    core's file alone left its children undefined."""
     root = sr.root()
     pdk = sr.env("PDK_ROOT")
     files = [header, netlist]
     if core_file(netlist) != netlist:
-        files.append(f"{root}/cells/core.spice")
+        files += sr.cell_files(netlist)
     files += [f"{root}/cells/tokbiq.spice",
               f"{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
     return "".join(f".include {f}\n" for f in files)
