@@ -5,7 +5,7 @@ Command bench (decks in benches/lib/caltb.py). Run 1: transient from a supply ra
 start at the earliest legal time, the search in d_cosim. TOKBIQ_RAIL_ORDER=vdda_first in the
 environment brings vdda up first (review D7; `make rail-orders`): vddd then ramps from 2 to 3 us,
 the logic leaves reset at 3.1 us and start rises at 3.2 us, and run 1 ends 0.5 us later (12 us), at
-reltol 1e-4 (caltb.TRAN_RELTOL_VDDA_FIRST).
+reltol 1e-4 (caltb.TRAN_RELTOL_STRICT).
 Unset or vddd_first: the order above. The bench prints vdda_first = 1 or 0.
 Run 2: the same analog netlist with DC supplies and the code forced through the same buffers; AC at
 the settled code and at code 16 (the settled code's neighbours were tried as well: at ss_cold the

@@ -229,7 +229,12 @@ XTRTOL = 7
 # vdda about 1.0 V and vddd still 0, where every analog device is near threshold (tt, drawn core's
 # extraction); the same deck passed that point with the largest step at 1 ns, and ran to the end at the
 # header's reltol 1e-4 (code 13, as with vddd first; 340 s against 276 s). That order runs at 1e-4.
-TRAN_RELTOL_VDDA_FIRST = 1e-4
+# So do the rippled runs: at 3e-4 two of cal_ripple's four (rise_at_strobe, late_start) stopped on
+# "timestep too small" (trouble with node vmid) at done, when the code loads into the core (make
+# ripple-phases, tt, schematic core); at 1e-4 both ran to the end on the quiet run's code (13), in
+# 212 and 248 s (scratch runs of the same decks, two at a time). The quiet vddd-first run, which
+# reltol 3e-4 was chosen on, keeps it.
+TRAN_RELTOL_STRICT = 1e-4
 
 
 def transient_deck(header, netlist, so_path, tstop=15.5e-6, ripple=None, vmid_delay=None, t_start=None,
@@ -242,7 +247,7 @@ def transient_deck(header, netlist, so_path, tstop=15.5e-6, ripple=None, vmid_de
     if not os.path.exists(so_path):
         raise sr.BenchError(f"co-simulation library {so_path} is missing (make cosim)")
     t_rstn = RAIL_TIMES[rail_order(rails)]["t_rstn"]
-    reltol = TRAN_RELTOL if rails == "vddd_first" else TRAN_RELTOL_VDDA_FIRST
+    reltol = TRAN_RELTOL if rails == "vddd_first" and ripple is None else TRAN_RELTOL_STRICT
     if t_start is None:
         t_start = RAIL_TIMES[rails]["t_start"]
     # vdda, vmid and iref ramp together: from 1 to 3 us after vddd, or from 0 to 2 us before it
