@@ -45,3 +45,46 @@ figure of the bench): while vdda is up and vddd is still 0, vdda draws 4.78 mA a
 internal node floating (xb at 1.97 V in cc4's shifter) on the gate of an output inverter, which then
 conducts through. See doc/failures.md 34; the shifters take their right states as vddd rises
 (c4 at 3.3 V, xb 0.16 V by 2.5 us) and the calibration is not affected.
+
+The rail-order figures above stand at the later commits of this branch: their decks were compared as
+text and are unchanged by them (7bcc8c0 changes only decks whose netlist lacks the core, 263daab
+only rippled runs).
+
+## Ripple phases
+
+Review D6 and the specification's ripple rows: cal_ripple at every corner (`make ripple-phases`, one
+corner after another, `signoff sim signoff/tokbiq.toml cal_ripple --corner C`), commit 263daab, no
+mismatch. Source: schematic of every block, the core included (cal_ripple lists only the leaf
+blocks; its core comes from cells/core.spice). A quiet run, then four runs with 100 mV of 1 ns-edge,
+8 MHz ripple on vdda: a rising edge centred on the comparator's decision instant (rise_at_strobe),
+a falling one there (fall_at_strobe), a rising one on the run switch's opening (rise_at_runoff), and
+rise_at_strobe with start 1 us after bias_ok (late_start); then AC at the rippled code furthest from
+the quiet one (f0_ripple_khz). Rows as signoff printed them: cal_done_cycles (at most 64 cycles),
+cal_code_shift (at most 1 LSB).
+
+| corner | quiet code | rise_at_strobe | fall_at_strobe | rise_at_runoff | late_start | done_cycles | cal_done_cycles | code_shift_lsb | cal_code_shift | strobe / runoff phase ns | f0_ripple kHz | wall min |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 13 | 13 | 13 | 13 | 13 | 59 | met | 0 | met | 1.475 / 2.737 | 473.91 (code 13) | 9.0 |
+| ss_cold | 4 | 4 | 4 | 4 | 4 | 59 | met | 0 | met | 1.474 / 3.916 | 483.12 (code 4) | 9.1 |
+| ss_hot | 3 | 3 | 3 | 3 | 3 | 59 | met | 0 | met | 1.664 / 4.423 | 474.48 (code 3) | 7.4 |
+| ff_cold | 26 | 26 | 27 | 27 | 26 | 59 | met | 1 | met | 1.248 / 1.993 | 470.22 (code 27) | 8.3 |
+
+Every rippled run took 59 cycles from the later of start and bias_ok to done. f0_ripple_khz has no
+row; it reads 3.3-6.2% above 455 kHz because its AC runs the schematic core, which sits 2-3 codes
+above the drawn core's extraction since the replica was matched to the extraction (commit 42d3a99:
+the extraction's AC centring codes are tt 13, ss_cold 4, ss_hot 3, ff_cold 27, the codes these
+searches settle on). Each OTRA's levels in the quiet run (mV against vmid, p / n / out): tt
+0.38 / 1.76 / -18.95, 1.30 / 1.05 / 22.28, 1.24 / 0.98 / -11.18; ss_cold 0.92 / 1.18 / -6.24,
+1.27 / 0.90 / 7.33, 1.24 / 0.88 / -3.52; ss_hot 1.25 / 1.53 / -2.11, 1.57 / 1.27 / 6.82,
+1.54 / 1.25 / 0.15; ff_cold 1.13 / 0.73 / -22.50, 1.14 / 0.81 / 2.92, 1.14 / 0.78 / -15.55.
+
+Two earlier attempts failed at tt and stopped the target there (it stops at the first failing
+corner):
+- commit d8a15d1: every run stopped at once on "unknown subckt otra": since the core was drawn its
+  schematic is a list of files, and the cal decks included only cells/core.spice when the block
+  netlist lacks the core. Fixed in 7bcc8c0 (the missing cell files through sr.cell_files, as the
+  filter benches do).
+- commit 7bcc8c0: rise_at_strobe and late_start stopped on "timestep too small" (trouble with node
+  vmid) at 10.28 and 11.28 us, at done, when the code loads into the core, under run 1's reltol
+  3e-4 (chosen on quiet runs); the quiet run gave code 13. Scratch reruns of those two decks at
+  reltol 1e-4 ran to the end on code 13 (212 and 248 s). Fixed in 263daab: rippled runs at 1e-4.
