@@ -1,0 +1,90 @@
+# Records of long runs outside CI
+
+Runs that CI does not make (make targets whose results gate nothing), as they printed, with the
+command, corner, commit and source of every figure. Failures are recorded as well as passes.
+
+## Rail orders
+
+Review D7: the calibration must start on a live analog side whichever rail comes first. The cal
+bench's run 1 in each order (benches/lib/caltb.py, `rails`; TOKBIQ_RAIL_ORDER for the bench):
+
+- vddd_first (the default of every bench): vddd 0 to 1 us, then vdda, vmid and iref 1 to 3 us;
+  rst_n released at 1.1 us, start at 1.2 us (held by the logic until bias_ok).
+- vdda_first: vdda, vmid and iref 0 to 2 us, then vddd 2 to 3 us; rst_n released at 3.1 us, once
+  vddd is up, start at 3.2 us; run 1 ends at 12 us (11.5 us in the other order), at reltol 1e-4.
+
+Command: `make rail-orders RAILS_OUT=/tmp/runs/rails` (each order is `signoff sim signoff/tokbiq.toml
+cal --corner tt --samples 0`), commit dd358f2, corner tt, no mismatch. Source: the extraction of the
+drawn core (Magic, build/layout/core.gds from `make layout`) for the core, the schematic for every
+other block. f0 and Q come from the bench's run 2 (AC at the settled code, DC supplies).
+
+| order | code | f0 kHz | Q | cycles to done (from start or bias_ok, the later) | start to done, cycles | bias_ok us | done us | run 1 s | signoff sim wall s |
+|---|---|---|---|---|---|---|---|---|---|
+| vdda before vddd | 13 | 451.287 | 1.9810 | 59 | 59 | 2.514 | 10.521 | 332.5 | 516 |
+| vddd before vdda | 13 | 451.287 | 1.9810 | 59 | 73 | 2.921 | 10.272 | 248.8 | 417 |
+
+Both orders settle on the same code through the same decisions: strobe margins (vrep - vth, mV)
+-19.84 / 52.88 / 15.17 / -2.38 / 6.43 with vdda first against -21.45 / 52.89 / 15.34 / -2.41 / 6.42
+with vddd first; window_ns 999.99 in both, range_err 0 in both. Untrimmed (code 16) 432.66 kHz,
+Q 1.986. The rows f0_cal_tt, f0_cal and f0_cal_2pct were met in both (445.9-464.1 kHz for the
+last). With vdda first bias_ok is already high as the logic leaves reset (bok_rstn 1.2 V), and the
+search starts at the start edge; with vddd first it waits 14 cycles for bias_ok.
+
+The first `make rail-orders` (commit 4d25d9d) failed: the vdda-first run stopped on "timestep too
+small" (trouble with node vmid) at 0.63 us, with vdda about 1.0 V and vddd at 0, under the bench's
+reltol 3e-4; the vddd-first run of the same target gave the figures above. Scratch runs of that deck
+(to 1.5 us): with the largest step at 1 ns it passed that point, and at the header's reltol 1e-4 it
+ran to the end (code 13, the figures above). A simulator step-control failure, not the circuit's:
+the vdda-first run now uses reltol 1e-4 (caltb.TRAN_RELTOL_VDDA_FIRST), the vddd-first deck is
+unchanged.
+
+Found on the way (scratch probe of the vdda-first deck at reltol 1e-4, tt, same sources; not a
+figure of the bench): while vdda is up and vddd is still 0, vdda draws 4.78 mA at 2.0 us against
+1.47 mA once both rails are up (3.0-3.5 us). With vddd at 0 both inputs of every level shifter
+(cells/lvlshift.spice, 13 in the top) are low, both pull-downs are off, and the latch leaves one
+internal node floating (xb at 1.97 V in cc4's shifter) on the gate of an output inverter, which then
+conducts through. See doc/failures.md 40; the shifters take their right states as vddd rises
+(c4 at 3.3 V, xb 0.16 V by 2.5 us) and the calibration is not affected.
+
+The rail-order figures above stand at the later commits of this branch: their decks were compared as
+text and are unchanged by them (7bcc8c0 changes only decks whose netlist lacks the core, 263daab
+only rippled runs).
+
+## Ripple phases
+
+Review D6 and the specification's ripple rows: cal_ripple at every corner (`make ripple-phases`, one
+corner after another, `signoff sim signoff/tokbiq.toml cal_ripple --corner C`), commit 263daab, no
+mismatch. Source: schematic of every block, the core included (cal_ripple lists only the leaf
+blocks; its core comes from cells/core.spice). A quiet run, then four runs with 100 mV of 1 ns-edge,
+8 MHz ripple on vdda: a rising edge centred on the comparator's decision instant (rise_at_strobe),
+a falling one there (fall_at_strobe), a rising one on the run switch's opening (rise_at_runoff), and
+rise_at_strobe with start 1 us after bias_ok (late_start); then AC at the rippled code furthest from
+the quiet one (f0_ripple_khz). Rows as signoff printed them: cal_done_cycles (at most 64 cycles),
+cal_code_shift (at most 1 LSB).
+
+| corner | quiet code | rise_at_strobe | fall_at_strobe | rise_at_runoff | late_start | done_cycles | cal_done_cycles | code_shift_lsb | cal_code_shift | strobe / runoff phase ns | f0_ripple kHz | wall min |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 13 | 13 | 13 | 13 | 13 | 59 | met | 0 | met | 1.475 / 2.737 | 473.91 (code 13) | 9.0 |
+| ss_cold | 4 | 4 | 4 | 4 | 4 | 59 | met | 0 | met | 1.474 / 3.916 | 483.12 (code 4) | 9.1 |
+| ss_hot | 3 | 3 | 3 | 3 | 3 | 59 | met | 0 | met | 1.664 / 4.423 | 474.48 (code 3) | 7.4 |
+| ff_cold | 26 | 26 | 27 | 27 | 26 | 59 | met | 1 | met | 1.248 / 1.993 | 470.22 (code 27) | 8.3 |
+
+Every rippled run took 59 cycles from the later of start and bias_ok to done. f0_ripple_khz has no
+row; it reads 3.3-6.2% above 455 kHz because its AC runs the schematic core, which sits 2-3 codes
+above the drawn core's extraction since the replica was matched to the extraction (commit 42d3a99:
+the extraction's AC centring codes are tt 13, ss_cold 4, ss_hot 3, ff_cold 27, the codes these
+searches settle on). Each OTRA's levels in the quiet run (mV against vmid, p / n / out): tt
+0.38 / 1.76 / -18.95, 1.30 / 1.05 / 22.28, 1.24 / 0.98 / -11.18; ss_cold 0.92 / 1.18 / -6.24,
+1.27 / 0.90 / 7.33, 1.24 / 0.88 / -3.52; ss_hot 1.25 / 1.53 / -2.11, 1.57 / 1.27 / 6.82,
+1.54 / 1.25 / 0.15; ff_cold 1.13 / 0.73 / -22.50, 1.14 / 0.81 / 2.92, 1.14 / 0.78 / -15.55.
+
+Two earlier attempts failed at tt and stopped the target there (it stops at the first failing
+corner):
+- commit d8a15d1: every run stopped at once on "unknown subckt otra": since the core was drawn its
+  schematic is a list of files, and the cal decks included only cells/core.spice when the block
+  netlist lacks the core. Fixed in 7bcc8c0 (the missing cell files through sr.cell_files, as the
+  filter benches do).
+- commit 7bcc8c0: rise_at_strobe and late_start stopped on "timestep too small" (trouble with node
+  vmid) at 10.28 and 11.28 us, at done, when the code loads into the core, under run 1's reltol
+  3e-4 (chosen on quiet runs); the quiet run gave code 13. Scratch reruns of those two decks at
+  reltol 1e-4 ran to the end on code 13 (212 and 248 s). Fixed in 263daab: rippled runs at 1e-4.
