@@ -322,3 +322,19 @@ extraction of the drawn core.
     (0.5u/10u, gate on vdda) sets x low and xb high with vddd down, and vdda drew 1.46 mA there; it
     costs a small static current while a is high and a slower rise of x, and would need the shifter
     deck and the cal benches at every corner again. Open (signoff/pending, lvlshift_vddd_down).
+
+## The centring search
+
+41. **The ac bench found no operating point at code 7, ss_cold, on the extraction** (`signoff sim
+    signoff/tokbiq.toml ac --corner tt,ss_cold,ss_hot,ff_cold`, commit c573e4b). The bisection went
+    0, 31, 15, 7; at code 7 every node went to NaN, and dynamic and true gmin stepping, source
+    stepping and the transient op all failed, the AC was aborted and the bench stopped. The same
+    deck with a `reset` before each code (each operating point from the nodeset start instead of the
+    last code's) failed at code 7 too, after 9 minutes. Scratch copies of the deck (op at code 16,
+    15, then 7): ten more Newton iterations (itl1 1000) and a walk of bit 3's buffer input in three
+    steps both failed at 7; the KLU solver converged at 7 through dynamic gmin stepping, as did a
+    shunt of 10 Gohm on every node in place of 1 Tohm. Cause: the Sparse 1.3 solver's pivoting on
+    this matrix (the extracted core with the top), not the circuit: the same circuit converges with
+    another solver and no other change. Fix: the search's deck on the analog top takes `.option klu`
+    (benches/lib/coretb.py): ss_cold then centres on code 4 at 459.4 kHz (Q 2.022), as the cal bench
+    does. The 1 Tohm shunt stays.
