@@ -331,8 +331,9 @@ extraction of the drawn core.
     stepping and the transient op all failed, the AC was aborted and the bench stopped. The same
     deck with a `reset` before each code (each operating point from the nodeset start instead of the
     last code's) failed at code 7 too, after 9 minutes. Scratch copies of the deck (op at code 16,
-    15, then 7): ten more Newton iterations (itl1 1000) and a walk of bit 3's buffer input in three
-    steps both failed at 7; the KLU solver converged at 7 through dynamic gmin stepping, as did a
+    15, then 7): with itl1 1000 the op at 7, and with bit 3's buffer input walked down in steps the
+    op at its second step (0.5 V), lost gmin and source stepping and went on to the transient op,
+    where they were stopped; the KLU solver converged at 7 through dynamic gmin stepping, as did a
     shunt of 10 Gohm on every node in place of 1 Tohm. Cause: the Sparse 1.3 solver's pivoting on
     this matrix (the extracted core with the top), not the circuit: the same circuit converges with
     another solver and no other change. Fix: the search's deck on the analog top takes `.option klu`
