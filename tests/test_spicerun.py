@@ -48,3 +48,63 @@ class Runner(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Either(unittest.TestCase):
+    """run_either: the next solver variant only after a numerical stop of the one before."""
+
+    def fake(self, outcomes):
+        """A stand-in for spicerun.run that writes each call's log and fails as told (in order)."""
+        calls = []
+
+        def run(text, name, folder):
+            calls.append((text, folder))
+            log, fail = outcomes[len(calls) - 1]
+            os.makedirs(folder, exist_ok=True)
+            with open(os.path.join(folder, name + ".log"), "w") as fh:
+                fh.write(log)
+            if fail:
+                raise sr.BenchError(f"ngspice run {name} failed")
+            return log
+        return run, calls
+
+    def either(self, outcomes, variants=(("klu", "deck A"), ("sparse", "deck B"))):
+        run, calls = self.fake(outcomes)
+        saved = sr.run
+        sr.run = run
+        try:
+            with tempfile.TemporaryDirectory() as tmp:
+                return sr.run_either(list(variants), "r", tmp), calls, tmp
+        finally:
+            sr.run = saved
+
+    def test_first_clean_run_is_kept(self):
+        (log, tag), calls, _ = self.either([("x = 1\n", False)])
+        self.assertEqual((log, tag), ("x = 1\n", "klu"))
+        self.assertEqual([c[0] for c in calls], ["deck A"])
+
+    def test_timestep_stop_goes_to_the_next_variant_in_its_own_folder(self):
+        (log, tag), calls, tmp = self.either([
+            ("doAnalyses: TRAN:  Timestep too small; time = 4.4e-06\n", True), ("x = 2\n", False)])
+        self.assertEqual((log, tag), ("x = 2\n", "sparse"))
+        self.assertEqual([c[0] for c in calls], ["deck A", "deck B"])
+        self.assertEqual(calls[1][1], os.path.join(tmp, "sparse"))
+
+    def test_operating_point_stop_goes_to_the_next_variant(self):
+        (_, tag), _, _ = self.either([("AC operating point failed -\n", True), ("ok\n", False)])
+        self.assertEqual(tag, "sparse")
+
+    def test_other_failure_is_not_retried(self):
+        with self.assertRaises(sr.BenchError) as cm:
+            self.either([("Error: unknown subckt otra\n", True), ("ok\n", False)])
+        self.assertIn("klu", str(cm.exception))
+
+    def test_every_variant_stopping_fails_naming_both(self):
+        with self.assertRaises(sr.BenchError) as cm:
+            self.either([("Timestep too small\n", True), ("AC operating point failed\n", True)])
+        self.assertIn("klu", str(cm.exception))
+        self.assertIn("sparse", str(cm.exception))
+
+    def test_no_variant_fails(self):
+        with self.assertRaises(sr.BenchError):
+            self.either([], variants=())

@@ -57,8 +57,8 @@ def main():
     header, netlist = sr.env("SIGNOFF_HEADER"), sr.env("SIGNOFF_NETLIST")
     so = os.path.join(sr.root(), "build", "cosim", "tokbiq_cal.so")
     t0 = time.time()
-    log1 = sr.run(caltb.transient_deck(header, netlist, so, tstop=TSTOP[rails], rails=rails), "cal_tran",
-                  folder)
+    log1, _ = sr.run_either(caltb.transient_variants(header, netlist, so, tstop=TSTOP[rails], rails=rails),
+                            "cal_tran", folder)
     tran_s = time.time() - t0
     r1 = caltb.parse_transient(log1, rails)
     vddd = float(sr.env("SIGNOFF_VDDD"))

@@ -45,18 +45,19 @@ def main():
     folder = sr.env("SIGNOFF_DIR")
     header, netlist = sr.env("SIGNOFF_HEADER"), sr.env("SIGNOFF_NETLIST")
     so = os.path.join(sr.root(), "build", "cosim", "tokbiq_cal.so")
-    quiet = caltb.parse_transient(sr.run(caltb.transient_deck(header, netlist, so, tstop=TSTOP), "quiet",
-                                         folder))
+    quiet = caltb.parse_transient(sr.run_either(caltb.transient_variants(header, netlist, so, tstop=TSTOP),
+                                                "quiet", folder)[0])
     ps, pr = quiet["strobe_phase_ns"], quiet["runoff_phase_ns"]
     runs = {"rise_at_strobe": ps, "fall_at_strobe": ps - 62.5, "rise_at_runoff": pr, "late_start": ps}
     t_late = quiet["bias_ok_us"] * 1e-6 + LATE_START_AFTER_BIAS_OK
-    decks = {n: caltb.transient_deck(header, netlist, so, tstop=TSTOP, ripple=ph) for n, ph in runs.items()}
-    decks["late_start"] = caltb.transient_deck(header, netlist, so, ripple=ps, t_start=t_late,
-                                               tstop=t_late + TSTOP - caltb.T_START)
+    decks = {n: caltb.transient_variants(header, netlist, so, tstop=TSTOP, ripple=ph)
+             for n, ph in runs.items()}
+    decks["late_start"] = caltb.transient_variants(header, netlist, so, ripple=ps, t_start=t_late,
+                                                   tstop=t_late + TSTOP - caltb.T_START)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         # one folder a run: each ngspice reads its own .spiceinit
-        futs = {n: pool.submit(sr.run, decks[n], n, os.path.join(folder, n)) for n in runs}
-        res = {n: caltb.parse_transient(f.result()) for n, f in futs.items()}
+        futs = {n: pool.submit(sr.run_either, decks[n], n, os.path.join(folder, n)) for n in runs}
+        res = {n: caltb.parse_transient(f.result()[0]) for n, f in futs.items()}
     codes = {n: r["code"] for n, r in res.items()}
     shift, worst = worst_shift(quiet["code"], codes)
     (ac,), _ = caltb.parse_ac(sr.run(caltb.ac_deck(header, netlist, [codes[worst]],

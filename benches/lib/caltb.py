@@ -243,13 +243,23 @@ TRAN_SOLVER = "klu"
 TRAN_RELTOL_STRICT = 1e-4
 
 
+def transient_variants(*args, **kw):
+    """transient_deck's solver variants for spicerun.run_either: KLU first (TRAN_SOLVER), then the
+    default solver. At ff_cold a rippled run on KLU stopped on "timestep too small" at 4.4 us
+    (trouble with the core's bp node; clean CI run at bdaa3b4) where the default solver had run to
+    the end (make ripple-phases at 263daab): each solver takes its own steps."""
+    return [(TRAN_SOLVER, transient_deck(*args, solver=TRAN_SOLVER, **kw)),
+            ("sparse", transient_deck(*args, solver="", **kw))]
+
+
 def transient_deck(header, netlist, so_path, tstop=15.5e-6, ripple=None, vmid_delay=None, t_start=None,
-                    settle=False, rails="vddd_first"):
+                    settle=False, rails="vddd_first", solver=TRAN_SOLVER):
     """Run 1. ripple: None, or the phase in ns (from the first clock edge, modulo 125 ns) at which a
     rising edge of the 8 MHz, 100 mV, 1 ns-edge ripple square on vdda is centred.
     vmid_delay: None (vmid rises with vdda) or a time in s at which vmid starts to rise (late vmid).
     t_start: the start pin's rising edge (None: the rail order's earliest, RAIL_TIMES). settle: write
-    the outputs after done to SETTLE_FILE (for settle_after). rails: the rail order (RAIL_ORDERS)."""
+    the outputs after done to SETTLE_FILE (for settle_after). rails: the rail order (RAIL_ORDERS).
+    solver: the linear solver's .option word (TRAN_SOLVER, or "" for ngspice's default)."""
     if not os.path.exists(so_path):
         raise sr.BenchError(f"co-simulation library {so_path} is missing (make cosim)")
     t_rstn = RAIL_TIMES[rail_order(rails)]["t_rstn"]
@@ -293,7 +303,7 @@ acal [d_cmp d_bias d_start d_rstn d_clk]
 .model d2a dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} t_rise=0.2n t_fall=0.2n
 aout [d_re d_done d_busy d_cclk d_run d_rst {rc} {cc}]
 + [b_re b_done b_busy b_cclk b_run b_rst {rc.replace('d_', 'b_')} {cc.replace('d_', 'b_')}] d2a
-{OBUF}{bufs}{TOP}{PIN_LOAD}.option xtrtol={XTRTOL} reltol={reltol:g} {TRAN_SOLVER}
+{OBUF}{bufs}{TOP}{PIN_LOAD}.option xtrtol={XTRTOL} reltol={reltol:g} {solver}
 .control
 save clk start done re cclk run rst bok cmp xt.vrep xt.clk_a cc4 cc3 cc2 cc1 cc0 lp bp hp vmid xt.xcore.lp xt.xcore.bp vdda vddd xt.xrep.rstg xt.xrep.rung xt.vth xt.vmidf xt.xrep.vref xt.xcore.p1 xt.xcore.n1 xt.xcore.p2 xt.xcore.n2 xt.xcore.p3 xt.xcore.n3 xt.k4
 tran 1n {tstop:.4e} 0 {TRAN_TMAX:.4e}

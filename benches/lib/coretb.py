@@ -226,11 +226,12 @@ xc in lp bp hp vmid k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 ib1 ib2 ib3 vcasn vcasp v
 """
 
 
-# The search on the analog top solves with KLU. With the default solver (SPARSE 1.3) at ss_cold, on
-# the extracted core, the operating point at code 7 was lost: NaN in every node, and dynamic and true
-# gmin stepping, source stepping and the transient op all failed, both from code 15's solution and
-# from the nodeset start; with KLU (the same deck, the same tolerances) it converged through dynamic
-# gmin stepping in the same minutes. KLU breaks .noise (no noise run shares this deck).
+# The search on the analog top runs on the default solver (Sparse 1.3) and, where ngspice stops on a
+# numerical failure, again on KLU (spicerun.run_either). Each solver lost an operating point that the
+# other found: Sparse at ss_cold on the extracted core, code 7 (NaN in every node; gmin and source
+# stepping and the transient op failed, from code 15's solution and from the nodeset start), KLU at
+# tt on the schematic core, code 23 (clean CI run at bdaa3b4, loop, thd and noise benches), which
+# Sparse had reached in the runs before KLU. KLU breaks .noise: no noise run shares this deck.
 KLU = ".option klu\n"
 
 
@@ -240,11 +241,12 @@ def centring_code(header, netlist, folder, vddd, name="search", vdd=None):
     on the analog top (top_deck)."""
     title = f"{name}: band-pass centre and Q, bisection on the code"
     if vdd is None:
-        deck = top_deck(title, header, netlist, vddd, 16, search_control(vddd), rshunt=True,
-                        extra=KLU)
+        log, _ = sr.run_either(
+            [(tag, top_deck(title, header, netlist, vddd, 16, search_control(vddd), rshunt=True,
+                            extra=opt)) for tag, opt in (("sparse", ""), ("klu", KLU))], name, folder)
     else:
         deck = core_deck(title, header, netlist, vdd, 16, search_control(vddd, vdd=vdd, core="xc"))
-    log = sr.run(deck, name, folder)
+        log = sr.run(deck, name, folder)
     table = parse_search(log)
     for c in (0, 31):
         if c not in table:

@@ -71,6 +71,37 @@ def run(deck_text, name, folder, allowed_failures=()):
     return log
 
 
+# ngspice's numerical stops: the Newton iteration or the step control gave up, the circuit and the
+# analysis being what they are. Another linear solver (the same netlist, sources and tolerances)
+# takes other pivots and can get through.
+NUMERIC_STOP_RE = re.compile(r"timestep too small|operating point failed|op failed", re.I)
+
+
+def run_either(variants, name, folder):
+    """Runs solver variants of one deck in turn: variants is [(tag, deck_text)], each the same
+    circuit, analysis and tolerances with another linear solver. The first runs in FOLDER, each later
+    one in FOLDER/TAG, and only when the one before stopped on a numerical failure (NUMERIC_STOP_RE in
+    its log). Returns (log, tag) of the first that ends cleanly. Any other failure, or a numerical
+    stop of the last variant, raises BenchError naming every attempt."""
+    if not variants:
+        raise BenchError(f"run {name}: no deck given")
+    tried = []
+    for i, (tag, text) in enumerate(variants):
+        sub = folder if i == 0 else os.path.join(folder, tag)
+        try:
+            return run(text, name, sub), tag
+        except BenchError as exc:
+            try:
+                with open(os.path.join(sub, name + ".log")) as fh:
+                    log = fh.read()
+            except OSError:
+                log = ""
+            tried.append(f"{tag}: {exc}")
+            if not NUMERIC_STOP_RE.search(log):
+                raise BenchError("; then ".join(tried)) from None
+    raise BenchError("every solver stopped: " + "; then ".join(tried))
+
+
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
