@@ -143,3 +143,41 @@ class Deck(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Bisection(unittest.TestCase):
+    """bisect_codes: the codes the search measures, and the code nearest 455 kHz among them."""
+
+    def run_search(self, f0):
+        seen = []
+
+        def measure(code):
+            seen.append(code)
+            return f0(code)
+        table = coretb.bisect_codes(measure)
+        return seen, table
+
+    def test_centre_falling_with_the_code(self):
+        # 621 kHz - 10 kHz a code: 16 gives 461 kHz, 17 gives 451 kHz (nearer)
+        seen, table = self.run_search(lambda c: 621e3 - 10e3 * c)
+        self.assertEqual(seen, [0, 31, 15, 23, 19, 17, 16])
+        self.assertEqual(coretb.nearest_code(table), 17)
+
+    def test_other_side_of_the_range(self):
+        # 600 kHz - 10 kHz a code: 14 gives 460 kHz, 15 gives 450 kHz; a tie goes to the lower code
+        seen, table = self.run_search(lambda c: 600e3 - 10e3 * c)
+        self.assertEqual(seen, [0, 31, 15, 7, 11, 13, 14])
+        self.assertEqual(coretb.nearest_code(table), 14)
+
+    def test_centres_below_the_target_move_the_search_down(self):
+        # every centre below 455 kHz: each trial lowers the upper bound, down to codes 0 and 1
+        seen, table = self.run_search(lambda c: 300e3 + 10e3 * c)
+        self.assertEqual(seen, [0, 31, 15, 7, 3, 1])
+
+    def test_a_failed_run_stops_the_search(self):
+        def measure(code):
+            if code == 15:
+                raise coretb.sr.BenchError("no operating point")
+            return 455e3
+        with self.assertRaises(coretb.sr.BenchError):
+            coretb.bisect_codes(measure)

@@ -12,12 +12,14 @@ mid-rail source node vref, so that a bench that moves vref moves the input's ref
 Pin load (the next IF stage, README): 10 kohm to vref with 2 pF on each of lp, bp and hp. vref is
 the stiff reference of the next stage, not the filter's vmid pin, which sits behind 1 kohm.
 
-The centring code is the code whose band-pass centre is nearest 455 kHz: one deck measures the
-centre and Q (caltb.bp_measure, the cal bench's own measure) at codes 0 and 31 and along a bisection
-on the centre, and nearest_code picks among the codes measured (the bisection's last two bracket
-455 kHz, so the nearest code is among them).
+The centring code is the code whose band-pass centre is nearest 455 kHz: the centre and Q
+(caltb.bp_measure, the cal bench's own measure) at codes 0 and 31 and along a bisection on the centre
+(bisect_codes; on the analog top a run a code, on the core alone one deck), and nearest_code picks
+among the codes measured (the bisection's last two bracket 455 kHz, so the nearest code is among
+them).
 """
 import math
+import os
 import re
 
 import caltb
@@ -226,31 +228,66 @@ xc in lp bp hp vmid k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 ib1 ib2 ib3 vcasn vcasp v
 """
 
 
-# The search on the analog top runs on the default solver (Sparse 1.3) and, where ngspice stops on a
-# numerical failure, again on KLU (spicerun.run_either). Each solver lost an operating point that the
-# other found: Sparse at ss_cold on the extracted core, code 7 (NaN in every node; gmin and source
-# stepping and the transient op failed, from code 15's solution and from the nodeset start), KLU at
-# tt on the schematic core, code 23 (clean CI run at bdaa3b4, loop, thd and noise benches), which
-# Sparse had reached in the runs before KLU. KLU breaks .noise: no noise run shares this deck.
+# On the analog top each code of the search is its own ngspice run, an operating point and an AC at
+# that code, on the default solver (Sparse 1.3) and, where ngspice stops on a numerical failure, again
+# on KLU (spicerun.run_either). ngspice finds each operating point afresh, whatever came before (its
+# junction initialisation), so a search in one run gained nothing from the codes before, and one lost
+# operating point ended it: Sparse lost code 7 at ss_cold on the extracted core (NaN in every node;
+# gmin and source stepping and the transient op failed, from the nodeset start too), KLU code 23 and
+# Sparse code 15 at tt on the schematic core (clean CI run at bdaa3b4 and the loop bench after it),
+# codes the other solver measured. KLU breaks .noise: no noise run shares these decks.
 KLU = ".option klu\n"
+
+
+def bisect_codes(measure, target=TARGET_HZ):
+    """The search's order: codes 0 and 31, then bisection on the centre, which falls as the code
+    rises (a centre above TARGET moves the lower bound up). measure(code) gives the centre in Hz.
+    Returns {code: centre} of every code measured."""
+    table = {0: measure(0), 31: measure(31)}
+    lo, hi = 0, 31
+    while hi - lo > 1:
+        code = (lo + hi) // 2
+        table[code] = measure(code)
+        if table[code] > target:
+            lo = code
+        else:
+            hi = code
+    return table
 
 
 def centring_code(header, netlist, folder, vddd, name="search", vdd=None):
     """Runs the search in FOLDER; returns (centring code, {code: (f0, q)} of the codes measured, which
-    always hold 0 and 31, and the OTRA levels). With VDD given, on the core alone (core_deck), else
-    on the analog top (top_deck)."""
+    always hold 0 and 31, and the OTRA levels: at code 16 on the core alone, at the centring code on
+    the analog top). With VDD given, on the core alone (core_deck, one run), else on the analog top
+    (top_deck, a run a code in FOLDER/NAME_<code>)."""
     title = f"{name}: band-pass centre and Q, bisection on the code"
-    if vdd is None:
-        log, _ = sr.run_either(
-            [(tag, top_deck(title, header, netlist, vddd, 16, search_control(vddd), rshunt=True,
-                            extra=opt)) for tag, opt in (("sparse", ""), ("klu", KLU))], name, folder)
-    else:
+    if vdd is not None:
         deck = core_deck(title, header, netlist, vdd, 16, search_control(vddd, vdd=vdd, core="xc"))
         log = sr.run(deck, name, folder)
-    table = parse_search(log)
-    for c in (0, 31):
-        if c not in table:
-            raise sr.BenchError(f"search: code {c} was not measured")
-    f = sr.figures(log)
+        table = parse_search(log)
+        for c in (0, 31):
+            if c not in table:
+                raise sr.BenchError(f"search: code {c} was not measured")
+        f = sr.figures(log)
+        levels = {n: sr.need(f, n) for n in LEVEL_NAMES}
+        return nearest_code(table), table, levels
+    rows, logs = {}, {}
+
+    def measure(code):
+        control = (f"op\n{levels_lines()}let search_code = {code}\nprint search_code\n"
+                   + caltb.bp_measure("s"))
+        variants = [(tag, top_deck(f"{name} at code {code}: band-pass centre and Q", header, netlist,
+                                   vddd, code, control, rshunt=True, extra=opt))
+                    for tag, opt in (("sparse", ""), ("klu", KLU))]
+        log, _ = sr.run_either(variants, f"{name}_{code}", os.path.join(folder, f"{name}_{code}"))
+        got = parse_search(log)
+        if list(got) != [code]:
+            raise sr.BenchError(f"search: the run at code {code} measured codes {sorted(got)}")
+        rows[code], logs[code] = got[code], log
+        return got[code][0]
+
+    bisect_codes(measure)
+    centre = nearest_code(rows)
+    f = sr.figures(logs[centre])
     levels = {n: sr.need(f, n) for n in LEVEL_NAMES}
-    return nearest_code(table), table, levels
+    return centre, rows, levels
