@@ -235,8 +235,12 @@ xc in lp bp hp vmid k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 ib1 ib2 ib3 vcasn vcasp v
 # operating point ended it: Sparse lost code 7 at ss_cold on the extracted core (NaN in every node;
 # gmin and source stepping and the transient op failed, from the nodeset start too), KLU code 23 and
 # Sparse code 15 at tt on the schematic core (clean CI run at bdaa3b4 and the loop bench after it),
-# codes the other solver measured. KLU breaks .noise: no noise run shares these decks.
+# codes the other solver measured. With a 10 Gohm shunt on every node in place of the 1 Tohm of the
+# cal bench's AC runs, Sparse found each of those three points in about 20 s (scratch copies of the
+# runs; at tt, code 15, the centre moved by 0.003%, 456.932 against 456.919 kHz on KLU with 1 Tohm):
+# the search's decks take it. KLU breaks .noise: no noise run shares these decks.
 KLU = ".option klu\n"
+SEARCH_SHUNT = ".option rshunt=1e10\n"
 
 
 def bisect_codes(measure, target=TARGET_HZ):
@@ -277,7 +281,7 @@ def centring_code(header, netlist, folder, vddd, name="search", vdd=None):
         control = (f"op\n{levels_lines()}let search_code = {code}\nprint search_code\n"
                    + caltb.bp_measure("s"))
         variants = [(tag, top_deck(f"{name} at code {code}: band-pass centre and Q", header, netlist,
-                                   vddd, code, control, rshunt=True, extra=opt))
+                                   vddd, code, control, extra=SEARCH_SHUNT + opt))
                     for tag, opt in (("sparse", ""), ("klu", KLU))]
         log, _ = sr.run_either(variants, f"{name}_{code}", os.path.join(folder, f"{name}_{code}"))
         got = parse_search(log)
