@@ -325,17 +325,22 @@ extraction of the drawn core.
 
 ## The centring search
 
-41. **The ac bench found no operating point at code 7, ss_cold, on the extraction** (`signoff sim
-    signoff/tokbiq.toml ac --corner tt,ss_cold,ss_hot,ff_cold`, commit c573e4b). The bisection went
-    0, 31, 15, 7; at code 7 every node went to NaN, and dynamic and true gmin stepping, source
-    stepping and the transient op all failed, the AC was aborted and the bench stopped. The same
-    deck with a `reset` before each code (each operating point from the nodeset start instead of the
-    last code's) failed at code 7 too, after 9 minutes. Scratch copies of the deck (op at code 16,
-    15, then 7): with itl1 1000 the op at 7, and with bit 3's buffer input walked down in steps the
-    op at its second step (0.5 V), lost gmin and source stepping and went on to the transient op,
-    where they were stopped; the KLU solver converged at 7 through dynamic gmin stepping, as did a
-    shunt of 10 Gohm on every node in place of 1 Tohm. Cause: the Sparse 1.3 solver's pivoting on
-    this matrix (the extracted core with the top), not the circuit: the same circuit converges with
-    another solver and no other change. Fix: the search's deck on the analog top takes `.option klu`
-    (benches/lib/coretb.py): ss_cold then centres on code 4 at 459.4 kHz (Q 2.022), as the cal bench
-    does. The 1 Tohm shunt stays.
+41. **The centring search lost operating points** (the ac bench at ss_cold on the extraction, commit
+    c573e4b; the loop, thd and noise benches at tt, ss_cold and ff_cold on the schematic core in the
+    clean CI run at bdaa3b4). The search ran in one ngspice, an operating point and an AC for each
+    code of its bisection; when one operating point was lost (NaN in every node, then dynamic and
+    true gmin stepping, source stepping and the transient op failed), the whole bench stopped.
+    ngspice finds each operating point afresh (a latch test: after a transient had flipped it, the
+    next op went back to its own start), so the codes before gave no help. Attempts:
+    - KLU in place of Sparse 1.3 for the whole search (scratch copies at ss_cold, code 7, on the
+      extraction: converged; itl1 1000 and a walk of bit 3's input in steps did not). In CI the
+      schematic benches then lost code 23 at tt on KLU, where Sparse had found it.
+    - Each failed search again on the other solver: at tt Sparse lost code 15 and KLU code 23.
+    - A transient op with supply ramping (ngspice's optran, 6 us ramp, 12 us) found every point,
+      but its end state was not settled (OTRA outputs 30 mV off vmid, against 2 mV) and the AC on
+      it was wrong (a peak near 155 kHz): not used.
+    - Kept: a run a code (spicerun.run_either: Sparse, then KLU after a numerical stop), with a
+      10 Gohm shunt on every node in place of 1 Tohm in the search's decks. Scratch copies: Sparse
+      then found code 15 and 23 at tt and code 7 at ss_cold in about 20 s each (the centre at code
+      15 moved 0.003%); where Sparse still stops (code 19 at tt, code 15 at ff_cold, schematic),
+      KLU finds the point, after up to 10 minutes of Sparse's fallbacks.
