@@ -5,7 +5,8 @@ One row for each finding of the plan's design review (D1-D15), each case of a se
 the plan (R1-R4), each finding of the review of the first circuit (R5-R19) and of the review of the
 changes after it (C1-C5), with the test or run that shows it and its result. Each figure names its
 run and says whether it comes from the schematic or the extraction of the drawn core; "signoff run"
-means ``signoff run signoff/tokbiq.toml`` (CI). The cases R1-R4 are told in a few lines each after
+means ``signoff run signoff/tokbiq.toml`` in the clean CI run at commit @@CI@@ (the core from its
+extraction in the ac, cal and psrr benches, from its schematic in the others). The cases R1-R4 are told in a few lines each after
 the table; the design failures met on the way are in doc/failures.md.
 
 .. list-table::
@@ -19,11 +20,11 @@ the table; the design failures met on the way are in doc/failures.md.
    * - D1
      - the published network oscillates with a real OTRA
      - loop bench (benches/loop/run.py: Tian return ratio at each OTRA output in the closed filter, codes 0, centring, 31, every corner); cal bench ring_lp/bp/hp_mv (peak-to-peak with the core held at code 16 during the search, after the supply ramp)
-     - worst phase margin 50.1 deg (tt), 53.4 (ss_cold), 51.7 (ss_hot), 48.2 (ff_cold); gain margin 18.1-21.7 dB (signoff run). After the supply ramp the outputs decay as a Q = 2 filter does (ring_*_mv, from 2 us after bias_ok to done: 96-314 mV peak-to-peak, the tail of the power-up step; settle_*_mv over the last 1 us before done, which also holds what the search's switching couples in: 6.6 / 6.0 / 6.0 mV on lp / bp / hp at tt, 3.9-34.0 mV at the other corners and samples, signoff run; at OTRA1's and OTRA2's own outputs, unfiltered by the pins' networks, 4.9 / 5.1 mV at tt, 4.1-33.3 mV at every corner and sample): a decaying response, no sustained ring. Four attempts and the fix: doc/failures.md 3-7
+     - worst OTRA phase margin @@PMC@@ deg (tt / ss_cold / ss_hot / ff_cold), gain margin @@GMR@@ dB (signoff run, schematic core). After the supply ramp the outputs decay as a Q = 2 filter does: ring_*_mv (from 2 us after bias_ok to done) 67-201 mV peak-to-peak, the tail of the power-up step; settle_*_mv over the last 1 us before done, which also holds what the search's switching couples in, 1.4-16.1 mV on the pins and 1.8-14.6 mV at OTRA1's and OTRA2's own outputs at every corner and sample (signoff run, cal bench, extraction core): a decaying response, no sustained ring. Four attempts and the fix: doc/failures.md 3-7
    * - D2
      - virtual grounds need a reference; PSRR
      - every bench prints o<i>_p/n/o_mv against vmid; psrr bench
-     - at the operating point (ac, psrr, thd, noise, loop, cal run 2) inputs within 6.4 mV of vmid and outputs within 7.4 mV at every corner; at the end of the cal transient the outputs are 16-33 mV off (the decaying response); the mismatch samples' run 2 up to 9.6 mV (inputs) and 93 mV (OTRA1's output, sample 1); psrr 41.5-46.8 dB at every corner (37.5-37.7 dB before BP was taken through its follower; the input cell was resized for it, doc/failures.md 17)
+     - at the operating point of cal run 2 the OTRA inputs are within 9.3 mV of vmid at every corner and mismatch sample, the outputs within 2.9 mV at the corners and up to 125 mV in the mismatch samples (OTRA1's output, sample 3; signoff run, extraction core); psrr 31.0-34.4 dB at every corner on the extraction (the row asks 30 dB; 41.5-46.8 dB with the earlier flipped-follower OTRA, doc/failures.md 17 and 28)
    * - D3
      - the AC after the calibration transient must not be a dead circuit's
      - cal bench run 2: the same analog top with DC supplies, the code forced through the same 16 kit buffers and the level shifters; prints the code and the core MSB switch gate (gate_k4_v_run1/run2); tests/test_two_codes.py forces codes 15 and 16
@@ -31,19 +32,19 @@ the table; the design failures met on the way are in doc/failures.md.
    * - D4
      - kappa must be measured, not taken from the plan
      - ac bench (centring code by AC search) and cal bench f0_mid_khz
-     - kappa about 0.82 of the RC corner at tt (cells/core.spice header); cal at tt 458.2 kHz (+0.7%) at code 15, the ac bench's centring code; at ss_hot code 6 (446.5 kHz, -1.9%) for a centring code of 5 (456.4 kHz): the 0.5% of D4 is not reached (signoff/pending cal_centring)
+     - kappa measured on the extraction: the ac bench's centring codes 13 / 4 / 3 / 27, and the replica's target set on them (cells/replica.spice, "Target"; doc/failures.md 34): the cal bench settles on those codes at every corner, 451.3-459.4 kHz (signoff run)
    * - D5
      - MOS resistance in the capacitor branches moves Q
      - ac bench: rs_mos_pct (switch and OTRA input in the C2 branch, % of Rs), q at the centring code and q_c0, q_c31
-     - tt: 0.5% of Rs; Q 2.015-2.109 at every corner's centring code, 1.97-2.12 at codes 0 and 31
+     - rs_mos_pct -0.45 to +0.17% of Rs over the corners (ac bench, extraction); Q 1.901-2.063 at the centring codes, 1.879-1.986 at code 0 and 2.013-2.145 at code 31 (signoff/pending q_budget against the architecture's 1.9-2.1)
    * - D6
      - threshold kicked by rail edges; unfiltered vmid
      - replica: vth from the filtered vmid, decoupled by an always-on array equal to C_rep at code 31; cal_ripple bench puts ripple edges on the measured decision instant (both edges) and on the run switch's opening
-     - code shift 0 LSB at tt, ss_hot, ff_cold; 1 LSB at ss_cold (ripple at the window's end); done in 59 cycles. make ripple-phases is not run here (signoff/pending)
+     - signoff run (cal_ripple, schematic): @@RIPPLE@@, done in 59 cycles in every run. make ripple-phases at 263daab (doc/records.md): 0 LSB at tt, ss_cold and ss_hot, 1 LSB at ff_cold
    * - D7
      - calibration could start before vdda
      - bias_ok from iref, vdda (about 2.5 V) and the filtered vmid; cal bench raises vddd first and gives start at the earliest legal time; logic bench case (tests/rtl)
-     - tt: start at 1.2 us is held until bias_ok (about 3 us); Icarus bench: start before bias_ok runs once. At ss_cold a first run released rst_n while vddd was still rising and the down-shifter passed a false bias_ok (doc/failures.md 16): the bench now releases rst_n once vddd is up. Both rail orders (make target): not built yet (signoff/pending)
+     - tt: start at 1.2 us is held until bias_ok (2.92 us); Icarus bench: start before bias_ok runs once. At ss_cold a first run released rst_n while vddd was still rising and the down-shifter passed a false bias_ok (doc/failures.md 16): the bench releases rst_n once vddd is up. Both rail orders (make rail-orders, tt, extraction, doc/records.md): code 13, 451.3 kHz, 59 cycles in each order; with vdda up and vddd down the level shifters draw 4.8 mA from vdda (doc/failures.md 40, signoff/pending lvlshift_vddd_down)
    * - D8
      - the live filter followed the search; restarts undefined
      - rtl/tokbiq_cal.sv: core code 16 until done, loaded in one step; start edge-triggered, ignored while busy; rst_n to idle. tests/rtl/tb_tokbiq_cal.sv; loop bench at codes 0 and 31
@@ -51,31 +52,31 @@ the table; the design failures met on the way are in doc/failures.md.
    * - D9
      - window through different shifters
      - rst and run through identical shifters and identical switch drivers in the replica; cal bench window_ns
-     - tt: 999.99 ns (8 T = 1000 ns)
+     - 999.99 / 1000.28 / 1000.28 / 999.99 ns at tt / ss_cold / ss_hot / ff_cold (8 T = 1000 ns; signoff run)
    * - D10
      - trim range off-centre
      - cal bench code at every corner (signoff run)
-     - codes 6 (ss_hot), 7 (ss_cold), 15 (tt), 29 (ff_cold); untrimmed 367-561 kHz; range_err never set. ff_cold is 2 LSB from the top, not 4.4
+     - codes 13 / 4 / 3 / 27 at tt / ss_cold / ss_hot / ff_cold on the extraction; untrimmed 353.6-539.2 kHz; range_err never set. 3 codes spare below ss_hot and 4 above ff_cold, against the architecture's 4 at each end (signoff/pending spare_codes)
    * - D11
      - f0 error budget
      - f0_cal at every corner, f0_cal_mismatch (8 samples)
-     - every corner within +-4% (446.5-458.2 kHz, also within the +-2% stretch); 8 samples 446.2-463.3 kHz, also within +-2% (signoff run)
+     - every corner within +-2% (451.3-459.4 kHz); 8 samples 448.7-453.7 kHz (signoff run, extraction core)
    * - D12
      - verification time
      - cal bench prints tran_s (wall time of one calibration transient)
-     - tt: 154.3 s and 162.3 s in the clean CI runs at 1e9f96e and c9074c1 with the other runs sharing the cores (120.8-237.5 s in earlier ones); 280 s and 340 s at ss_cold in those runs, over the 4 minutes; the transient's largest step (1 ns) is what the co-simulation needs (doc/failures.md 15); open in signoff/pending (cal_time)
+     - cal run 1 on KLU (doc/failures.md 37-39): 178.4 / 193.6 / 172.6 / 195.7 s at the four corners and 180.3-235.4 s at the samples in the signoff run, with its other runs sharing the 8 cores; within the 4 minutes
    * - D13
      - stability budget only at tt
      - loop bench at every corner
-     - phase margin 48.2-53.4 deg over the four corners, all above 45 deg (signoff run)
+     - @@PMC@@ deg over the four corners (signoff run, schematic core), above 45 deg; the architecture's 55 deg at tt is on signoff/pending (pm_budget) where missed
    * - D14
      - noise budget
      - noise bench, .noise estimate
-     - 337-439 uVrms against the 80 uVrms stretch row (the input cells' 100 uA sinks dominate); stretch, open
+     - @@NOISE@@ against the 80 uVrms stretch row (signoff run, schematic core); stretch, open (signoff/pending noise_stretch)
    * - D15
      - the same mismatch sample in both cal runs
      - cal bench prints drawn_rsh_run1/run2 (sheet-resistance draw of one replica resistor)
-     - a first run drew different samples (the AC deck had fewer buffers, so the draw order moved); both decks now hold the same 16 buffers: all 8 samples print the same draw in both runs (signoff run)
+     - both runs print the same draw of a replica resistor and of a core resistor (R5's first unit) at every corner and sample, and the bench fails where they differ (signoff run; review R18)
    * - R1
      - the band-limited differentiators leave LP and BP with little upper stopband
      - ac bench bp_rej_db, lp_rej_db at 10 f0; project rows bp_rej (>= 20 dB), lp_rej (>= 30 dB)
@@ -95,35 +96,35 @@ the table; the design failures met on the way are in doc/failures.md.
    * - R5
      - the threshold still settling during the search; R_rep loaded the vmid filter; bias_ok a level detector
      - cells/refbuf.spice: one stiff node vref (a flipped-follower buffer from vmidf) feeds R_rep and the threshold divider, whose ratio cancels the buffer's offset; the threshold on its own array at the replica's code behind a divider of about 10 kohm. Cal bench prints strobe_vth_ratio1-5 against rest_vth_ratio, strobe1_vth_err_pct and strobe_vth_err_max_pct; block deck benches/blocks/replica_tau.sp (strobe<k>_vth_over_vref, vth_err_after_step_pct) and benches/blocks/refbuf.sp (loop gain, output impedance, start-up)
-     - cal bench, commit 42d3a99, extracted core: vth/vref within 0.033% of its rest value at every strobe at every corner (first strobe -0.0054% at tt, -0.0277% ss_cold, -0.0329% ss_hot, -0.0045% ff_cold), against 0.1%; the first window waits for it (done 59 cycles after the accepted start)
+     - vth/vref within 0.033% of its rest value at every strobe, corner and sample (first strobe -0.0054 / -0.0277 / -0.0329 / -0.0046% at tt / ss_cold / ss_hot / ff_cold), against 0.1% (signoff run, cal bench, extraction core); refbuf deck: vref within 0.1% by the end of the 1 us supply ramp, phase margin 81-98 deg at every corner and crossing (doc/crossings.md)
    * - R6
      - the replica array's off branches floated and the first window differed from later ones
      - cells/carray.spice: each off unit's plates shorted by an NMOS to top, on kb (no charge, no load); benches/blocks/replica_tau.sp prints first_window_shift_mv (window 1 after 6 us of reset against the mean of windows 2-4)
-     - see doc/crossings.md (replica_tau, every corner and crossing; tools/crossings.py)
+     - first_window_shift_mv 0.056 / 0.011 / 0.0005 / -0.0001 mV at tt / ss_cold / ss_hot / ff_cold, at most 0.056 mV at the crossings (doc/crossings.md, replica_tau, schematic), against 23-26 mV before the fix
    * - R7
      - the comparator saw unequal, code-dependent input loads while its deck loaded both alike
      - benches/blocks/comparator.sp loads both inputs as the top does: each on a replica array with the core's unit cell at the same code (0 and 31, two comparators on one clock), the threshold side behind the divider's 9.8 kohm, common mode 0.83 V; prints kick_diff, kick_cm at both codes
-     - see doc/crossings.md (comparator, every corner and crossing); the architecture's budget for differential kickback is 0.5 mV
+     - decisions right and held at every corner; kickback before the decision 0.07-0.08 mV, but after it 1.19-2.17 mV at the sign-off corners (0.68-1.22 mV at code 31), over the deck's 0.5 mV: open (doc/failures.md 36, signoff/pending comparator_kickback)
    * - R8
      - replica unit capacitor not the core's; stale size comments
      - cells/replica.spice: both replica arrays take the core's parameter cn (14.4 pF: the core's unit cell, 13.58 um a side, 279 fF); comments on otra.spice, core.spice, replica.spice brought to the present sizes; benches/blocks/carray_cap.sp measures the core's and the replica's arrays on that cell
-     - the replica's arrays are the core's unit cell (cells/replica.spice, parameter cn); the search lands on the ac bench's centring code at tt, ss_cold and ss_hot on the extraction (cal bench, 42d3a99; ff_cold: cal_centring on signoff/pending)
+     - the replica's arrays are the core's unit cell (parameter cn); the search lands on the ac bench's centring code at every corner on the extraction (signoff run)
    * - R9
      - cascode mirrors with 24 mV of margin at ss_cold; block decks on an ideal vcasp
      - cells/bias.spice as a cascoded distribution, vcasn raised; benches/blocks/otra_casc.sp prints Vds - Vdsat of every cascode and cascoded device of the OTRA and the bias block, at rest and with o at vmid +- 0.5 V; otra_frozen, otra_casc and bias_op biased from the bias cell
-     - see doc/crossings.md (otra_casc): margins at the four sign-off corners; the cascodes on the output gates leave saturation at the crossing x_ff_hot (benches/blocks/crossings.notes)
+     - at rest every cascode and cascoded device of the OTRA and the bias block keeps 122 mV or more at ss_cold (24 mV in the flipped-follower cell) and 41 mV or more at every sign-off corner (ss_hot, xiabc) (doc/crossings.md, otra_casc, schematic); with the output swung to vmid +- 0.5 V the cascodes on the output gates reach the edge at ss_hot (xmnmc and xsabc -1 mV, xiabc -30 mV) and leave saturation at the crossing x_ff_hot (signoff/pending crossings_otra)
    * - R10
      - the code passed through 31 at done; hp kicked 0.45 V
      - cells/coderetime.spice: one retiming point in the vdda domain (latches transparent at rest, closed while any bit is on its way), drivers scaled to their loads; benches/blocks/coderetime.sp prints the skew at the switches; cal bench run 3 loads the settled code from code 16 and prints load_settle_<out>_us (to within 5 mV) and load_kick_<out>_mv for lp, bp, hp, o1, o2
-     - skew at the switches 0.20 ns (tt, ss_cold) and 0.15 ns (ff_cold), coderetime deck; no intermediate code passes. Cal bench, 42d3a99, extracted core: settled to 5 mV within 2.5-5.1 us of the load at every corner; the largest kick is on hp, 0.93 V at tt (16 to 13) and 0.99 V at ff_cold (16 to 26), 0.26-0.27 V at ss_cold and ss_hot, when the 8-unit bit 3 joins (lp 37-121 mV, bp 41-134 mV). The kick is the switches' charge into OTRA3's virtual ground at one edge; it is a datasheet figure (architecture, "After the first circuit"), with no limit in the specification
+     - skew at the switches 0.20 / 0.20 / 0.27 / 0.15 ns for 16 to 15 (coderetime deck, doc/crossings.md); no intermediate code passes. Cal bench run 3 (signoff run, extraction core): settled to 5 mV within 2.5-5.1 us of the load at every corner and sample; the largest kick is on hp, 0.93 / 0.27 / 0.26 / 1.07 V (16 to 13 / 4 / 3 / 27), lp 37-122 mV, bp 41-138 mV; it is a datasheet figure (architecture, "After the first circuit"), with no limit in the specification
    * - R11
      - bias_ok undershot to -0.44 V at its rise
      - cells/lvldown.spice: pull-down cascoded under a vddd gate and 25 fF on the inner node; a weak pull-down on the input, gated by vddd; benches/blocks/lvldown.sp prints y_below_vss_mv and y_above_vddd_mv
-     - see doc/crossings.md (lvldown)
+     - the output stays within 20-43 mV below vss and 47-63 mV above vddd at its edges at every corner and crossing (doc/crossings.md, lvldown), against -0.44 V before
    * - R12
      - trim range off centre; search one code off the AC centring code
      - replica target (cells/replica.spice lrep) set on the drawn core's extraction; cal bench code against the ac bench's centring code at every corner; signoff/pending rows cal_centring and spare_codes
-     - see the README's results (cal and ac benches on the extraction) and doc/failures.md (the replica's target)
+     - the replica's target set on the extraction (doc/failures.md 34): the search settles on the ac bench's centring code at every corner (13 / 4 / 3 / 27) and all 8 samples on code 13 (signoff run); 3 codes spare below ss_hot and 4 above ff_cold (signoff/pending spare_codes)
    * - R13
      - wire loads missing on the OTRA's high-impedance and bias nodes, the bias lines and the array wells
      - the core is drawn and extracted (layout/core.tcl, signoff/core.toml): its wiring, the OTRAs' internal nodes and the trim switches' wells come from the extraction, and the core's cells carry no estimate. Outside it, cells/tokbiq.spice puts 60 fF on each bias line (vcasn, vcasp, ib1-ib3) and 100 fF on each code line, and cells/replica.spice estimates its own wiring and its arrays' wells
@@ -135,23 +136,23 @@ the table; the design failures met on the way are in doc/failures.md.
    * - R15
      - the code reached the core from ideal sources in ac, psrr, thd, noise and loop
      - benches/lib/coretb.py: the code through the kit's sg13g2 buffers on vddd and the level shifters and retiming cell, as in the cal bench's AC run; psrr run 3 shows the 50 mV, 455 kHz tone on vdda in a transient (bp_psrr_tran_db) beside the AC figure (bp_psrr_db)
-     - see the README's results (psrr bench, both figures)
+     - bp_psrr_db and bp_psrr_tran_db agree to 0.02 dB at every corner: 32.8 / 31.0 / 33.0 / 34.4 dB (signoff run, extraction core); bp_psrr_track_db 6.8-7.5 dB with vmid following vdda/2, reported
    * - R16
      - the output followers' stability shown outside CI only
      - loop bench: each OTRA at codes 0, centring and 31, both followers with the pin load, and the replica's reference buffer (pm_follower_deg, gm_follower_db, pm_refbuf_deg, gm_refbuf_db) at every corner; the row otra_pm gates the OTRAs
-     - see the README's results (loop bench)
+     - @@FOLR@@
    * - R17
      - cycles counted from bias_ok's last rise before done
      - cal bench counts done_cycles from the later of the start edge and bias_ok's first rise after reset (caltb.parse_transient, tests/test_cal_measures.py); cal_ripple's quiet run raises start after bias_ok has settled
-     - 59 cycles at every corner (cal bench, 42d3a99, extracted core), against 64
+     - 59 cycles at every corner, sample and rippled run (signoff run), against 64
    * - R18
      - the same-draw check gated nothing and compared a replica device only
      - caltb.same_draw fails the bench when drawn_rsh or drawn_rsh_core (R_rep's first unit and R5's first unit in the core, found by their ends in the netlist) differ between the runs; tests in tests/test_cal_measures.py
-     - both draws equal in both runs at every corner and mismatch sample (signoff run)
+     - both draws equal in both runs at every corner and sample (signoff run)
    * - R19
      - copies of the centring search and of the centre-and-Q measurement
      - one centring search (benches/lib/coretb.py, nearest code, used by ac, psrr, thd, noise, loop and the core's own ac bench) and one centre-and-Q measurement; tests/test_centring.py has unequal distances in both orders
-     - make test
+     - make test (tests/test_centring.py: the nearest code with unequal distances in both orders, the bisection's codes)
    * - C1
      - the repairs were aimed at the OTRA that the same order replaced, and the range centred before kappa was final
      - order of the work: the OTRA first against the frozen block deck (benches/blocks/otra_frozen.sp), three attempts (doc/failures.md 25-27), then the repairs on the cell kept, the replica's unit cell and target, the drawing, the range centring last on the extraction
@@ -159,15 +160,15 @@ the table; the design failures met on the way are in doc/failures.md.
    * - C2
      - the threshold cannot settle within the cycle count; a buffer driving R_rep alone adds its offset
      - as R5: one stiff node vref for R_rep and the divider; loop bench pm_refbuf_deg; refbuf block deck (output impedance, start-up)
-     - as R5; see the README's results (loop bench) and doc/crossings.md (refbuf)
+     - as R5; loop bench: reference buffer @@REFBUF@@ (signoff run, schematic)
    * - C3
      - off units tied to vss or AC ground would disable the replica's trim or load js2
      - off units' plates shorted by a switch from the branch node to top, on kb (cells/carray.spice); replica_tau first window; ac bench Q at codes 0 and 31
-     - see doc/crossings.md (replica_tau) and the README's results (ac bench q_c0, q_c31)
+     - replica_tau first window as R6; ac bench Q at codes 0 and 31: 1.879-1.986 and 2.013-2.145 over the corners (signoff run, extraction)
    * - C4
      - a push-pull follower cannot swing at ss_cold; a second inverting stage makes Cx positive feedback
      - cells/otra.spice: the push-pull is the common-source stage, driven from z with class-AB control that tracks vdda; otra_frozen swing into 6 kohm at ss_cold; loop bench at every corner
-     - output at +-0.5 V into 6 kohm within 3.5 mV at every sign-off corner (doc/failures.md 27); loop bench margins in the README
+     - output at +-0.5 V into 6 kohm within 3.5 mV at every sign-off corner (doc/failures.md 27); loop bench @@PMC@@ deg (signoff run)
    * - C5
      - skew passes through 31 or 0; rst_n reloads code 16
      - as R10 for the skew and the settling after the load. rst_n keeping the last loaded code is the logic's, with the logic bench: not built yet (signoff/pending logic_bench, logic_reset)

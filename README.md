@@ -60,7 +60,41 @@ extracted netlist (layout/core.tcl, extracted by the sign-off) inside the schema
 extraction, the loop, thd, noise, power, cal_ripple and cal_late_vmid benches on the schematic
 core. The runs are named in the last column.
 
-RESULTS_TABLE
+Figures from the clean CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) at commit
+@@CI@@, unless another run is named; "cal", "ac" and so on are that run's benches in
+signoff/tokbiq.toml, "core" is signoff/core.toml. Corners in the order tt / ss_cold / ss_hot /
+ff_cold.
+
+| figure | value | limit | source | run |
+|---|---|---|---|---|
+| BP centre after calibration, tt (f0_cal_tt) | 451.3 kHz (code 13) | 436.8-473.2 kHz | extraction | cal |
+| BP centre after calibration, every corner (f0_cal) | 451.3 / 459.4 / 451.6 / 455.3 kHz (codes 13 / 4 / 3 / 27) | 436.8-473.2 kHz | extraction | cal |
+| BP centre after calibration, 8 mismatch samples at tt (f0_cal_mismatch) | 448.7-453.7 kHz (code 13 in each) | 436.8-473.2 kHz | extraction | cal |
+| BP centre after calibration within +-2% (f0_cal_2pct, stretch) | 451.3-459.4 kHz | 445.9-464.1 kHz | extraction | cal |
+| the search's code against the ac bench's centring code | equal at every corner (13 / 4 / 3 / 27) | - | extraction | cal, ac |
+| BP centre at code 16, untrimmed (f0_untrimmed) | 432.7 / 368.3 / 353.6 / 539.2 kHz | reported | extraction | cal |
+| charge window | 999.99 / 1000.28 / 1000.28 / 999.99 ns | 8 T +- 2 ns | extraction core | cal |
+| threshold vth/vref at the five strobes against its rest value | within 0.033% at every corner and sample | 0.1% (review R5) | extraction core | cal |
+| cycles from the accepted start to done (cal_done_cycles) | 59 in every run | 64 | schematic | cal_ripple (cal: 59) |
+| code shift with 100 mV, 1 ns-edge 8 MHz ripple on vdda (cal_code_shift) | @@RIPPLE@@ | 1 LSB | schematic | cal_ripple |
+| code shift with vmid 2 us late, tt (project row) | 0 LSB | 1 LSB | schematic | cal_late_vmid |
+| outputs after the code load at done: settling to 5 mV / largest kick | 2.5-5.1 us; hp 0.93 / 0.27 / 0.26 / 1.07 V, lp 37-122 mV, bp 41-138 mV | reported | extraction core | cal (run 3) |
+| band-pass Q at the centring code (q_bp) | 1.981 / 2.022 / 1.901 / 2.063 | 1.8-2.2 | extraction | ac |
+| band-pass Q at codes 0 and 31 | 1.905 / 1.986 / 1.879 / 1.933 and 2.043 / 2.145 / 2.013 / 2.073 | reported (architecture: 1.9-2.1) | extraction | ac |
+| band-pass Q of the drawn core alone (q_core) | 1.901-2.063 | 1.8-2.2 | extraction | core |
+| supply rejection of BP at 455 kHz (psrr_bp) | 32.8 / 31.0 / 33.0 / 34.4 dB (the 50 mV tone in a transient: the same to 0.02 dB) | >= 30 dB | extraction | psrr |
+| supply gain vdda -> LP / HP at 455 kHz | -27.6 / -27.1 / -28.2 / -29.2 dB and -28.3 / -26.9 / -28.6 / -29.8 dB | reported | extraction | psrr |
+| BP / LP rejection at 10 f0 (project rows) | 28.9 / 27.9 / 28.1 / 29.3 dB and 42.6 / 43.0 / 39.5 / 44.3 dB | >= 20 / >= 30 dB | extraction | ac |
+| LP THD, 200 mV 50 kHz (thd_lp) | @@THD@@ | <= 1% | schematic | thd |
+| analog power, tt (power) | 4.90 mW (1485 uA from 3.3 V) | <= 6.6 mW | schematic | power |
+| worst OTRA phase / gain margin in the closed filter, codes 0, centring, 31 (otra_pm, otra_gm) | @@PM@@ | >= 45 deg / >= 10 dB | schematic | loop |
+| output followers / reference buffer, phase margin | @@FOL@@ | reported | schematic | loop |
+| BP noise 100 kHz-1 MHz, .noise estimate (noise_bp, stretch) | @@NOISE@@ | <= 80 uVrms | schematic | noise |
+| one calibration transient (run 1), wall time | 178.4 / 193.6 / 172.6 / 195.7 s; 180.3-235.4 s for the samples, with the sign-off's other runs sharing the cores | <= 4 min (D12) | extraction core | cal tran_s |
+| drawn core: DRC, LVS | 0 errors; 484 devices and 22 ports match; 273,000 um2; 16.2 pF of extracted wiring | 0 errors, a match | extraction | core |
+
+Runs outside CI, with their commits: both rail orders and ripple at four phases in doc/records.md;
+every block deck at the four corners and the four crossings in doc/crossings.md.
 
 ## The OTRA
 
