@@ -123,7 +123,7 @@ build/layout/ and is never committed) draws the three OTRAs, the filter and band
 the three trim arrays with their switches, the LP ladder and the two output followers. Each array is
 a common-centroid map of the core's unit cell (cap_cmim, 13.58 um a side) in a ring of shorted
 dummies; the filter's unit resistors are interdigitated string by string with a dummy at each end;
-the OTRAs' input devices and mirrors sit side by side in one row each. Every port is labelled on
+each OTRA's matched devices (the input quad, the cascoded mirror, the common-mode loop's pairs, the class-AB references) stand side by side in the same orientation. Every port is labelled on
 metal. doc/core_layout.png (`make core-png`, KLayout batch mode) shows it.
 
 ![drawn core](doc/core_layout.png)
