@@ -181,3 +181,47 @@ class Bisection(unittest.TestCase):
             return 455e3
         with self.assertRaises(coretb.sr.BenchError):
             coretb.bisect_codes(measure)
+
+
+class LostCodes(unittest.TestCase):
+    """bisect_codes with lost runs: a neighbour in place of a lost code, the bounds always measured."""
+
+    def test_a_lost_code_is_replaced_by_its_lower_neighbour(self):
+        seen, lost = [], []
+
+        def measure(code):
+            seen.append(code)
+            if code == 17:
+                raise coretb.sr.BenchError("no operating point at 17")
+            return 621e3 - 10e3 * code
+        table = coretb.bisect_codes(measure, lost=lost)
+        # 15: 471 kHz, 23: 391, 19: 431, 17 lost, 16: 461 (lower bound), 18: 441 (upper bound)
+        self.assertEqual([c for c, _ in lost], [17])
+        self.assertEqual(seen, [0, 31, 15, 23, 19, 17, 16, 18])
+        self.assertNotIn(17, table)
+        # 16 at 6 kHz and 18 at 14 kHz from 455 kHz: 16 is the nearer measured code
+        self.assertEqual(coretb.nearest_code(table), 16)
+
+    def test_lost_codes_without_a_list_fail(self):
+        def measure(code):
+            if code == 15:
+                raise coretb.sr.BenchError("no operating point at 15")
+            return 455e3
+        with self.assertRaises(coretb.sr.BenchError):
+            coretb.bisect_codes(measure)
+
+    def test_every_code_between_the_bounds_lost_fails(self):
+        def measure(code):
+            if code not in (0, 31):
+                raise coretb.sr.BenchError("lost")
+            return 600e3 if code == 0 else 300e3
+        with self.assertRaises(coretb.sr.BenchError):
+            coretb.bisect_codes(measure, lost=[])
+
+    def test_an_end_code_lost_fails(self):
+        def measure(code):
+            if code == 31:
+                raise coretb.sr.BenchError("lost")
+            return 600e3
+        with self.assertRaises(coretb.sr.BenchError):
+            coretb.bisect_codes(measure, lost=[])

@@ -243,15 +243,33 @@ KLU = ".option klu\n"
 SEARCH_SHUNT = ".option rshunt=1e10\n"
 
 
-def bisect_codes(measure, target=TARGET_HZ):
+def bisect_codes(measure, target=TARGET_HZ, lost=None):
     """The search's order: codes 0 and 31, then bisection on the centre, which falls as the code
     rises (a centre above TARGET moves the lower bound up). measure(code) gives the centre in Hz.
-    Returns {code: centre} of every code measured."""
+    Returns {code: centre} of every code measured. Where the run at a bisection code fails (BenchError),
+    the other codes strictly between the bounds are tried in place of it, nearest the midpoint first,
+    the lower first at equal distance, so that the bounds are always measured codes; each code lost
+    is appended to LOST (a list) when one is given. Codes 0 and 31 must be measured; the search ends
+    on two measured codes with one lost code between them, and fails when more codes than that are
+    lost between its bounds."""
     table = {0: measure(0), 31: measure(31)}
     lo, hi = 0, 31
+    gone = set()
     while hi - lo > 1:
-        code = (lo + hi) // 2
-        table[code] = measure(code)
+        mid = (lo + hi) // 2
+        for code in sorted(set(range(lo + 1, hi)) - gone, key=lambda c: (abs(c - mid), c)):
+            try:
+                table[code] = measure(code)
+                break
+            except sr.BenchError as exc:
+                if lost is None:
+                    raise
+                lost.append((code, str(exc)))
+                gone.add(code)
+        else:
+            if hi - lo == 2:
+                break  # the one code between two measured neighbours is lost: they bracket TARGET
+            raise sr.BenchError(f"search: every code from {lo + 1} to {hi - 1} was lost")
         if table[code] > target:
             lo = code
         else:
@@ -290,7 +308,11 @@ def centring_code(header, netlist, folder, vddd, name="search", vdd=None):
         rows[code], logs[code] = got[code], log
         return got[code][0]
 
-    bisect_codes(measure)
+    lost = []
+    bisect_codes(measure, lost=lost)
+    for code, why in lost:
+        print(f"search: code {code} lost, measured a neighbour in its place: {why}")
+    print(f"search_codes_lost = {len(lost)}")
     centre = nearest_code(rows)
     f = sr.figures(logs[centre])
     levels = {n: sr.need(f, n) for n in LEVEL_NAMES}
