@@ -344,3 +344,8 @@ extraction of the drawn core.
       then found code 15 and 23 at tt and code 7 at ss_cold in about 20 s each (the centre at code
       15 moved 0.003%); where Sparse still stops (code 19 at tt, code 15 at ff_cold, schematic),
       KLU finds the point, after up to 10 minutes of Sparse's fallbacks.
+    In the clean CI run at 249fa79 the thd bench still lost code 17 at tt on both solvers (Sparse:
+    the transient op stopped on "timestep too small"; KLU: an operating point whose AC had no
+    band-pass peak). Then: where a bisection code is lost on both, a neighbour between the bounds is
+    measured in its place, so that the bounds stay measured codes, and the bench prints each lost
+    code and search_codes_lost (coretb.bisect_codes, with tests).
