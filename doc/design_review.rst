@@ -5,8 +5,11 @@ One row for each finding of the plan's design review (D1-D15), each case of a se
 the plan (R1-R4), each finding of the review of the first circuit (R5-R19) and of the review of the
 changes after it (C1-C5), with the test or run that shows it and its result. Each figure names its
 run and says whether it comes from the schematic or the extraction of the drawn core; "signoff run"
-means ``signoff run signoff/tokbiq.toml`` in the clean CI run at commit @@CI@@ (the core from its
-extraction in the ac, cal and psrr benches, from its schematic in the others). The cases R1-R4 are told in a few lines each after
+means ``signoff run signoff/tokbiq.toml`` in the clean CI run at commit 249fa79 (the core from its
+extraction in the ac, cal and psrr benches, from its schematic in the others); that run ended in
+SIGNOFF FAIL with the loop, thd and noise benches' search lost at tt (doc/failures.md 41), and their
+tt figures come from ``signoff sim`` at commit 4b0428e, which measures a neighbour in place of a lost
+code. The cases R1-R4 are told in a few lines each after
 the table; the design failures met on the way are in doc/failures.md.
 
 .. list-table::
@@ -64,7 +67,7 @@ the table; the design failures met on the way are in doc/failures.md.
    * - D12
      - verification time
      - cal bench prints tran_s (wall time of one calibration transient)
-     - cal run 1 on KLU (doc/failures.md 37-39): 178.4 / 193.6 / 172.6 / 195.7 s at the four corners and 180.3-235.4 s at the samples in the signoff run, with its other runs sharing the 8 cores; within the 4 minutes
+     - cal run 1 on KLU (doc/failures.md 37-39): 183.1 / 201.2 / 180.3 / 209.5 s at the four corners in the signoff run, with its other runs sharing the 8 cores (load average 13-16), within the 4 minutes; the samples at tt 187.3-265.1 s under that load (174.8 s at tt at a load of 2-4, doc/failures.md 38)
    * - D13
      - stability budget only at tt
      - loop bench at every corner

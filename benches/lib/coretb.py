@@ -238,7 +238,9 @@ xc in lp bp hp vmid k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 ib1 ib2 ib3 vcasn vcasp v
 # codes the other solver measured. With a 10 Gohm shunt on every node in place of the 1 Tohm of the
 # cal bench's AC runs, Sparse found each of those three points in about 20 s (scratch copies of the
 # runs; at tt, code 15, the centre moved by 0.003%, 456.932 against 456.919 kHz on KLU with 1 Tohm):
-# the search's decks take it. KLU breaks .noise: no noise run shares these decks.
+# the search's decks take it, and so do the thd, loop and noise benches' own runs on the analog top
+# (the thd run at tt lost its operating point without it, and found it with it). KLU breaks .noise:
+# no noise run shares the search's decks.
 KLU = ".option klu\n"
 SEARCH_SHUNT = ".option rshunt=1e10\n"
 

@@ -61,9 +61,15 @@ extraction, the loop, thd, noise, power, cal_ripple and cal_late_vmid benches on
 core. The runs are named in the last column.
 
 Figures from the clean CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) at commit
-@@CI@@, unless another run is named; "cal", "ac" and so on are that run's benches in
+249fa79, unless another run is named; "cal", "ac" and so on are that run's benches in
 signoff/tokbiq.toml, "core" is signoff/core.toml. Corners in the order tt / ss_cold / ss_hot /
-ff_cold.
+ff_cold. That run is not green: signoff/core.toml ended in SIGNOFF PASS, but signoff/tokbiq.toml in
+SIGNOFF FAIL, because the loop, thd and noise benches lost their centring search at tt (code 17
+found no operating point on either solver; doc/failures.md 41), and with them the rows otra_pm,
+otra_gm and thd_lp at tt and the fault otra_cc_slip, which needs otra_pm to pass without it. The
+search now measures a neighbour in place of a lost code (commit 4b0428e); the tt figures of those
+three benches below come from `signoff sim signoff/tokbiq.toml BENCH --corner tt --samples 0` at
+that commit. A clean CI run of the present tree has not been made.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
@@ -90,7 +96,7 @@ ff_cold.
 | worst OTRA phase / gain margin in the closed filter, codes 0, centring, 31 (otra_pm, otra_gm) | @@PM@@ | >= 45 deg / >= 10 dB | schematic | loop |
 | output followers / reference buffer, phase margin | @@FOL@@ | reported | schematic | loop |
 | BP noise 100 kHz-1 MHz, .noise estimate (noise_bp, stretch) | @@NOISE@@ | <= 80 uVrms | schematic | noise |
-| one calibration transient (run 1), wall time | 178.4 / 193.6 / 172.6 / 195.7 s; 180.3-235.4 s for the samples, with the sign-off's other runs sharing the cores | <= 4 min (D12) | extraction core | cal tran_s |
+| one calibration transient (run 1), wall time | 183.1 / 201.2 / 180.3 / 209.5 s; 187.3-265.1 s for the samples, with the sign-off's other runs sharing the cores (load average 13-16 on 8 cores) | <= 4 min of one core (D12) | extraction core | cal tran_s |
 | drawn core: DRC, LVS | 0 errors; 484 devices and 22 ports match; 273,000 um2; 16.2 pF of extracted wiring | 0 errors, a match | extraction | core |
 
 Runs outside CI, with their commits: both rail orders and ripple at four phases in doc/records.md;
