@@ -8,8 +8,8 @@ run and says whether it comes from the schematic or the extraction of the drawn 
 means ``signoff run signoff/tokbiq.toml`` in the clean CI run at commit 249fa79 (the core from its
 extraction in the ac, cal and psrr benches, from its schematic in the others); that run ended in
 SIGNOFF FAIL with the loop, thd and noise benches' search lost at tt (doc/failures.md 41), and their
-tt figures come from ``signoff sim`` at commit 4b0428e, which measures a neighbour in place of a lost
-code. The cases R1-R4 are told in a few lines each after
+tt figures come from ``signoff sim`` at commit c481e54, which measures a neighbour in place of a lost
+code and gives those benches' own runs the search's 10 Gohm node shunt. The cases R1-R4 are told in a few lines each after
 the table; the design failures met on the way are in doc/failures.md.
 
 .. list-table::

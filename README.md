@@ -67,9 +67,10 @@ ff_cold. That run is not green: signoff/core.toml ended in SIGNOFF PASS, but sig
 SIGNOFF FAIL, because the loop, thd and noise benches lost their centring search at tt (code 17
 found no operating point on either solver; doc/failures.md 41), and with them the rows otra_pm,
 otra_gm and thd_lp at tt and the fault otra_cc_slip, which needs otra_pm to pass without it. The
-search now measures a neighbour in place of a lost code (commit 4b0428e); the tt figures of those
-three benches below come from `signoff sim signoff/tokbiq.toml BENCH --corner tt --samples 0` at
-that commit. A clean CI run of the present tree has not been made.
+search now measures a neighbour in place of a lost code (commit 4b0428e), and those benches' own
+runs take the search's 10 Gohm node shunt (commit c481e54); the tt figures of the three benches
+below come from `signoff sim signoff/tokbiq.toml BENCH --corner tt --samples 0` at c481e54. A clean
+CI run of the present tree has not been made.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|

@@ -349,3 +349,7 @@ extraction of the drawn core.
     band-pass peak). Then: where a bisection code is lost on both, a neighbour between the bounds is
     measured in its place, so that the bounds stay measured codes, and the bench prints each lost
     code and search_codes_lost (coretb.bisect_codes, with tests).
+    At 4b0428e the thd bench at tt found its centring code that way (code 17 lost, 16 measured),
+    but its own transient then stopped in its operating point ("Transient op failed, timestep too
+    small"); a scratch copy of that deck with the 10 Gohm shunt ran to the end in 47 s. The thd,
+    loop and noise benches' own runs take the shunt since (c481e54).
