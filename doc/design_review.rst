@@ -23,7 +23,7 @@ the table; the design failures met on the way are in doc/failures.md.
    * - D1
      - the published network oscillates with a real OTRA
      - loop bench (benches/loop/run.py: Tian return ratio at each OTRA output in the closed filter, codes 0, centring, 31, every corner); cal bench ring_lp/bp/hp_mv (peak-to-peak with the core held at code 16 during the search, after the supply ramp)
-     - worst OTRA phase margin @@PMC@@ deg (tt / ss_cold / ss_hot / ff_cold), gain margin @@GMR@@ dB (signoff run, schematic core). After the supply ramp the outputs decay as a Q = 2 filter does: ring_*_mv (from 2 us after bias_ok to done) 67-201 mV peak-to-peak, the tail of the power-up step; settle_*_mv over the last 1 us before done, which also holds what the search's switching couples in, 1.4-16.1 mV on the pins and 1.8-14.6 mV at OTRA1's and OTRA2's own outputs at every corner and sample (signoff run, cal bench, extraction core): a decaying response, no sustained ring. Four attempts and the fix: doc/failures.md 3-7
+     - worst OTRA phase margin 53.1 / 55.6 / 55.5 / 50.3 deg (tt / ss_cold / ss_hot / ff_cold), gain margin 16.5 / 17.9 / 15.5 / 16.2 dB (signoff run, schematic core). After the supply ramp the outputs decay as a Q = 2 filter does: ring_*_mv (from 2 us after bias_ok to done) 67-201 mV peak-to-peak, the tail of the power-up step; settle_*_mv over the last 1 us before done, which also holds what the search's switching couples in, 1.4-16.1 mV on the pins and 1.8-14.6 mV at OTRA1's and OTRA2's own outputs at every corner and sample (signoff run, cal bench, extraction core): a decaying response, no sustained ring. Four attempts and the fix: doc/failures.md 3-7
    * - D2
      - virtual grounds need a reference; PSRR
      - every bench prints o<i>_p/n/o_mv against vmid; psrr bench
@@ -43,7 +43,7 @@ the table; the design failures met on the way are in doc/failures.md.
    * - D6
      - threshold kicked by rail edges; unfiltered vmid
      - replica: vth from the filtered vmid, decoupled by an always-on array equal to C_rep at code 31; cal_ripple bench puts ripple edges on the measured decision instant (both edges) and on the run switch's opening
-     - signoff run (cal_ripple, schematic): code shift @@RIPPLE@@. make ripple-phases at 263daab (doc/records.md): 0 LSB at tt, ss_cold and ss_hot, 1 LSB at ff_cold
+     - signoff run (cal_ripple, schematic): code shift 0 / 1 / 1 / 0 LSB at tt / ss_cold / ss_hot / ff_cold, done in 59 cycles in every run. make ripple-phases at 263daab (doc/records.md): 0 LSB at tt, ss_cold and ss_hot, 1 LSB at ff_cold
    * - D7
      - calibration could start before vdda
      - bias_ok from iref, vdda (about 2.5 V) and the filtered vmid; cal bench raises vddd first and gives start at the earliest legal time; logic bench case (tests/rtl)
@@ -71,11 +71,11 @@ the table; the design failures met on the way are in doc/failures.md.
    * - D13
      - stability budget only at tt
      - loop bench at every corner
-     - @@PMC@@ deg over the four corners (signoff run, schematic core), above 45 deg; the architecture's 55 deg at tt is on signoff/pending (pm_budget) where missed
+     - 53.1 / 55.6 / 55.5 / 50.3 deg over the four corners (signoff run, schematic core), above 45 deg; the architecture's 55 deg at tt is on signoff/pending (pm_budget) where missed
    * - D14
      - noise budget
      - noise bench, .noise estimate
-     - @@NOISE@@ against the 80 uVrms stretch row (signoff run, schematic core); stretch, open (signoff/pending noise_stretch)
+     - 414 / 420 / 460 / 355 uVrms against the 80 uVrms stretch row (signoff run, schematic core); stretch, open (signoff/pending noise_stretch)
    * - D15
      - the same mismatch sample in both cal runs
      - cal bench prints drawn_rsh_run1/run2 (sheet-resistance draw of one replica resistor)
@@ -143,7 +143,7 @@ the table; the design failures met on the way are in doc/failures.md.
    * - R16
      - the output followers' stability shown outside CI only
      - loop bench: each OTRA at codes 0, centring and 31, both followers with the pin load, and the replica's reference buffer (pm_follower_deg, gm_follower_db, pm_refbuf_deg, gm_refbuf_db) at every corner; the row otra_pm gates the OTRAs
-     - @@FOLR@@
+     - followers with the pin load: 55.1 / 59.7 / 58.9 / 51.1 deg, gain margin 17.9 / 20.7 / 19.2 / 16.7 dB; reference buffer 75.3 / 82.0 / 83.2 / 66.2 deg, 30.0 / 31.5 / 31.7 / 28.3 dB; the OTRAs 53.1 / 55.6 / 55.5 / 50.3 deg (signoff run, schematic)
    * - R17
      - cycles counted from bias_ok's last rise before done
      - cal bench counts done_cycles from the later of the start edge and bias_ok's first rise after reset (caltb.parse_transient, tests/test_cal_measures.py); cal_ripple's quiet run raises start after bias_ok has settled
@@ -163,7 +163,7 @@ the table; the design failures met on the way are in doc/failures.md.
    * - C2
      - the threshold cannot settle within the cycle count; a buffer driving R_rep alone adds its offset
      - as R5: one stiff node vref for R_rep and the divider; loop bench pm_refbuf_deg; refbuf block deck (output impedance, start-up)
-     - as R5; loop bench: reference buffer @@REFBUF@@ (signoff run, schematic)
+     - as R5; loop bench: reference buffer 75.3 / 82.0 / 83.2 / 66.2 deg, gain margin 30.0 / 31.5 / 31.7 / 28.3 dB (signoff run, schematic)
    * - C3
      - off units tied to vss or AC ground would disable the replica's trim or load js2
      - off units' plates shorted by a switch from the branch node to top, on kb (cells/carray.spice); replica_tau first window; ac bench Q at codes 0 and 31
@@ -171,7 +171,7 @@ the table; the design failures met on the way are in doc/failures.md.
    * - C4
      - a push-pull follower cannot swing at ss_cold; a second inverting stage makes Cx positive feedback
      - cells/otra.spice: the push-pull is the common-source stage, driven from z with class-AB control that tracks vdda; otra_frozen swing into 6 kohm at ss_cold; loop bench at every corner
-     - output at +-0.5 V into 6 kohm within 3.5 mV at every sign-off corner (doc/failures.md 27); loop bench @@PMC@@ deg (signoff run)
+     - output at +-0.5 V into 6 kohm within 3.5 mV at every sign-off corner (doc/failures.md 27); loop bench 53.1 / 55.6 / 55.5 / 50.3 deg (signoff run)
    * - C5
      - skew passes through 31 or 0; rst_n reloads code 16
      - as R10 for the skew and the settling after the load. rst_n keeping the last loaded code is the logic's, with the logic bench: not built yet (signoff/pending logic_bench, logic_reset)

@@ -83,7 +83,7 @@ CI run of the present tree has not been made.
 | charge window | 999.99 / 1000.28 / 1000.28 / 999.99 ns | 8 T +- 2 ns | extraction core | cal |
 | threshold vth/vref at the five strobes against its rest value | within 0.033% at every corner and sample | 0.1% (review R5) | extraction core | cal |
 | cycles from the accepted start to done (cal_done_cycles) | 59 in every run | 64 | schematic | cal_ripple (cal: 59) |
-| code shift with 100 mV, 1 ns-edge 8 MHz ripple on vdda (cal_code_shift) | @@RIPPLE@@ | 1 LSB | schematic | cal_ripple |
+| code shift with 100 mV, 1 ns-edge 8 MHz ripple on vdda (cal_code_shift) | 0 / 1 / 1 / 0 LSB at tt / ss_cold / ss_hot / ff_cold, done in 59 cycles in every run | 1 LSB | schematic | cal_ripple |
 | code shift with vmid 2 us late, tt (project row) | 0 LSB | 1 LSB | schematic | cal_late_vmid |
 | outputs after the code load at done: settling to 5 mV / largest kick | 2.5-5.1 us; hp 0.93 / 0.27 / 0.26 / 1.07 V, lp 37-122 mV, bp 41-138 mV | reported | extraction core | cal (run 3) |
 | band-pass Q at the centring code (q_bp) | 1.981 / 2.022 / 1.901 / 2.063 | 1.8-2.2 | extraction | ac |
@@ -92,11 +92,11 @@ CI run of the present tree has not been made.
 | supply rejection of BP at 455 kHz (psrr_bp) | 32.8 / 31.0 / 33.0 / 34.4 dB (the 50 mV tone in a transient: the same to 0.02 dB) | >= 30 dB | extraction | psrr |
 | supply gain vdda -> LP / HP at 455 kHz | -27.6 / -27.1 / -28.2 / -29.2 dB and -28.3 / -26.9 / -28.6 / -29.8 dB | reported | extraction | psrr |
 | BP / LP rejection at 10 f0 (project rows) | 28.9 / 27.9 / 28.1 / 29.3 dB and 42.6 / 43.0 / 39.5 / 44.3 dB | >= 20 / >= 30 dB | extraction | ac |
-| LP THD, 200 mV 50 kHz (thd_lp) | @@THD@@ | <= 1% | schematic | thd |
+| LP THD, 200 mV 50 kHz (thd_lp) | 0.037 / 0.029 / 0.040 / 0.034 % | <= 1% | schematic | thd |
 | analog power, tt (power) | 4.90 mW (1485 uA from 3.3 V) | <= 6.6 mW | schematic | power |
-| worst OTRA phase / gain margin in the closed filter, codes 0, centring, 31 (otra_pm, otra_gm) | @@PM@@ | >= 45 deg / >= 10 dB | schematic | loop |
-| output followers / reference buffer, phase margin | @@FOL@@ | reported | schematic | loop |
-| BP noise 100 kHz-1 MHz, .noise estimate (noise_bp, stretch) | @@NOISE@@ | <= 80 uVrms | schematic | noise |
+| worst OTRA phase / gain margin in the closed filter, codes 0, centring, 31 (otra_pm, otra_gm) | 53.1 / 55.6 / 55.5 / 50.3 deg; 16.5 / 17.9 / 15.5 / 16.2 dB | >= 45 deg / >= 10 dB | schematic | loop |
+| output followers / reference buffer, phase margin | followers 55.1 / 59.7 / 58.9 / 51.1 deg (17.9 / 20.7 / 19.2 / 16.7 dB); reference buffer 75.3 / 82.0 / 83.2 / 66.2 deg (30.0 / 31.5 / 31.7 / 28.3 dB) | reported | schematic | loop |
+| BP noise 100 kHz-1 MHz, .noise estimate (noise_bp, stretch) | 414 / 420 / 460 / 355 uVrms | <= 80 uVrms | schematic | noise |
 | one calibration transient (run 1), wall time | 183.1 / 201.2 / 180.3 / 209.5 s; 187.3-265.1 s for the samples, with the sign-off's other runs sharing the cores (load average 13-16 on 8 cores) | <= 4 min of one core (D12) | extraction core | cal tran_s |
 | drawn core: DRC, LVS | 0 errors; 484 devices and 22 ports match; 273,000 um2; 16.2 pF of extracted wiring | 0 errors, a match | extraction | core |
 
