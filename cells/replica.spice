@@ -39,9 +39,35 @@
 .subckt replica vmid rst run k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vrep vth vmidf vdda vss lrep=71.6u
 + cn=14.4p
 * ---- vmid filter: one unit (6.3 kohm) and 30 pF, corner 0.84 MHz; 8 MHz on vmid is cut by 19 dB.
-*      It feeds a gate only: no drop across it.
+*      It feeds a gate only: no drop across it. The 30 pF (141 um x 141 um of plate at 1.5 fF/um2)
+*      as 25 cells of 28.2 um a side, the same plate area: the kit's Magic cap_cmim generator stops
+*      at 30 um a side, so the drawn capacitor is built from cells this size.
 xrf vmid vmidf vss rppd w=2u l=48.5u
-xcf vmidf vss cap_cmim w=141u l=141u
+xcf1 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf2 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf3 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf4 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf5 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf6 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf7 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf8 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf9 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf10 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf11 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf12 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf13 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf14 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf15 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf16 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf17 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf18 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf19 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf20 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf21 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf22 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf23 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf24 vmidf vss cap_cmim w=28.2u l=28.2u
+xcf25 vmidf vss cap_cmim w=28.2u l=28.2u
 * ---- the one stiff node: vref feeds R_rep and the threshold divider
 xbuf vmidf vref bx bx vdda vss refbuf
 * ---- switch drivers: rst and run pass through identical inverter pairs into identical NMOS
