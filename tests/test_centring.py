@@ -145,17 +145,25 @@ if __name__ == "__main__":
     unittest.main()
 
 
+def searcher(f0, lost_codes=()):
+    """A stand-in for one measured run a code: the centre f0(code) in Hz, or BenchError for the codes
+    in LOST_CODES. Returns (measure, seen): seen lists every code asked for, in order."""
+    seen = []
+
+    def measure(code):
+        seen.append(code)
+        if code in lost_codes:
+            raise coretb.sr.BenchError(f"no operating point at {code}")
+        return f0(code)
+    return measure, seen
+
+
 class Bisection(unittest.TestCase):
     """bisect_codes: the codes the search measures, and the code nearest 455 kHz among them."""
 
     def run_search(self, f0):
-        seen = []
-
-        def measure(code):
-            seen.append(code)
-            return f0(code)
-        table = coretb.bisect_codes(measure)
-        return seen, table
+        measure, seen = searcher(f0)
+        return seen, coretb.bisect_codes(measure)
 
     def test_centre_falling_with_the_code(self):
         # 621 kHz - 10 kHz a code: 16 gives 461 kHz, 17 gives 451 kHz (nearer)
@@ -175,10 +183,7 @@ class Bisection(unittest.TestCase):
         self.assertEqual(seen, [0, 31, 15, 7, 3, 1])
 
     def test_a_failed_run_stops_the_search(self):
-        def measure(code):
-            if code == 15:
-                raise coretb.sr.BenchError("no operating point")
-            return 455e3
+        measure, _ = searcher(lambda c: 455e3, lost_codes=(15,))
         with self.assertRaises(coretb.sr.BenchError):
             coretb.bisect_codes(measure)
 
@@ -187,41 +192,33 @@ class LostCodes(unittest.TestCase):
     """bisect_codes with lost runs: a neighbour in place of a lost code, the bounds always measured."""
 
     def test_a_lost_code_is_replaced_by_its_lower_neighbour(self):
-        seen, lost = [], []
-
-        def measure(code):
-            seen.append(code)
-            if code == 17:
-                raise coretb.sr.BenchError("no operating point at 17")
-            return 621e3 - 10e3 * code
+        # 621 kHz - 10 kHz a code; 19 lost: 18 (441 kHz) in its place, then 16 (461) and 17 (451)
+        measure, seen = searcher(lambda c: 621e3 - 10e3 * c, lost_codes=(19,))
+        lost = []
         table = coretb.bisect_codes(measure, lost=lost)
-        # 15: 471 kHz, 23: 391, 19: 431, 17 lost, 16: 461 (lower bound), 18: 441 (upper bound)
-        self.assertEqual([c for c, _ in lost], [17])
+        self.assertEqual([c for c, _ in lost], [19])
+        self.assertEqual(seen, [0, 31, 15, 23, 19, 18, 16, 17])
+        self.assertNotIn(19, table)
+        self.assertEqual(coretb.nearest_code(table), 17)
+
+    def test_a_lost_code_between_the_last_bounds_fails(self):
+        # 17 lost between 16 (461 kHz) and 18 (441 kHz): 17 (451 kHz) would be the nearest
+        measure, seen = searcher(lambda c: 621e3 - 10e3 * c, lost_codes=(17,))
+        with self.assertRaises(coretb.sr.BenchError):
+            coretb.bisect_codes(measure, lost=[])
         self.assertEqual(seen, [0, 31, 15, 23, 19, 17, 16, 18])
-        self.assertNotIn(17, table)
-        # 16 at 6 kHz and 18 at 14 kHz from 455 kHz: 16 is the nearer measured code
-        self.assertEqual(coretb.nearest_code(table), 16)
 
     def test_lost_codes_without_a_list_fail(self):
-        def measure(code):
-            if code == 15:
-                raise coretb.sr.BenchError("no operating point at 15")
-            return 455e3
+        measure, _ = searcher(lambda c: 455e3, lost_codes=(15,))
         with self.assertRaises(coretb.sr.BenchError):
             coretb.bisect_codes(measure)
 
     def test_every_code_between_the_bounds_lost_fails(self):
-        def measure(code):
-            if code not in (0, 31):
-                raise coretb.sr.BenchError("lost")
-            return 600e3 if code == 0 else 300e3
+        measure, _ = searcher(lambda c: 600e3 - 10e3 * c, lost_codes=range(1, 31))
         with self.assertRaises(coretb.sr.BenchError):
             coretb.bisect_codes(measure, lost=[])
 
     def test_an_end_code_lost_fails(self):
-        def measure(code):
-            if code == 31:
-                raise coretb.sr.BenchError("lost")
-            return 600e3
+        measure, _ = searcher(lambda c: 600e3, lost_codes=(31,))
         with self.assertRaises(coretb.sr.BenchError):
             coretb.bisect_codes(measure, lost=[])

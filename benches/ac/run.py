@@ -44,7 +44,7 @@ def main():
     code, table, levels = coretb.centring_code(header, netlist, folder, vddd)
     f0, q = table[code]
     log = sr.run(coretb.top_deck("ac: gains and rejection at the centring code", header, netlist,
-                                 vddd, code, DETAIL.format(f0=f"{f0:.6e}"), rshunt=True),
+                                 vddd, code, DETAIL.format(f0=f"{f0:.6e}")),
                  "detail", folder)
     f = sr.figures(log)
     with open(os.path.join(folder, "code_f0.csv"), "w") as fh:

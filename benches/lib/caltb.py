@@ -612,9 +612,13 @@ NODESET = (".nodeset v(vmid)=1.5 v(in)=1.5 v(lp)=1.5 v(bp)=1.5 v(hp)=1.5 v(xt.xc
 # solver found none at codes 28 and 30 (dynamic and true gmin stepping, source stepping and the
 # transient fallback all failed; the ac bench's search stopped the same way at code 0), at ss_cold
 # code 7 needed source stepping, and at tt code 0 failed. A 1 Tohm shunt from every node to ground
-# (ngspice rshunt, 1.5 pA at mid-rail, against node impedances of at most some Mohm) lets dynamic
-# gmin stepping finish: op at ff_cold, code 28, in 15 s (scratch run of this deck).
-RSHUNT = ".option rshunt=1e12\n"
+# (ngspice rshunt) let dynamic gmin stepping finish: op at ff_cold, code 28, in 15 s (scratch run of
+# this deck). The filter benches' decks on the analog top then still lost points (code 7 at ss_cold
+# on the extraction, codes 15, 17 and 23 at tt on the schematic; doc/failures.md 41), which a 10 Gohm
+# shunt found in about 20 s (the centre at code 15, tt, moved 0.003%): every AC and operating-point
+# deck of the analog top, here and in coretb.top_deck, takes 10 Gohm (150 pA at mid-rail, against
+# node impedances of at most some Mohm).
+RSHUNT = ".option rshunt=1e10\n"
 
 
 def ac_deck(header, netlist, codes, vddd):

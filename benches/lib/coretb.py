@@ -87,13 +87,13 @@ def code_lines(code, vddd, vdd=None):
 
 def top_deck(title, header, netlist, vddd, code, control, vdda_src="dc {vdd}", vref_src="dc 1.5",
              vin_src="dc 0 ac 1", top="tokbiq", extra_includes=(), extra="", vddd_src="{vddd}",
-             iref_src="dc 10u", logic=None, nodeset=True, rshunt=False):
+             iref_src="dc 10u", logic=None, nodeset=True, rshunt=True):
     """A deck of the analog top at CODE with the given control block (ngspice lines). vdda_src,
     vref_src, vin_src, vddd_src and iref_src are the sources' values after their nodes; vin is
     referred to vref. logic: {input: source value} in place of a DC level on that logic input's
     buffer (rst, run, cclk, rc4..rc0, cc4..cc0). nodeset: the signal nodes' mid-rail start.
-    rshunt: the 1 Tohm shunt on every node of the cal bench's AC runs (caltb.RSHUNT), without which
-    the search found no operating point at ff_cold, code 0."""
+    rshunt: the node shunt of the cal bench's AC runs (caltb.RSHUNT, 10 Gohm), without which operating
+    points of the top were lost (doc/failures.md 41)."""
     if set(logic or {}) - set(LOGIC_IN):
         raise sr.BenchError(f"no logic input {sorted(set(logic) - set(LOGIC_IN))}")
     rest = {"rst": vddd, "rc4": vddd}
@@ -235,14 +235,10 @@ xc in lp bp hp vmid k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 ib1 ib2 ib3 vcasn vcasp v
 # operating point ended it: Sparse lost code 7 at ss_cold on the extracted core (NaN in every node;
 # gmin and source stepping and the transient op failed, from the nodeset start too), KLU code 23 and
 # Sparse code 15 at tt on the schematic core (clean CI run at bdaa3b4 and the loop bench after it),
-# codes the other solver measured. With a 10 Gohm shunt on every node in place of the 1 Tohm of the
-# cal bench's AC runs, Sparse found each of those three points in about 20 s (scratch copies of the
-# runs; at tt, code 15, the centre moved by 0.003%, 456.932 against 456.919 kHz on KLU with 1 Tohm):
-# the search's decks take it, and so do the thd, loop and noise benches' own runs on the analog top
-# (the thd run at tt lost its operating point without it, and found it with it). KLU breaks .noise:
+# codes the other solver measured. With the node shunt at 10 Gohm in place of 1 Tohm (caltb.RSHUNT,
+# every deck of top_deck), Sparse found each of those three points in about 20 s. KLU breaks .noise:
 # no noise run shares the search's decks.
 KLU = ".option klu\n"
-SEARCH_SHUNT = ".option rshunt=1e10\n"
 
 
 def bisect_codes(measure, target=TARGET_HZ, lost=None):
@@ -251,9 +247,8 @@ def bisect_codes(measure, target=TARGET_HZ, lost=None):
     Returns {code: centre} of every code measured. Where the run at a bisection code fails (BenchError),
     the other codes strictly between the bounds are tried in place of it, nearest the midpoint first,
     the lower first at equal distance, so that the bounds are always measured codes; each code lost
-    is appended to LOST (a list) when one is given. Codes 0 and 31 must be measured; the search ends
-    on two measured codes with one lost code between them, and fails when more codes than that are
-    lost between its bounds."""
+    is appended to LOST (a list) when one is given. Codes 0 and 31 must be measured, and the search
+    fails when every code between its bounds is lost (one of them could be the nearest)."""
     table = {0: measure(0), 31: measure(31)}
     lo, hi = 0, 31
     gone = set()
@@ -269,8 +264,7 @@ def bisect_codes(measure, target=TARGET_HZ, lost=None):
                 lost.append((code, str(exc)))
                 gone.add(code)
         else:
-            if hi - lo == 2:
-                break  # the one code between two measured neighbours is lost: they bracket TARGET
+            # the bounds bracket TARGET but a lost code between them may be the nearest: no pick
             raise sr.BenchError(f"search: every code from {lo + 1} to {hi - 1} was lost")
         if table[code] > target:
             lo = code
@@ -301,7 +295,7 @@ def centring_code(header, netlist, folder, vddd, name="search", vdd=None):
         control = (f"op\n{levels_lines()}let search_code = {code}\nprint search_code\n"
                    + caltb.bp_measure("s"))
         variants = [(tag, top_deck(f"{name} at code {code}: band-pass centre and Q", header, netlist,
-                                   vddd, code, control, extra=SEARCH_SHUNT + opt))
+                                   vddd, code, control, extra=opt))
                     for tag, opt in (("sparse", ""), ("klu", KLU))]
         log, _ = sr.run_either(variants, f"{name}_{code}", os.path.join(folder, f"{name}_{code}"))
         got = parse_search(log)

@@ -188,8 +188,7 @@ def main():
                 + injections("ref", {REFBUF: ("xt.xrep", "xt.xrep.bx")}))
     log = sr.run(coretb.top_deck("loop: return ratio at each OTRA output, in each output follower and "
                                  "in the reference buffer", header, netlist, vddd, 16, control,
-                                 vin_src="dc 0 ac 0", top="tokbiq_probe", extra_includes=paths,
-                                 extra=coretb.SEARCH_SHUNT),
+                                 vin_src="dc 0 ac 0", top="tokbiq_probe", extra_includes=paths),
                  "loop", folder)
     pms, gms, lines = [], [], []
     pms_f, gms_f = [], []

@@ -42,7 +42,7 @@ def main():
     vddd = float(sr.env("SIGNOFF_VDDD"))
     code, _, levels = coretb.centring_code(header, netlist, folder, vddd)
     log = sr.run(coretb.top_deck("noise: BP output noise at the centring code", header, netlist,
-                                 vddd, code, NOISE, extra=coretb.SEARCH_SHUNT), "noise", folder)
+                                 vddd, code, NOISE), "noise", folder)
     f = sr.figures(log)
     for n, val in levels.items():
         print(f"{n} = {val:.4f}")

@@ -33,8 +33,7 @@ def main():
     vddd = float(sr.env("SIGNOFF_VDDD"))
     code, _, levels = coretb.centring_code(header, netlist, folder, vddd)
     log = sr.run(coretb.top_deck("thd: 200 mV 50 kHz into the filter, LP spectrum", header, netlist,
-                                 vddd, code, TRAN, vin_src=f"dc 0 sin(0 0.2 {fourier.F0:.0f})",
-                                 extra=coretb.SEARCH_SHUNT),
+                                 vddd, code, TRAN, vin_src=f"dc 0 sin(0 0.2 {fourier.F0:.0f})"),
                  "thd", folder)
     f = sr.figures(log)
     try:

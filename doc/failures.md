@@ -353,3 +353,7 @@ extraction of the drawn core.
     but its own transient then stopped in its operating point ("Transient op failed, timestep too
     small"); a scratch copy of that deck with the 10 Gohm shunt ran to the end in 47 s. The thd,
     loop and noise benches' own runs take the shunt since (c481e54).
+    At review: the node shunt is one setting, caltb.RSHUNT at 10 Gohm, in every AC and
+    operating-point deck of the analog top (top_deck takes it by default; the cal bench's runs 2
+    and 3 had 1 Tohm), and the search fails when the one code left between its bounds is lost,
+    since that code could be the nearest (it had picked the nearer measured neighbour).
