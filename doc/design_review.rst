@@ -155,7 +155,7 @@ the table; the design failures met on the way are in doc/failures.md.
    * - R19
      - copies of the centring search and of the centre-and-Q measurement
      - one centring search (benches/lib/coretb.py, nearest code, used by ac, psrr, thd, noise, loop and the core's own ac bench) and one centre-and-Q measurement; tests/test_centring.py has unequal distances in both orders
-     - make test (tests/test_centring.py: the nearest code with unequal distances in both orders, the bisection's codes)
+     - make test (tests/test_centring.py: the nearest code with unequal distances in both orders, the search's codes, the interpolated code against a known answer and with the bounds swapped)
    * - C1
      - the repairs were aimed at the OTRA that the same order replaced, and the range centred before kappa was final
      - order of the work: the OTRA first against the frozen block deck (benches/blocks/otra_frozen.sp), three attempts (doc/failures.md 25-27), then the repairs on the cell kept, the replica's unit cell and target, the drawing, the range centring last on the extraction

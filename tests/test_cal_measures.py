@@ -316,6 +316,59 @@ class LoadDeck(unittest.TestCase):
             self.sources(16, 32)
 
 
+class DcVariants(unittest.TestCase):
+    """Runs 2 and 3 go to run_either as KLU first, then Sparse: the same deck but for the solver."""
+
+    def variants(self, deck, *args):
+        import tempfile
+        os.environ.setdefault("PDK_ROOT", "/opt/pdk/ihp-sg13g2")
+        with tempfile.TemporaryDirectory() as tmp:
+            return caltb.dc_variants(deck, "h.spice", netlist_file(tmp, REPLICA), *args)
+
+    def test_klu_first_then_default(self):
+        for deck, args in ((caltb.ac_deck, ([13, 16], 1.2)), (caltb.load_deck, (16, 13, 1.2))):
+            (t1, d1), (t2, d2) = self.variants(deck, *args)
+            self.assertEqual((t1, t2), ("klu", "sparse"))
+            self.assertEqual([l for l in d1.splitlines() if l.startswith(".option")],
+                             [caltb.RSHUNT.strip(), ".option klu"])
+            self.assertEqual([l for l in d2.splitlines() if l.startswith(".option")], [caltb.RSHUNT.strip()])
+            self.assertEqual(d1.replace(".option klu\n", ""), d2)
+
+    def test_codes_reach_the_deck(self):
+        (_, a), = self.variants(caltb.ac_deck, [3], 1.2)[:1]
+        (_, b), = self.variants(caltb.ac_deck, [24], 1.2)[:1]
+        self.assertIn("vb_cc4 b_cc4 0 dc 0", a)
+        self.assertIn("vb_cc4 b_cc4 0 dc 1.2", b)
+
+
+class MismatchSample(unittest.TestCase):
+    """Run 3 is left out on a mismatch sample: read from the corner header's model sections."""
+
+    def header(self, text):
+        import tempfile
+        fd, path = tempfile.mkstemp(suffix=".spice")
+        with os.fdopen(fd, "w") as fh:
+            fh.write(text)
+        self.addCleanup(os.remove, path)
+        return path
+
+    def test_corner_and_sample(self):
+        lib = "/pdk/models/cornerMOSlv.lib"
+        corner = self.header(f"* tt\n.lib {lib} mos_tt\n.lib /pdk/cornerRES.lib res_typ\n")
+        sample = self.header(f"* tt sample 1\n.lib {lib} mos_tt_mismatch\n.lib /pdk/cornerRES.lib res_typ_mismatch\n")
+        self.assertFalse(caltb.mismatch_sample(corner))
+        self.assertTrue(caltb.mismatch_sample(sample))
+
+    def test_one_mismatch_section_is_a_sample(self):
+        self.assertTrue(caltb.mismatch_sample(self.header(".lib a.lib res_typ\n.LIB b.lib mos_ss_mismatch\n")))
+
+    def test_missing_or_garbled_header_fails(self):
+        with self.assertRaises(sr.BenchError):
+            caltb.mismatch_sample("/nonexistent/header.spice")
+        with self.assertRaises(sr.BenchError):
+            caltb.mismatch_sample(self.header("* no models here\n.include x.spice\n"))
+
+
 class SameDraw(unittest.TestCase):
     def test_equal_passes(self):
         r = {"drawn_rsh": 0.31, "drawn_rsh_core": -1.2}

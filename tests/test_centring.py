@@ -158,6 +158,38 @@ def searcher(f0, lost_codes=()):
     return measure, seen
 
 
+# a centre that falls as 1/(38 + code), as the trim arrays' capacitance rises: 455 kHz at code 13
+K13 = 455e3 * (38 + 13)
+
+
+class Interpolation(unittest.TestCase):
+    """interpolated_code: where 1/f0, linear in the code, reaches 1/455 kHz, kept between the bounds."""
+
+    def test_known_answer(self):
+        self.assertEqual(coretb.interpolated_code(0, 31, K13 / 38, K13 / 69), 13)
+        # 455 kHz at code 27: the same curve scaled
+        k27 = 455e3 * 65
+        self.assertEqual(coretb.interpolated_code(0, 31, k27 / 38, k27 / 69), 27)
+
+    def test_swapped_bounds_give_another_code(self):
+        # the same two centres on the wrong ends (rising with the code): 18, not 13
+        self.assertEqual(coretb.interpolated_code(0, 31, K13 / 69, K13 / 38), 18)
+
+    def test_inner_bounds(self):
+        # between 10 and 20 of the same curve: 13 again
+        self.assertEqual(coretb.interpolated_code(10, 20, K13 / 48, K13 / 58), 13)
+
+    def test_target_beyond_a_bound_gives_its_neighbour(self):
+        self.assertEqual(coretb.interpolated_code(0, 31, 400e3, 300e3), 1)
+        self.assertEqual(coretb.interpolated_code(0, 31, 700e3, 600e3), 30)
+
+    def test_bad_input_fails(self):
+        for args in ((5, 6, 500e3, 400e3), (0, 31, 0.0, 400e3), (0, 31, 500e3, float("nan")),
+                     (0, 31, None, 400e3)):
+            with self.assertRaises(coretb.sr.BenchError):
+                coretb.interpolated_code(*args)
+
+
 class Bisection(unittest.TestCase):
     """bisect_codes: the codes the search measures, and the code nearest 455 kHz among them."""
 
@@ -165,53 +197,69 @@ class Bisection(unittest.TestCase):
         measure, seen = searcher(f0)
         return seen, coretb.bisect_codes(measure)
 
+    def test_the_arrays_curve_takes_two_runs_after_the_ends(self):
+        seen, table = self.run_search(lambda c: K13 / (38 + c))
+        self.assertEqual(seen, [0, 31, 13, 12])
+        self.assertEqual(coretb.nearest_code(table), 13)
+
     def test_centre_falling_with_the_code(self):
-        # 621 kHz - 10 kHz a code: 16 gives 461 kHz, 17 gives 451 kHz (nearer)
+        # 621 kHz - 10 kHz a code (linear in f, not in 1/f): 16 gives 461 kHz, 17 gives 451 kHz
+        # (nearer); the interpolation falls short twice (11, 15), then a midpoint (23)
         seen, table = self.run_search(lambda c: 621e3 - 10e3 * c)
-        self.assertEqual(seen, [0, 31, 15, 23, 19, 17, 16])
+        self.assertEqual(seen, [0, 31, 11, 15, 23, 16, 17])
         self.assertEqual(coretb.nearest_code(table), 17)
 
     def test_other_side_of_the_range(self):
         # 600 kHz - 10 kHz a code: 14 gives 460 kHz, 15 gives 450 kHz; a tie goes to the lower code
         seen, table = self.run_search(lambda c: 600e3 - 10e3 * c)
-        self.assertEqual(seen, [0, 31, 15, 7, 11, 13, 14])
+        self.assertEqual(seen, [0, 31, 9, 13, 22, 14, 15])
         self.assertEqual(coretb.nearest_code(table), 14)
 
-    def test_centres_below_the_target_move_the_search_down(self):
-        # every centre below 455 kHz: each trial lowers the upper bound, down to codes 0 and 1
-        seen, table = self.run_search(lambda c: 300e3 + 10e3 * c)
-        self.assertEqual(seen, [0, 31, 15, 7, 3, 1])
+    def test_every_centre_below_the_target_ends_at_code_0(self):
+        seen, table = self.run_search(lambda c: 400e3 - 1e3 * c)
+        self.assertEqual(seen, [0, 31, 1])
+        self.assertEqual(coretb.nearest_code(table), 0)
+
+    def test_every_centre_above_the_target_ends_at_code_31(self):
+        seen, table = self.run_search(lambda c: 700e3 - 1e3 * c)
+        self.assertEqual(seen, [0, 31, 30])
+        self.assertEqual(coretb.nearest_code(table), 31)
 
     def test_a_failed_run_stops_the_search(self):
-        measure, _ = searcher(lambda c: 455e3, lost_codes=(15,))
+        # the arrays' curve, its first interpolated code (13) lost, with no list to take it
+        measure, seen = searcher(lambda c: K13 / (38 + c), lost_codes=(13,))
         with self.assertRaises(coretb.sr.BenchError):
             coretb.bisect_codes(measure)
+        self.assertEqual(seen, [0, 31, 13])
 
 
 class LostCodes(unittest.TestCase):
     """bisect_codes with lost runs: a neighbour in place of a lost code, the bounds always measured."""
 
     def test_a_lost_code_is_replaced_by_its_lower_neighbour(self):
-        # 621 kHz - 10 kHz a code; 19 lost: 18 (441 kHz) in its place, then 16 (461) and 17 (451)
-        measure, seen = searcher(lambda c: 621e3 - 10e3 * c, lost_codes=(19,))
+        # 621 kHz - 10 kHz a code; 11 lost: 10 (521 kHz) in its place, then 15, 23, 16 and 17
+        measure, seen = searcher(lambda c: 621e3 - 10e3 * c, lost_codes=(11,))
         lost = []
         table = coretb.bisect_codes(measure, lost=lost)
-        self.assertEqual([c for c, _ in lost], [19])
-        self.assertEqual(seen, [0, 31, 15, 23, 19, 18, 16, 17])
-        self.assertNotIn(19, table)
+        self.assertEqual([c for c, _ in lost], [11])
+        self.assertEqual(seen, [0, 31, 11, 10, 15, 23, 16, 17])
+        self.assertNotIn(11, table)
         self.assertEqual(coretb.nearest_code(table), 17)
 
     def test_a_lost_code_between_the_last_bounds_fails(self):
-        # 17 lost between 16 (461 kHz) and 18 (441 kHz): 17 (451 kHz) would be the nearest
-        measure, seen = searcher(lambda c: 621e3 - 10e3 * c, lost_codes=(17,))
+        # the arrays' curve with 13 lost: 12 (464 kHz) and 14 (446 kHz) bound it, and 13 (455 kHz)
+        # would be the nearest
+        measure, seen = searcher(lambda c: K13 / (38 + c), lost_codes=(13,))
         with self.assertRaises(coretb.sr.BenchError):
             coretb.bisect_codes(measure, lost=[])
-        self.assertEqual(seen, [0, 31, 15, 23, 19, 17, 16, 18])
+        self.assertEqual(seen, [0, 31, 13, 12, 14])
 
     def test_lost_codes_without_a_list_fail(self):
-        measure, _ = searcher(lambda c: 455e3, lost_codes=(15,))
+        # the arrays' curve, its first interpolated code (13) lost, with no list to take it
+        measure, seen = searcher(lambda c: K13 / (38 + c), lost_codes=(13,))
         with self.assertRaises(coretb.sr.BenchError):
             coretb.bisect_codes(measure)
+        self.assertEqual(seen, [0, 31, 13])
 
     def test_every_code_between_the_bounds_lost_fails(self):
         measure, _ = searcher(lambda c: 600e3 - 10e3 * c, lost_codes=range(1, 31))

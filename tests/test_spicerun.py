@@ -108,3 +108,18 @@ class Either(unittest.TestCase):
     def test_no_variant_fails(self):
         with self.assertRaises(sr.BenchError):
             self.either([], variants=())
+
+    def test_variant_folder_follows_run_either(self):
+        variants = [("klu", "deck A"), ("sparse", "deck B")]
+        (_, tag), calls, tmp = self.either([("Timestep too small\n", True), ("ok\n", False)])
+        self.assertEqual(sr.variant_folder(variants, tag, tmp), calls[1][1])
+        self.assertEqual(sr.variant_folder(variants, "klu", tmp), tmp)
+        swapped = list(reversed(variants))
+        self.assertEqual(sr.variant_folder(swapped, "klu", tmp), os.path.join(tmp, "klu"))
+        self.assertEqual(sr.variant_folder(swapped, "sparse", tmp), tmp)
+
+    def test_variant_folder_of_an_unknown_tag_fails(self):
+        with self.assertRaises(sr.BenchError):
+            sr.variant_folder([("klu", "a")], "kl", "/x")
+        with self.assertRaises(sr.BenchError):
+            sr.variant_folder([], "klu", "/x")

@@ -2,8 +2,9 @@
 """ac: the filter's band-pass centre and Q at its centring code and at codes 0 and 31.
 
 Command bench (decks in benches/lib/coretb.py: the analog top, the code through the kit's buffers
-and the level shifters, the pins loaded by the next stage). Run 1 measures the band-pass centre and
-Q at all 32 codes and takes the code whose centre is nearest 455 kHz. Run 2, at that code, measures
+and the level shifters, the pins loaded by the next stage). Run 1 (coretb.centring_code) measures the band-pass
+centre and Q at codes 0 and 31 and along a bracketing search, a run a code, and takes the code whose
+centre is nearest 455 kHz. Run 2, at that code, measures
 the pass-band gains, the rejection at 10 f0 and the MOS share of the C2 branch's band-limit.
 Figures: f0_khz, q, code_centre, f0_c0_khz, q_c0, f0_c31_khz, q_c31, bp_gain_db, lp_gain_db,
 bp_rej_db (BP at 10 f0 below its peak), lp_rej_db (LP at 10 f0 below its gain at 100 kHz),

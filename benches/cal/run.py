@@ -11,7 +11,9 @@ Run 2: the same analog netlist with DC supplies and the code forced through the 
 the settled code and at code 16 (the settled code's neighbours were tried as well: at ss_cold the
 operating point at code 7 needed gmin and source stepping, and run 2 did not end within the bench's
 30 minutes).
-Run 3: the code load from 16 to the settled code on that netlist (runs 2 and 3 side by side).
+Run 3: the code load from 16 to the settled code on that netlist (runs 2 and 3 side by side, each on
+KLU first and on Sparse after a numerical stop: caltb.dc_variants). Run 3 runs at the corners, not on
+a mismatch sample (a header whose model sections end in _mismatch): the bench prints load_run = 1 or 0.
 Figures: f0_khz (band-pass centre at the settled code), f0_mid_khz (at code 16, untrimmed), q,
 code, done_cycles (from the later of the start edge and bias_ok to done),
 start_to_done_cycles (from the start pin edge, waiting for bias_ok included), window_ns, range_err, bias_ok_us, done_us, ring_*_mv (peak-to-peak at lp, bp, hp
@@ -62,20 +64,26 @@ def main():
     tran_s = time.time() - t0
     r1 = caltb.parse_transient(log1, rails)
     vddd = float(sr.env("SIGNOFF_VDDD"))
+    # run 3 at the corners only: a mismatch sample moves the code load's kick and settling no more than
+    # its code does, and the corners give those figures (a sample prints load_run = 0)
+    with_load = not caltb.mismatch_sample(header)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         # runs 2 and 3 side by side, a folder each (each ngspice reads its own .spiceinit)
-        f2 = pool.submit(sr.run, caltb.ac_deck(header, netlist, [r1["code"], 16], vddd), "cal_ac",
-                         os.path.join(folder, "ac"))
+        f2 = pool.submit(sr.run_either, caltb.dc_variants(caltb.ac_deck, header, netlist, [r1["code"], 16], vddd),
+                         "cal_ac", os.path.join(folder, "ac"))
         load_folder = os.path.join(folder, "load")
-        f3 = pool.submit(sr.run, caltb.load_deck(header, netlist, 16, r1["code"], vddd), "cal_load",
-                         load_folder)
-        log2 = f2.result()
-        f3.result()
-    load = caltb.settle_figures(load_folder, caltb.T_LOAD)
+        load_variants = caltb.dc_variants(caltb.load_deck, header, netlist, 16, r1["code"], vddd)
+        f3 = pool.submit(sr.run_either, load_variants, "cal_load", load_folder) if with_load else None
+        log2, _ = f2.result()
+        load = {}
+        if f3 is not None:
+            _, load_tag = f3.result()
+            load = caltb.settle_figures(sr.variant_folder(load_variants, load_tag, load_folder), caltb.T_LOAD)
     (at_code, at_mid), lv2 = caltb.parse_ac(log2, 2)
     # both runs must be the same mismatch sample, or no figure of this bench stands
     caltb.same_draw(r1, lv2)
     print(f"vdda_first = {int(rails == 'vdda_first')}")
+    print(f"load_run = {int(with_load)}")
     print(f"code = {r1['code']}")
     print(f"f0_khz = {at_code['f0'] / 1e3:.3f}")
     print(f"q = {at_code['q']:.4f}")

@@ -5,7 +5,7 @@ Command bench (decks in benches/lib/caltb.py). The quiet run comes first: it giv
 and the two instants the ripple must hit, measured at this corner: the comparator's decision (its
 strobe rising at the comparator, after the shifter) and the run switch's opening (the end of the
 charge window). Ripple and clock are both 8 MHz, so each rippled run puts the same ripple edge on
-the same instant of every bit. Three rippled runs, in parallel:
+the same instant of every bit. Four rippled runs:
   rise_at_strobe   a rising ripple edge centred on the decision instant
   fall_at_strobe   a falling ripple edge centred on it
   rise_at_runoff   a rising ripple edge centred on the run switch's opening
@@ -13,7 +13,9 @@ the same instant of every bit. Three rippled runs, in parallel:
                    rose (bias_ok settled): its cycles count from the start edge
 Then an AC run (the same analog netlist, DC supplies, code forced through the same buffers) at the
 rippled code that lies furthest from the quiet one.
-Runs go two at a time. Figures: done_cycles (worst of the rippled runs, from the later of the start
+The four rippled runs go at once (the bench's longest stretch: four at once halve its time against
+two at a time, at four cores for one transient's length); the AC on KLU first, then Sparse
+(caltb.dc_variants). Figures: done_cycles (worst of the rippled runs, from the later of the start
 edge and bias_ok's first rise after reset), code_shift_lsb (worst
 |rippled - quiet| code), code_quiet, code_<run>, strobe_phase_ns, runoff_phase_ns, f0_ripple_khz,
 each OTRA's levels in the quiet run.
@@ -54,14 +56,14 @@ def main():
              for n, ph in runs.items()}
     decks["late_start"] = caltb.transient_variants(header, netlist, so, ripple=ps, t_start=t_late,
                                                    tstop=t_late + TSTOP - caltb.T_START)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
         # one folder a run: each ngspice reads its own .spiceinit
         futs = {n: pool.submit(sr.run_either, decks[n], n, os.path.join(folder, n)) for n in runs}
         res = {n: caltb.parse_transient(f.result()[0]) for n, f in futs.items()}
     codes = {n: r["code"] for n, r in res.items()}
     shift, worst = worst_shift(quiet["code"], codes)
-    (ac,), _ = caltb.parse_ac(sr.run(caltb.ac_deck(header, netlist, [codes[worst]],
-                                                   float(sr.env("SIGNOFF_VDDD"))), "ripple_ac", folder), 1)
+    ac_variants = caltb.dc_variants(caltb.ac_deck, header, netlist, [codes[worst]], float(sr.env("SIGNOFF_VDDD")))
+    (ac,), _ = caltb.parse_ac(sr.run_either(ac_variants, "ripple_ac", os.path.join(folder, "ac"))[0], 1)
     print(f"code_quiet = {quiet['code']}")
     for n in runs:
         print(f"code_{n} = {codes[n]}")

@@ -196,6 +196,21 @@ def probe_lines(netlist):
     return "".join(f"let {n} = {p}\n" for n, p in drawn_probes(netlist).items())
 
 
+def mismatch_sample(header):
+    """True when the corner header (a file) draws mismatch: one of its .lib sections ends in
+    _mismatch, as the sign-off's header of a sample does (mos_tt_mismatch ...), False when none does.
+    A header that cannot be read or holds no .lib line is an error."""
+    try:
+        with open(header) as fh:
+            text = fh.read()
+    except OSError as exc:
+        raise sr.BenchError(f"corner header {header}: {exc}") from None
+    sections = re.findall(r"^\s*\.lib\s+\S+\s+(\S+)\s*$", text, re.M | re.I)
+    if not sections:
+        raise sr.BenchError(f"corner header {header}: no .lib line")
+    return any(s.lower().endswith("_mismatch") for s in sections)
+
+
 def includes(header, netlist):
     """The corner header, the sign-off's block netlist, and when that does not hold the core (benches
     that list only the leaf blocks: cal_ripple, cal_late_vmid) the project's cell files it does not
@@ -621,7 +636,22 @@ NODESET = (".nodeset v(vmid)=1.5 v(in)=1.5 v(lp)=1.5 v(bp)=1.5 v(hp)=1.5 v(xt.xc
 RSHUNT = ".option rshunt=1e10\n"
 
 
-def ac_deck(header, netlist, codes, vddd):
+def dc_variants(deck, *args):
+    """Solver variants of run 2 or run 3 (DECK is ac_deck or load_deck, ARGS its arguments) for
+    spicerun.run_either: KLU first, then Sparse 1.3. On the drawn core's extraction at tt (the decks of
+    the clean CI run at f783589, rerun alone) KLU took run 2 in 63 s and run 3 in 111 s, against 265 s
+    and 330 s for Sparse in that run (eight runs sharing the cores): the same operating point to the
+    printed digit, the centres 0.002% apart and every settling figure of run 3 the same to 1e-6 mV
+    (doc/failures.md 42)."""
+    return [(TRAN_SOLVER, deck(*args, solver=TRAN_SOLVER)), ("sparse", deck(*args, solver=""))]
+
+
+def solver_line(solver):
+    """The .option line that picks the linear solver ("" leaves ngspice's default, Sparse 1.3)."""
+    return f".option {solver}\n" if solver else ""
+
+
+def ac_deck(header, netlist, codes, vddd, solver=""):
     """Run 2: DC supplies, the code forced through the same buffers, an AC run per code.
     Prints for code index j: f0_j (Hz), q_j, gate_j (MSB switch gate of the core, V)."""
     bufs = outbufs()
@@ -653,7 +683,7 @@ rvm vm0 vmid 1k
 iref vdda iref dc 10u
 vin vs 0 dc 1.5 ac 1
 rsrc vs in 50
-{srcs}{OBUF}{bufs}{TOP}{PIN_LOAD}{NODESET}{RSHUNT}.control
+{srcs}{OBUF}{bufs}{TOP}{PIN_LOAD}{NODESET}{RSHUNT}{solver_line(solver)}.control
 op
 {LEVELS}{probe_lines(netlist)}print o1_p_mv o1_n_mv o1_o_mv o2_p_mv o2_n_mv o2_o_mv o3_p_mv o3_n_mv o3_o_mv drawn_rsh drawn_rsh_core
 {body}.endc
@@ -665,7 +695,7 @@ T_LOAD = 2e-6
 T_LOAD_AFTER = 9e-6
 
 
-def load_deck(header, netlist, code_from, code_to, vddd):
+def load_deck(header, netlist, code_from, code_to, vddd, solver=""):
     """Run 3: the code load at done on its own. The same analog netlist with DC supplies (as run 2),
     started from its operating point at code_from; at T_LOAD the core code's buffer inputs step to
     code_to (0.2 ns edges, all bits at once, as the logic's flops do), then T_LOAD_AFTER more for the
@@ -691,7 +721,7 @@ rvm vm0 vmid 1k
 iref vdda iref dc 10u
 vin vs 0 dc 1.5
 rsrc vs in 50
-{srcs}{OBUF}{bufs}{TOP}{PIN_LOAD}{NODESET}{RSHUNT}.control
+{srcs}{OBUF}{bufs}{TOP}{PIN_LOAD}{NODESET}{RSHUNT}{solver_line(solver)}.control
 save {" ".join(v for _, v in SETTLE_NODES)}
 tran 1n {T_LOAD + T_LOAD_AFTER:.4e} 0 2n
 {settle_lines(True)}.endc

@@ -13,10 +13,10 @@ Pin load (the next IF stage, README): 10 kohm to vref with 2 pF on each of lp, b
 the stiff reference of the next stage, not the filter's vmid pin, which sits behind 1 kohm.
 
 The centring code is the code whose band-pass centre is nearest 455 kHz: the centre and Q
-(caltb.bp_measure, the cal bench's own measure) at codes 0 and 31 and along a bisection on the centre
-(bisect_codes; on the analog top a run a code, on the core alone one deck), and nearest_code picks
-among the codes measured (the bisection's last two bracket 455 kHz, so the nearest code is among
-them).
+(caltb.bp_measure, the cal bench's own measure) at codes 0 and 31 and along a bracketing search on
+the centre (on the analog top bisect_codes, a run a code, each next code interpolated in 1/f0 between
+the bounds; on the core alone a bisection in one deck), and nearest_code picks among the codes
+measured (the search's last two bracket 455 kHz, so the nearest code is among them).
 """
 import math
 import os
@@ -241,20 +241,47 @@ xc in lp bp hp vmid k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 ib1 ib2 ib3 vcasn vcasp v
 KLU = ".option klu\n"
 
 
+def interpolated_code(lo, hi, f_lo, f_hi, target=TARGET_HZ):
+    """The search's next code strictly between the bounds LO < HI (measured centres F_LO, F_HI in Hz):
+    where 1/f0, linear in the code as the trim array's capacitance is ((38 + code) units on C1 and C2),
+    reaches 1/TARGET, rounded, and kept within lo + 1 .. hi - 1 (a target beyond a bound's centre
+    gives the code next to that bound). Bounds less than two codes apart or a centre that is not a
+    positive number is an error."""
+    if hi - lo < 2:
+        raise sr.BenchError(f"search: no code between {lo} and {hi}")
+    for f in (f_lo, f_hi):
+        if not isinstance(f, (int, float)) or not math.isfinite(f) or f <= 0:
+            raise sr.BenchError(f"search: centre {f!r} between {lo} and {hi}")
+    if f_lo == f_hi:
+        x = (lo + hi) / 2
+    else:
+        x = lo + (hi - lo) * (1 / target - 1 / f_lo) / (1 / f_hi - 1 / f_lo)
+    return min(hi - 1, max(lo + 1, int(math.floor(x + 0.5))))
+
+
 def bisect_codes(measure, target=TARGET_HZ, lost=None):
-    """The search's order: codes 0 and 31, then bisection on the centre, which falls as the code
-    rises (a centre above TARGET moves the lower bound up). measure(code) gives the centre in Hz.
-    Returns {code: centre} of every code measured. Where the run at a bisection code fails (BenchError),
-    the other codes strictly between the bounds are tried in place of it, nearest the midpoint first,
-    the lower first at equal distance, so that the bounds are always measured codes; each code lost
-    is appended to LOST (a list) when one is given. Codes 0 and 31 must be measured, and the search
-    fails when every code between its bounds is lost (one of them could be the nearest)."""
+    """The search's order: codes 0 and 31, then a bracketing search on the centre, which falls as the
+    code rises (a centre above TARGET moves the lower bound up), until the bounds are neighbours.
+    Each next code is interpolated between the bounds (interpolated_code: about two runs after 0 and
+    31 where the bisection took five); after two moves of the same bound in a row the next is the
+    bounds' midpoint, so that a curve far from the interpolation's costs at most about twice the
+    bisection's runs. measure(code) gives the centre in Hz. Returns {code: centre} of every code
+    measured. Where the run at a code fails (BenchError), the other codes strictly between the bounds
+    are tried in place of it, nearest the chosen code first, the lower first at equal distance, so
+    that the bounds are always measured codes; each code lost is appended to LOST (a list) when one is
+    given. Codes 0 and 31 must be measured, and the search fails when every code between its bounds
+    is lost (one of them could be the nearest)."""
     table = {0: measure(0), 31: measure(31)}
     lo, hi = 0, 31
     gone = set()
+    moves = []
     while hi - lo > 1:
-        mid = (lo + hi) // 2
-        for code in sorted(set(range(lo + 1, hi)) - gone, key=lambda c: (abs(c - mid), c)):
+        if len(moves) >= 2 and moves[-1] == moves[-2]:
+            want = (lo + hi) // 2
+            moves.append("mid")
+        else:
+            want = interpolated_code(lo, hi, table[lo], table[hi], target)
+        for code in sorted(set(range(lo + 1, hi)) - gone, key=lambda c: (abs(c - want), c)):
             try:
                 table[code] = measure(code)
                 break
@@ -268,8 +295,10 @@ def bisect_codes(measure, target=TARGET_HZ, lost=None):
             raise sr.BenchError(f"search: every code from {lo + 1} to {hi - 1} was lost")
         if table[code] > target:
             lo = code
+            moves.append("lo")
         else:
             hi = code
+            moves.append("hi")
     return table
 
 
@@ -278,7 +307,7 @@ def centring_code(header, netlist, folder, vddd, name="search", vdd=None):
     always hold 0 and 31, and the OTRA levels: at code 16 on the core alone, at the centring code on
     the analog top). With VDD given, on the core alone (core_deck, one run), else on the analog top
     (top_deck, a run a code in FOLDER/NAME_<code>)."""
-    title = f"{name}: band-pass centre and Q, bisection on the code"
+    title = f"{name}: band-pass centre and Q, bracketing search on the code"
     if vdd is not None:
         deck = core_deck(title, header, netlist, vdd, 16, search_control(vddd, vdd=vdd, core="xc"))
         log = sr.run(deck, name, folder)

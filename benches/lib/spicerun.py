@@ -102,6 +102,15 @@ def run_either(variants, name, folder):
     raise BenchError("every solver stopped: " + "; then ".join(tried))
 
 
+def variant_folder(variants, tag, folder):
+    """The folder in which run_either ran the variant TAG of VARIANTS (the first in FOLDER, each later
+    one in FOLDER/TAG), for a run that leaves files beside its log."""
+    tags = [t for t, _ in variants]
+    if tag not in tags:
+        raise BenchError(f"no solver variant {tag!r} among {tags}")
+    return folder if tag == tags[0] else os.path.join(folder, tag)
+
+
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 

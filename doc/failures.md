@@ -357,3 +357,27 @@ extraction of the drawn core.
     operating-point deck of the analog top (top_deck takes it by default; the cal bench's runs 2
     and 3 had 1 Tohm), and the search fails when the one code left between its bounds is lost,
     since that code could be the nearest (it had picked the nearer measured neighbour).
+
+## Sign-off run time
+
+42. **The clean CI run took 62 minutes on 8 cores** (clean CI at 249fa79: tokbiq's spec stage
+    3209 s, its fault 691 s; the landed run at f783589 took 3724 s in all). From the run folders'
+    times: the sign-off starts the benches in the order of the locked rows, eight at a time, so the
+    twelve cal runs go first (535-651 s each: run 1 about 190 s, then runs 2 and 3 side by side on
+    Sparse 1.3, 265 s and 330 s with eight runs sharing the cores), and cal_ripple (four transients
+    two at a time after its quiet run, then an AC) took 1229-2199 s a corner behind them; the
+    searches of ac and psrr (7 codes each, 60-100 s a code on the extraction) ran in its shadow.
+    Changed (each with its tests in make test):
+    - runs 2 and 3 of the cal bench and cal_ripple's AC on KLU first, Sparse after a numerical stop
+      (caltb.dc_variants): the decks of the landed run's tt folder rerun alone took 63 s and 111 s on
+      KLU; the operating point the same to the printed digit, the centres 0.002% apart, every
+      settling figure of run 3 the same to 1e-6 mV. `signoff sim signoff/tokbiq.toml cal --corner tt`
+      on the extraction then: 285 s in all (run 1 182.1 s), code 13, 451.276 kHz (451.286 on Sparse);
+    - run 3 (the code load) at the corners only, not on a mismatch sample (load_run = 0);
+    - cal_ripple's four rippled runs at once in place of two at a time;
+    - the centring search's next code interpolated in 1/f0 between its bounds (coretb.bisect_codes;
+      a midpoint after two moves of the same bound): `signoff sim ... ac --corner tt` on the
+      extraction measured codes 0, 31, 13, 12 (four runs in place of seven) and gave code 13,
+      451.29 kHz, Q 1.9806, as before, in 217 s;
+    - .ci/run starts both configurations at once (the core's takes about five minutes).
+    Not changed: the order of the benches (the locked rows'), the cal runs' own steps (notes 37-39).
