@@ -119,7 +119,7 @@ the table; the design failures met on the way are in doc/failures.md.
    * - R10
      - the code passed through 31 at done; hp kicked 0.45 V
      - cells/coderetime.spice: one retiming point in the vdda domain (latches transparent at rest, closed while any bit is on its way), drivers scaled to their loads; benches/blocks/coderetime.sp prints the skew at the switches; cal bench run 3 loads the settled code from code 16 and prints load_settle_<out>_us (to within 5 mV) and load_kick_<out>_mv for lp, bp, hp, o1, o2
-     - skew at the switches 0.20 / 0.20 / 0.27 / 0.15 ns for 16 to 15 (coderetime deck, doc/crossings.md); no intermediate code passes. Cal bench run 3 (signoff run, extraction core): settled to 5 mV within 2.5-5.1 us of the load at every corner and sample; the largest kick is on hp, 0.93 / 0.27 / 0.26 / 1.07 V (16 to 13 / 4 / 3 / 27), lp 37-122 mV, bp 41-138 mV; it is a datasheet figure (architecture, "After the first circuit"), with no limit in the specification
+     - skew at the switches 0.20 / 0.20 / 0.27 / 0.15 ns for 16 to 15 (coderetime deck, doc/crossings.md); no intermediate code passes. Cal bench run 3 (signoff run, extraction core): settled to 5 mV within 2.5-5.1 us of the load at every corner and sample; the largest kick is on hp, 0.93 / 0.27 / 0.26 / 1.07 V (16 to 13 / 4 / 3 / 27), lp 37-122 mV, bp 41-138 mV; it is a datasheet figure (architecture, "After the first circuit"), with no limit in the specification. Not bounded yet: the cause is the charge that Cx's newly switched units take through OTRA1's Miller loop (doc/failures.md 43, one attempt reverted; signoff/pending code_load_kick)
    * - R11
      - bias_ok undershot to -0.44 V at its rise
      - cells/lvldown.spice: pull-down cascoded under a vddd gate and 25 fF on the inner node; a weak pull-down on the input, gated by vddd; benches/blocks/lvldown.sp prints y_below_vss_mv and y_above_vddd_mv

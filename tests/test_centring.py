@@ -136,6 +136,30 @@ class Deck(unittest.TestCase):
         self.assertIn("alter vb_cc1 dc = 1.2", lines)
         self.assertIn("alter vb_cc0 dc = 0", lines)
 
+    def top_variants(self, **kw):
+        import tempfile
+        os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+        with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as fh:
+            fh.write(".subckt core in\n.ends\n")
+        try:
+            return coretb.top_variants("t", "h.spice", fh.name, 1.2, 13, "op\n", **kw)
+        finally:
+            os.unlink(fh.name)
+
+    def test_top_variants_klu_first_then_the_same_deck(self):
+        (t1, d1), (t2, d2) = self.top_variants(extra=".option gmin=1e-13\n")
+        self.assertEqual((t1, t2), ("klu", "sparse"))
+        self.assertIn(".option klu\n.option gmin=1e-13\n.control", d1)
+        self.assertIn(".option gmin=1e-13\n.control", d2)
+        self.assertNotIn("klu", d2)
+        self.assertEqual(d1.replace(".option klu\n", ""), d2)
+
+    def test_top_variants_carry_the_code(self):
+        (_, d1), (_, d2) = self.top_variants()
+        for d in (d1, d2):
+            self.assertIn("vb_cc4 b_cc4 0 dc 0", d)      # 13 = 01101
+            self.assertIn("vb_cc3 b_cc3 0 dc 1.2", d)
+
     def test_code_out_of_range_fails(self):
         with self.assertRaises(sr.BenchError):
             coretb.code_lines(32, 1.2)

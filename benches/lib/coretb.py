@@ -121,6 +121,15 @@ rsrc vs in 50
 """
 
 
+def top_variants(*args, **kw):
+    """top_deck's solver variants for spicerun.run_either: KLU first, then Sparse 1.3 (the same deck
+    and tolerances; kw's extra kept in both). For the benches' own AC and transient runs, never for
+    .noise, which KLU breaks. KLU took the same points a third to a half faster on the analog top
+    (doc/failures.md 42)."""
+    extra = kw.pop("extra", "")
+    return [("klu", top_deck(*args, extra=KLU + extra, **kw)), ("sparse", top_deck(*args, extra=extra, **kw))]
+
+
 BITS = """let b4 = floor(code/16)
 let b3 = floor(code/8) - 2*floor(code/16)
 let b2 = floor(code/4) - 2*floor(code/8)

@@ -6,7 +6,8 @@ the replica's reference buffer with its loads.
 Command bench (decks in benches/lib/coretb.py: the analog top, the code through the kit's buffers
 and the level shifters, the pins loaded by the next stage). Run 1 finds the centring code (coretb's
 search, on the sign-off's block netlist: the core as the netlist holds it, drawn or schematic).
-Run 2 probes the loops on the schematic: it always builds its probed cells from the schematic files,
+Run 2 (in the folder loop/, on KLU first and on Sparse after a numerical stop: coretb.top_variants)
+probes the loops on the schematic: it always builds its probed cells from the schematic files,
 copied into its run folder (cells/core.spice, otra.spice, carray.spice, outbuf.spice, replica.spice,
 refbuf.spice and tokbiq.spice, every subcircuit renamed so that none meets the netlist's own), since
 an extracted, flat core has no OTRA or follower instance to probe. Its figures come from the
@@ -186,15 +187,17 @@ def main():
     control += (f"alter vb_run dc = {vddd}\nop\nlet refbuf_vref_v = v(xt.xrep.vref)\n"
                 "let refbuf_rrep_v = v(xt.xrep.ra) - v(xt.vrep)\nprint refbuf_vref_v refbuf_rrep_v\n"
                 + injections("ref", {REFBUF: ("xt.xrep", "xt.xrep.bx")}))
-    log = sr.run(coretb.top_deck("loop: return ratio at each OTRA output, in each output follower and "
-                                 "in the reference buffer", header, netlist, vddd, 16, control,
-                                 vin_src="dc 0 ac 0", top="tokbiq_probe", extra_includes=paths),
-                 "loop", folder)
+    loop = coretb.top_variants("loop: return ratio at each OTRA output, in each output follower and "
+                               "in the reference buffer", header, netlist, vddd, 16, control,
+                               vin_src="dc 0 ac 0", top="tokbiq_probe", extra_includes=paths)
+    loop_folder = os.path.join(folder, "loop")
+    log, tag = sr.run_either(loop, "loop", loop_folder)
+    out = sr.variant_folder(loop, tag, loop_folder)
     pms, gms, lines = [], [], []
     pms_f, gms_f = [], []
     for tag, code, loops in runs:
         for i in loops:
-            pm, gm, fu, bound = loop_margins(folder, tag, i)
+            pm, gm, fu, bound = loop_margins(out, tag, i)
             if i <= 3:
                 pms.append(pm)
                 gms.append(gm)
@@ -204,7 +207,7 @@ def main():
             if i > 3:
                 pms_f.append(pm)
                 gms_f.append(gm)
-    pm_r, gm_r, fu_r, bound_r = loop_margins(folder, "ref", REFBUF)
+    pm_r, gm_r, fu_r, bound_r = loop_margins(out, "ref", REFBUF)
     ref = {n: float(v) for n, v in re.findall(rf"^\s*(refbuf_vref_v|refbuf_rrep_v)\s*=\s*({sr.NUM})\s*$",
                                                 log, re.M)}
     if set(ref) != {"refbuf_vref_v", "refbuf_rrep_v"}:

@@ -379,5 +379,34 @@ extraction of the drawn core.
       a midpoint after two moves of the same bound): `signoff sim ... ac --corner tt` on the
       extraction measured codes 0, 31, 13, 12 (four runs in place of seven) and gave code 13,
       451.29 kHz, Q 1.9806, as before, in 217 s;
-    - .ci/run starts both configurations at once (the core's takes about five minutes).
+    - .ci/run starts both configurations at once (the core's takes about five minutes);
+    - the psrr, thd and loop benches' own AC and transient runs on KLU first, Sparse after a
+      numerical stop (coretb.top_variants; never the noise run, which KLU breaks), psrr's AC and
+      transient side by side: `signoff sim ... psrr --corner tt` (extraction) 275 s against 805 s
+      in the CI run, codes 0, 31, 13, 12, bp_psrr_db 32.771 and bp_psrr_tran_db 32.761 dB;
+      `... loop --corner tt` (schematic core) 255 s, pm_deg 53.123, gm_db 16.472 (both at a load
+      of 6-7 from the other runs on the machine); `... thd --corner tt` 190 s, codes 0, 31, 15, 16,
+      lp_thd_pct 0.0366.
     Not changed: the order of the benches (the locked rows'), the cal runs' own steps (notes 37-39).
+
+## The code load's kick
+
+43. **The outputs kick on the code load at done** (hp 0.93 V at tt on the extraction, 1.07 V at
+    ff_cold; review R10). `signoff sim signoff/tokbiq.toml cal --corner tt --schematic` at b899484
+    (run 3, 16 to 13): hp 732 mV, o2 330 mV, o1 148 mV, lp 110 mV, settled to 5 mV within 3.9-4.4 us.
+    Its settle.txt shows the order: 10 ns after the buffers step (the shifters and the retiming in
+    between), OTRA1's output o1 falls 134 mV within 5 ns; o2 follows (228 mV at 20 ns), hp peaks
+    727 mV at 50 ns and is back to 36 mV at 100 ns, and the filter then rings down from o1's step.
+    Cause (analysis): Cx is the only array with a DC voltage across it (lp at 1.5 V against OTRA1's
+    Miller node at about 0.95 V). An off branch's plates are shorted (cells/carray.spice), so a
+    branch that turns on must take C_branch x 0.55 V through the Miller loop: 11 units of 0.267 pF
+    for 16 to 13 is 1.6 pC, which on Cx (51 units, 13.6 pF) is a step of about 0.12 V at o1, as
+    seen. The edges' speed does not change it (the loop integrates the charge).
+    Tried and reverted: Cx turned round (top on the Miller node cx1, bot and wells on lp, so that
+    the charge comes from OTRA1's output): the same run gave hp 738 mV, o1 149 mV (the branch still
+    takes the same charge through the same loop), and run 2 lost its operating point (no band-pass
+    peak on KLU or Sparse).
+    Open: an off unit of Cx that holds the on units' charge (its branch node kept at the Miller
+    node's DC level through a path of high impedance at 455 kHz, or a stiff replica of that level)
+    would remove the step; either adds a device per branch in the drawn array and a load on lp or on
+    the Miller node that the loop bench must show harmless. Not done (signoff/pending code_load_kick).
