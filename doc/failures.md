@@ -385,7 +385,7 @@ extraction of the drawn core.
       transient side by side: `signoff sim ... psrr --corner tt` (extraction) 275 s against 805 s
       in the CI run, codes 0, 31, 13, 12, bp_psrr_db 32.771 and bp_psrr_tran_db 32.761 dB;
       `... loop --corner tt` (schematic core) 255 s, pm_deg 53.123, gm_db 16.472 (both at a load
-      of 6-7 from the other runs on the machine); `... thd --corner tt` 190 s, codes 0, 31, 15, 16,
+      of 6-7 from the other runs on the machine); `... thd --corner tt` 119 s, codes 0, 31, 15, 16,
       lp_thd_pct 0.0366.
     Not changed: the order of the benches (the locked rows'), the cal runs' own steps (notes 37-39).
 
