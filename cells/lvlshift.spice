@@ -1,6 +1,7 @@
 * lvlshift: logic-rail to analog-rail level shifter, vddd (1.08-1.32 V) in, vdda (3.0-3.6 V) out.
-* .subckt lvlshift a y yb vddd vdda vss
+* .subckt lvlshift a y yb dn vddd vdda vss
 *   a      vddd-level input (from a stdcell)
+*   dn     vdda level, high while vddd is down (from the one vdddsense of the analog top)
 *   y      vdda-level output, same polarity as a;  yb its complement; each drives about 0.5 pF
 *          (switch gates of the trim arrays, replica switches)
 * Structure: a and its inverse ab (an inverter on vddd, sg13_hv devices) drive two NMOS pull-downs
@@ -9,9 +10,13 @@
 * x (same polarity as a) and xb each drive one output inverter on vdda: y = not xb, yb = not x, so
 * the latch sees equal loads on both sides. Every path is CMOS with one device off at rest: no
 * static current from either rail.
+* vddd down (a and ab both low, both pull-downs off): dn turns on an NMOS from x to vss, so x is
+* low, xb high, y low and yb high, with no path through either output inverter. Once vddd is up dn
+* is at 0 V and that NMOS is off: no static current, and only its drain (and a matching off NMOS
+* on xb) added to the latch.
 * Device data (dc sweep while sizing, sg13_hv W/L = 1u/0.45u): NMOS at Vgs 1.08 V, 30 uA at ss_cold -40 C,
 * 36 uA at tt; PMOS at Vsg 1.08 V, 5.6 uA at ss_cold, 9 uA at tt.
-.subckt lvlshift a y yb vddd vdda vss
+.subckt lvlshift a y yb dn vddd vdda vss
 * ---- input inverter on vddd (thick-oxide devices, hv like the rest; only drives one pull-down gate).
 *      PMOS 3x wider: it is about 5x weaker per um at Vsg = vddd.
 xmia ab a vss vss sg13_hv_nmos w=1u l=0.45u
@@ -19,6 +24,10 @@ xmib ab a vddd vddd sg13_hv_pmos w=3u l=0.45u
 * ---- pull-downs: 6 um each, about 180 uA at Vgs 1.08 V (ss_cold) against the PMOS below
 xmn1 xb a vss vss sg13_hv_nmos w=6u l=0.45u ng=2
 xmn2 x ab vss vss sg13_hv_nmos w=6u l=0.45u ng=2
+* ---- vddd-down hold: 1u/0.45u with its gate at vdda beats xmp2 (1u/1u) many times over; the
+*      matching device on xb is held off (gate on vss) and only balances the two nodes' capacitance
+xmd x dn vss vss sg13_hv_nmos w=1u l=0.45u
+xmdb xb vss vss vss sg13_hv_nmos w=1u l=0.45u
 * ---- cross-coupled PMOS loads: 1u/1u, weak enough to lose to the pull-downs at every corner,
 *      strong enough to pull the output-inverter gate up in a few ns
 xmp1 xb x vdda vdda sg13_hv_pmos w=1u l=1u

@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 import spicerun as sr  # noqa: E402
 import caltb  # noqa: E402
 
-LEAVES = ["otra", "outbuf", "bias", "carray", "replica", "lvlshift", "lvldown", "comparator", "coderetime",
+LEAVES = ["otra", "outbuf", "bias", "carray", "replica", "lvlshift", "vdddsense", "lvldown", "comparator", "coderetime",
           "refbuf"]
 
 

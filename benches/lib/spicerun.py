@@ -139,7 +139,7 @@ def main_guard(fn):
 # each one that the sign-off's block netlist does not define (a drawn cell comes extracted in the
 # netlist, a listed schematic cell as its file; the others come from their files here).
 PROJECT_CELLS = ("core", "otra", "carray", "outbuf", "coderetime", "refbuf", "bias", "replica",
-                 "lvlshift", "lvldown", "comparator")
+                 "lvlshift", "vdddsense", "lvldown", "comparator")
 
 
 def netlist_has(netlist, cell):
