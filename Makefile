@@ -77,7 +77,7 @@ unit:
 two-codes:
 	$(PYTHON) -m unittest tests.test_two_codes -v
 
-test: unit two-codes rtl-lint rtl-test rtl-test-planted cosim-smoke
+test: unit two-codes rtl-lint rtl-test rtl-test-planted cosim-smoke cosim-start
 
 crossings:
 	$(PYTHON) tools/crossings.py $(CROSSINGS_FLAGS)

@@ -3,11 +3,17 @@
 // vlnggen reorders the ports of a top module; two vectors keep the pin order fixed. d_cosim lists
 // each vector MSB first, so an instance reads
 //   [cmp bias_ok start rst_n clk] [range_err done busy cmp_clk rep_run rep_rst rep_code4..0 core_code4..0]
+// The outputs reach dout through signals of their own: an output port tied to a part of dout
+// becomes a Verilator temporary that starts at 0, whatever the random-reset mode; a signal of the
+// design starts from the random draw like the other flops (mk/cosim.mk, the library's start state).
 
 module tokbiq_cal_wrap (
     input  logic [4:0]  din,   // {cmp, bias_ok, start, rst_n, clk}
     output logic [15:0] dout   // {range_err, done, busy, cmp_clk, rep_run, rep_rst, rep_code, core_code}
 );
+
+  logic [4:0] core_code, rep_code;
+  logic       rep_rst, rep_run, cmp_clk, busy, done, range_err;
 
   tokbiq_cal u_cal (
       .clk      (din[0]),
@@ -15,14 +21,16 @@ module tokbiq_cal_wrap (
       .start    (din[2]),
       .bias_ok  (din[3]),
       .cmp      (din[4]),
-      .core_code(dout[4:0]),
-      .rep_code (dout[9:5]),
-      .rep_rst  (dout[10]),
-      .rep_run  (dout[11]),
-      .cmp_clk  (dout[12]),
-      .busy     (dout[13]),
-      .done     (dout[14]),
-      .range_err(dout[15])
+      .core_code(core_code),
+      .rep_code (rep_code),
+      .rep_rst  (rep_rst),
+      .rep_run  (rep_run),
+      .cmp_clk  (cmp_clk),
+      .busy     (busy),
+      .done     (done),
+      .range_err(range_err)
   );
+
+  assign dout = {range_err, done, busy, cmp_clk, rep_run, rep_rst, rep_code, core_code};
 
 endmodule

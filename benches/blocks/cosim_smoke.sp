@@ -11,11 +11,14 @@ cosim_smoke: tokbiq_cal in d_cosim (Verilator) behind sg13g2 buffers on vddd, on
 * Prints: code (core_code decoded from the buffered bits at the end), code_before (core_code half a
 * clock before done rises: 16 expected), done_cycles (rising clk edges from the start pin edge to
 * done), window_ns (rep_rst fall to rep_run fall in the first bit, 8 T = 1000 ns expected),
-* strobes (clock cycles with cmp_clk high, from its integral: 5 expected). A check that misses
-* prints a line with "failed", which fails the run.
+* strobes (clock cycles with cmp_clk high, from its integral: 5 expected), start_state and
+* reset_state (the 16 outputs as one word, MSB first as d_cosim lists them, at 10 ns and at 100 ns).
+* A check that misses prints a line with "failed", which fails the run.
 * Path of the library: from the runner's folder build/blocks/cosim_smoke/CORNER, four levels up is the
-* repository root. The Verilated flops start at 0 (see mk/cosim.mk) and take their reset values at
-* the first clk edge, 20 ns in, with rst_n low.
+* repository root. The Verilated flops start in a random state drawn from the library's fixed seed
+* (mk/cosim.mk, COSIM_SEED) and take their reset values at the first clk edge, 20 ns in, with rst_n
+* low: start_state must not be 0, and reset_state must be the reset word 1552 (rep_rst 1, rep_code
+* 16, core_code 16, the rest 0).
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -86,7 +89,8 @@ let vh = v(vddd)[0] / 2
 * edges: first clock edge, start pin, done
 meas tran t_clk0 when v(clk) = $&vh rise = 1
 meas tran t_start when v(start) = $&vh rise = 1
-meas tran t_done when v(done) = $&vh rise = 1
+* done from the start pin edge on: done may start high (random start state) and rise at 0
+meas tran t_done when v(done) = $&vh rise = 1 from = $&t_start
 * the first bit's charge window: rep_rst falls (window opens), rep_run falls (hold)
 meas tran t_rst_fall when v(rst) = $&vh fall = 1 from = 1.2u
 meas tran t_run_fall when v(run) = $&vh fall = 1 from = 1.2u
@@ -111,9 +115,27 @@ meas tran w2 find v(cc2) at = $&tb
 meas tran w1 find v(cc1) at = $&tb
 meas tran w0 find v(cc0) at = $&tb
 let code_before = 16*(w4 gt vh) + 8*(w3 gt vh) + 4*(w2 gt vh) + 2*(w1 gt vh) + (w0 gt vh)
-* strobes: cycles with cmp_clk high, from its time integral (5 bits, one cycle each)
-meas tran cclk_int integ v(cclk) from = 0 to = $&tend
+* strobes: cycles with cmp_clk high, from its time integral (5 bits, one cycle each), from 100 ns
+* (after the reset edge: cmp_clk may start high)
+meas tran cclk_int integ v(cclk) from = 100n to = $&tend
 let strobes = floor(cclk_int / (2 * vh * tper) + 0.5)
+* start state (before the first clk edge) and the state after it, rst_n low
+let start_state = 0
+let reset_state = 0
+foreach n re done busy cclk run rst rc4 rc3 rc2 rc1 rc0 cc4 cc3 cc2 cc1 cc0
+  meas tran s_$n find v($n) at = 10n
+  meas tran r_$n find v($n) at = 100n
+  let start_state = 2*start_state + (s_$n gt vh)
+  let reset_state = 2*reset_state + (r_$n gt vh)
+end
+echo "start_state = $&start_state"
+echo "reset_state = $&reset_state"
+if start_state eq 0
+  echo "cosim_smoke check failed: every output flop starts at 0"
+end
+if reset_state ne 1552
+  echo "cosim_smoke check failed: state $&reset_state after the first clk edge in reset, 1552 expected"
+end
 echo "code = $&code"
 echo "code_before = $&code_before"
 echo "range_err = $&range_err"
