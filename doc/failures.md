@@ -357,3 +357,58 @@ extraction of the drawn core.
     operating-point deck of the analog top (top_deck takes it by default; the cal bench's runs 2
     and 3 had 1 Tohm), and the search fails when the one code left between its bounds is lost,
     since that code could be the nearest (it had picked the nearer measured neighbour).
+
+## Level shifters with vddd down, and the logic's start-up state
+
+60. **A vddd-presence detector that never saw vddd fall at ss_cold** (first of the fixes for 40;
+    trial deck of the detector alone in a scratch folder, schematic, vdda ramped first, vddd then
+    ramped up and down over 10 us each). The shifters need one signal, high at vdda level while
+    vddd is down and at 0 V once it is up, from a circuit whose current with vddd up is a few nA:
+    an inverter on vdda with vddd on its input conducts through (its PMOS sees vdda - vddd, 1.9 V
+    and more). Tried: node n1 pulled down by an NMOS whose gate is vddd and pulled up by two
+    diode-connected PMOS and a PMOS whose gate is vddd (0.5u/5u each, bodies on vdda), a keeper,
+    two inverters. With vddd up the stack carries only a subthreshold current (0.03 nA at tt).
+    But at ss_cold (vdda 3.0 V, -40 C) n1 stopped at 0.57 V after vddd fell to 0 (s1 2.32 V, s2
+    1.34 V: the body effect added about 0.3 V to the upper devices' thresholds), below the first
+    inverter's threshold, so dn never rose. Fix (61): the upper devices' bodies on their own
+    sources and the first inverter skewed low (NMOS 2u, PMOS 1u).
+
+61. **Kept: one vdddsense for the 13 shifters, and a hold NMOS on each shifter's x**
+    (cells/vdddsense.spice, cells/lvlshift.spice, cells/tokbiq.spice). With the fix of 60 the
+    trial deck found dn at vdda with vddd at 0 at every corner and x_ff_hot, rising threshold
+    0.70-0.88 V, falling 0.38-0.52 V; at 0.5u/5u the stack drew 14-30 nA with vddd up at tt,
+    ff_cold and x_ff_hot, so the devices went to 0.5u/10u (6.7 / 0.06 / 3.7 / 14.2 nA at tt /
+    ss_cold / ss_hot / ff_cold, 13.2 nA at x_ff_hot). In each shifter dn drives an NMOS (1u/0.45u)
+    from x to vss: x low, xb high, y low, yb high while vddd is down; with dn at 0 V it is off,
+    and an off NMOS on xb balances its drain capacitance. Shifter deck (benches/blocks/lvlshift.sp,
+    tools/simblock, schematic, commit 14ba1e6), tt / ss_cold / ss_hot / ff_cold: delays y rise
+    0.825 / 1.172 / 1.480 / 0.506 ns, y fall 2.274 / 3.087 / 3.647 / 1.512, yb fall 1.835 / 2.167
+    / 2.878 / 1.246, yb rise 1.220 / 2.055 / 2.191 / 0.738 (before: 0.820 / 1.162 / 1.467 / 0.504,
+    2.253 / 3.061 / 3.610 / 1.500, 1.814 / 2.139 / 2.840 / 1.233, 1.215 / 2.046 / 2.179 / 0.736:
+    1.3% slower at most); shifter's own vdda current 0.004 / 0.00002 / 0.023 / 0.019 nA in both
+    states as before; detector 6.69 / 0.06 / 3.73 / 14.24 nA; the vdda-first case (shifter and
+    detector, vddd at 0) 0.198 / 0.143 / 0.366 / 0.154 nA with y and yb at the rails. The old
+    shifter in the same vdda-first case (scratch deck): 108.6 / 60.5 / 43.1 / 237.7 uA, xb at
+    2.16 / 1.90 / 2.03 / 2.30 V. Analog top, vdda first with vddd held at 0 until 5 us and the
+    logic in reset (scratch probe of the vdda-first cal deck: vdda's mean current 4-5 us, tt, drawn
+    core's extraction, the rest schematic): 4.855 mA with main's shifters (f783589), 1.475 mA with
+    these; 1.479 and 1.470 mA 0.5-1 us after vddd is up. The core code lines read code 0 (k low,
+    kb high) while vddd is down, where main's left k4 at vdda and kb4 at 0.
+    Calibration: see the cal runs in doc/records.md (Rail orders).
+
+62. **The co-simulated flops started at 0 whatever was set** (`make cosim`, the start-state deck of
+    tests/test_cosim_start.py: the 16 outputs read before the first clock edge). Verilator 5.046
+    keeps the random-reset mode and seed in each VerilatedContext (0 and 0 when it is made), and
+    ngspice's shim makes its own context in Cosim_setup and passes it no arguments. Tried in
+    scratch builds from the same objects: (1) a static initialiser setting Verilated::randReset(2)
+    and randSeed(1): it sets the default context, not the shim's; start word 0x0000. (2) The
+    model's constructor wrapped at link time (--wrap), setting mode and seed on the context it is
+    given: the model's own dout was 0x6a81 after construction, yet every output still read 0. The
+    wrapper tied each output port of tokbiq_cal to a part of dout; after inlining, Verilator held
+    those flops in temporaries (__Vcellout) that its constructor sets to 0, not through the random
+    reset. Fix: the wrapper's outputs pass through signals of their own (rtl/tokbiq_cal_wrap.sv);
+    with (2) (rtl/tokbiq_cal_cosim_init.cpp, mk/cosim.mk, COSIM_SEED = 1) the outputs start at
+    0x79e5, at 0x1965 with seed 2, and both read the reset word 0x0610 after the first clock edge
+    with rst_n low (make cosim-start; cosim-smoke prints start_state 31205 and reset_state 1552).
+    The smoke deck's done and strobe measures then start after reset: done started high and its
+    first rise was at 0 ns.
