@@ -401,7 +401,8 @@ extraction of the drawn core.
     keeps the random-reset mode and seed in each VerilatedContext (0 and 0 when it is made), and
     ngspice's shim makes its own context in Cosim_setup and passes it no arguments. Tried in
     scratch builds from the same objects: (1) a static initialiser setting Verilated::randReset(2)
-    and randSeed(1): it sets the default context, not the shim's; start word 0x0000. (2) The
+    and randSeed(1): it sets the default context, not the shim's; start word 0x0000, also with
+    the wrapper's fix below. (2) The
     model's constructor wrapped at link time (--wrap), setting mode and seed on the context it is
     given: the model's own dout was 0x6a81 after construction, yet every output still read 0. The
     wrapper tied each output port of tokbiq_cal to a part of dout; after inlining, Verilator held
