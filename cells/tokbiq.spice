@@ -17,26 +17,27 @@ xbias iref ib1 ib2 ib3 vcasn vcasp bias_ok_a vmidf vdda vss bias
 xcore in lp bp hp vmid k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 ib1 ib2 ib3 vcasn vcasp vdda vss core
 xrep vmid rst_a run_a r4 r3 r2 r1 r0 rb4 rb3 rb2 rb1 rb0 vrep vth vmidf vdda vss replica
 xcmp vrep vth clk_a cmp_out vdda vddd vss comparator
-* ---- vddd-presence detector: vdn is high while vddd is down and holds every shifter's output
-*      defined (y low, yb high) with no path through it; at 0 V once vddd is up
-xvds vddd vdn vdda vss vdddsense
+* ---- vddd-presence detector: vdn is high (vup low) while vddd is down and holds every shifter's
+*      output defined (y low, yb high) with no path through it; vdn at 0 V, vup at vdda once vddd
+*      is up
+xvds vddd vdn vup vdda vss vdddsense
 * ---- shifters: core code, replica code, replica reset and run, comparator strobe
-xlc4 cc4 c4 cb4 vdn vddd vdda vss lvlshift
-xlc3 cc3 c3 cb3 vdn vddd vdda vss lvlshift
-xlc2 cc2 c2 cb2 vdn vddd vdda vss lvlshift
-xlc1 cc1 c1 cb1 vdn vddd vdda vss lvlshift
-xlc0 cc0 c0 cb0 vdn vddd vdda vss lvlshift
+xlc4 cc4 c4 cb4 vdn vup vddd vdda vss lvlshift
+xlc3 cc3 c3 cb3 vdn vup vddd vdda vss lvlshift
+xlc2 cc2 c2 cb2 vdn vup vddd vdda vss lvlshift
+xlc1 cc1 c1 cb1 vdn vup vddd vdda vss lvlshift
+xlc0 cc0 c0 cb0 vdn vup vddd vdda vss lvlshift
 * ---- the core code's one retiming point and its drivers (cells/coderetime.spice)
 xret c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 vdda vss coderetime
-xlr4 rc4 r4 rb4 vdn vddd vdda vss lvlshift
-xlr3 rc3 r3 rb3 vdn vddd vdda vss lvlshift
-xlr2 rc2 r2 rb2 vdn vddd vdda vss lvlshift
-xlr1 rc1 r1 rb1 vdn vddd vdda vss lvlshift
-xlr0 rc0 r0 rb0 vdn vddd vdda vss lvlshift
+xlr4 rc4 r4 rb4 vdn vup vddd vdda vss lvlshift
+xlr3 rc3 r3 rb3 vdn vup vddd vdda vss lvlshift
+xlr2 rc2 r2 rb2 vdn vup vddd vdda vss lvlshift
+xlr1 rc1 r1 rb1 vdn vup vddd vdda vss lvlshift
+xlr0 rc0 r0 rb0 vdn vup vddd vdda vss lvlshift
 * rst and run: identical shifters (their falling edges bound the charge window)
-xlrst rep_rst rst_a rstb_a vdn vddd vdda vss lvlshift
-xlrun rep_run run_a runb_a vdn vddd vdda vss lvlshift
-xlclk cmp_clk clk_a clkb_a vdn vddd vdda vss lvlshift
+xlrst rep_rst rst_a rstb_a vdn vup vddd vdda vss lvlshift
+xlrun rep_run run_a runb_a vdn vup vddd vdda vss lvlshift
+xlclk cmp_clk clk_a clkb_a vdn vup vddd vdda vss lvlshift
 * ---- bias_ok back to the logic rail
 xldn bias_ok_a bias_ok vddd vss lvldown
 * ---- estimated wire loads: code lines run to three arrays across the core (about 1 mm: 100 fF);
@@ -54,8 +55,9 @@ xwkb0 kb0 vss cparasitic c=100f
 xwrst rst_a vss cparasitic c=30f
 xwrun run_a vss cparasitic c=30f
 xwclk clk_a vss cparasitic c=30f
-* ---- vdn runs to the 13 shifters (about 0.5 mm: 50 fF)
+* ---- vdn and vup run to the 13 shifters (about 0.5 mm: 50 fF each)
 xwvdn vdn vss cparasitic c=50f
+xwvup vup vss cparasitic c=50f
 * ---- bias lines from the bias block to the three OTRAs across the core (about 600 um at about
 *      0.1 fF/um: 60 fF each): the cascode gates and the three bias currents' diode nodes
 xwcn vcasn vss cparasitic c=60f

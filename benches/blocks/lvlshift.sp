@@ -3,8 +3,8 @@ lvlshift: delay into 0.5 pF and static current of both rails in both states, and
 * Supplies ramp up over 100 ns with a low; rest low 300-500 ns, a rises at 600 ns, rest high
 * 900-1100 ns, a falls at 1200 ns. Delays 50% to 50% (vddd/2 on a, vdda/2 on y and yb).
 * Static currents are averages over the rest windows of the transient (no operating point).
-* The shifter's dn comes from a vdddsense on the same rails (the analog top has one for its 13
-* shifters); each block's vdda current through its own 0 V source: idd_vdda_* is the shifter's
+* The shifter's dn and up come from a vdddsense on the same rails (the analog top has one for its
+* 13 shifters); each block's vdda current through its own 0 V source: idd_vdda_* is the shifter's
 * alone, idd_sense_* the detector's.
 * vddd down: a second shifter and detector (rails vdda2, vddd2; a2 from a buffer whose input is
 * vddd2, so a2 is high once vddd2 is up): vdda2 ramps over 0-100 ns, vddd2 stays at 0 until 800 ns
@@ -18,21 +18,24 @@ vin in 0 pwl(0 0 600n 0 600.2n {vddd} 1200n {vddd} 1200.2n 0)
 xbuf a in vddd 0 sg13g2_buf_1
 vms vdda vdda_s 0
 vmd vdda vdda_d 0
-xls a y yb dn vddd vdda_s 0 lvlshift
-xsn vddd dn vdda_d 0 vdddsense
+xls a y yb dn up vddd vdda_s 0 lvlshift
+xsn vddd dn up vdda_d 0 vdddsense
 cly y 0 0.5p
 clb yb 0 0.5p
 * the dn line's load in the top: 12 more shifters' hold gates (about 18 fF) and 0.5 mm of line (50 fF)
 cld dn 0 70f
+* up: 12 more shifters' two footers each (about 240 fF) and 0.5 mm of line (50 fF)
+clu up 0 290f
 * ---- vddd down, then up (vdda first)
 vdd2 vdda2 0 pwl(0 0 100n {vdd})
 vdl2 vddd2 0 pwl(0 0 800n 0 900n {vddd})
 xbuf2 a2 vddd2 vddd2 0 sg13g2_buf_1
-xls2 a2 y2 yb2 dn2 vddd2 vdda2 0 lvlshift
-xsn2 vddd2 dn2 vdda2 0 vdddsense
+xls2 a2 y2 yb2 dn2 up2 vddd2 vdda2 0 lvlshift
+xsn2 vddd2 dn2 up2 vdda2 0 vdddsense
 cly2 y2 0 0.5p
 clb2 yb2 0 0.5p
 cld2 dn2 0 70f
+clu2 up2 0 290f
 .control
 save v(a) v(y) v(yb) v(vdda) v(vddd) i(vdd) i(vdl) i(vms) i(vmd) v(y2) v(yb2) i(vdd2)
 tran 20p 1500n
