@@ -1,7 +1,8 @@
 * vdddsense: vddd-presence detector on vdda; holds the level shifters while vddd is down.
 * .subckt vdddsense vddd dn up vdda vss
 *   vddd   the logic rail (sensed only: it feeds gates, no current is taken from it)
-*   dn     vdda level, high while vddd is down (below 0.38-0.52 V falling, 0.70-0.88 V rising),
+*   dn     vdda level, high while vddd is down (below 0.09-0.45 V as vddd falls over 10 us, the
+*          slowest at ss_cold; 0.71-0.89 V as it rises),
 *          0 V once vddd is up; drives the gates of the 13 shifters' x holds (with their line,
 *          about 70 fF)
 *   up     its complement; drives the shifters' 26 footers (with their line, about 290 fF)
@@ -14,10 +15,10 @@
 * the falling one. Two inverters buffer n1 to dn, a third gives up. A capacitor from n1 to vdda
 * carries n1 up with vdda when vdda comes first, and makes a glitch on vddd move 75 fF before dn
 * moves. With vddd up every other path is CMOS with one device off.
-* Schematic, trial deck while sizing (vdda ramped first, vddd up and down over 10 us each):
-* static current from vdda with vddd up 6.7 / 0.06 / 3.7 / 14.2 nA at tt / ss_cold / ss_hot /
-* ff_cold, 13.2 nA at x_ff_hot; with vddd at 0 under 0.1 nA; the figures of record are the shifter
-* deck's (benches/blocks/lvlshift.sp).
+* Schematic, trial deck while sizing (vdda ramped first, vddd up and down over 10 us each), tt /
+* ss_cold / ss_hot / ff_cold / x_ff_hot: static current from vdda with vddd up 6.7 / 0.06 / 3.7 /
+* 14.2 / 13.2 nA, with vddd at 0 under 0.15 nA; the figures of record are the shifter deck's
+* (benches/blocks/lvlshift.sp).
 .subckt vdddsense vddd dn up vdda vss
 * ---- pull-up stack: 0.5u/10u each, so the subthreshold current with vddd up stays near 10 nA at
 *      the fast corners. The upper devices' bodies on their own sources: no body effect, so that at
@@ -29,8 +30,9 @@ xp3 n1 vddd s2 s2 sg13_hv_pmos w=0.5u l=10u
 xn1 n1 vddd vss vss sg13_hv_nmos w=1u l=0.45u
 * ---- keeper: weak (0.5u/5u), on while n1 is high; loses to xn1 as vddd rises (the hysteresis)
 xpk n1 n2 vdda vdda sg13_hv_pmos w=0.5u l=5u
-* ---- n1 to vdda: cap_cmim 7u x 7u, about 75 fF (the stack's 10-100 nA then takes microseconds
-*      to lift it when vddd falls with vdda up, a power-down event)
+* ---- n1 to vdda: cap_cmim 7u x 7u, about 75 fF; the stack then takes microseconds to lift n1
+*      when vddd falls with vdda up (a power-down event; ss_cold, vddd falling over 10 us: dn rose
+*      as vddd reached 0.09 V)
 xcn1 n1 vdda cap_cmim w=7u l=7u
 * ---- first inverter skewed low (NMOS 2u, PMOS 1u): trips with n1 near 1 V
 xi1n n2 n1 vss vss sg13_hv_nmos w=2u l=0.45u
