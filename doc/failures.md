@@ -373,28 +373,25 @@ extraction of the drawn core.
     inverter's threshold, so dn never rose. Fix (61): the upper devices' bodies on their own
     sources and the first inverter skewed low (NMOS 2u, PMOS 1u).
 
-61. **Kept: one vdddsense for the 13 shifters, and a hold NMOS on each shifter's x**
-    (cells/vdddsense.spice, cells/lvlshift.spice, cells/tokbiq.spice). With the fix of 60 the
-    trial deck found dn at vdda with vddd at 0 at every corner and x_ff_hot, rising threshold
-    0.70-0.88 V, falling 0.38-0.52 V; at 0.5u/5u the stack drew 14-30 nA with vddd up at tt,
-    ff_cold and x_ff_hot, so the devices went to 0.5u/10u (6.7 / 0.06 / 3.7 / 14.2 nA at tt /
-    ss_cold / ss_hot / ff_cold, 13.2 nA at x_ff_hot). In each shifter dn drives an NMOS (1u/0.45u)
-    from x to vss: x low, xb high, y low, yb high while vddd is down; with dn at 0 V it is off,
-    and an off NMOS on xb balances its drain capacitance. Shifter deck (benches/blocks/lvlshift.sp,
-    tools/simblock, schematic, commit 14ba1e6), tt / ss_cold / ss_hot / ff_cold: delays y rise
-    0.825 / 1.172 / 1.480 / 0.506 ns, y fall 2.274 / 3.087 / 3.647 / 1.512, yb fall 1.835 / 2.167
-    / 2.878 / 1.246, yb rise 1.220 / 2.055 / 2.191 / 0.738 (before: 0.820 / 1.162 / 1.467 / 0.504,
-    2.253 / 3.061 / 3.610 / 1.500, 1.814 / 2.139 / 2.840 / 1.233, 1.215 / 2.046 / 2.179 / 0.736:
-    1.3% slower at most); shifter's own vdda current 0.004 / 0.00002 / 0.023 / 0.019 nA in both
-    states as before; detector 6.69 / 0.06 / 3.73 / 14.24 nA; the vdda-first case (shifter and
-    detector, vddd at 0) 0.198 / 0.143 / 0.366 / 0.154 nA with y and yb at the rails. The old
-    shifter in the same vdda-first case (scratch deck): 108.6 / 60.5 / 43.1 / 237.7 uA, xb at
-    2.16 / 1.90 / 2.03 / 2.30 V. Analog top, vdda first with vddd held at 0 until 5 us and the
-    logic in reset (scratch probe of the vdda-first cal deck: vdda's mean current 4-5 us, tt, drawn
-    core's extraction, the rest schematic): 4.855 mA with main's shifters (f783589), 1.475 mA with
-    these; 1.479 and 1.470 mA 0.5-1 us after vddd is up. The core code lines read code 0 (k low,
-    kb high) while vddd is down, where main's left k4 at vdda and kb4 at 0.
-    Calibration: see the cal runs in doc/records.md (Rail orders).
+61. **A hold on x that fought the input while vddd ramped** (second fix for 40; cells/vdddsense.spice
+    and cells/lvlshift.spice at 14ba1e6). With the fix of 60 the trial deck found dn at vdda with
+    vddd at 0 at every corner and x_ff_hot, rising threshold 0.70-0.88 V, falling 0.38-0.52 V; at
+    0.5u/5u the stack drew 14-30 nA with vddd up at tt, ff_cold and x_ff_hot, so its devices went
+    to 0.5u/10u. One vdddsense for the 13 shifters; in each, dn drove an NMOS (1u/0.45u) from x to
+    vss, with an off NMOS on xb for equal load. Shifter deck (benches/blocks/lvlshift.sp, new
+    vdda-first case; tools/simblock, schematic) at tt / ss_cold / ss_hot / ff_cold: every check
+    passed, delays within 1.3% of before, vdda 0.14-0.37 nA with vddd down (the old shifter alone
+    in that case, scratch deck: 108.6 / 60.5 / 43.1 / 237.7 uA, xb at 2.16 / 1.90 / 2.03 / 2.30 V).
+    vdda-first cal (`TOKBIQ_RAIL_ORDER=vdda_first signoff sim signoff/tokbiq.toml cal --corner tt
+    --samples 0`, extraction core) at 14ba1e6, with the zero-start logic: code 13, 451.286 kHz,
+    Q 1.9806, 59 cycles. But while vddd ramped from about 0.6 V to the trip (0.82 V at tt), each
+    shifter with a high input had x held low by the hold and xb pulled low by its input: both
+    outputs part-way up and about 0.1 mA through each (vdda 1.49 to 1.84 mA with three such
+    shifters in the vdda-first deck). With the random-start logic of 62 the same cal run stopped
+    on "Timestep too small" at 2.682 us, just before the detector's trip (n1 at 1.75 V), on both
+    solvers, with seeds 1, 2 and 3 and with din cleared after the draw; scratch copies of run 1 to
+    3.2 us passed that point with the zero-start logic and with main's shifters and the random-start
+    logic. Fix (63).
 
 62. **The co-simulated flops started at 0 whatever was set** (`make cosim`, the start-state deck of
     tests/test_cosim_start.py: the 16 outputs read before the first clock edge). Verilator 5.046
@@ -413,3 +410,32 @@ extraction of the drawn core.
     with rst_n low (make cosim-start; cosim-smoke prints start_state 31205 and reset_state 1552).
     The smoke deck's done and strobe measures then start after reset: done started high and its
     first rise was at 0 ns.
+
+63. **Kept: footers gated by up, and a capacitor on the detector's n1** (third fix for 40;
+    cells/lvlshift.spice, cells/vdddsense.spice, cells/tokbiq.spice at f8c1478). Each pull-down of
+    the shifter has a footer NMOS (12u/0.45u, gate on up, the detector's third inverter): while
+    vddd is down both input paths are off whatever a and ab are, and the hold has nothing to
+    fight; once vddd is up the footers add a small series resistance. With footers alone (scratch
+    copy) the vdda-first run still stopped at 2.682 us, now with no through-current before it
+    (vdda flat at 1.47-1.52 mA); with a cap_cmim of 7u x 7u from n1 to vdda as well (n1 rides up
+    with a vdda-first ramp; a vddd glitch must move 75 fF) it ran to 3.2 us with seeds 1 and 2
+    (scratch copies), and about 75 fF or 300 fF to vss passed too (not used: to vss it holds n1
+    low while vdda ramps first). Shifter deck (tools/simblock, schematic, f8c1478), tt / ss_cold /
+    ss_hot / ff_cold: delays y rise 0.881 / 1.261 / 1.607 / 0.534 ns, y fall 2.330 / 3.177 / 3.780
+    / 1.541, yb fall 1.896 / 2.260 / 3.013 / 1.277, yb rise 1.272 / 2.142 / 2.318 / 0.764 (main:
+    0.820 / 1.162 / 1.467 / 0.504, 2.253 / 3.061 / 3.610 / 1.500, 1.814 / 2.139 / 2.840 / 1.233,
+    1.215 / 2.046 / 2.179 / 0.736: 5-9% slower, against the deck's 20 ns); shifter's own vdda
+    current 0.004 / 0.00002 / 0.023 / 0.019 nA in both states as before; detector 6.7 / 0.22 /
+    3.7 / 14.2 nA with vddd up; vdda-first case (shifter and detector, vddd at 0) 0.149 / 0.089 /
+    0.217 / 0.146 nA, y and yb at the rails; the vddd figures hold a decaying charge current of the
+    detector's stack (1.3-2.7 nA at 300-500 ns, 0.08-0.48 nA at 900-1100 ns), against 100 nA. The
+    four crossings pass as well (detector 13.2 nA at x_ff_hot, 14.2 nA at x_ff_wcs). Detector
+    alone (trial deck, vddd up and down over 10 us): rising trip 0.71-0.89 V, falling 0.09-0.45 V
+    (0.09 V at ss_cold, the stack lifting 75 fF). Analog top, vdda first with vddd held at 0 until
+    5 us and the logic in reset (scratch probe of the vdda-first cal deck: vdda's mean current 4-5
+    us, tt, extraction core): 4.855 mA with main's shifters (f783589), 1.476 mA at f8c1478; 1.479
+    and 1.470 mA 0.5-1 us after vddd is up. The core code lines read code 0 (k low, kb high) while
+    vddd is down, where main's left k4 at vdda and kb4 at 0. Cal at tt on the extraction core with
+    the random-start logic: vdda first (f8c1478) code 13, 451.286 kHz, Q 1.9806, 59 cycles, as
+    main; vddd first: doc/records.md (Rail orders).
+

@@ -50,6 +50,22 @@ The rail-order figures above stand at the later commits of this branch: their de
 text and are unchanged by them (7bcc8c0 changes only decks whose netlist lacks the core, 263daab
 only rippled runs).
 
+With the level shifters held while vddd is down (cells/vdddsense.spice, footers and a hold in
+cells/lvlshift.spice; doc/failures.md 60-63) and the co-simulated logic starting from a random state
+(seed 1, mk/cosim.mk; doc/failures.md 62), each order run on its own, `signoff sim
+signoff/tokbiq.toml cal --corner tt --samples 0` (TOKBIQ_RAIL_ORDER=vdda_first for the first),
+extraction core, no mismatch:
+
+| order | commit | code | f0 kHz | Q | cycles to done | start to done, cycles | bias_ok us | done us | run 1 s |
+|---|---|---|---|---|---|---|---|---|---|
+| vdda before vddd | f8c1478 | 13 | 451.286 | 1.9806 | 59 | 59 | 2.513 | 10.521 | 282.3 |
+| vddd before vdda | a0a8a00 (comments only after f8c1478) | 13 | 451.286 | 1.9806 | 59 | 73 | 2.921 | 10.272 | 207.8 |
+
+Strobe margins -19.07 / 53.47 / 15.86 / -1.73 / 7.09 mV with vdda first, -20.81 / 53.55 / 16.00 /
+-1.75 / 7.08 mV with vddd first; window_ns 999.99 and range_err 0 in both. With vddd held at 0 until
+5 us (scratch probe of the vdda-first deck, logic in reset, tt, extraction core), vdda's mean
+current over 4-5 us is 1.476 mA, against 4.855 mA with the shifters of f783589 (doc/failures.md 63).
+
 ## Ripple phases
 
 Review D6 and the specification's ripple rows: cal_ripple at every corner (`make ripple-phases`, one
