@@ -50,10 +50,12 @@ xap31 inp31 0 inp31 khi khi khi khi khi klo klo klo klo klo vdda 0 carray cn=14.
 xan31 inn31 0 inn31 khi khi khi khi khi klo klo klo klo klo vdda 0 carray cn=14.4p
 xc31 inp31 inn31 clk q31 vddac vdddc 0 comparator
 xqb31 qbuf31 q31 vddd 0 sg13g2_buf_1
-* clock chain: pulse -> stdcell buffer (vddd) -> lvlshift -> comparator clk
+* clock chain: pulse -> stdcell buffer (vddd) -> lvlshift -> comparator clk; the shifter's dn and
+* up from a vdddsense on the same rails, as in the analog top
 vck ck0 0 pulse(0 {vddd} 200n 0.2n 0.2n 62.3n 125n 28)
 xbuf ckd ck0 vddd 0 sg13g2_buf_1
-xls ckd clk clkb_unused vddd vdda 0 lvlshift
+xsn vddd dn up vdda 0 vdddsense
+xls ckd clk clkb_unused dn up vddd vdda 0 lvlshift
 xc inp inn clk q vddac vdddc 0 comparator
 * q drives one stdcell input, as in the top
 xqb qbuf q vddd 0 sg13g2_buf_1
