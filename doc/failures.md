@@ -438,4 +438,10 @@ extraction of the drawn core.
     vddd is down, where main's left k4 at vdda and kb4 at 0. Cal at tt on the extraction core with
     the random-start logic: vdda first (f8c1478) code 13, 451.286 kHz, Q 1.9806, 59 cycles, as
     main; vddd first: doc/records.md (Rail orders).
+    The comparator deck's clock shifter takes dn and up from a vdddsense since 21e3d09 (at 14ba1e6
+    to f8c1478 that deck still had the old port list and could not run): kick_diff 1.650 / 1.748 /
+    1.193 / 2.166 mV, t_decide 10.04 / 10.40 / 14.31 / 6.89 ns at tt / ss_cold / ss_hot / ff_cold,
+    against 1.616 / 1.766 / 1.194 / 2.165 mV and 10.03 / 10.39 / 14.29 / 6.89 ns in doc/crossings.md
+    (0ad883b); the deck fails on its 0.5 mV kickback limit as before (signoff/pending
+    comparator_kickback), on nothing else.
 
