@@ -47,11 +47,11 @@ the table; the design failures met on the way are in doc/failures.md.
    * - D7
      - calibration could start before vdda
      - bias_ok from iref, vdda (about 2.5 V) and the filtered vmid; cal bench raises vddd first and gives start at the earliest legal time; logic bench case (tests/rtl)
-     - tt: start at 1.2 us is held until bias_ok (2.92 us); Icarus bench: start before bias_ok runs once. At ss_cold a first run released rst_n while vddd was still rising and the down-shifter passed a false bias_ok (doc/failures.md 16): the bench releases rst_n once vddd is up. Both rail orders (make rail-orders, tt, extraction, doc/records.md): code 13, 451.3 kHz, 59 cycles in each order; with vdda up and vddd down the level shifters draw 4.8 mA from vdda (doc/failures.md 40, signoff/pending lvlshift_vddd_down)
+     - tt: start at 1.2 us is held until bias_ok (2.92 us); Icarus bench: start before bias_ok runs once. At ss_cold a first run released rst_n while vddd was still rising and the down-shifter passed a false bias_ok (doc/failures.md 16): the bench releases rst_n once vddd is up. Both rail orders (make rail-orders, tt, extraction, doc/records.md): code 13, 451.3 kHz, 59 cycles in each order. With vdda up and vddd down the level shifters drew 4.8 mA from vdda (doc/failures.md 40); one detector (cells/vdddsense.spice) now holds the 13 shifters (y low, footers off) while vddd is down: vdda 1.476 mA against 4.855 mA before (scratch probe, tt, extraction core); shifter deck (benches/blocks/lvlshift.sp) at every corner and crossing 0.09-0.55 nA from vdda with vddd down, the detector 0.06-14.2 nA with vddd up; vdda-first cal at tt code 13, 451.286 kHz, 59 cycles (doc/failures.md 60-63, commit f8c1478)
    * - D8
      - the live filter followed the search; restarts undefined
      - rtl/tokbiq_cal.sv: core code 16 until done, loaded in one step; start edge-triggered, ignored while busy; rst_n to idle. tests/rtl/tb_tokbiq_cal.sv; loop bench at codes 0 and 31
-     - Icarus: failures 0, reset_unknowns 0, done 59 cycles after the accepted start; planted decision swap caught (606 failures). rst_n reloads code 16 rather than keeping the last loaded code (a register with no reset would be unknown after power-up)
+     - Icarus: failures 0, reset_unknowns 0, done 59 cycles after the accepted start; planted decision swap caught (606 failures). The co-simulated logic starts from a random state (Verilator random reset mode 2, fixed seed 1, rtl/tokbiq_cal_cosim_init.cpp): make cosim-start (in make test) gives start words 0x79e5 and 0x1965 for seeds 1 and 2 and the reset word 0x0610 after the first clock edge (doc/failures.md 62). rst_n reloads code 16 rather than keeping the last loaded code (a register with no reset would be unknown after power-up)
    * - D9
      - window through different shifters
      - rst and run through identical shifters and identical switch drivers in the replica; cal bench window_ns
