@@ -24,11 +24,11 @@ xrr iref nref vss rppd w=0.5u l=80u
 xmn0c nref iref n0c vss sg13_hv_nmos w=4u l=1u
 xmn0 n0c nref vss vss sg13_hv_nmos w=4u l=2u
 * NMOS copies, cascoded from iref (their lower devices sit near 0.4 V of Vds): 10 uA out of the
-* PMOS diode pd, 10 uA out of the vcasp diode
+* PMOS diode pd, 5 uA out of the vcasp diode (half width: a gate line needs no more)
 xmn1 n1c nref vss vss sg13_hv_nmos w=4u l=2u
 xmn1c pd iref n1c vss sg13_hv_nmos w=4u l=1u
-xmn2 n2c nref vss vss sg13_hv_nmos w=4u l=2u
-xmn2c vcasp iref n2c vss sg13_hv_nmos w=4u l=1u
+xmn2 n2c nref vss vss sg13_hv_nmos w=2u l=2u
+xmn2c vcasp iref n2c vss sg13_hv_nmos w=2u l=1u
 * ---- PMOS diode (8u/4u at 10 uA) in the wide-swing form: its cascode xmpdc (gate vcasp) sits between
 *      the diode's drain and pd, and pd drives the gates, so the copies see the diode's own Vds
 xmpd pdm pd vdda vdda sg13_hv_pmos w=8u l=4u
@@ -40,37 +40,39 @@ xmp2 p2m pd vdda vdda sg13_hv_pmos w=8u l=4u
 xmp2c ib2 vcasp p2m vdda sg13_hv_pmos w=16u l=0.5u ng=2
 xmp3 p3m pd vdda vdda sg13_hv_pmos w=8u l=4u
 xmp3c ib3 vcasp p3m vdda sg13_hv_pmos w=16u l=0.5u ng=2
-* ---- vcasn: 10 uA from a cascoded PMOS copy into an NMOS diode of 1u/3u (Vgs about 1.35 V at tt):
-*      the OTRA's cascoded NMOS mirrors (Vgs about 0.95 V) then keep about 0.4 V on their lower
-*      devices, at least 150 mV above saturation at ss_cold
-xmpcn pcnm pd vdda vdda sg13_hv_pmos w=8u l=4u
-xmpcnc vcasn vcasp pcnm vdda sg13_hv_pmos w=16u l=0.5u ng=2
-xmncn vcasn vcasn vss vss sg13_hv_nmos w=1u l=3u
-* ---- vcasp: PMOS diode 2u/2u from vdda (Vsg about 1.4-1.5 V), 10 uA pulled by xmn2
-xmpcp vcasp vcasp vdda vdda sg13_hv_pmos w=2u l=2u
+* ---- vcasn: 5 uA from a cascoded PMOS copy into an NMOS diode of 1u/5.5u (Vgs about 1.37 V at tt,
+*      within 10 mV of the 1u/3u at 10 uA it replaces): the OTRA's cascoded NMOS mirrors (Vgs about
+*      0.95 V) then keep about 0.4 V on their lower devices, at least 150 mV above saturation at
+*      ss_cold (benches/blocks/otra_casc.sp)
+xmpcn pcnm pd vdda vdda sg13_hv_pmos w=4u l=4u
+xmpcnc vcasn vcasp pcnm vdda sg13_hv_pmos w=8u l=0.5u
+xmncn vcasn vcasn vss vss sg13_hv_nmos w=1u l=5.5u
+* ---- vcasp: PMOS diode 1u/2u from vdda (Vsg about 1.4-1.5 V), 5 uA pulled by xmn2
+xmpcp vcasp vcasp vdda vdda sg13_hv_pmos w=1u l=2u
 * ---- bias_ok detectors ------------------------------------------------------------------------
-* reference vr about 1.3 V: 5 uA from a PMOS copy into an NMOS diode of 1u/4u
-xmpr vr pd vdda vdda sg13_hv_pmos w=4u l=4u
-xmnr vr vr vss vss sg13_hv_nmos w=1u l=4u
-* vdda sense: rppd divider, half of vdda (8 units of 0.5u x 100u; 8.6 uA at 3.3 V from the tt op
-* run of benches/blocks/bias_op.sp): vds = vr at vdda about 2.5 V, below the 3.0 V rail minimum with
+* reference vr about 1.3 V: 2.5 uA from a PMOS copy into an NMOS diode of 1u/7.5u (vr within 10 mV
+* of the 1u/4u at 5 uA it replaces, at each corner: bias_op deck)
+xmpr vr pd vdda vdda sg13_hv_pmos w=2u l=4u
+xmnr vr vr vss vss sg13_hv_nmos w=1u l=7.5u
+* vdda sense: rppd divider, half of vdda (8 units of 0.5u x 200u; 4.3 uA at 3.3 V): vds = vr at vdda about 2.5 V, below the 3.0 V rail minimum with
 * room for the corners, and far above the 1.4 V where the OTRA mirrors start to conduct
-xrd1 vdda vds1 vss rppd w=0.5u l=100u
-xrd2 vds1 vds2 vss rppd w=0.5u l=100u
-xrd3 vds2 vds3 vss rppd w=0.5u l=100u
-xrd4 vds3 vds vss rppd w=0.5u l=100u
-xrd5 vds vds5 vss rppd w=0.5u l=100u
-xrd6 vds5 vds6 vss rppd w=0.5u l=100u
-xrd7 vds6 vds7 vss rppd w=0.5u l=100u
-xrd8 vds7 vss vss rppd w=0.5u l=100u
-* comparator A: vdda sense against vr. NMOS pair 4u/2u, PMOS mirror 4u/4u, tail 5 uA
-xmta ta nref vss vss sg13_hv_nmos w=2u l=2u
+xrd1 vdda vds1 vss rppd w=0.5u l=200u
+xrd2 vds1 vds2 vss rppd w=0.5u l=200u
+xrd3 vds2 vds3 vss rppd w=0.5u l=200u
+xrd4 vds3 vds vss rppd w=0.5u l=200u
+xrd5 vds vds5 vss rppd w=0.5u l=200u
+xrd6 vds5 vds6 vss rppd w=0.5u l=200u
+xrd7 vds6 vds7 vss rppd w=0.5u l=200u
+xrd8 vds7 vss vss rppd w=0.5u l=200u
+* comparator A: vdda sense against vr. NMOS pair 4u/2u, PMOS mirror 4u/4u, tail 2.5 uA (a power-up
+* flag: slow is enough)
+xmta ta nref vss vss sg13_hv_nmos w=1u l=2u
 xma1 ga vr ta vss sg13_hv_nmos w=4u l=2u
 xma2 oa vds ta vss sg13_hv_nmos w=4u l=2u
 xmla ga ga vdda vdda sg13_hv_pmos w=4u l=4u
 xmlb oa ga vdda vdda sg13_hv_pmos w=4u l=4u
 * comparator B: vmidf against vr
-xmtb tb nref vss vss sg13_hv_nmos w=2u l=2u
+xmtb tb nref vss vss sg13_hv_nmos w=1u l=2u
 xmb1 gb vr tb vss sg13_hv_nmos w=4u l=2u
 xmb2 ob vmidf tb vss sg13_hv_nmos w=4u l=2u
 xmlc gb gb vdda vdda sg13_hv_pmos w=4u l=4u

@@ -1,12 +1,13 @@
 * refbuf: the replica's reference buffer, vref = vmidf + (Vsg(m1) - Vgs(m0)) (about 1.3 V at tt).
 * .subckt refbuf in o x g vdda vss
-*   in   high-impedance input (gate of m0); o the stiff output (10-26 ohm at 10 kHz, 15-64 ohm at
+*   in   high-impedance input (gate of m0); o the stiff output (13-44 ohm at 10 kHz, 20-108 ohm at
 *        1 MHz over the four corners, benches/blocks/refbuf.sp); x m1's drain, g m2's gate: tied
 *        together at the instance (x = g is the loop); the block deck opens the loop between them
 * A flipped voltage follower: m1 (PMOS, its gate one NMOS Vgs below the input) carries a fixed
-* 4 x 5 uA, so its source o sits one Vsg above its gate (107-174 uA in all over the corners, loads
-* included; 137 uA at tt); m2 (NMOS, gate on m1's drain) sinks what the
-* pull-up source (24 x 5 uA) leaves over from the loads (divider about 32 uA, R_rep up to 20 uA).
+* 4 x 5 uA, so its source o sits one Vsg above its gate (91-148 uA in all over the corners, loads
+* included; 117 uA at tt); m2 (NMOS, gate on m1's drain) sinks what the
+* pull-up source (20 x 5 uA) leaves over from the loads (divider about 32 uA, R_rep up to 20 uA)
+* and m1: at least 10.7 uA, at ss_cold with R_rep at its largest current (block runs).
 * A rise of o raises m1's current, lifts x and makes m2 sink more: local feedback of gain about 50.
 * The level shift (m0 follower then m1) leaves o near vmidf; its offset and drift cancel, since o
 * feeds both R_rep and the threshold divider.
@@ -33,12 +34,13 @@ xmb0 a nb vss vss sg13_hv_nmos w=4u l=2u
 xm1 x a o o sg13_hv_pmos w=40u l=0.5u ng=4
 xmb1 x nb vss vss sg13_hv_nmos w=16u l=2u ng=2
 xm2 o g vss vss sg13_hv_nmos w=20u l=0.5u ng=2
-* ---- pull-up: 24 x 5 uA from a PMOS mirror (l = 1u: less capacitance on o than l = 2u)
+* ---- pull-up: 20 x 5 uA from a PMOS mirror (l = 1u: less capacitance on o than l = 2u). The unit
+*      is 3.9 uA at ss_cold, where the loads and m1 take 68 uA of the 78: m2 keeps 10 uA there
 xmbp pb nb vss vss sg13_hv_nmos w=4u l=2u
 xmpd pb pb vdda vdda sg13_hv_pmos w=4u l=1u
-xmup o pb vdda vdda sg13_hv_pmos w=96u l=1u ng=8
-* ---- compensation: 0.5 pF on x through 3.3 kohm: loop gain 51-54 dB, unity at 103-306 MHz, phase
-*      margin 81-98 deg over the corners with R_rep and the divider on o (refbuf deck); in a sizing
+xmup o pb vdda vdda sg13_hv_pmos w=80u l=1u ng=8
+* ---- compensation: 0.5 pF on x through 3.3 kohm: loop gain 46-52 dB, phase margin 86-106 deg over
+*      the corners with R_rep and the divider on o (refbuf deck); in a sizing
 *      run with 0.3 pF on o the resistor took the margin from 26-48 deg to 59-81 deg
 xrz x xz vss rppd w=2u l=25u
 xcc xz vss cap_cmim w=18.26u l=18.26u

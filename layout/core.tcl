@@ -483,10 +483,10 @@ proc otra_c {x o} {
 # the output follower (cells/outbuf.spice), fed back at its output
 proc obuf_n {x in o nb} {
   list [nmos 8 2 1 ${x}_t $nb vss] [nmos 10 1 2 ${x}_d1 $o ${x}_t] [nmos 10 1 2 ${x}_d2 $in ${x}_t] \
-       [nmos 10 2 4 $o $nb vss]
+       [nmos 7 2 4 $o $nb vss]
 }
 proc obuf_p {x o} {
-  list [pmos 8 1 1 ${x}_d1 ${x}_d1 vdda] [pmos 8 1 1 ${x}_d2 ${x}_d1 vdda] [pmos 10 1 8 $o ${x}_d2 vdda]
+  list [pmos 8 1 1 ${x}_d1 ${x}_d1 vdda] [pmos 8 1 1 ${x}_d2 ${x}_d1 vdda] [pmos 7 1 8 $o ${x}_d2 vdda]
 }
 proc obuf_c {x o} { list [cap [snap5 [expr {sqrt(0.7e-12/1.5e-3)*1e6}]] $o ${x}_oc] }
 
@@ -507,7 +507,7 @@ set prow [concat [otra_p o1 p1 n1 lp ib1 z1] [otra_p o2 p2 n2 bp ib2 z2] [otra_p
               [obuf_p bl lpo] [obuf_p bb bpo]]
 set rrow [list [res 48.5 $units] [res 45 {{vss vss} {lp js2} {bp js1} {vss vss}}] [res 20 {{r5_2 n1}}] \
               [res 38 {{o1_cg o1_vgt} {o2_cg o2_vgt} {o3_cg o3_vgt}}] \
-              [res 15 {{cx1 z1} {o1_oc z1} {o2_oc z2} {o3_oc z3} {bl_oc bl_d2} {bb_oc bb_d2}}]]
+              [res 15 {{cx1 z1} {o1_oc z1} {o2_oc z2} {o3_oc z3}}] [res 30 {{bl_oc bl_d2} {bb_oc bb_d2}}]]
 # the LP ladder's capacitors: clp = 12 units and clp/3 = 4 units of 17.64 um (5.6 pF / 12 each)
 set su [snap5 [expr {sqrt(5.6e-12/1.5e-3/12)*1e6}]]
 set crow [concat [otra_c o1 lp] [otra_c o2 bp] [otra_c o3 hp] [obuf_c bl lpo] [obuf_c bb bpo] \

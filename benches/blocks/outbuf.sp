@@ -1,4 +1,4 @@
-outbuf: output buffer as a follower into 6 kohm and 2 pF: operating point, input range, loop gain, follower AC, supply gain, step
+outbuf: output buffer as a follower into 6 kohm and 2 pF, and into the pin load: operating point, input range, loop gain, follower AC, supply gain, step
 * nb from a bench 10 uA into a 4u/2u NMOS diode (as an OTRA's bias diode); input at 1.5 V. The loop is
 * broken at the fed-back gate by 1 GH / 1 F for the loop gain (a DC path, an open AC loop).
 vdd vdda 0 dc {vdd} ac 0
@@ -17,11 +17,16 @@ lb o2 fb2 1g
 cb vt fb2 1
 rl2 o2 vmid 6k
 xcl2 o2 0 cparasitic c=2p
+* a third copy into the pin load (10 kohm to vmid and 2 pF) for the low end of its range
+vin3 in3 0 dc 1.5
+xb3 in3 o3 o3 nb vdda 0 outbuf
+rl3 o3 vmid 10k
+xcl3 o3 0 cparasitic c=2p
 .control
 op
 let off_mv = 1000*(v(o)-v(in))
-* vdd feeds both copies (and the bench's 10 uA): i_ua is one copy's share
-let i_ua = -1e6*(i(vdd) + 10e-6)/2
+* vdd feeds the three copies (and the bench's 10 uA): i_ua is one copy's share
+let i_ua = -1e6*(i(vdd) + 10e-6)/3
 let vt_v = v(xb.t)
 let vgs_pair_v = v(in) - v(xb.t)
 let gm_o_us = 1e6*@n.xb.xmo.nsg13_hv_pmos[gm]
@@ -36,6 +41,14 @@ meas dc in_hi when err_mv=10 rise=1 from=1.5
 let i_load_lo_ua = 1e6*(1.5 - in_lo)/6e3
 let i_load_hi_ua = 1e6*(in_hi - 1.5)/6e3
 print in_lo in_hi i_load_lo_ua i_load_hi_ua
+* the pin load: the low end of the range into 10 kohm must reach vmid - 0.5 V (the datasheet's swing)
+dc vin3 0.3 1.5 0.01
+let err3_mv = 1000*abs(v(o3) - v(in3))
+meas dc in_lo_10k when err3_mv=10 fall=1
+print in_lo_10k
+if in_lo_10k > 1.0
+  echo "error: the follower does not reach vmid - 0.5 V into 10 kohm"
+end
 ac dec 50 1k 1g
 let tl = -v(o2)
 let tdb = db(tl)
