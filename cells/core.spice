@@ -37,10 +37,15 @@
 *   RC pole ahead of the LP follower.
 .subckt core in lpo bpo hp vmid k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 ib1 ib2 ib3 vcasn vcasp vdda vss
 + lrs=45.0u lr5a=20u cxn=13.8p cc=0.5p cn=14.4p clp=5.6p
-* --- the three OTRAs (o of OTRA1 is LP, of OTRA2 BP, of OTRA3 HP)
-xo1 p1 n1 lp vmid ib1 vcasn vcasp vdda vss z1 otra cc={cc}
-xo2 p2 n2 bp vmid ib2 vcasn vcasp vdda vss z2 otra cc={cc}
-xo3 p3 n3 hp vmid ib3 vcasn vcasp vdda vss z3 otra cc={cc}
+* --- the three OTRAs (o of OTRA1 is LP, of OTRA2 BP, of OTRA3 HP). Nulling resistors (rzl): OTRA3
+*     drives the HP pin itself (2 pF and 10 kohm) besides R1 and R4, and its output pole sat near
+*     the filter's crossover (about 10 MHz at tt): 8 kohm puts the Miller zero near that pole. OTRA1
+*     takes 4 kohm, OTRA2 keeps 2 kohm (a longer one there cost its gain margin). Loop bench, worst
+*     OTRA at codes 0 and 31 (scratch runs of its deck, schematic): tt 53.1 -> 60.9 deg, ff_cold
+*     50.3 -> 59.0 deg; worst gain margin 16.5 -> 17.7 dB at tt
+xo1 p1 n1 lp vmid ib1 vcasn vcasp vdda vss z1 otra cc={cc} rzl=30u
+xo2 p2 n2 bp vmid ib2 vcasn vcasp vdda vss z2 otra cc={cc} rzl=15u
+xo3 p3 n3 hp vmid ib3 vcasn vcasp vdda vss z3 otra cc={cc} rzl=60u
 * --- Rin: in -> p1, R (3 units): LP gain k = R3/Rin = 1
 xrin1 in rin_a vss rppd w=2u l=48.5u
 xrin2 rin_a rin_b vss rppd w=2u l=48.5u

@@ -1,5 +1,5 @@
 * otra: operational transresistance amplifier, o - vmid = Rm (Ip - In), inputs p, n held at vmid.
-* .subckt otra p n o vmid ib vcasn vcasp vdda vss z cc=0.5p
+* .subckt otra p n o vmid ib vcasn vcasp vdda vss z cc=0.5p rzl=15u
 *   p, n   low-impedance inputs; Ip, In the currents flowing in. Both sit at vmid (no input is tied
 *          to a source)
 *   ib     10 uA pushed in by the bias block into the 4u/2u NMOS diode xmbn (the cell's only current
@@ -8,6 +8,7 @@
 *   z      the high-impedance (Miller) node: the NMOS output gate, brought out so that a capacitor
 *          that must follow the trim code (the summer's Cx array) can sit between o and z
 *   cc     the internal Miller capacitor (o to z through the nulling resistor xrz)
+*   rzl    the nulling resistor's length (rppd 2 um wide: 15u about 2 kohm, 30u 4 kohm, 60u 8 kohm)
 * Input: current-differencing stage of cross-coupled PMOS mirrors. xq1 (diode, source p) and xq3
 * (gate g1, source n) form one mirror, xq2 (diode, source n) and xq4 (gate g2, source p) the other;
 * the diodes carry a fixed 40 uA each, so g1 = p - Vsg and g2 = n - Vsg, and xq3/xq4 carry 40 uA +-
@@ -25,7 +26,7 @@
 * from z to o: Cx from o to z stays a Miller capacitor (design review C4).
 * Lengths: current sources 2 um (output resistance, matching); quad and CM pairs 1 um; floating pair
 * and its translinear halves 1.5 um (below); cascodes and output devices 0.5 um (speed).
-.subckt otra p n o vmid ib vcasn vcasp vdda vss z cc=0.5p
+.subckt otra p n o vmid ib vcasn vcasp vdda vss z cc=0.5p rzl=15u
 * ---- local bias: ib (10 uA) into the NMOS diode xmbn gives ib's gate level; xmbp mirrors 10 uA into
 *      the PMOS diode xmpd, which gives vbp. Sources then scale by width at L = 2 um. xmbp and the two
 *      stack feeds xsn, xsp are cascoded so that vbp, vabn, vabp follow the rail, not its ripple
@@ -107,7 +108,9 @@ xd3 vd3 vd3 vdda vdda sg13_hv_pmos w=12u l=0.5u
 xd4 vabp vabp vd3 vdda sg13_hv_pmos w=24u l=1.5u
 xsp spc ib vss vss sg13_hv_nmos w=4u l=2u
 xspc vabp vcasn spc vss sg13_hv_nmos w=4u l=0.5u
-* ---- Miller capacitor cc (0.5 pF: 18.3 um square at 1.5 fF/um2) and nulling resistor about 2 kohm
+* ---- Miller capacitor cc (0.5 pF: 18.3 um square at 1.5 fF/um2) and nulling resistor rzl: 2 kohm
+*      (15u) puts the zero far out in the left half-plane; a longer one brings it down onto the
+*      output pole of an OTRA that drives a heavy load (the core sets it per OTRA)
 xcc o oc cap_cmim w={sqrt(cc/1.5e-3)} l={sqrt(cc/1.5e-3)}
-xrz oc z vss rppd w=2u l=15u
+xrz oc z vss rppd w=2u l={rzl}
 .ends otra

@@ -507,7 +507,8 @@ set prow [concat [otra_p o1 p1 n1 lp ib1 z1] [otra_p o2 p2 n2 bp ib2 z2] [otra_p
               [obuf_p bl lpo] [obuf_p bb bpo]]
 set rrow [list [res 48.5 $units] [res 45 {{vss vss} {lp js2} {bp js1} {vss vss}}] [res 20 {{r5_2 n1}}] \
               [res 38 {{o1_cg o1_vgt} {o2_cg o2_vgt} {o3_cg o3_vgt}}] \
-              [res 15 {{cx1 z1} {o1_oc z1} {o2_oc z2} {o3_oc z3}}] [res 30 {{bl_oc bl_d2} {bb_oc bb_d2}}]]
+              [res 15 {{cx1 z1} {o2_oc z2}}] [res 30 {{o1_oc z1} {bl_oc bl_d2} {bb_oc bb_d2}}] \
+              [res 60 {{o3_oc z3}}]]
 # the LP ladder's capacitors: clp = 12 units and clp/3 = 4 units of 17.64 um (5.6 pF / 12 each)
 set su [snap5 [expr {sqrt(5.6e-12/1.5e-3/12)*1e6}]]
 set crow [concat [otra_c o1 lp] [otra_c o2 bp] [otra_c o3 hp] [obuf_c bl lpo] [obuf_c bb bpo] \

@@ -357,3 +357,62 @@ extraction of the drawn core.
     operating-point deck of the analog top (top_deck takes it by default; the cal bench's runs 2
     and 3 had 1 Tohm), and the search fails when the one code left between its bounds is lost,
     since that code could be the nearest (it had picked the nearer measured neighbour).
+
+## Power and the OTRA's margin at tt
+
+70. **Analog power 4.90 mW at tt against the architecture's 4.6 mW** (power bench, tt, schematic,
+    `signoff sim signoff/tokbiq.toml power --corner tt --samples 0` at f783589: 1485.1 uA). Where it
+    goes (a scratch copy of the power bench's deck with a 0 V source in the vdda pin of every
+    instance of the analog top, the core and the replica, averaged over the same two bit cycles):
+    OTRAs 333.7 / 332.4 / 332.7 uA, output followers 121.6 / 121.8 uA, reference buffer 137.2 uA,
+    bias block 86.5 uA and iref's 10 uA, comparator 6.0 uA, shifters, retiming and switch drivers
+    3.1 uA. Cause: the OTRAs take 999 uA of the 1200 the architecture gave them, but the two
+    followers and the reference buffer (381 uA) stand outside its sum, and each was sized with
+    more than its load needs: each follower's 100 uA sink for 6 kohm where the pin carries 10 kohm
+    (50 uA at vmid - 0.5 V); the buffer's pull-up 24 x 5 uA where m2 kept 26-78 uA over the corners
+    with R_rep at its largest current (benches/blocks/refbuf.sp); the bias block's vcasn and vcasp
+    legs at 10 uA for gate lines and its bias_ok detectors at 24 uA for a power-up flag. Fix (one
+    attempt, kept at 48f3e80):
+    - followers (drawn; cells/outbuf.spice and layout/core.tcl): sink 28u/2u and PMOS 56u/1u,
+      70 uA, 40% above the pin's 50 uA; the PMOS's lower gm took the block deck's margin to
+      53.4-58.4 deg, so the nulling resistor went from 2 to 4 kohm (rppd l = 30u): 61.8-67.8 deg
+      (was 58.3-62.9), vdda -> o -35.2 to -39.2 dB (was -35.1 to -39.1), 91 uA; the deck now also
+      sweeps a copy into 10 kohm and fails when it cannot reach vmid - 0.5 V: down to 0.79-0.80 V
+      (scratch runs of the deck at the four corners; 60 uA reached only 0.89 V and was not taken);
+    - reference buffer: pull-up 20 units, 117 uA at tt (91-148 over the corners); m2 keeps 10.7 uA
+      at ss_cold (was 26.5); output impedance at 1 MHz 20-108 ohm (was 15-64), R_rep's step settles
+      in 5-19 ns (was 5-13), phase margin 86-106 deg. Cutting m1's sink to 3 units as well saved
+      5 uA more and doubled the output impedance at the slow corners: not taken;
+    - bias block: vcasn and vcasp legs at 5 uA with the diodes' W/L halved (vcasn diode 1u/5.5u,
+      within 10 mV; vcasp within 15 mV), vr at 2.5 uA into a 1u/7.5u diode (within 10 mV of the old
+      vr at each corner), the vdda divider on 200 um units (4.3 uA), comparator tails 2.5 uA:
+      64.5 uA at tt (85.7); bias_ok's vdda trip 2.375-2.672 V as before except ss_cold, one 50 mV
+      step of the deck's sweep higher (2.623 V), its vmidf trip 1.185-1.345 V (1.175-1.345 V)
+      (bias_op deck); the OTRA cascode margins
+      (otra_casc deck) moved by at most 16 mV, and the two smallest (ss_hot, o at vmid + 0.5 V)
+      rose from -1.3 and -0.9 mV to +14.4 and +14.9 mV.
+    Result: 4.560 mW, 1381.8 uA at tt (power bench, schematic, 48f3e80). The cal bench at tt on the
+    drawn core's extraction (48f3e80): code 13, f0 451.274 kHz, Q 1.9803, strobe1_vth_err_pct
+    -0.0049, strobe_vth_err_max_pct 0.0073 (f783589: 13, 451.286, 1.9806, -0.0057, 0.0065); psrr
+    bench at tt (extraction, 48f3e80): BP 34.1 dB (32.8), LP -28.6 dB, HP -29.5 dB;
+    signoff run signoff/core.toml: SIGNOFF PASS (DRC 0, LVS match).
+71. **Worst OTRA phase margin 53.1 deg at tt against the architecture's 55** (loop bench, schematic,
+    `signoff sim signoff/tokbiq.toml loop --corner tt --samples 0` at f783589). It is OTRA3 at code
+    0 at every corner (tt: OTRA3 53.1 / 56.6 / 58.5 deg at codes 0 / centring / 31, OTRA2 57.9 /
+    61.0 / 62.8, OTRA1 79-82; ff_cold, a scratch copy of run 2 of the bench: OTRA3 50.3 and 55.4 at
+    codes 0 and 31, OTRA2 55.8 and 60.6). Cause: OTRA3's output is the HP pin itself, loaded by the
+    pin's 2 pF and 10 kohm besides R1 and R4; its return ratio crosses unity near 10 MHz at tt (12.7
+    MHz at ff_cold) and falls at 20 dB per decade from 3 to 20 MHz at -121 to -132 deg, 35 to 40 deg
+    beyond one pole, from its output pole. The 2 kohm nulling resistor left the Miller zero at 160
+    MHz or beyond (0.5 pF), far above that pole. Scratch copies of run 2 of the loop bench (codes 0
+    and 31, tt unless said; the nulling resistor's length per OTRA): every OTRA at 4 kohm 57.1 deg
+    (OTRA3), ff_cold 54.3, gain margin 15.8 dB (OTRA2); every OTRA at 6 kohm 61.1 deg but OTRA2's
+    gain margin 13.2 dB; OTRA3 alone at 4 kohm 56.1 deg; OTRA1 4 kohm, OTRA2 2 kohm, OTRA3 8 kohm
+    60.9 deg (OTRA2), gain margin 17.7 dB, ff_cold 59.0 deg and 16.4 dB. Attempt 1, that last one
+    (otra.spice takes the resistor's length rzl, the core sets it per OTRA; layout/core.tcl draws 30
+    um and 60 um bars), on the loop bench (schematic): worst OTRA margin 60.8 / 63.9 / 62.5 / 58.9
+    deg at tt / ss_cold / ss_hot / ff_cold (OTRA2 at code 0 at each), gain margin 17.7 / 18.0 / 18.8
+    / 16.4 dB (was 16.5 / 17.9 / 15.5 / 16.2); with the power changes of 70 the followers 57.9 /
+    64.1 / 61.9 / 53.7 deg (55.1 / 59.7 / 58.9 / 51.1), the reference buffer 83.7 / 91.3 / 88.4 /
+    73.7 deg (75.3 / 82.0 / 83.2 / 66.2). The fault otra_cc_slip's patch was moved onto the new
+    lines of cells/otra.spice.
