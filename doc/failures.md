@@ -395,7 +395,12 @@ extraction of the drawn core.
     drawn core's extraction (48f3e80): code 13, f0 451.274 kHz, Q 1.9803, strobe1_vth_err_pct
     -0.0049, strobe_vth_err_max_pct 0.0073 (f783589: 13, 451.286, 1.9806, -0.0057, 0.0065); psrr
     bench at tt (extraction, 48f3e80): BP 34.1 dB (32.8), LP -28.6 dB, HP -29.5 dB;
-    signoff run signoff/core.toml: SIGNOFF PASS (DRC 0, LVS match).
+    signoff run signoff/core.toml: SIGNOFF PASS (DRC 0, LVS match). With 71 (51ce566): power
+    4.560 mW at tt (1381.8 uA: OTRAs 333.6 / 332.3 / 332.6 uA, followers 90.7 / 90.9, reference
+    buffer 117.0, bias 65.4 and iref's 10, comparator 6.0, the rest 2.8; the same scratch ammeter
+    deck), THD 0.038% at tt and 0.030% at ss_cold (thd bench, schematic), psrr BP 33.5 / 31.5 dB
+    at tt / ss_cold (32.8 / 31.0 at f783589), LP -27.5 / -27.0 dB, HP -28.7 / -27.2 dB
+    (extraction), BP noise 413.0 uVrms at tt (413.5; schematic).
 71. **Worst OTRA phase margin 53.1 deg at tt against the architecture's 55** (loop bench, schematic,
     `signoff sim signoff/tokbiq.toml loop --corner tt --samples 0` at f783589). It is OTRA3 at code
     0 at every corner (tt: OTRA3 53.1 / 56.6 / 58.5 deg at codes 0 / centring / 31, OTRA2 57.9 /
