@@ -400,7 +400,8 @@ extraction of the drawn core.
     buffer 117.0, bias 65.4 and iref's 10, comparator 6.0, the rest 2.8; the same scratch ammeter
     deck), THD 0.038% at tt and 0.030% at ss_cold (thd bench, schematic), psrr BP 33.5 / 31.5 dB
     at tt / ss_cold (32.8 / 31.0 at f783589), LP -27.5 / -27.0 dB, HP -28.7 / -27.2 dB
-    (extraction), BP noise 413.0 uVrms at tt (413.5; schematic).
+    (extraction), BP noise 413.0 uVrms at tt (413.5; schematic), cal at tt: code 13, f0
+    451.142 kHz, Q 1.9852, strobe1_vth_err_pct -0.0048, strobe_vth_err_max_pct 0.0073 (extraction).
 71. **Worst OTRA phase margin 53.1 deg at tt against the architecture's 55** (loop bench, schematic,
     `signoff sim signoff/tokbiq.toml loop --corner tt --samples 0` at f783589). It is OTRA3 at code
     0 at every corner (tt: OTRA3 53.1 / 56.6 / 58.5 deg at codes 0 / centring / 31, OTRA2 57.9 /
