@@ -53,6 +53,12 @@ xmdn2 nd rn vss vss sg13_hv_nmos w=1u l=0.45u
 * ---- input pair: 200u/1u each in 40 fingers (200 um2, offset above), separate instances, bulk on vdda
 xmi1 a1 inp tail vdda sg13_hv_pmos w=200u l=1u ng=40
 xmi2 a2 inn tail vdda sg13_hv_pmos w=200u l=1u ng=40
+* ---- input load: MOS capacitors 80u/1u, gate on each input, channel and source on vss (no kick:
+*      nothing under them moves). vrep's capacitance to vss is part of R_rep C_rep, and the
+*      replica's target (lrep in cells/replica.spice) is set with 387 fF here (charge from 0 to
+*      0.83 V with clk low, tt); the preamplifier's pair alone has 273 fF. vth gets the same.
+xmc1 vss inp vss vdda sg13_hv_pmos w=80u l=1u ng=16
+xmc2 vss inn vss vdda sg13_hv_pmos w=80u l=1u ng=16
 * ---- loads: rppd 2u/40u (about 4.8 kohm, 80 um2 each for matching): a1 a2 about 0.5 V at tt,
 *      which leaves the pair 1.5 V of drain-source voltage and the latch's PMOS pair a full Vsg
 xra1 a1 vss vss rppd w=2u l=40u
