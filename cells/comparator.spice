@@ -68,8 +68,19 @@ xra2 a2 vss vss rppd w=2u l=40u
 *      (without it 0.37 mV reached the inputs at tt, sizing runs)
 xmea a1 clkb a2 vss sg13_hv_nmos w=4u l=0.45u
 * ---- latch tail: mirror ratio 6 (about 0.12 mA until the latch settles; ratio 2 took 17 ns to
-*      latch at ss_hot, ratio 6 12 ns, sizing runs)
-xmtl ltail vb vdda vdda sg13_hv_pmos w=6u l=0.45u
+*      latch at ss_hot, ratio 6 12 ns, sizing runs), through xmls, enabled by len
+xmtl ltm vb vdda vdda sg13_hv_pmos w=6u l=0.45u
+xmls ltail len ltm vdda sg13_hv_pmos w=6u l=0.45u
+* ---- len: clkb delayed on its falling edge only, so that the latch starts about 2 ns after the
+*      preamplifier, once a1 a2 have settled (started together, the latch integrated a1 a2 while
+*      they rose from vss, and its own mismatch reached the input almost undivided: offset sigma
+*      1.3-1.4 mV against 0.9 mV, sizing runs), and stops at once on the reset edge. y rises
+*      through a weak long PMOS into a 16 um2 MOS capacitor and falls through a strong NMOS.
+xmyp y clkb vdda vdda sg13_hv_pmos w=1u l=4u
+xmyn y clkb vss vss sg13_hv_nmos w=2u l=0.45u
+xmyc vss y vss vss sg13_hv_nmos w=4u l=4u
+xmlp len y vdda vdda sg13_hv_pmos w=2u l=0.45u
+xmln len y vss vss sg13_hv_nmos w=1u l=0.45u
 * ---- latch pair: 16u/1u (16 um2; its mismatch is divided by the preamplifier's gain)
 xml1 p1 a2 ltail vdda sg13_hv_pmos w=16u l=1u ng=4
 xml2 p2 a1 ltail vdda sg13_hv_pmos w=16u l=1u ng=4
