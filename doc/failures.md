@@ -357,3 +357,82 @@ extraction of the drawn core.
     operating-point deck of the analog top (top_deck takes it by default; the cal bench's runs 2
     and 3 had 1 Tohm), and the search fails when the one code left between its bounds is lost,
     since that code could be the nearest (it had picked the nearer measured neighbour).
+
+## The comparator's kickback
+
+50. **The kickback after the decision was a common-mode kick turned differential** (note 36;
+    benches/blocks/comparator.sp through tools/simblock, schematic, at f783589; a copy of the tt
+    run saving the comparator's inner nodes). In the StrongARM with the input pair in it, tail, p1
+    and p2 rise to vdda after the decision with the 200u x 1u pair in triode: its channels and the
+    neutralising MOS capacitors lift both inputs by 134 mV at tt, code 0 (kick_cm_mv 94-187 mV over
+    the sign-off corners). The inputs decay through unequal resistances (10 kohm on inp, 9.8 kohm on
+    inn in the deck; in the top vrep is a bare array and vth sits behind the divider), so the common
+    mode writes about 12 uV/ns of difference: the 0.52 mV before the reset edge was that drift, not
+    an unequal regeneration. The reset edge then dropped the common mode by 148 mV with p2 (tied to
+    the winning outp) falling later than p1, which is the 1.62 mV spike. Resizing the neutralising
+    capacitors could not mend it: they cancel the difference, and add to the common mode.
+51. **Kept: a preamplifier ahead of the latch** (cells/comparator.spice at b0172b9). The 200u x 1u
+    pair and its mirror tail now drive two rppd loads (2u/40u, about 4.8 kohm, a1 a2 near 0.5 V,
+    gain about 4.5), and a smaller StrongARM (pair 16u/1u, tail ratio 6, neutralisers 40%) latches
+    on a1 a2; the pair stays in saturation, so the inputs see only its turn-on. Sizing on a short
+    copy of the deck (scratch, code 0 and 31, +1 mV held, six strobes, figures over the sixth
+    period; it read 1.607 mV on the old cell, against the deck's 1.616 mV), tt unless named:
+    - preamplifier on for the whole clk-high phase: 0.264 mV, 11.6 mV common mode, but its 0.2 mA
+      flows for all 62.5 ns (226 uA for the deck's two comparators, against 111 uA): not kept;
+    - its tail cut through a series PMOS once the latch decides (dn = nand(sn, rn)): 71 uA, but
+      0.372 mV: at the reset edge the latch's p nodes push a1 a2 down by 1 V while the
+      preamplifier is off, and p2 still falls after p1 (0.39 V against 0.54 V) below the point
+      where the PMOS p1-p2 equaliser turns off;
+    - an NMOS p1-p2 equaliser on clkb beside the PMOS one and an NMOS a1-a2 equaliser on clkb:
+      0.041 mV (with an outp-outn equaliser as well; 0.109 mV with a1 a2 also reset to vss, not
+      kept). Latch tail ratio 2: t_latch 17.1 ns at ss_hot; ratio 4 13.1 ns, ratio 6 11.7 ns (kept).
+      Without the outp-outn equaliser 0.059 mV: dropped, since it is not needed and would lift
+      outn towards mid-rail at every reset edge, near the latch-output inverter's threshold.
+    The deck at b0172b9 (`tools/simblock benches/blocks/comparator.sp C`, schematic) passes at all
+    four sign-off corners; tt / ss_cold / ss_hot / ff_cold, the old cell's figures (doc/crossings.md
+    at f783589) in brackets:
+    kick_diff_mv 0.069 / 0.062 / 0.050 / 0.087 (1.616 / 1.766 / 1.194 / 2.165); kick_diff_31_mv
+    0.038 / 0.034 / 0.027 / 0.049 (0.994 / 1.044 / 0.684 / 1.182); kick_diff_pre_mv
+    0.055 / 0.049 / 0.040 / 0.074 (0.080 / 0.073 / 0.070 / 0.082); kick_cm_mv 8.4 / 6.8 / 5.8 /
+    12.8 (133.7 / 94.8 / 93.9 / 186.5); vd_err_pos/neg_mv within 0.005 (0.11-0.47), vd_err_31_mv
+    0.005 / 0.008 / 0.008 / 0.003; decisions right and held at both codes, q_glitch 0.0006-0.0007
+    of vddd; t_decide_ns 8.64 / 8.88 / 13.12 / 5.44 (10.03 / 10.39 / 14.29 / 6.89); i_vdda_avg_ua
+    (the deck's two comparators) 60.7 / 53.4 / 47.1 / 84.4 (110.9 / 89.2 / 85.6 / 146.7);
+    i_vdda_rest_na 3.1 / 1.9 / 5.3 / 1.3 (1.3 / 0.9 / 3.3 / 0.2; limit 100).
+52. **The cal bench moved one code with the preamplifier** (`signoff sim signoff/tokbiq.toml cal
+    --corner tt --samples 0`, drawn core's extraction, other blocks schematic, at b0172b9): code 14,
+    444.53 kHz, under the 2% row's 445.9 kHz (f783589: code 13, 451.286 kHz); every strobe's
+    vrep - vth was 3.4-4.0 mV higher (-17.38, 57.52, 19.69, 1.80, -6.83 mV against -20.8, 53.5,
+    16.0, -1.75, 7.07), so the fourth decision turned. Cause: vrep's load. The neutralising
+    capacitors had hung 80u x 1u of gate on each input; without them the comparator's input
+    takes 273 fF instead of 386 fF (charge from 0 to 0.83 V with clk low, tt, scratch deck), and
+    R_rep C_rep, on which the replica's target lrep was set, fell by about 0.9%. Fix (e610575):
+    80u/1u MOS capacitors from each input to vss (387 fF; nothing under them moves, so no kick).
+    Cal at tt then: code 13, 451.286 kHz, q 1.9806, strobe margins -20.85, 53.48, 15.94, -1.81,
+    7.01 mV.
+53. **The preamplifier's offset: the latch must start after it** (scratch Monte Carlo deck, tt,
+    mos_tt_mismatch and res_typ_mismatch, seed 1: N comparators, each its own draw, on ideal inputs
+    at 0.83 V stepped by 0.25 or 0.4 mV a strobe; offset = the step where q turns to 1).
+    f783589: 30 draws, sigma 0.94 mV, -1.9 to +2.6 mV. e610575 (latch on the same clock as the
+    preamplifier): 30 draws, sigma 1.37 mV over the 26 within +-3 mV, and four beyond it. Loads
+    2u/60u (gain about 6.7): 20 draws, sigma 1.26 mV over 16, four at or beyond 3 mV. The same
+    with a 32u/1u latch pair and 8u/1u cross-coupled NMOS: 20 draws, sigma 1.33 mV, up to 3.4 mV.
+    More gain did not help: the latch's tail came on with the preamplifier's and integrated a1 a2
+    while they rose from vss, before the gain was there. Kept: the latch tail through a PMOS
+    enabled by len, clkb delayed about 2 ns on its falling edge only (a weak 1u/4u PMOS into a
+    4u/4u MOS capacitor, then an inverter), loads back at 2u/40u: 12 draws, sigma 0.92 mV, -1.4 to
+    +1.8 mV, all monotonic (12 draws only: the time left for this task).
+    The deck at 7d17bca (`tools/simblock benches/blocks/comparator.sp C`, schematic) passes at the
+    four sign-off corners; tt / ss_cold / ss_hot / ff_cold (f783589 in brackets): kick_diff_mv
+    0.066 / 0.058 / 0.048 / 0.085 (1.616 / 1.766 / 1.194 / 2.165); kick_diff_31_mv 0.036 / 0.032 /
+    0.026 / 0.047 (0.994 / 1.044 / 0.684 / 1.182); kick_diff_pre_mv 0.055 / 0.049 / 0.040 / 0.072;
+    kick_cm_mv 8.3 / 6.7 / 5.7 / 12.6 (133.7 / 94.8 / 93.9 / 186.5); vd_err_pos/neg_mv within
+    0.007 (0.11-0.47), vd_err_31_mv 0.005 / 0.008 / 0.008 / 0.003; decisions right and held at
+    both codes, q_glitch under 0.0007 of vddd; t_decide_ns 10.28 / 10.19 / 15.23 / 6.87 (10.03 /
+    10.39 / 14.29 / 6.89; limit 20: the delayed start costs about 1.6 ns); i_vdda_avg_ua (the
+    deck's two comparators) 76.6 / 64.7 / 59.5 / 105.6 (110.9 / 89.2 / 85.6 / 146.7);
+    i_vdda_rest_na 3.2 / 1.9 / 5.6 / 1.3 (limit 100). The ss_hot run was made through a copy of
+    tools/simblock with the same netlist before the commit. Cal at tt at 7d17bca (extraction
+    core): code 13, 451.286 kHz, q 1.9806, margins -20.85, 53.48, 15.93, -1.81, 7.01 mV, as at
+    f783589 (-20.8, 53.5, 16.0, -1.75, 7.07). Not run: the crossings (doc/crossings.md still shows
+    the old cell), the offset at other corners, a Monte Carlo of more than 12 draws.
