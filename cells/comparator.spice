@@ -23,12 +23,15 @@
 *
 * Offset (kit mismatch library): hv PMOS Vth 4.5 mV um per device, beta from L drawn with 3 nm
 * sigma. Input pair 200u x 1u per side at about 100 uA each: sigma 0.45 mV (Vth) and about 0.3 mV
-* (beta); the loads' and the latch's mismatch are divided by the preamplifier's gain.
+* (beta); the loads' and the latch's mismatch are divided by the preamplifier's gain, which the
+* latch sees in full because it starts about 2 ns after the preamplifier (len). Monte Carlo at tt,
+* 12 draws, mismatch on all devices (a sizing deck, not kept as a bench: input stepped 0.4 mV per
+* strobe): sigma 0.92 mV, -1.4 to +1.8 mV.
 * Kickback: the inputs sit on capacitor arrays behind unequal resistances (about 10 kohm on vrep
-* in this deck, 9.8 kohm on vth), so a common-mode kick on both turns into a differential one as it
+* in the comparator deck, 9.8 kohm on vth), so a common-mode kick on both turns into a differential one as it
 * decays. A StrongARM with the input pair in it lifts both gates by about 130 mV (tt, code 0): after
 * the decision its tail and p nodes rise to vdda with the pair in triode. Here the common-mode kick
-* is under 12 mV at every corner, and the reset edge of the latch is kept off a1 a2 (xmeqn, xmea).
+* is under 13 mV at the four sign-off corners, and the reset edge of the latch is kept off a1 a2 (xmeqn, xmea).
 * Symmetry: every device on p1 (a1) has a twin on p2 (a2) of the same finger count; the equalisers
 * have one finger, so their drain and source junctions are equal.
 .subckt comparator inp inn clk q vdda vddd vss
