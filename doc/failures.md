@@ -431,8 +431,9 @@ extraction of the drawn core.
     both codes, q_glitch under 0.0007 of vddd; t_decide_ns 10.28 / 10.19 / 15.23 / 6.87 (10.03 /
     10.39 / 14.29 / 6.89; limit 20: the delayed start costs about 1.6 ns); i_vdda_avg_ua (the
     deck's two comparators) 76.6 / 64.7 / 59.5 / 105.6 (110.9 / 89.2 / 85.6 / 146.7);
-    i_vdda_rest_na 3.2 / 1.9 / 5.6 / 1.3 (limit 100). The ss_hot run was made through a copy of
-    tools/simblock with the same netlist before the commit. Cal at tt at 7d17bca (extraction
-    core): code 13, 451.286 kHz, q 1.9806, margins -20.85, 53.48, 15.93, -1.81, 7.01 mV, as at
-    f783589 (-20.8, 53.5, 16.0, -1.75, 7.07). Not run: the crossings (doc/crossings.md still shows
+    i_vdda_rest_na 3.2 / 1.9 / 5.6 / 1.3 (limit 100); ss_hot again through tools/simblock at
+    b564358, the same figures. Cal (extraction core) at 7d17bca, tt: code 13, 451.286 kHz, q
+    1.9806, margins -20.85, 53.48, 15.93, -1.81, 7.01 mV, as at f783589 (-20.8, 53.5, 16.0, -1.75,
+    7.07); at b564358, ff_cold: code 27, 455.308 kHz, q 2.0624, margins 81.95, 22.14, -6.83, 7.36,
+    0.51 mV (f783589: code 27, 455.308 kHz). Not run: the crossings (doc/crossings.md still shows
     the old cell), the offset at other corners, a Monte Carlo of more than 12 draws.
