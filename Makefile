@@ -39,7 +39,7 @@ cal: cosim layout
 	$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0 $(BENCH_FLAGS)
 	@log=build/signoff/tokbiq.sim.cal/spec/cal/tt/command.log; \
 	 test -f $$log || { echo "cal: no log $$log"; exit 1; }; \
-	 for n in code f0_khz q done_cycles start_to_done_cycles window_ns tran_s; do \
+	 for n in code f0_khz q done_cycles start_to_done_cycles window_ns tran_s tran_cpu_s; do \
 	   v=$$(grep -E "^$$n = " $$log | tail -1); \
 	   test -n "$$v" || { echo "cal: figure $$n missing"; exit 1; }; echo "$$v"; done
 
@@ -51,7 +51,7 @@ ripple-phases: cosim layout
 
 RAIL_ORDERS := vdda_first vddd_first
 RAILS_OUT ?= build/rail-orders
-RAIL_FIGURES := vdda_first code f0_khz q done_us done_cycles start_to_done_cycles bias_ok_us tran_s
+RAIL_FIGURES := vdda_first code f0_khz q done_us done_cycles start_to_done_cycles bias_ok_us tran_s tran_cpu_s
 
 rail-orders: cosim layout
 	@echo "rail-orders: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' (uncommitted changes)'), corner tt"; \

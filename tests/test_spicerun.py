@@ -123,3 +123,31 @@ class Either(unittest.TestCase):
             sr.variant_folder([("klu", "a")], "kl", "/x")
         with self.assertRaises(sr.BenchError):
             sr.variant_folder([], "klu", "/x")
+
+
+class ChildCpu(unittest.TestCase):
+    """child_cpu_s: processor time of finished children, not their wall time."""
+
+    BURN = ("import resource\n"
+            "def cpu():\n"
+            "    r = resource.getrusage(resource.RUSAGE_SELF)\n"
+            "    return r.ru_utime + r.ru_stime\n"
+            "s = 0\n"
+            "while cpu() < 0.4:\n"
+            "    s += 1\n")
+
+    def test_a_child_burning_0_4_s_counts_0_4_s(self):
+        import subprocess
+        import sys
+        a = sr.child_cpu_s()
+        subprocess.run([sys.executable, "-c", self.BURN], check=True)
+        d = sr.child_cpu_s() - a
+        self.assertGreaterEqual(d, 0.4)
+        self.assertLess(d, 0.7)
+
+    def test_a_sleeping_child_counts_next_to_nothing(self):
+        import subprocess
+        import sys
+        a = sr.child_cpu_s()
+        subprocess.run([sys.executable, "-c", "import time; time.sleep(0.5)"], check=True)
+        self.assertLess(sr.child_cpu_s() - a, 0.2)

@@ -25,6 +25,8 @@ the same at OTRA1's and OTRA2's own outputs, which the lp and bp pins see filter
 gate_k4_v (core MSB switch gate, both runs), drawn_rsh_run1/2 and drawn_rsh_core_run1/2 (the
 sheet-resistance draw of one replica resistor and one core resistor, both runs: the same mismatch
 sample in both, or the bench fails), each OTRA's levels against vmid, tran_s (wall time of run 1),
+tran_cpu_s (the processor time of run 1's ngspice, user and system: the figure against the 4 minutes
+of one core, which the wall time overstates when the sign-off's other runs share the cores),
 strobe_dv<k>_mv (vrep - vth at the k-th strobe: the margin of each decision), strobe_vth_ratio<k>
 (vth/vref at the k-th strobe) against rest_vth_ratio (at the end of run 1), strobe1_vth_err_pct and
 strobe_vth_err_max_pct (the first strobe's ratio and the worst of the five against the rest value, in
@@ -59,9 +61,11 @@ def main():
     header, netlist = sr.env("SIGNOFF_HEADER"), sr.env("SIGNOFF_NETLIST")
     so = os.path.join(sr.root(), "build", "cosim", "tokbiq_cal.so")
     t0 = time.time()
+    c0 = sr.child_cpu_s()
     log1, _ = sr.run_either(caltb.transient_variants(header, netlist, so, tstop=TSTOP[rails], rails=rails),
                             "cal_tran", folder)
     tran_s = time.time() - t0
+    tran_cpu_s = sr.child_cpu_s() - c0
     r1 = caltb.parse_transient(log1, rails)
     vddd = float(sr.env("SIGNOFF_VDDD"))
     # run 3 at the corners only: a mismatch sample moves the code load's kick and settling no more than
@@ -112,6 +116,7 @@ def main():
             print(f"o{i}_{t}_mv_run1 = {r1[f'o{i}_{t}_mv']:.3f}")
             print(f"o{i}_{t}_mv_run2 = {lv2[f'o{i}_{t}_mv']:.3f}")
     print(f"tran_s = {tran_s:.1f}")
+    print(f"tran_cpu_s = {tran_cpu_s:.1f}")
 
 
 if __name__ == "__main__":

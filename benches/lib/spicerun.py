@@ -6,6 +6,7 @@ every bench simulates the same blocks at the same corner as the plain decks.
 """
 import os
 import re
+import resource
 import subprocess
 import threading
 import sys
@@ -75,6 +76,14 @@ def run(deck_text, name, folder, allowed_failures=()):
 # analysis being what they are. Another linear solver (the same netlist, sources and tolerances)
 # takes other pivots and can get through.
 NUMERIC_STOP_RE = re.compile(r"timestep too small|operating point failed|op failed", re.I)
+
+
+def child_cpu_s():
+    """Processor time (user and system, seconds) of this process's finished and waited-for children:
+    the ngspice runs so far. The difference across one run is that run's time, when no other child
+    ends in between (the cal bench's run 1 runs alone)."""
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return ru.ru_utime + ru.ru_stime
 
 
 def run_either(variants, name, folder):

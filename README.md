@@ -39,7 +39,7 @@ table below stands in for it).
 
 Cells (one hand-written SPICE subcircuit a file, sizes with their reasons): cells/otra.spice,
 outbuf.spice, bias.spice, carray.spice, replica.spice, refbuf.spice, comparator.spice,
-coderetime.spice, lvlshift.spice, lvldown.spice (leaf blocks), core.spice (three OTRAs, the
+coderetime.spice, lvlshift.spice, vdddsense.spice, lvldown.spice (leaf blocks), core.spice (three OTRAs, the
 resistors, the C1, C2 and Cx arrays, the LP ladder and the two output followers: the drawn cell) and
 tokbiq.spice (the analog top). The search is rtl/tokbiq_cal.sv; benches co-simulate it in ngspice's
 d_cosim through Verilator (rtl/tokbiq_cal_wrap.sv, mk/cosim.mk), behind the kit's transistor
@@ -169,7 +169,13 @@ OTRA's Miller capacitor a tenth of its size) must fail the loop bench's phase-ma
 - bias has a port vmidf and bias_ok needs the filtered vmid above about 1.3 V (review R4).
 - rst_n reloads core code 16 instead of keeping the last loaded code (review D8 and C5): the change
   comes with the logic's own bench (signoff/pending, logic_bench).
-- Power: see the results table and signoff/pending (power_budget).
+- One vddd-presence detector (cells/vdddsense.spice) on vdda holds the 13 level shifters in a
+  defined state while vddd is down, so that they draw no through-current with vdda up first (review
+  D7; doc/failures.md 60-63).
+- The comparator has a preamplifier (the input pair on rppd loads, cut once the latch decides)
+  ahead of its StrongARM latch, which starts about 2 ns after it: the latch's common-mode kick no
+  longer reaches the inputs, which the replica and the threshold load unequally (review R7;
+  doc/failures.md 50-53).
 
 ## Sign-off
 
