@@ -67,11 +67,11 @@ the table; the design failures met on the way are in doc/failures.md.
    * - D12
      - verification time
      - cal bench prints tran_s (wall time of one calibration transient)
-     - cal run 1 on KLU (doc/failures.md 37-39): 183.1 / 201.2 / 180.3 / 209.5 s at the four corners in the signoff run, with its other runs sharing the 8 cores (load average 13-16), within the 4 minutes; the samples at tt 187.3-265.1 s under that load (174.8 s at tt at a load of 2-4, doc/failures.md 38)
+     - cal run 1 on KLU (doc/failures.md 37-39); the bench prints its processor time, tran_cpu_s: 195.6 / 206.4 / 187.8 / 200.6 s at the four corners in the clean CI run at 30e5c13 (wall time 292-329 s with the sign-off's other runs on the 8 cores), within the 4 minutes; the samples 196-214 s, but one sample 371 s, where KLU stopped and Sparse ran the transient again
    * - D13
      - stability budget only at tt
      - loop bench at every corner
-     - 53.1 / 55.6 / 55.5 / 50.3 deg over the four corners (signoff run, schematic core), above 45 deg; the architecture's 55 deg at tt is on signoff/pending (pm_budget) where missed
+     - 60.8 / 63.9 / 62.5 / 58.9 deg over the four corners (tt, ss_hot, ff_cold in the clean CI run at 6496ffa, ss_cold from signoff sim at 51ce566; schematic core), above 45 deg and above the architecture's 55 deg at tt, with the Miller nulling resistor set per OTRA (doc/failures.md 71; 53.1 / 55.6 / 55.5 / 50.3 deg before)
    * - D14
      - noise budget
      - noise bench, .noise estimate

@@ -58,47 +58,48 @@ not met stands in signoff/pending with its best figure. Source: "extraction" is 
 extracted netlist (layout/core.tcl, extracted by the sign-off) inside the schematic analog top;
 "schematic" is the core's schematic. In signoff/tokbiq.toml the ac, cal and psrr benches run on the
 extraction, the loop, thd, noise, power, cal_ripple and cal_late_vmid benches on the schematic
-core. The runs are named in the last column.
+core. Corners in the order tt / ss_cold / ss_hot / ff_cold.
 
-Figures from the clean CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) at commit
-249fa79, unless another run is named; "cal", "ac" and so on are that run's benches in
-signoff/tokbiq.toml, "core" is signoff/core.toml. Corners in the order tt / ss_cold / ss_hot /
-ff_cold. That run is not green: signoff/core.toml ended in SIGNOFF PASS, but signoff/tokbiq.toml in
-SIGNOFF FAIL, because the loop, thd and noise benches lost their centring search at tt (code 17
-found no operating point on either solver; doc/failures.md 41), and with them the rows otra_pm,
-otra_gm and thd_lp at tt and the fault otra_cc_slip, which needs otra_pm to pass without it. The
-search now measures a neighbour in place of a lost code (commit 4b0428e), and those benches' own
-runs take the search's 10 Gohm node shunt (commit c481e54); the tt figures of the three benches
-below come from `signoff sim signoff/tokbiq.toml BENCH --corner tt --samples 0` at c481e54. A clean
-CI run of the present tree has not been made.
+Runs named in the table:
+- **CI 6496ffa**: the clean CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) at commit
+  6496ffa. It was not green: cal_ripple reached its 45-minute time-out at every corner, because the
+  comparator of that commit (a preamplifier ahead of the latch) made the rippled runs several times
+  slower (doc/failures.md 54; that comparator was reverted in 30e5c13, and the run was stopped before
+  the loop, thd and noise benches and the fault had finished at ss_cold). Its other figures stand for
+  the present circuit where the comparator takes no part (ac, psrr, loop, thd, noise: the comparator
+  sits idle in their decks); the cal figures of that run carry the reverted comparator and are not
+  used below.
+- **CI 30e5c13**: the clean CI run at 30e5c13 (the present circuit), CI_30E5C13_STATE.
+- **sim**: `signoff sim signoff/tokbiq.toml BENCH --corner C --samples 0` at the commit named.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
-| BP centre after calibration, tt (f0_cal_tt) | 451.3 kHz (code 13) | 436.8-473.2 kHz | extraction | cal |
-| BP centre after calibration, every corner (f0_cal) | 451.3 / 459.4 / 451.6 / 455.3 kHz (codes 13 / 4 / 3 / 27) | 436.8-473.2 kHz | extraction | cal |
-| BP centre after calibration, 8 mismatch samples at tt (f0_cal_mismatch) | 448.7-453.7 kHz (code 13 in each) | 436.8-473.2 kHz | extraction | cal |
-| BP centre after calibration within +-2% (f0_cal_2pct, stretch) | 451.3-459.4 kHz | 445.9-464.1 kHz | extraction | cal |
-| the search's code against the ac bench's centring code | equal at every corner (13 / 4 / 3 / 27) | - | extraction | cal, ac |
-| BP centre at code 16, untrimmed (f0_untrimmed) | 432.7 / 368.3 / 353.6 / 539.2 kHz | reported | extraction | cal |
-| charge window | 999.99 / 1000.28 / 1000.28 / 999.99 ns | 8 T +- 2 ns | extraction core | cal |
-| threshold vth/vref at the five strobes against its rest value | within 0.033% at every corner and sample | 0.1% (review R5) | extraction core | cal |
-| cycles from the accepted start to done (cal_done_cycles) | 59 in every run | 64 | schematic | cal_ripple (cal: 59) |
-| code shift with 100 mV, 1 ns-edge 8 MHz ripple on vdda (cal_code_shift) | 0 / 1 / 1 / 0 LSB at tt / ss_cold / ss_hot / ff_cold, done in 59 cycles in every run | 1 LSB | schematic | cal_ripple |
-| code shift with vmid 2 us late, tt (project row) | 0 LSB | 1 LSB | schematic | cal_late_vmid |
-| outputs after the code load at done: settling to 5 mV / largest kick | 2.5-5.1 us; hp 0.93 / 0.27 / 0.26 / 1.07 V, lp 37-122 mV, bp 41-138 mV | reported | extraction core | cal (run 3) |
-| band-pass Q at the centring code (q_bp) | 1.981 / 2.022 / 1.901 / 2.063 | 1.8-2.2 | extraction | ac |
-| band-pass Q at codes 0 and 31 | 1.905 / 1.986 / 1.879 / 1.933 and 2.043 / 2.145 / 2.013 / 2.073 | reported (architecture: 1.9-2.1) | extraction | ac |
-| band-pass Q of the drawn core alone (q_core) | 1.901-2.063 | 1.8-2.2 | extraction | core |
-| supply rejection of BP at 455 kHz (psrr_bp) | 32.8 / 31.0 / 33.0 / 34.4 dB (the 50 mV tone in a transient: the same to 0.02 dB) | >= 30 dB | extraction | psrr |
-| supply gain vdda -> LP / HP at 455 kHz | -27.6 / -27.1 / -28.2 / -29.2 dB and -28.3 / -26.9 / -28.6 / -29.8 dB | reported | extraction | psrr |
-| BP / LP rejection at 10 f0 (project rows) | 28.9 / 27.9 / 28.1 / 29.3 dB and 42.6 / 43.0 / 39.5 / 44.3 dB | >= 20 / >= 30 dB | extraction | ac |
-| LP THD, 200 mV 50 kHz (thd_lp) | 0.037 / 0.029 / 0.040 / 0.034 % | <= 1% | schematic | thd |
-| analog power, tt (power) | 4.90 mW (1485 uA from 3.3 V) | <= 6.6 mW | schematic | power |
-| worst OTRA phase / gain margin in the closed filter, codes 0, centring, 31 (otra_pm, otra_gm) | 53.1 / 55.6 / 55.5 / 50.3 deg; 16.5 / 17.9 / 15.5 / 16.2 dB | >= 45 deg / >= 10 dB | schematic | loop |
-| output followers / reference buffer, phase margin | followers 55.1 / 59.7 / 58.9 / 51.1 deg (17.9 / 20.7 / 19.2 / 16.7 dB); reference buffer 75.3 / 82.0 / 83.2 / 66.2 deg (30.0 / 31.5 / 31.7 / 28.3 dB) | reported | schematic | loop |
-| BP noise 100 kHz-1 MHz, .noise estimate (noise_bp, stretch) | 414 / 420 / 460 / 355 uVrms | <= 80 uVrms | schematic | noise |
-| one calibration transient (run 1), wall time | 183.1 / 201.2 / 180.3 / 209.5 s; 187.3-265.1 s for the samples, with the sign-off's other runs sharing the cores (load average 13-16 on 8 cores) | <= 4 min of one core (D12) | extraction core | cal tran_s |
-| drawn core: DRC, LVS | 0 errors; 484 devices and 22 ports match; 273,000 um2; 16.2 pF of extracted wiring | 0 errors, a match | extraction | core |
+| BP centre after calibration, tt (f0_cal_tt) | 451.1 kHz (code 13) | 436.8-473.2 kHz | extraction | CI 30e5c13, cal |
+| BP centre after calibration, every corner (f0_cal) | 451.1 / 459.3 / 451.4 / 455.2 kHz (codes 13 / 4 / 3 / 27) | 436.8-473.2 kHz | extraction | CI 30e5c13, cal |
+| BP centre after calibration, mismatch samples at tt (f0_cal_mismatch) | SAMPLES_ROW | 436.8-473.2 kHz | extraction | CI 30e5c13, cal |
+| BP centre after calibration within +-2% (f0_cal_2pct, stretch) | 451.1-459.3 kHz at the corners | 445.9-464.1 kHz | extraction | CI 30e5c13, cal |
+| the search's code against the ac bench's centring code | equal at every corner (13 / 4 / 3 / 27) | - | extraction | CI 30e5c13 cal, CI 6496ffa ac |
+| BP centre at code 16, untrimmed (f0_untrimmed) | 432.5 / 368.2 / 353.4 / 539.1 kHz | reported | extraction | CI 30e5c13, cal |
+| BP Q after calibration | 1.986 / 2.026 / 1.906 / 2.068 | 1.8-2.2 | extraction | CI 30e5c13, cal |
+| charge window | 999.99 / 1000.28 / 1000.28 / 999.99 ns | 8 T +- 2 ns | extraction core | CI 30e5c13, cal |
+| threshold vth/vref at the five strobes against its rest value | within 0.032% at every corner | 0.1% (review R5) | extraction core | CI 30e5c13, cal |
+| cycles from the accepted start to done | 59 at every corner and sample (the row cal_done_cycles is cal_ripple's: RIPPLE_DONE) | 64 | extraction core | CI 30e5c13, cal |
+| code shift with 100 mV, 1 ns-edge 8 MHz ripple on vdda (cal_code_shift) | RIPPLE_SHIFT | 1 LSB | schematic | CI 30e5c13, cal_ripple |
+| outputs after the code load at done: settling to 5 mV / largest kick | 2.6-5.1 us; hp 1.01 / 0.25 / 0.25 / 1.29 V, lp 37-120 mV, bp 41-135 mV | reported (signoff/pending code_load_kick) | extraction core | CI 30e5c13, cal (run 3) |
+| one calibration transient (run 1): processor time / wall time | 195.6 / 206.4 / 187.8 / 200.6 s of processor time (307-329 s of wall time with the sign-off's other runs on the 8 cores); samples 196-214 s, one sample 371 s (its KLU run stopped and Sparse ran it again) | <= 4 min of one core (D12) | extraction core | CI 30e5c13, cal tran_cpu_s |
+| band-pass Q at the centring code (q_bp) | 1.985 / 2.026 / 1.905 / 2.067 | 1.8-2.2 | extraction | CI 6496ffa, ac |
+| band-pass Q at codes 0 and 31 | 1.910 / 1.990 / 1.883 / 1.938 and 2.046 / 2.148 / 2.017 / 2.077 | reported (architecture: 1.9-2.1) | extraction | CI 6496ffa, ac |
+| the ac bench's centring code and centre | 13 / 4 / 3 / 27; 451.1 / 459.4 / 451.4 / 455.2 kHz | - | extraction | CI 6496ffa, ac |
+| supply rejection of BP at 455 kHz (psrr_bp) | 33.5 / 31.5 / 33.9 / 35.1 dB (the 50 mV tone in a transient: the same to 0.02 dB) | >= 30 dB | extraction | CI 6496ffa, psrr |
+| supply gain vdda -> LP / HP at 455 kHz | -27.5 / -27.0 / -28.1 / -29.1 dB and -28.7 / -27.2 / -29.1 / -30.2 dB | reported | extraction | CI 6496ffa, psrr |
+| BP / LP rejection at 10 f0 (project rows) | 28.8 / 27.9 / 28.1 / 29.2 dB and 43.1 / 43.6 / 39.9 / 45.1 dB | >= 20 / >= 30 dB | extraction | CI 6496ffa, ac |
+| LP THD, 200 mV 50 kHz (thd_lp) | 0.038 / - / 0.042 / 0.035 % (ss_cold: 0.030 %, sim at 51ce566) | <= 1% | schematic | CI 6496ffa, thd |
+| analog power, tt (power) | 4.55 mW (1380 uA from 3.3 V; 4.56 mW with the present comparator, sim at 51ce566: OTRAs 999, followers 182, reference buffer 117, bias 65 + iref 10 uA) | <= 6.6 mW (architecture: 4.6 mW) | schematic | CI 6496ffa, power |
+| worst OTRA phase / gain margin in the closed filter, codes 0, centring, 31 (otra_pm, otra_gm) | 60.8 / 63.9 / 62.5 / 58.9 deg; 17.7 / 18.0 / 18.8 / 16.4 dB (ss_cold from sim at 51ce566) | >= 45 deg / >= 10 dB (architecture: 55 deg at tt) | schematic | CI 6496ffa, loop |
+| output followers / reference buffer, phase margin | followers 57.9 / 64.1 / 61.9 / 53.7 deg; reference buffer 83.7 / 91.3 / 88.4 / 73.7 deg (ss_cold from sim at 51ce566) | reported | schematic | CI 6496ffa, loop |
+| BP noise 100 kHz-1 MHz, .noise estimate (noise_bp, stretch) | 413 / - / 459 / 355 uVrms (ss_cold 420 uVrms in the clean CI run at 249fa79) | <= 80 uVrms | schematic | CI 6496ffa, noise |
+| code shift with vmid 2 us late, tt (project row) | 0 LSB | 1 LSB | schematic | CI 6496ffa, cal_late_vmid |
+| drawn core: DRC, LVS, Q of the core alone (q_core) | 0 errors, a match (signoff/core.toml: SIGNOFF PASS); q_core 1.986 / 2.026 / 1.906 / 2.068; 280,850 um2 | 0 errors, a match; 1.8-2.2 | extraction | CI 30e5c13, core |
 
 Runs outside CI, with their commits: both rail orders and ripple at four phases in doc/records.md;
 every block deck at the four corners and the four crossings in doc/crossings.md.

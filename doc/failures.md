@@ -499,9 +499,14 @@ extraction of the drawn core.
     12.5 us after 17 minutes of processor time; with the earlier comparator (the same netlist
     otherwise) 4.5 us after 3 minutes of wall time at a lower load. The preamplifier's nodes and the
     latch's delayed start follow every ripple edge. cells/comparator.spice and its deck are back at
-    the earlier cell; the kickback row is open again (signoff/pending comparator_kickback). What
-    would keep the fix: a preamplifier whose nodes the rail's ripple does not move (its loads and
-    tail referred to one rail), with the rippled runs timed before it is merged.
+    the earlier cell; the kickback row is open again (signoff/pending comparator_kickback).
+    Not the whole cause: the copy with the earlier comparator went on to 11.4 us after 34 minutes of
+    wall time (load 12-20 on 8 cores, beside the clean CI run at 30e5c13), several times the 212-248
+    s such a run took before this stop's changes to the shifters (vddd detector, notes 60-63) and to
+    the followers', reference buffer's and bias block's currents (note 70). A third copy with the
+    vddd detector replaced by fixed levels (dn low, up high) was started to separate them; its
+    result is not in this note. Open: find which change slows the rippled runs before the
+    preamplifier (or any cell) is merged again, and time the rippled runs with every cell change.
 
 ## Level shifters with vddd down, and the logic's start-up state
 
