@@ -67,7 +67,7 @@ the table; the design failures met on the way are in doc/failures.md.
    * - D12
      - verification time
      - cal bench prints tran_s (wall time of one calibration transient)
-     - cal run 1 on KLU (doc/failures.md 37-39); the bench prints its processor time, tran_cpu_s: 195.6 / 206.4 / 187.8 / 200.6 s at the four corners in the clean CI run at 30e5c13 (wall time 292-329 s with the sign-off's other runs on the 8 cores), within the 4 minutes; the samples 196-214 s, but one sample 371 s, where KLU stopped and Sparse ran the transient again
+     - cal run 1 on KLU (doc/failures.md 37-39); the bench prints its processor time, tran_cpu_s: 195.6 / 206.4 / 187.8 / 200.6 s at the four corners in the clean CI run at 30e5c13 (wall time 292-329 s with the sign-off's other runs on the 8 cores), within the 4 minutes; the samples 196-214 s, but three samples 371-399 s, where KLU stopped and Sparse ran the transient again
    * - D13
      - stability budget only at tt
      - loop bench at every corner

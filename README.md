@@ -69,24 +69,27 @@ Runs named in the table:
   the present circuit where the comparator takes no part (ac, psrr, loop, thd, noise: the comparator
   sits idle in their decks); the cal figures of that run carry the reverted comparator and are not
   used below.
-- **CI 30e5c13**: the clean CI run at 30e5c13 (the present circuit), CI_30E5C13_STATE.
+- **CI 30e5c13**: the clean CI run at 30e5c13 (the present circuit). Its signoff/core.toml ended in SIGNOFF PASS; of
+  signoff/tokbiq.toml the cal bench had ended at every corner and sample when this was written,
+  while cal_ripple's rippled runs were still going, slower than before this commit's parent changes
+  (doc/failures.md 54); its verdict is not in this file.
 - **sim**: `signoff sim signoff/tokbiq.toml BENCH --corner C --samples 0` at the commit named.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
 | BP centre after calibration, tt (f0_cal_tt) | 451.1 kHz (code 13) | 436.8-473.2 kHz | extraction | CI 30e5c13, cal |
 | BP centre after calibration, every corner (f0_cal) | 451.1 / 459.3 / 451.4 / 455.2 kHz (codes 13 / 4 / 3 / 27) | 436.8-473.2 kHz | extraction | CI 30e5c13, cal |
-| BP centre after calibration, mismatch samples at tt (f0_cal_mismatch) | SAMPLES_ROW | 436.8-473.2 kHz | extraction | CI 30e5c13, cal |
+| BP centre after calibration, mismatch samples at tt (f0_cal_mismatch) | 449.1-454.4 kHz in the eight samples (code 13 in each) | 436.8-473.2 kHz | extraction | CI 30e5c13, cal |
 | BP centre after calibration within +-2% (f0_cal_2pct, stretch) | 451.1-459.3 kHz at the corners | 445.9-464.1 kHz | extraction | CI 30e5c13, cal |
 | the search's code against the ac bench's centring code | equal at every corner (13 / 4 / 3 / 27) | - | extraction | CI 30e5c13 cal, CI 6496ffa ac |
 | BP centre at code 16, untrimmed (f0_untrimmed) | 432.5 / 368.2 / 353.4 / 539.1 kHz | reported | extraction | CI 30e5c13, cal |
 | BP Q after calibration | 1.986 / 2.026 / 1.906 / 2.068 | 1.8-2.2 | extraction | CI 30e5c13, cal |
 | charge window | 999.99 / 1000.28 / 1000.28 / 999.99 ns | 8 T +- 2 ns | extraction core | CI 30e5c13, cal |
 | threshold vth/vref at the five strobes against its rest value | within 0.032% at every corner | 0.1% (review R5) | extraction core | CI 30e5c13, cal |
-| cycles from the accepted start to done | 59 at every corner and sample (the row cal_done_cycles is cal_ripple's: RIPPLE_DONE) | 64 | extraction core | CI 30e5c13, cal |
-| code shift with 100 mV, 1 ns-edge 8 MHz ripple on vdda (cal_code_shift) | RIPPLE_SHIFT | 1 LSB | schematic | CI 30e5c13, cal_ripple |
+| cycles from the accepted start to done | 59 at every corner and sample (the row cal_done_cycles is cal_ripple's: 59 in every rippled run in the clean CI run at 249fa79, earlier cells; not yet measured on the present ones) | 64 | extraction core | CI 30e5c13, cal |
+| code shift with 100 mV, 1 ns-edge 8 MHz ripple on vdda (cal_code_shift) | 0 / 1 / 1 / 0 LSB in the clean CI run at 249fa79 (earlier cells); not yet measured on the present ones (doc/failures.md 54) | 1 LSB | schematic | clean CI at 249fa79, cal_ripple |
 | outputs after the code load at done: settling to 5 mV / largest kick | 2.6-5.1 us; hp 1.01 / 0.25 / 0.25 / 1.29 V, lp 37-120 mV, bp 41-135 mV | reported (signoff/pending code_load_kick) | extraction core | CI 30e5c13, cal (run 3) |
-| one calibration transient (run 1): processor time / wall time | 195.6 / 206.4 / 187.8 / 200.6 s of processor time (307-329 s of wall time with the sign-off's other runs on the 8 cores); samples 196-214 s, one sample 371 s (its KLU run stopped and Sparse ran it again) | <= 4 min of one core (D12) | extraction core | CI 30e5c13, cal tran_cpu_s |
+| one calibration transient (run 1): processor time / wall time | 195.6 / 206.4 / 187.8 / 200.6 s of processor time (307-329 s of wall time with the sign-off's other runs on the 8 cores); samples 196-214 s, three samples 371-399 s (their KLU run stopped and Sparse ran it again) | <= 4 min of one core (D12) | extraction core | CI 30e5c13, cal tran_cpu_s |
 | band-pass Q at the centring code (q_bp) | 1.985 / 2.026 / 1.905 / 2.067 | 1.8-2.2 | extraction | CI 6496ffa, ac |
 | band-pass Q at codes 0 and 31 | 1.910 / 1.990 / 1.883 / 1.938 and 2.046 / 2.148 / 2.017 / 2.077 | reported (architecture: 1.9-2.1) | extraction | CI 6496ffa, ac |
 | the ac bench's centring code and centre | 13 / 4 / 3 / 27; 451.1 / 459.4 / 451.4 / 455.2 kHz | - | extraction | CI 6496ffa, ac |

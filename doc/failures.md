@@ -504,8 +504,8 @@ extraction of the drawn core.
     wall time (load 12-20 on 8 cores, beside the clean CI run at 30e5c13), several times the 212-248
     s such a run took before this stop's changes to the shifters (vddd detector, notes 60-63) and to
     the followers', reference buffer's and bias block's currents (note 70). A third copy with the
-    vddd detector replaced by fixed levels (dn low, up high) was started to separate them; its
-    result is not in this note. Open: find which change slows the rippled runs before the
+    vddd detector replaced by fixed levels (dn low, up high) was started to separate them and
+    stopped at 5.4 us after 14 minutes (load 13-22), which separates nothing. Open: find which change slows the rippled runs before the
     preamplifier (or any cell) is merged again, and time the rippled runs with every cell change.
 
 ## Level shifters with vddd down, and the logic's start-up state
