@@ -494,15 +494,15 @@ extraction of the drawn core.
     (clean CI run at 6496ffa, the cell of notes 51-53 merged with the vddd detector of 60-63 and the
     changes of 70-71). cal_ripple hit its 45-minute time-out at all four corners: its four rippled
     runs (reltol 1e-4, 100 mV of 1 ns-edge ripple on vdda at 8 MHz) had not ended after about 10
-    minutes of processor time each, against 212-248 s for such a run before. Scratch copies of that
+    minutes of processor time each, against 15 minutes of wall time for such a run in the clean CI run at 249fa79. Scratch copies of that
     run's tt rise_at_strobe deck, side by side: with the preamplifier comparator 8.7 us of the
     12.5 us after 17 minutes of processor time; with the earlier comparator (the same netlist
     otherwise) 4.5 us after 3 minutes of wall time at a lower load. The preamplifier's nodes and the
     latch's delayed start follow every ripple edge. cells/comparator.spice and its deck are back at
     the earlier cell; the kickback row is open again (signoff/pending comparator_kickback).
     Not the whole cause: the copy with the earlier comparator went on to 11.4 us after 34 minutes of
-    wall time (load 12-20 on 8 cores, beside the clean CI run at 30e5c13), several times the 212-248
-    s such a run took before this stop's changes to the shifters (vddd detector, notes 60-63) and to
+    wall time (load 12-20 on 8 cores, beside the clean CI run at 30e5c13), against 15 minutes for
+    the same run (tt, rise_at_strobe) in the clean CI run at 249fa79 (load 13-16), before this stop's changes to the shifters (vddd detector, notes 60-63) and to
     the followers', reference buffer's and bias block's currents (note 70). A third copy with the
     vddd detector replaced by fixed levels (dn low, up high) was started to separate them and
     stopped at 5.4 us after 14 minutes (load 13-22), which separates nothing. Open: find which change slows the rippled runs before the
