@@ -107,7 +107,7 @@ the table; the design failures met on the way are in doc/failures.md.
    * - R7
      - the comparator saw unequal, code-dependent input loads while its deck loaded both alike
      - benches/blocks/comparator.sp loads both inputs as the top does: each on a replica array with the core's unit cell at the same code (0 and 31, two comparators on one clock), the threshold side behind the divider's 9.8 kohm, common mode 0.83 V; prints kick_diff, kick_cm at both codes. Cause of what it shows: the latch's common-mode kick after the decision, decaying through unequal resistances (doc/failures.md 50)
-     - decisions right and held at every corner; kickback before the decision 0.07-0.08 mV, after it 1.19-2.17 mV at the sign-off corners (0.68-1.22 mV at code 31), over the deck's 0.5 mV: open (signoff/pending comparator_kickback). A preamplifier ahead of the latch met it (0.048-0.085 mV at the four corners, tools/simblock at 7d17bca and b564358; doc/failures.md 51-53) but made the rippled calibration runs several times slower (cal_ripple timed out in the clean CI run at 6496ffa) and was reverted (doc/failures.md 54)
+     - decisions right and held at every corner; kickback before the decision 0.07-0.08 mV, after it 1.19-2.17 mV at the sign-off corners (0.68-1.22 mV at code 31), over the deck's 0.5 mV: open (signoff/pending comparator_kickback). A preamplifier ahead of the latch met it (0.048-0.085 mV at the four corners, tools/simblock at 7d17bca and b564358; doc/failures.md 51-53) and was reverted when cal_ripple timed out in the clean CI run at 6496ffa, its rippled runs slower with it (and, as found later, slower without it too; doc/failures.md 54)
    * - R8
      - replica unit capacitor not the core's; stale size comments
      - cells/replica.spice: both replica arrays take the core's parameter cn (14.4 pF: the core's unit cell, 13.58 um a side, 279 fF); comments on otra.spice, core.spice, replica.spice brought to the present sizes; benches/blocks/carray_cap.sp measures the core's and the replica's arrays on that cell

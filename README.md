@@ -62,15 +62,15 @@ core. Corners in the order tt / ss_cold / ss_hot / ff_cold.
 
 Runs named in the table:
 - **CI 6496ffa**: the clean CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) at commit
-  6496ffa. It was not green: cal_ripple reached its 45-minute time-out at every corner, because the
-  comparator of that commit (a preamplifier ahead of the latch) made the rippled runs several times
-  slower (doc/failures.md 54; that comparator was reverted in 30e5c13, and the run was stopped before
-  the loop, thd and noise benches and the fault had finished at ss_cold). Its other figures stand for
+  6496ffa. It was not green: cal_ripple reached its 45-minute time-out at every corner (its rippled
+  runs have become slower with this tree's cell changes, and slower still with that commit's
+  comparator, a preamplifier ahead of the latch, reverted in 30e5c13; doc/failures.md 54), and the
+  run was stopped before the loop, thd and noise benches and the fault had finished at ss_cold. Its other figures stand for
   the present circuit where the comparator takes no part (ac, psrr, loop, thd, noise: the comparator
   sits idle in their decks); the cal figures of that run carry the reverted comparator and are not
   used below.
-- **CI 30e5c13**: the clean CI run at 30e5c13 (the present circuit). Its signoff/core.toml ended in SIGNOFF PASS; of
-  signoff/tokbiq.toml the cal bench had ended at every corner and sample when this was written,
+- **CI 30e5c13**: the clean CI run at 30e5c13 (the present circuit). Its signoff/core.toml ended
+  in SIGNOFF PASS; of signoff/tokbiq.toml the cal bench had ended at every corner and sample when this was written,
   while cal_ripple's rippled runs were still going, slower than before this commit's parent changes
   (doc/failures.md 54); its verdict is not in this file.
 - **sim**: `signoff sim signoff/tokbiq.toml BENCH --corner C --samples 0` at the commit named.

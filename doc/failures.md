@@ -490,11 +490,12 @@ extraction of the drawn core.
     7.07); at b564358, ff_cold: code 27, 455.308 kHz, q 2.0624, margins 81.95, 22.14, -6.83, 7.36,
     0.51 mV (f783589: code 27, 455.308 kHz). Not run: the crossings (doc/crossings.md still shows
     the old cell), the offset at other corners, a Monte Carlo of more than 12 draws.
-54. **Reverted: the preamplifier comparator made the rippled calibration runs several times slower**
+54. **Reverted: the preamplifier comparator, in a tree whose rippled calibration runs outlast their time-out**
     (clean CI run at 6496ffa, the cell of notes 51-53 merged with the vddd detector of 60-63 and the
     changes of 70-71). cal_ripple hit its 45-minute time-out at all four corners: its four rippled
     runs (reltol 1e-4, 100 mV of 1 ns-edge ripple on vdda at 8 MHz) had not ended after about 10
-    minutes of processor time each, against 15 minutes of wall time for such a run in the clean CI run at 249fa79. Scratch copies of that
+    minutes of processor time each, against 15 minutes of wall time for such a run in the clean CI
+    run at 249fa79. Scratch copies of that
     run's tt rise_at_strobe deck, side by side: with the preamplifier comparator 8.7 us of the
     12.5 us after 17 minutes of processor time; with the earlier comparator (the same netlist
     otherwise) 4.5 us after 3 minutes of wall time at a lower load. The preamplifier's nodes and the
