@@ -502,12 +502,14 @@ extraction of the drawn core.
     latch's delayed start follow every ripple edge. cells/comparator.spice and its deck are back at
     the earlier cell; the kickback row is open again (signoff/pending comparator_kickback).
     Not the whole cause: the copy with the earlier comparator ended (done at 10.27 us) after 35.8
-    minutes of wall time and 19.8 minutes of processor time (load 12-20 on 8 cores, beside the clean CI run at 30e5c13), against 15 minutes for
-    the same run (tt, rise_at_strobe) in the clean CI run at 249fa79 (load 13-16), before this stop's changes to the shifters (vddd detector, notes 60-63) and to
-    the followers', reference buffer's and bias block's currents (note 70). A third copy with the
-    vddd detector replaced by fixed levels (dn low, up high) was started to separate them and
-    stopped at 5.4 us after 14 minutes (load 13-22), which separates nothing. Open: find which change slows the rippled runs before the
-    preamplifier (or any cell) is merged again, and time the rippled runs with every cell change.
+    minutes of wall time and 19.8 minutes of processor time (load 12-20 on 8 cores, beside the clean
+    CI run at 30e5c13), against 15 minutes for the same run (tt, rise_at_strobe) in the clean CI run
+    at 249fa79 (load 13-16), before this stop's changes to the shifters (vddd detector, notes 60-63)
+    and to the followers', reference buffer's and bias block's currents (note 70). A third copy with
+    the vddd detector replaced by fixed levels (dn low, up high) was started to separate them and
+    stopped at 5.4 us after 14 minutes (load 13-22), which separates nothing. Open: find which
+    change slows the rippled runs before the preamplifier (or any cell) is merged again, and time
+    the rippled runs with every cell change.
 
 ## Level shifters with vddd down, and the logic's start-up state
 
