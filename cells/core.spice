@@ -38,11 +38,14 @@
 .subckt core in lpo bpo hp vmid k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 ib1 ib2 ib3 vcasn vcasp vdda vss
 + lrs=45.0u lr5a=20u cxn=13.8p cc=0.5p cn=14.4p clp=5.6p
 * --- the three OTRAs (o of OTRA1 is LP, of OTRA2 BP, of OTRA3 HP). Nulling resistors (rzl): OTRA3
-*     drives the HP pin itself (2 pF and 10 kohm) besides R1 and R4, and its output pole sat near
-*     the filter's crossover (about 10 MHz at tt): 8 kohm puts the Miller zero near that pole. OTRA1
-*     takes 4 kohm, OTRA2 keeps 2 kohm (a longer one there cost its gain margin). Loop bench, worst
-*     OTRA at codes 0 and 31 (scratch runs of its deck, schematic): tt 53.1 -> 60.9 deg, ff_cold
-*     50.3 -> 59.0 deg; worst gain margin 16.5 -> 17.7 dB at tt
+*     drives the HP pin itself (2 pF and 10 kohm) besides R1 and R4, and its output pole sits near
+*     the loops' crossover (about 10 MHz at tt). With cc 0.5 pF the left-half-plane zero
+*     1/(2 pi rz cc) is about 160 MHz at 2 kohm, 80 MHz at 4 kohm and 40 MHz at 8 kohm: the lower
+*     it is, the more phase it returns at the crossover. OTRA3 takes 8 kohm; OTRA2 keeps 2 kohm
+*     (6 kohm there cost its gain margin, 13.2 dB); OTRA1 (79-82 deg at 2 kohm) 4 kohm, the
+*     set of the three tried that gave the best worst margin (doc/failures.md 71). Loop bench, worst
+*     OTRA over codes 0, centring and 31 (clean CI run at 6496ffa, schematic): 60.8 deg at tt, 58.9
+*     at ff_cold, gain margin 17.7 dB at tt
 xo1 p1 n1 lp vmid ib1 vcasn vcasp vdda vss z1 otra cc={cc} rzl=30u
 xo2 p2 n2 bp vmid ib2 vcasn vcasp vdda vss z2 otra cc={cc} rzl=15u
 xo3 p3 n3 hp vmid ib3 vcasn vcasp vdda vss z3 otra cc={cc} rzl=60u

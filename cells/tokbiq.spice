@@ -9,8 +9,8 @@
 *   rep_rst rep_run    replica reset and run (vddd), cmp_clk the comparator strobe (vddd)
 *   cmp_out bias_ok    vddd-level results for the logic
 * Logic enters only through lvlshift and leaves only through the comparator's own down-shifted
-* output and lvldown. One vdddsense holds the shifters while vddd is down. One ground, vss. The core code passes one retiming point in the vdda domain
-* (cells/coderetime.spice).
+* output and lvldown. One vdddsense holds the shifters while vddd is down. One ground, vss. The
+* core code passes one retiming point in the vdda domain (cells/coderetime.spice).
 .subckt tokbiq in lp bp hp vmid iref vdda vddd vss cc4 cc3 cc2 cc1 cc0 rc4 rc3 rc2 rc1 rc0
 + rep_rst rep_run cmp_clk cmp_out bias_ok
 xbias iref ib1 ib2 ib3 vcasn vcasp bias_ok_a vmidf vdda vss bias

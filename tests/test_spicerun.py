@@ -118,6 +118,14 @@ class Either(unittest.TestCase):
         self.assertEqual(sr.variant_folder(swapped, "klu", tmp), os.path.join(tmp, "klu"))
         self.assertEqual(sr.variant_folder(swapped, "sparse", tmp), tmp)
 
+    def test_solver_variants_klu_first_then_the_default(self):
+        got = sr.solver_variants(lambda solver: f"deck with [{solver}]")
+        self.assertEqual(got, [("klu", "deck with [klu]"), ("sparse", "deck with []")])
+
+    def test_variant_folder_of_a_tag_given_twice_fails(self):
+        with self.assertRaises(sr.BenchError):
+            sr.variant_folder([("klu", "a"), ("klu", "b")], "klu", "/x")
+
     def test_variant_folder_of_an_unknown_tag_fails(self):
         with self.assertRaises(sr.BenchError):
             sr.variant_folder([("klu", "a")], "kl", "/x")

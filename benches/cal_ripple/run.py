@@ -13,9 +13,10 @@ the same instant of every bit. Four rippled runs:
                    rose (bias_ok settled): its cycles count from the start edge
 Then an AC run (the same analog netlist, DC supplies, code forced through the same buffers) at the
 rippled code that lies furthest from the quiet one.
-The four rippled runs go at once (the bench's longest stretch: four at once halve its time against
-two at a time, at four cores for one transient's length); the AC on KLU first, then Sparse
-(caltb.dc_variants). Figures: done_cycles (worst of the rippled runs, from the later of the start
+The four rippled runs go at once, so that on free cores the bench's longest stretch is one rippled run
+(on shared cores they take the same processor time either way; in the clean CI runs at 6496ffa and
+30e5c13 they did not end within the bench's 45 minutes, doc/failures.md 54); the AC on KLU first,
+then Sparse (caltb.dc_variants). Figures: done_cycles (worst of the rippled runs, from the later of the start
 edge and bias_ok's first rise after reset), code_shift_lsb (worst
 |rippled - quiet| code), code_quiet, code_<run>, strobe_phase_ns, runoff_phase_ns, f0_ripple_khz,
 each OTRA's levels in the quiet run.

@@ -259,12 +259,11 @@ TRAN_RELTOL_STRICT = 1e-4
 
 
 def transient_variants(*args, **kw):
-    """transient_deck's solver variants for spicerun.run_either: KLU first (TRAN_SOLVER), then the
-    default solver. At ff_cold a rippled run on KLU stopped on "timestep too small" at 4.4 us
+    """transient_deck's solver variants for spicerun.run_either (spicerun.solver_variants: KLU first,
+    then the default solver). At ff_cold a rippled run on KLU stopped on "timestep too small" at 4.4 us
     (trouble with the core's bp node; clean CI run at bdaa3b4) where the default solver had run to
     the end (make ripple-phases at 263daab): each solver takes its own steps."""
-    return [(TRAN_SOLVER, transient_deck(*args, solver=TRAN_SOLVER, **kw)),
-            ("sparse", transient_deck(*args, solver="", **kw))]
+    return sr.solver_variants(lambda solver: transient_deck(*args, solver=solver, **kw))
 
 
 def transient_deck(header, netlist, so_path, tstop=15.5e-6, ripple=None, vmid_delay=None, t_start=None,
@@ -325,14 +324,14 @@ tran 1n {tstop:.4e} 0 {TRAN_TMAX:.4e}
 let vh = v(vddd)[length(v(vddd))-1] / 2
 meas tran t_clk0 when v(clk) = $&vh rise = 1
 meas tran t_start when v(start) = $&vh rise = 1
-meas tran t_done when v(done) = $&vh rise = 1
+meas tran t_done when v(done) = $&vh rise = 1 from = $&t_start
 {bok_meas(rails, t_rstn)}meas tran bok_rstn find v(bok) at = {t_rstn:.4e}
 print vh
 meas tran t_rf when v(xt.xrep.rstg) = 1.5 fall = 1 from = $&t_bok
 meas tran t_nf when v(xt.xrep.rung) = 1.5 fall = 1 from = $&t_bok
 let tend = {tstop - 10e-9:.4e}
 let vah = v(vdda)[length(v(vdda))-1] / 2
-meas tran t_ca when v(xt.clk_a) = $&vah rise = 1
+meas tran t_ca when v(xt.clk_a) = $&vah rise = 1 from = $&t_start
 meas tran t_rn when v(xt.xrep.rung) = $&vah fall = 1 from = $&t_bok
 let strobe_phase_ns = (t_ca - t_clk0)*1e9
 let runoff_phase_ns = (t_rn - t_clk0)*1e9
@@ -345,11 +344,11 @@ meas tran v0 find v(cc0) at = $&tend
 meas tran verr find v(re) at = $&tend
 let tq = t_bok + 2u
 let dvr = v(xt.vrep)-v(xt.vth)
-meas tran ts1 when v(cclk) = $&vh rise = 1
-meas tran ts2 when v(cclk) = $&vh rise = 2
-meas tran ts3 when v(cclk) = $&vh rise = 3
-meas tran ts4 when v(cclk) = $&vh rise = 4
-meas tran ts5 when v(cclk) = $&vh rise = 5
+meas tran ts1 when v(cclk) = $&vh rise = 1 from = $&t_start
+meas tran ts2 when v(cclk) = $&vh rise = 2 from = $&t_start
+meas tran ts3 when v(cclk) = $&vh rise = 3 from = $&t_start
+meas tran ts4 when v(cclk) = $&vh rise = 4 from = $&t_start
+meas tran ts5 when v(cclk) = $&vh rise = 5 from = $&t_start
 meas tran dv1 find dvr at = $&ts1
 meas tran dv2 find dvr at = $&ts2
 meas tran dv3 find dvr at = $&ts3
@@ -638,12 +637,12 @@ RSHUNT = ".option rshunt=1e10\n"
 
 def dc_variants(deck, *args):
     """Solver variants of run 2 or run 3 (DECK is ac_deck or load_deck, ARGS its arguments) for
-    spicerun.run_either: KLU first, then Sparse 1.3. On the drawn core's extraction at tt (the decks of
+    spicerun.run_either (spicerun.solver_variants: KLU first, then Sparse 1.3). On the drawn core's extraction at tt (the decks of
     the clean CI run at f783589, rerun alone) KLU took run 2 in 63 s and run 3 in 111 s, against 265 s
     and 330 s for Sparse in that run (eight runs sharing the cores): the same operating point to the
     printed digit, the centres 0.002% apart and every settling figure of run 3 the same to 1e-6 mV
     (doc/failures.md 42)."""
-    return [(TRAN_SOLVER, deck(*args, solver=TRAN_SOLVER)), ("sparse", deck(*args, solver=""))]
+    return sr.solver_variants(lambda solver: deck(*args, solver=solver))
 
 
 def solver_line(solver):

@@ -127,7 +127,7 @@ def top_variants(*args, **kw):
     .noise, which KLU breaks. KLU took the same points a third to a half faster on the analog top
     (doc/failures.md 42)."""
     extra = kw.pop("extra", "")
-    return [("klu", top_deck(*args, extra=KLU + extra, **kw)), ("sparse", top_deck(*args, extra=extra, **kw))]
+    return sr.solver_variants(lambda solver: top_deck(*args, extra=caltb.solver_line(solver) + extra, **kw))
 
 
 BITS = """let b4 = floor(code/16)

@@ -78,6 +78,19 @@ def run(deck_text, name, folder, allowed_failures=()):
 NUMERIC_STOP_RE = re.compile(r"timestep too small|operating point failed|op failed", re.I)
 
 
+# The linear solvers of a bench's own runs, in the order they are tried: KLU, then ngspice's default,
+# Sparse 1.3 (solver ""). Each takes other pivots and steps, so one can get through where the other
+# stopped (doc/failures.md 38, 41, 42).
+SOLVERS = (("klu", "klu"), ("sparse", ""))
+
+
+def solver_variants(deck_for):
+    """The variants of one deck for run_either: [(tag, deck_for(solver))] for SOLVERS in order, where
+    deck_for(solver) writes the same circuit, analysis and tolerances with that solver ("" for the
+    default)."""
+    return [(tag, deck_for(solver)) for tag, solver in SOLVERS]
+
+
 def child_cpu_s():
     """Processor time (user and system, seconds) of this process's finished and waited-for children:
     the ngspice runs so far. The difference across one run is that run's time, when no other child
@@ -95,8 +108,8 @@ def run_either(variants, name, folder):
     if not variants:
         raise BenchError(f"run {name}: no deck given")
     tried = []
-    for i, (tag, text) in enumerate(variants):
-        sub = folder if i == 0 else os.path.join(folder, tag)
+    for tag, text in variants:
+        sub = variant_folder(variants, tag, folder)
         try:
             return run(text, name, sub), tag
         except BenchError as exc:
@@ -115,8 +128,8 @@ def variant_folder(variants, tag, folder):
     """The folder in which run_either ran the variant TAG of VARIANTS (the first in FOLDER, each later
     one in FOLDER/TAG), for a run that leaves files beside its log."""
     tags = [t for t, _ in variants]
-    if tag not in tags:
-        raise BenchError(f"no solver variant {tag!r} among {tags}")
+    if tag not in tags or len(set(tags)) != len(tags):
+        raise BenchError(f"no solver variant {tag!r} among {tags}, or a tag twice")
     return folder if tag == tags[0] else os.path.join(folder, tag)
 
 

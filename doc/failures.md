@@ -507,9 +507,12 @@ extraction of the drawn core.
     at 249fa79 (load 13-16), before this stop's changes to the shifters (vddd detector, notes 60-63)
     and to the followers', reference buffer's and bias block's currents (note 70). A third copy with
     the vddd detector replaced by fixed levels (dn low, up high) was started to separate them and
-    stopped at 5.4 us after 14 minutes (load 13-22), which separates nothing. Open: find which
-    change slows the rippled runs before the preamplifier (or any cell) is merged again, and time
-    the rippled runs with every cell change.
+    stopped at 5.4 us after 14 minutes (load 13-22), which separates nothing. A candidate, from
+    reading the cells and not run: the vddd detector's pull-up stack (cells/vdddsense.spice: three
+    0.5u/10u PMOS carrying a few nA) and its 75 fF from n1 to vdda put nodes on the rippled rail
+    whose only restoring currents are nanoamps, so every 1 ns ripple edge leaves them a slow tail to
+    integrate. Open: find which change slows the rippled runs before the preamplifier (or any cell)
+    is merged again, and time the rippled runs with every cell change.
 
 ## Level shifters with vddd down, and the logic's start-up state
 
