@@ -1,68 +1,102 @@
-* comparator: clocked StrongARM comparator with PMOS input pair, SR hold latch and vddd-level output.
+* comparator: clocked comparator, PMOS preamplifier with resistor loads into a StrongARM latch, SR hold latch and vddd-level output.
 * .subckt comparator inp inn clk q vdda vddd vss
-*   inp inn  inputs, common mode about 0.8-1.0 V (replica voltage and threshold, each decoupled by
-*            about 10 pF)
-*   clk      vdda level (from a lvlshift): low = reset (precharge), rising edge = decide
+*   inp inn  inputs, common mode about 0.8-1.0 V (vrep on the replica's array, vth on its own array
+*            behind the threshold divider)
+*   clk      vdda level (from a lvlshift): low = reset, rising edge = decide
 *   q        vddd level; 1 when inp > inn at the last rising edge of clk, held while clk is low
-* StrongARM, flipped for a low input common mode: PMOS tail from vdda (on while clk is high), PMOS
-* input pair, cross-coupled PMOS (sources on the pair's drains p1 p2) over a cross-coupled NMOS to
-* vss. In reset (clk low) four NMOS switches hold p1 p2 outp outn at vss and the tail is off: no
-* path from vdda, so only leakage flows. On the rising edge the tail charges p1 p2 through the pair;
-* the side whose gate is lower (inn lower when inp > inn) charges faster and outp wins high.
+* Two stages, both on only while clk is high:
+*  - Preamplifier: PMOS pair from a mirror tail, each drain on an rppd resistor to vss (a1, a2, about
+*    0.5 V at tt). The pair stays in saturation: its drains move by millivolts, not by volts, so
+*    only the small turn-on of its channel reaches the inputs. Gain a2 - a1 about 4.5 at tt, which
+*    divides the latch's offset. It is switched off as soon as the latch has decided (xmsw, driven
+*    by dn = nand(sn, rn)), so it draws its 0.2 mA only for the decision time.
+*  - StrongARM latch, flipped for a low input common mode, on a1 a2: PMOS tail, PMOS pair, cross-
+*    coupled PMOS (sources on the pair's drains p1 p2) over cross-coupled NMOS to vss. In reset four
+*    NMOS switches hold p1 p2 outp outn at vss and both tails are off: only leakage flows. a1 is the
+*    lower when inp > inn, so a1 drives the p2 side and outp wins high.
+*    This latch's p nodes swing rail to rail; they reach the inputs only through a1 a2 (low
+*    impedance, held together in reset by xmea) and the preamplifier pair's overlap capacitance.
 * outp and outn each drive one inverter (equal loads on the latch); the inverters' outputs are the
 * active-low set and reset of a NAND SR latch on vdda, which keeps q through the reset phase, when
 * both latch outputs sit at vss. The vdda-level result is brought to vddd by two inverters on vddd
 * (sg13_hv devices, thick gate oxide for the vdda-level input), the same circuit as lvldown.
 *
-* Offset (kit mismatch library): hv PMOS Vth 4.5 mV um per device, and L drawn with 3 nm sigma, so
-* the pair's beta mismatch is 0.42% at L = 1 um and adds (Vov/2) x 0.42%, which falls with current
-* density, not with L at a given area. 200u x 1u per side at about 90 uA each: sigma 0.45 mV (Vth)
-* and about 0.3 mV (beta). Monte Carlo at tt, 60 draws, mismatch on all devices (a sizing deck,
-* not kept as a bench: input ramped in 0.2 mV steps per strobe): sigma 0.77 mV, 3 sigma 2.3 mV,
-* mean -0.13 mV; a 120 um2 pair at twice the current, with 8u/0.6u cross-coupled PMOS, gave sigma
-* 1.32 mV (30 draws).
-* Kickback, on inputs held by 10 kohm and 10 pF (sizing runs, tt):
-*  - Near the decision p1 and p2 rise close to the tail and the input devices go into triode, where
-*    each gate sees half its channel towards its drain; regeneration then moves p1 and p2 apart and
-*    writes their difference onto the inputs: 7 mV peak with a plain 40u x 3u pair. Two
-*    cross-connected MOS capacitors (gate on inp, channel on p2; gate on inn, channel on p1), 40% of
-*    the input area, cancel most of it. What is left comes after the decision; before it the
-*    differential disturbance stays under 0.1 mV.
-*  - At the reset edge p2 (tied to the winning outp through the on cross-coupled PMOS) discharges
-*    faster than p1; a PMOS between p1 and p2, on while clk is low, keeps them together.
-*  - Common mode: turning the pair on pulls both gates up. A tail switched hard to vdda lifts the
-*    tail about 1.1 V in half a nanosecond (47 mV before the decision with the 40u x 3u pair); here
-*    the tail is a mirror of a bias leg enabled by clk, so the tail rises only to the pair's Vsg at
-*    about 180 uA, and the wide short pair needs little overdrive. The comparator bench prints both
-*    parts at each corner.
-* Symmetry: every device on p1 has a twin on p2 of the same finger count; the p1-p2 PMOS has one
-* finger, so its drain and source junctions are equal (with two fingers the drain is the smaller
-* one, and 10 um of it put enough capacitance imbalance on p1/p2 to flip a 1 mV decision).
+* Offset (kit mismatch library): hv PMOS Vth 4.5 mV um per device, beta from L drawn with 3 nm
+* sigma. Input pair 200u x 1u per side at about 100 uA each: sigma 0.45 mV (Vth) and about 0.3 mV
+* (beta); the loads' and the latch's mismatch are divided by the preamplifier's gain, which the
+* latch sees in full because it starts about 2 ns after the preamplifier (len). Monte Carlo at tt,
+* 12 draws, mismatch on all devices (a sizing deck, not kept as a bench: input stepped 0.4 mV per
+* strobe): sigma 0.92 mV, -1.4 to +1.8 mV.
+* Kickback: the inputs sit on capacitor arrays behind unequal resistances (about 10 kohm on vrep
+* in the comparator deck, 9.8 kohm on vth), so a common-mode kick on both turns into a differential one as it
+* decays. A StrongARM with the input pair in it lifts both gates by about 130 mV (tt, code 0): after
+* the decision its tail and p nodes rise to vdda with the pair in triode. Here the common-mode kick
+* is under 13 mV at the four sign-off corners, and the reset edge of the latch is kept off a1 a2 (xmeqn, xmea).
+* Symmetry: every device on p1 (a1) has a twin on p2 (a2) of the same finger count; the equalisers
+* have one finger, so their drain and source junctions are equal.
 .subckt comparator inp inn clk q vdda vddd vss
-* ---- clock: clkb = not clk, drives the four reset switches
+* ---- clock: clkb = not clk, drives the reset switches and the low-side equalisers
 xmcn clkb clk vss vss sg13_hv_nmos w=2u l=0.45u
 xmcp clkb clk vdda vdda sg13_hv_pmos w=6u l=0.45u ng=2
-* ---- tail: PMOS mirror, ratio 10, of a bias leg that conducts only while clk is high. The long
-*      NMOS (1u/16u, Vgs = vdda) sets the leg current: 20 uA at tt, 19 uA at ss_cold, 37 uA at
-*      ff_cold, and the tail 184, 171, 333 uA at 2.2 V (operating point). xmbo pulls vb to vdda while
-*      clk is low, so the tail is fully off in reset (not left at Vsg = Vth).
+* ---- bias leg for both tails, conducts only while clk is high. The long NMOS (1u/16u, Vgs = vdda)
+*      sets the leg current, about 20 uA at tt and ss_cold, 37 uA at ff_cold. xmbo pulls vb to
+*      vdda while clk is low, so both tails are fully off in reset (not left at Vsg = Vth).
 xmbd vb vb vdda vdda sg13_hv_pmos w=1u l=0.45u
 xmbs vb clk vss vss sg13_hv_nmos w=1u l=16u
 xmbo vb clk vdda vdda sg13_hv_pmos w=1u l=0.45u
-xmt tail vb vdda vdda sg13_hv_pmos w=10u l=0.45u ng=2
+* ---- preamplifier tail: mirror ratio 10 (about 0.2 mA at tt), through xmsw, which opens once the
+*      latch has decided (dn high); 10u/0.45u keeps its drop to some 40 mV
+xmt tm vb vdda vdda sg13_hv_pmos w=10u l=0.45u ng=2
+xmsw tail dn tm vdda sg13_hv_pmos w=10u l=0.45u ng=2
+* ---- dn = nand(sn, rn): high once either latch output has crossed its inverter's threshold
+xmdp1 dn sn vdda vdda sg13_hv_pmos w=1u l=0.45u
+xmdp2 dn rn vdda vdda sg13_hv_pmos w=1u l=0.45u
+xmdn1 dn sn nd vss sg13_hv_nmos w=1u l=0.45u
+xmdn2 nd rn vss vss sg13_hv_nmos w=1u l=0.45u
 * ---- input pair: 200u/1u each in 40 fingers (200 um2, offset above), separate instances, bulk on vdda
-xmi1 p1 inp tail vdda sg13_hv_pmos w=200u l=1u ng=40
-xmi2 p2 inn tail vdda sg13_hv_pmos w=200u l=1u ng=40
-* ---- kickback neutralisation: MOS capacitors, 80u/1u (40% of the pair), gate on one input and
-*      channel (source and drain) on the opposite side's p node. 35% left 0.55 mV at the
-*      regeneration, 45% 0.57 mV at the reset edge (sizing runs, tt).
-xmd1 p2 inp p2 vdda sg13_hv_pmos w=80u l=1u ng=16
-xmd2 p1 inn p1 vdda sg13_hv_pmos w=80u l=1u ng=16
-* ---- p1-p2 equaliser for the reset edge: on while clk is low, one finger (symmetric junctions);
-*      4u left 0.50 mV at the reset edge, 10u 0.40 mV, 16u 0.31 mV (sizing runs, tt)
+xmi1 a1 inp tail vdda sg13_hv_pmos w=200u l=1u ng=40
+xmi2 a2 inn tail vdda sg13_hv_pmos w=200u l=1u ng=40
+* ---- input load: MOS capacitors 80u/1u, gate on each input, channel and source on vss (no kick:
+*      nothing under them moves). vrep's capacitance to vss is part of R_rep C_rep, and the
+*      replica's target (lrep in cells/replica.spice) is set with 387 fF here (charge from 0 to
+*      0.83 V with clk low, tt); the preamplifier's pair alone has 273 fF. vth gets the same.
+xmc1 vss inp vss vdda sg13_hv_pmos w=80u l=1u ng=16
+xmc2 vss inn vss vdda sg13_hv_pmos w=80u l=1u ng=16
+* ---- loads: rppd 2u/40u (about 4.8 kohm, 80 um2 each for matching): a1 a2 about 0.5 V at tt,
+*      which leaves the pair 1.5 V of drain-source voltage and the latch's PMOS pair a full Vsg
+xra1 a1 vss vss rppd w=2u l=40u
+xra2 a2 vss vss rppd w=2u l=40u
+* ---- a1-a2 equaliser in reset: the latch's reset edge pushes a1 a2 down by about 1 V while the
+*      preamplifier is off; on clkb, it keeps the difference of that push off the pair's drains
+*      (without it 0.37 mV reached the inputs at tt, sizing runs)
+xmea a1 clkb a2 vss sg13_hv_nmos w=4u l=0.45u
+* ---- latch tail: mirror ratio 6 (about 0.12 mA until the latch settles; ratio 2 took 17 ns to
+*      latch at ss_hot, ratio 6 12 ns, sizing runs), through xmls, enabled by len
+xmtl ltm vb vdda vdda sg13_hv_pmos w=6u l=0.45u
+xmls ltail len ltm vdda sg13_hv_pmos w=6u l=0.45u
+* ---- len: clkb delayed on its falling edge only, so that the latch starts about 2 ns after the
+*      preamplifier, once a1 a2 have settled (started together, the latch integrated a1 a2 while
+*      they rose from vss, and its own mismatch reached the input almost undivided: offset sigma
+*      1.3-1.4 mV against 0.9 mV, sizing runs), and stops at once on the reset edge. y rises
+*      through a weak long PMOS into a 16 um2 MOS capacitor and falls through a strong NMOS.
+xmyp y clkb vdda vdda sg13_hv_pmos w=1u l=4u
+xmyn y clkb vss vss sg13_hv_nmos w=2u l=0.45u
+xmyc vss y vss vss sg13_hv_nmos w=4u l=4u
+xmlp len y vdda vdda sg13_hv_pmos w=2u l=0.45u
+xmln len y vss vss sg13_hv_nmos w=1u l=0.45u
+* ---- latch pair: 16u/1u (16 um2; its mismatch is divided by the preamplifier's gain)
+xml1 p1 a2 ltail vdda sg13_hv_pmos w=16u l=1u ng=4
+xml2 p2 a1 ltail vdda sg13_hv_pmos w=16u l=1u ng=4
+* ---- neutralising MOS capacitors, 40% of the latch pair, gate on one of a1 a2 and channel on the
+*      opposite p node: they cancel most of the latch pair's drain coupling onto a1 a2
+xmd1 p2 a2 p2 vdda sg13_hv_pmos w=6.4u l=1u ng=2
+xmd2 p1 a1 p1 vdda sg13_hv_pmos w=6.4u l=1u ng=2
+* ---- p1-p2 equaliser for the reset edge, a PMOS on clk low (high side) and an NMOS on clkb (low
+*      side, where the PMOS turns off): p2 carries the winning outp's charge and falls later
 xmeq p1 clk p2 vdda sg13_hv_pmos w=16u l=0.45u
-* ---- cross-coupled PMOS: 16u/1u (16 um2: their mismatch was 0.3 mV rms of the offset at 8u/0.6u),
-*      carry the pair's current into outn (from p1) and outp (from p2)
+xmeqn p1 clkb p2 vss sg13_hv_nmos w=4u l=0.45u
+* ---- cross-coupled PMOS: 16u/1u (16 um2), carry the latch pair's current into outn (from p1) and
+*      outp (from p2)
 xmp3 outn outp p1 vdda sg13_hv_pmos w=16u l=1u ng=4
 xmp4 outp outn p2 vdda sg13_hv_pmos w=16u l=1u ng=4
 * ---- cross-coupled NMOS: 4u/1u (longer than minimum for matching)

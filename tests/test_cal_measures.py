@@ -316,6 +316,39 @@ class LoadDeck(unittest.TestCase):
             self.sources(16, 32)
 
 
+class TransientVariants(unittest.TestCase):
+    """Run 1's solver variants: KLU first by default (the drawn core's extraction), Sparse first in
+    the rippled runs' order (caltb.TRAN_SOLVERS_RIPPLE); the decks differ in the solver only."""
+
+    def variants(self, **kw):
+        """The default order's variants and those of the order given, on one netlist."""
+        import tempfile
+        os.environ.setdefault("PDK_ROOT", "/opt/pdk/ihp-sg13g2")
+        with tempfile.TemporaryDirectory() as tmp:
+            so = os.path.join(tmp, "cal.so")
+            open(so, "w").close()
+            args = ("h.spice", netlist_file(tmp, REPLICA), so)
+            return caltb.transient_variants(*args, ripple=40.0), caltb.transient_variants(*args, ripple=40.0, **kw)
+
+    @staticmethod
+    def solver_option(deck):
+        return [l for l in deck.splitlines() if l.startswith(".option") and "klu" in l.split()]
+
+    def test_default_order_klu_first(self):
+        ((t1, d1), (t2, d2)), _ = self.variants()
+        self.assertEqual((t1, t2), ("klu", "sparse"))
+        self.assertEqual(len(self.solver_option(d1)), 1)
+        self.assertEqual(self.solver_option(d2), [])
+
+    def test_schematic_order_sparse_first(self):
+        ((_, k), (_, sp)), ((t1, d1), (t2, d2)) = self.variants(solvers=caltb.TRAN_SOLVERS_RIPPLE)
+        self.assertEqual((t1, t2), ("sparse", "klu"))
+        self.assertEqual(self.solver_option(d1), [])
+        self.assertEqual(len(self.solver_option(d2)), 1)
+        self.assertEqual(d1, sp)
+        self.assertEqual(d2, k)
+
+
 class DcVariants(unittest.TestCase):
     """Runs 2 and 3 go to run_either as KLU first, then Sparse: the same deck but for the solver."""
 

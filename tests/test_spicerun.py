@@ -122,6 +122,15 @@ class Either(unittest.TestCase):
         got = sr.solver_variants(lambda solver: f"deck with [{solver}]")
         self.assertEqual(got, [("klu", "deck with [klu]"), ("sparse", "deck with []")])
 
+    def test_solver_variants_in_the_order_given(self):
+        got = sr.solver_variants(lambda solver: f"deck with [{solver}]", sr.SOLVERS_SPARSE_FIRST)
+        self.assertEqual(got, [("sparse", "deck with []"), ("klu", "deck with [klu]")])
+
+    def test_solver_order_empty_or_with_a_tag_twice_fails(self):
+        for bad in ((), (("klu", "klu"), ("klu", ""))):
+            with self.assertRaises(sr.BenchError):
+                sr.solver_variants(lambda solver: solver, bad)
+
     def test_variant_folder_of_a_tag_given_twice_fails(self):
         with self.assertRaises(sr.BenchError):
             sr.variant_folder([("klu", "a"), ("klu", "b")], "klu", "/x")

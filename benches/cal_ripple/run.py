@@ -14,9 +14,10 @@ the same instant of every bit. Four rippled runs:
 Then an AC run (the same analog netlist, DC supplies, code forced through the same buffers) at the
 rippled code that lies furthest from the quiet one.
 The four rippled runs go at once, so that on free cores the bench's longest stretch is one rippled run
-(on shared cores they take the same processor time either way; in the clean CI runs at 6496ffa and
-30e5c13 they did not end within the bench's 45 minutes, doc/failures.md 54); the AC on KLU first,
-then Sparse (caltb.dc_variants). Figures: done_cycles (worst of the rippled runs, from the later of the start
+(on shared cores they take the same processor time either way), on Sparse first, then KLU
+(caltb.TRAN_SOLVERS_RIPPLE: on KLU a rippled run took about 20 minutes of processor time at tt
+against 163 s on Sparse, doc/failures.md 54-55); the quiet run and the AC on KLU first, then Sparse
+(caltb.transient_variants, caltb.dc_variants). Figures: done_cycles (worst of the rippled runs, from the later of the start
 edge and bias_ok's first rise after reset), code_shift_lsb (worst
 |rippled - quiet| code), code_quiet, code_<run>, strobe_phase_ns, runoff_phase_ns, f0_ripple_khz,
 each OTRA's levels in the quiet run.
@@ -53,10 +54,11 @@ def main():
     ps, pr = quiet["strobe_phase_ns"], quiet["runoff_phase_ns"]
     runs = {"rise_at_strobe": ps, "fall_at_strobe": ps - 62.5, "rise_at_runoff": pr, "late_start": ps}
     t_late = quiet["bias_ok_us"] * 1e-6 + LATE_START_AFTER_BIAS_OK
-    decks = {n: caltb.transient_variants(header, netlist, so, tstop=TSTOP, ripple=ph)
+    order = caltb.TRAN_SOLVERS_RIPPLE
+    decks = {n: caltb.transient_variants(header, netlist, so, tstop=TSTOP, ripple=ph, solvers=order)
              for n, ph in runs.items()}
     decks["late_start"] = caltb.transient_variants(header, netlist, so, ripple=ps, t_start=t_late,
-                                                   tstop=t_late + TSTOP - caltb.T_START)
+                                                   tstop=t_late + TSTOP - caltb.T_START, solvers=order)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
         # one folder a run: each ngspice reads its own .spiceinit
         futs = {n: pool.submit(sr.run_either, decks[n], n, os.path.join(folder, n)) for n in runs}

@@ -258,12 +258,27 @@ TRAN_SOLVER = "klu"
 TRAN_RELTOL_STRICT = 1e-4
 
 
-def transient_variants(*args, **kw):
-    """transient_deck's solver variants for spicerun.run_either (spicerun.solver_variants: KLU first,
-    then the default solver). At ff_cold a rippled run on KLU stopped on "timestep too small" at 4.4 us
+# The solver order of cal_ripple's rippled runs (schematic core, reltol 1e-4): Sparse first. Since
+# the shifters' footers and hold took their gates from the vddd detector's lines, KLU's Newton
+# iteration there needs 4-6 times Sparse's iterations a point (tt, the first 3 us of the rippled
+# deck: KLU 33.1k iterations on 2.0k points, 128 s; Sparse 5.6k on 1.6k, 27 s; the same deck with
+# the footers' gates on vdda itself in place of the detector's line through 1 ohm, KLU 7.2k, 21 s:
+# the same circuit, other pivots). The whole rippled run (tt, rise_at_strobe, 12.5 us): Sparse 163 s
+# against about 20 minutes on KLU, the same code (13) and done instant (10.27 us) (doc/failures.md
+# 55). The other transients keep spicerun.SOLVERS, KLU first: on the drawn core's extraction both
+# solvers take the same 23.9k iterations on 7.0k points and KLU factors faster (the cal bench's tt
+# run 1, 154 s against 211 s), and cal_ripple's quiet run (reltol 3e-4) stopped on "timestep too
+# small" at 1.57 us on Sparse where KLU ran it to the end in 72 s.
+TRAN_SOLVERS_RIPPLE = sr.SOLVERS_SPARSE_FIRST
+
+
+def transient_variants(*args, solvers=sr.SOLVERS, **kw):
+    """transient_deck's solver variants for spicerun.run_either (spicerun.solver_variants in the
+    order SOLVERS: KLU first, then the default solver, unless another order is given, e.g.
+    TRAN_SOLVERS_RIPPLE). At ff_cold a rippled run on KLU stopped on "timestep too small" at 4.4 us
     (trouble with the core's bp node; clean CI run at bdaa3b4) where the default solver had run to
     the end (make ripple-phases at 263daab): each solver takes its own steps."""
-    return sr.solver_variants(lambda solver: transient_deck(*args, solver=solver, **kw))
+    return sr.solver_variants(lambda solver: transient_deck(*args, solver=solver, **kw), solvers)
 
 
 def transient_deck(header, netlist, so_path, tstop=15.5e-6, ripple=None, vmid_delay=None, t_start=None,

@@ -82,13 +82,18 @@ NUMERIC_STOP_RE = re.compile(r"timestep too small|operating point failed|op fail
 # Sparse 1.3 (solver ""). Each takes other pivots and steps, so one can get through where the other
 # stopped (doc/failures.md 38, 41, 42).
 SOLVERS = (("klu", "klu"), ("sparse", ""))
+# The other order, for cal_ripple's rippled runs (caltb.TRAN_SOLVERS_RIPPLE): there KLU's Newton
+# iteration takes four to six times Sparse's iterations a point (doc/failures.md 55).
+SOLVERS_SPARSE_FIRST = (("sparse", ""), ("klu", "klu"))
 
 
-def solver_variants(deck_for):
-    """The variants of one deck for run_either: [(tag, deck_for(solver))] for SOLVERS in order, where
-    deck_for(solver) writes the same circuit, analysis and tolerances with that solver ("" for the
-    default)."""
-    return [(tag, deck_for(solver)) for tag, solver in SOLVERS]
+def solver_variants(deck_for, solvers=SOLVERS):
+    """The variants of one deck for run_either: [(tag, deck_for(solver))] for SOLVERS (or the order
+    given) in order, where deck_for(solver) writes the same circuit, analysis and tolerances with
+    that solver ("" for the default)."""
+    if not solvers or len({t for t, _ in solvers}) != len(solvers):
+        raise BenchError(f"solver order {solvers!r}: empty, or a tag twice")
+    return [(tag, deck_for(solver)) for tag, solver in solvers]
 
 
 def child_cpu_s():

@@ -176,6 +176,10 @@ OTRA's Miller capacitor a tenth of its size) must fail the loop bench's phase-ma
 - One vddd-presence detector (cells/vdddsense.spice) on vdda holds the 13 level shifters in a
   defined state while vddd is down, so that they draw no through-current with vdda up first (review
   D7; doc/failures.md 60-63).
+- The comparator has a preamplifier (the input pair on rppd loads, cut once the latch decides)
+  ahead of its StrongARM latch, which starts about 2 ns after it: the latch's common-mode kick no
+  longer reaches the inputs, which the replica and the threshold load unequally (review R7;
+  doc/failures.md 50-53, 55).
 
 ## Sign-off
 

@@ -513,6 +513,30 @@ extraction of the drawn core.
     whose only restoring currents are nanoamps, so every 1 ns ripple edge leaves them a slow tail to
     integrate. Open: find which change slows the rippled runs before the preamplifier (or any cell)
     is merged again, and time the rippled runs with every cell change.
+55. **The rippled runs' slowness: KLU's Newton iteration on the shifters' detector lines** (cause of
+    54; scratch copies of cal_ripple's tt rise_at_strobe deck, each alone on a quiet machine,
+    processor time and ngspice's rusage counts). To 6 us (3 us of ripple), KLU: the present tree 423
+    s, 119k Newton iterations on 7.6k points; the tree at 249fa79 90 s, 25k on 5.9k; the vddd
+    detector replaced by fixed levels 418 s; the present shifters and detector on 249fa79's bias,
+    replica, reference buffer, core, OTRA and followers 419 s. So neither the detector nor the power
+    changes: the shifter. To 3 us (no ripple yet), KLU: present 128 s (33.1k iterations on 2.0k
+    points); 249fa79's shifter behind the present ports 30 s (8.1k); footers' and hold's gates on
+    vdda and vss themselves 21 s (7.2k); without the hold 154 s; without the footers 206 s; the
+    detector's lines on 1 pF each 99 s; the detector replaced by 1 ohm to vss and vdda 108 s (34.9k).
+    The same circuit to within 1 ohm runs five times as many iterations when 26 gates hang on a line
+    of their own: KLU keeps pivots that lose accuracy on that matrix and Newton iterates on the
+    error. On Sparse the present tree's 3 us take 27 s (5.6k iterations), and the whole rippled run
+    (12.5 us) 163 s, with the same code (13) and done instant (10.27 us) as on KLU; with the
+    preamplifier comparator of 51-53 198 s. On the drawn core's extraction (the cal bench's tt run
+    1, reltol 3e-4) both solvers take 23.9k iterations on 7.0k points, and KLU the less time (154 s
+    against 211 s). Fix: cal_ripple's rippled runs on Sparse first, KLU second
+    (caltb.TRAN_SOLVERS_RIPPLE); the quiet run stays on KLU first (on Sparse it stopped on
+    "timestep too small" at 1.57 us, `signoff sim signoff/tokbiq.toml cal_ripple --corner tt`,
+    where KLU ran it in 72 s). That run, whole: 6 minutes of wall time, code 13 in every rippled
+    run, 59 cycles, shift 0 LSB. The preamplifier comparator is back (cells/comparator.spice as at
+    b0172b9 and 51-53): with it the same command took 350 s of wall time (966 s of processor time,
+    five ngspice runs) at tt and 501 s (1254 s) at ss_cold, shift 0 LSB and 59 cycles at both. The
+    candidate cause named in 54 (the detector's nanoamp nodes) was not it.
 
 ## Level shifters with vddd down, and the logic's start-up state
 
