@@ -99,15 +99,15 @@ the table; the design failures met on the way are in doc/failures.md.
    * - R5
      - the threshold still settling during the search; R_rep loaded the vmid filter; bias_ok a level detector
      - cells/refbuf.spice: one stiff node vref (a flipped-follower buffer from vmidf) feeds R_rep and the threshold divider, whose ratio cancels the buffer's offset; the threshold on its own array at the replica's code behind a divider of about 10 kohm. Cal bench prints strobe_vth_ratio1-5 against rest_vth_ratio, strobe1_vth_err_pct and strobe_vth_err_max_pct; block deck benches/blocks/replica_tau.sp (strobe<k>_vth_over_vref, vth_err_after_step_pct) and benches/blocks/refbuf.sp (loop gain, output impedance, start-up)
-     - vth/vref within 0.033% of its rest value at every strobe, corner and sample (first strobe -0.0054 / -0.0277 / -0.0329 / -0.0046% at tt / ss_cold / ss_hot / ff_cold), against 0.1% (signoff run, cal bench, extraction core); refbuf deck: vref within 0.1% by the end of the 1 us supply ramp, phase margin 81-98 deg at every corner and crossing (doc/crossings.md)
+     - vth/vref within 0.033% of its rest value at every strobe, corner and sample (first strobe -0.0054 / -0.0277 / -0.0329 / -0.0046% at tt / ss_cold / ss_hot / ff_cold), against 0.1% (signoff run, cal bench, extraction core); refbuf deck: vref within 0.1% by the end of the 1 us supply ramp, phase margin 86-106 deg at every corner and crossing (doc/crossings.md at 03d921e)
    * - R6
      - the replica array's off branches floated and the first window differed from later ones
      - cells/carray.spice: each off unit's plates shorted by an NMOS to top, on kb (no charge, no load); benches/blocks/replica_tau.sp prints first_window_shift_mv (window 1 after 6 us of reset against the mean of windows 2-4)
-     - first_window_shift_mv 0.056 / 0.011 / 0.0005 / -0.0001 mV at tt / ss_cold / ss_hot / ff_cold, at most 0.056 mV at the crossings (doc/crossings.md, replica_tau, schematic), against 23-26 mV before the fix
+     - first_window_shift_mv 0.056 / -0.019 / 0.003 / -0.0001 mV at tt / ss_cold / ss_hot / ff_cold, -0.22 mV at x_ss_bcs and within 0.04 mV at the other crossings (doc/crossings.md at 03d921e, replica_tau, schematic), against 23-26 mV before the fix
    * - R7
      - the comparator saw unequal, code-dependent input loads while its deck loaded both alike
      - benches/blocks/comparator.sp loads both inputs as the top does: each on a replica array with the core's unit cell at the same code (0 and 31, two comparators on one clock), the threshold side behind the divider's 9.8 kohm, common mode 0.83 V; prints kick_diff, kick_cm at both codes. Cause of what it shows: the latch's common-mode kick after the decision, decaying through unequal resistances (doc/failures.md 50)
-     - decisions right and held at every corner; kickback before the decision 0.07-0.08 mV, after it 1.19-2.17 mV at the sign-off corners (0.68-1.22 mV at code 31), over the deck's 0.5 mV: open (signoff/pending comparator_kickback). A preamplifier ahead of the latch met it (0.048-0.085 mV at the four corners, tools/simblock at 7d17bca and b564358; doc/failures.md 51-53) and was reverted when cal_ripple timed out in the clean CI run at 6496ffa, its rippled runs slower with it (and, as found later, slower without it too; doc/failures.md 54)
+     - decisions right and held at every corner; kickback before the decision 0.07-0.08 mV, after it 1.19-2.17 mV at the sign-off corners (0.68-1.19 mV at code 31) and 1.32-1.85 mV at the crossings (doc/crossings.md at 03d921e), over the deck's 0.5 mV: open (signoff/pending comparator_kickback). A preamplifier ahead of the latch met it (0.048-0.085 mV at the four corners, tools/simblock at 7d17bca and b564358; doc/failures.md 51-53) and was reverted when cal_ripple timed out in the clean CI run at 6496ffa, its rippled runs slower with it (and, as found later, slower without it too; doc/failures.md 54)
    * - R8
      - replica unit capacitor not the core's; stale size comments
      - cells/replica.spice: both replica arrays take the core's parameter cn (14.4 pF: the core's unit cell, 13.58 um a side, 279 fF); comments on otra.spice, core.spice, replica.spice brought to the present sizes; benches/blocks/carray_cap.sp measures the core's and the replica's arrays on that cell
@@ -115,7 +115,7 @@ the table; the design failures met on the way are in doc/failures.md.
    * - R9
      - cascode mirrors with 24 mV of margin at ss_cold; block decks on an ideal vcasp
      - cells/bias.spice as a cascoded distribution, vcasn raised; benches/blocks/otra_casc.sp prints Vds - Vdsat of every cascode and cascoded device of the OTRA and the bias block, at rest and with o at vmid +- 0.5 V; otra_frozen, otra_casc and bias_op biased from the bias cell
-     - at rest every cascode and cascoded device of the OTRA and the bias block keeps 122 mV or more at ss_cold (24 mV in the flipped-follower cell) and 41 mV or more at every sign-off corner (ss_hot, xiabc) (doc/crossings.md, otra_casc, schematic); with the output swung to vmid +- 0.5 V the cascodes on the output gates reach the edge at ss_hot (xmnmc and xsabc -1 mV, xiabc -30 mV) and leave saturation at the crossing x_ff_hot (signoff/pending crossings_otra)
+     - at rest every cascode and cascoded device of the OTRA and the bias block keeps 116 mV or more at ss_cold (24 mV in the flipped-follower cell) and 51 mV or more at every sign-off corner (ss_hot, xiabc) (doc/crossings.md at 03d921e, otra_casc, schematic); with the output swung to vmid +- 0.5 V, at ss_hot xiabc leaves saturation by 19 mV (o at vmid - 0.5 V) while xmnmc and xsabc keep 14 mV (o at vmid + 0.5 V), and the cascodes on the output gates leave saturation at the crossing x_ff_hot, where the OTRA's R0 is 3.33 Mohm, above the architecture's 3 Mohm floor (benches/blocks/crossings.notes)
    * - R10
      - the code passed through 31 at done; hp kicked 0.45 V
      - cells/coderetime.spice: one retiming point in the vdda domain (latches transparent at rest, closed while any bit is on its way), drivers scaled to their loads; benches/blocks/coderetime.sp prints the skew at the switches; cal bench run 3 loads the settled code from code 16 and prints load_settle_<out>_us (to within 5 mV) and load_kick_<out>_mv for lp, bp, hp, o1, o2
