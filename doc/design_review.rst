@@ -43,7 +43,7 @@ the table; the design failures met on the way are in doc/failures.md.
    * - D6
      - threshold kicked by rail edges; unfiltered vmid
      - replica: vth from the filtered vmid, decoupled by an always-on array equal to C_rep at code 31; cal_ripple bench puts ripple edges on the measured decision instant (both edges) and on the run switch's opening
-     - signoff run (cal_ripple, schematic): code shift 0 / 1 / 1 / 0 LSB at tt / ss_cold / ss_hot / ff_cold, done in 59 cycles in every run. make ripple-phases at 263daab (doc/records.md): 0 LSB at tt, ss_cold and ss_hot, 1 LSB at ff_cold
+     - signoff sim signoff/tokbiq.toml cal_ripple at each corner (schematic, at 0b7b5c9): code shift 0 / 0 / 1 / 0 LSB at tt / ss_cold / ss_hot / ff_cold, done in 59 cycles in every run. make ripple-phases at 263daab (doc/records.md): 0 LSB at tt, ss_cold and ss_hot, 1 LSB at ff_cold
    * - D7
      - calibration could start before vdda
      - bias_ok from iref, vdda (about 2.5 V) and the filtered vmid; cal bench raises vddd first and gives start at the earliest legal time; logic bench case (tests/rtl)

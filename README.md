@@ -86,8 +86,9 @@ Runs named in the table:
 | BP Q after calibration | 1.986 / 2.026 / 1.906 / 2.068 | 1.8-2.2 | extraction | CI 30e5c13, cal |
 | charge window | 999.99 / 1000.28 / 1000.28 / 999.99 ns | 8 T +- 2 ns | extraction core | CI 30e5c13, cal |
 | threshold vth/vref at the five strobes against its rest value | within 0.032% at every corner | 0.1% (review R5) | extraction core | CI 30e5c13, cal |
-| cycles from the accepted start to done | 59 at every corner and sample (the row cal_done_cycles is cal_ripple's: 59 in every rippled run in the clean CI run at 249fa79, earlier cells; not yet measured on the present ones) | 64 | extraction core | CI 30e5c13, cal |
-| code shift with 100 mV, 1 ns-edge 8 MHz ripple on vdda (cal_code_shift) | 0 / 1 / 1 / 0 LSB in the clean CI run at 249fa79 (earlier cells); not yet measured on the present ones (doc/failures.md 54) | 1 LSB | schematic | clean CI at 249fa79, cal_ripple |
+| cycles from the accepted start to done | 59 at every corner and sample | 64 | extraction core | CI 30e5c13, cal |
+| cycles to done with 100 mV, 1 ns-edge 8 MHz ripple on vdda (cal_done_cycles) | 59 in every rippled run at every corner | 64 | schematic | sim at 0b7b5c9, cal_ripple |
+| code shift with that ripple (cal_code_shift) | 0 / 0 / 1 / 0 LSB (codes 13 / 4 / 3-4 / 27) | 1 LSB | schematic | sim at 0b7b5c9, cal_ripple |
 | outputs after the code load at done: settling to 5 mV / largest kick | 2.6-5.1 us; hp 1.01 / 0.25 / 0.25 / 1.29 V, lp 37-120 mV, bp 41-135 mV | reported (signoff/pending code_load_kick) | extraction core | CI 30e5c13, cal (run 3) |
 | one calibration transient (run 1): processor time / wall time | 195.6 / 206.4 / 187.8 / 200.6 s of processor time (307-329 s of wall time with the sign-off's other runs on the 8 cores); samples 196-214 s, three samples 371-399 s (their KLU run stopped and Sparse ran it again) | <= 4 min of one core (D12) | extraction core | CI 30e5c13, cal tran_cpu_s |
 | band-pass Q at the centring code (q_bp) | 1.985 / 2.026 / 1.905 / 2.067 | 1.8-2.2 | extraction | CI 6496ffa, ac |
