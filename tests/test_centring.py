@@ -165,6 +165,70 @@ class Deck(unittest.TestCase):
             coretb.code_lines(32, 1.2)
 
 
+class NodeShunt(unittest.TestCase):
+    """top_deck's node shunt: 10 Gohm by default, none, or the search's last-try line; nothing else."""
+
+    def deck(self, **kw):
+        import tempfile
+        os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+        with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as fh:
+            fh.write(".subckt core in\n.ends\n")
+        try:
+            return coretb.top_deck("t", "h.spice", fh.name, 1.2, 13, "op\n", **kw)
+        finally:
+            os.unlink(fh.name)
+
+    @staticmethod
+    def shunts(deck):
+        return [l for l in deck.splitlines() if l.startswith(".option rshunt")]
+
+    def test_default_none_and_last(self):
+        self.assertEqual(self.shunts(self.deck()), [".option rshunt=1e10"])
+        self.assertEqual(self.shunts(self.deck(rshunt=False)), [])
+        self.assertEqual(self.shunts(self.deck(rshunt=coretb.caltb.RSHUNT_LAST)), [".option rshunt=1e9"])
+
+    def test_other_shunt_values_fail(self):
+        for bad in ("rshunt=1e9", ".option gmin=1e-12\n", None, 1e9):
+            with self.assertRaises(sr.BenchError):
+                self.deck(rshunt=bad)
+
+
+class SearchVariants(unittest.TestCase):
+    """Each code of the search on the analog top: Sparse, then KLU, then Sparse with 1 Gohm, the
+    same deck but for the solver and the shunt; the code is the run's own."""
+
+    def test_order_and_decks(self):
+        import tempfile
+        seen = {}
+
+        def fake_run_either(variants, name, folder):
+            code = int(name.split("_")[-1])
+            seen[code] = variants
+            f0 = 628e3 - 9e3 * code
+            return search_log([(code, f0, 2.0)]) + "".join(f"{n} = 1.0\n" for n in coretb.LEVEL_NAMES), "sparse"
+
+        os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+        real = sr.run_either
+        sr.run_either = fake_run_either
+        try:
+            with tempfile.TemporaryDirectory() as tmp:
+                net = os.path.join(tmp, "n.spice")
+                with open(net, "w") as fh:
+                    fh.write(".subckt core in\n.ends\n")
+                coretb.centring_code("h.spice", net, tmp, 1.2)
+        finally:
+            sr.run_either = real
+        self.assertIn(0, seen)
+        self.assertIn(31, seen)
+        for code, variants in seen.items():
+            tags = [t for t, _ in variants]
+            self.assertEqual(tags, ["sparse", "klu", "sparse_1g"])
+            (_, sp), (_, k), (_, g) = variants
+            self.assertEqual(k.replace(".option klu\n", ""), sp)
+            self.assertEqual(g.replace(".option rshunt=1e9\n", ".option rshunt=1e10\n"), sp)
+            self.assertIn(f"let search_code = {code}\n", sp)
+
+
 if __name__ == "__main__":
     unittest.main()
 

@@ -648,6 +648,14 @@ NODESET = (".nodeset v(vmid)=1.5 v(in)=1.5 v(lp)=1.5 v(bp)=1.5 v(hp)=1.5 v(xt.xc
 # deck of the analog top, here and in coretb.top_deck, takes 10 Gohm (150 pA at mid-rail, against
 # node impedances of at most some Mohm).
 RSHUNT = ".option rshunt=1e10\n"
+# The last try at a code of the centring search on the analog top (coretb.centring_code), after KLU
+# and Sparse both stopped at 10 Gohm: Sparse with 1 Gohm. At ss_cold on the schematic core both lost
+# code 7 (gmin and source stepping and the transient op failed; clean CI run at fa4f41a, the loop,
+# thd and noise benches, with the comparator of that tree and with the earlier one alike), which
+# 1 Gohm found (1.5 nA at mid-rail, still against node impedances of at most some Mohm). At code 8,
+# found with both, 1 Gohm moved the centre +0.03% and Q -0.13% (doc/failures.md 56). 1 Gohm is no
+# better start in general (code 8 needed source stepping with it): it is a third start, not the first.
+RSHUNT_LAST = ".option rshunt=1e9\n"
 
 
 def dc_variants(deck, *args):

@@ -92,8 +92,9 @@ def top_deck(title, header, netlist, vddd, code, control, vdda_src="dc {vdd}", v
     vref_src, vin_src, vddd_src and iref_src are the sources' values after their nodes; vin is
     referred to vref. logic: {input: source value} in place of a DC level on that logic input's
     buffer (rst, run, cclk, rc4..rc0, cc4..cc0). nodeset: the signal nodes' mid-rail start.
-    rshunt: the node shunt of the cal bench's AC runs (caltb.RSHUNT, 10 Gohm), without which operating
-    points of the top were lost (doc/failures.md 41)."""
+    rshunt: True for the node shunt of the cal bench's AC runs (caltb.RSHUNT, 10 Gohm), without which
+    operating points of the top were lost (doc/failures.md 41); False for none; or another .option
+    line (caltb.RSHUNT_LAST)."""
     if set(logic or {}) - set(LOGIC_IN):
         raise sr.BenchError(f"no logic input {sorted(set(logic) - set(LOGIC_IN))}")
     rest = {"rst": vddd, "rc4": vddd}
@@ -107,6 +108,14 @@ def top_deck(title, header, netlist, vddd, code, control, vdda_src="dc {vdd}", v
         srcs += f"xo_{n} b_{n} {n} vddd 0 obuf\n"
     if "\n" in title:
         raise sr.BenchError("a deck title is one line")
+    if rshunt is True:
+        shunt = caltb.RSHUNT
+    elif rshunt is False:
+        shunt = ""
+    elif isinstance(rshunt, str) and rshunt.startswith(".option rshunt=") and rshunt.endswith("\n"):
+        shunt = rshunt
+    else:
+        raise sr.BenchError(f"node shunt {rshunt!r}: True, False or an .option rshunt line")
     return f"""{title}
 {includes(header, netlist, extra_includes)}vddd vddd 0 {vddd_src}
 vdda vdda 0 {vdda_src}
@@ -115,7 +124,7 @@ rvm vref vmid 1k
 iref vdda iref {iref_src}
 vin vs vref {vin_src}
 rsrc vs in 50
-{PIN_LOAD}{OBUF}{srcs}{TOP.format(top=top)}{caltb.NODESET if nodeset else ""}{caltb.RSHUNT if rshunt else ""}{extra}.control
+{PIN_LOAD}{OBUF}{srcs}{TOP.format(top=top)}{caltb.NODESET if nodeset else ""}{shunt}{extra}.control
 {control}.endc
 .end
 """
@@ -215,6 +224,14 @@ def core_deck(title, header, netlist, vdd, code, control, vin_src="dc 0 ac 1", e
     them at rest), the pins loaded by the next stage."""
     if "\n" in title:
         raise sr.BenchError("a deck title is one line")
+    if rshunt is True:
+        shunt = caltb.RSHUNT
+    elif rshunt is False:
+        shunt = ""
+    elif isinstance(rshunt, str) and rshunt.startswith(".option rshunt=") and rshunt.endswith("\n"):
+        shunt = rshunt
+    else:
+        raise sr.BenchError(f"node shunt {rshunt!r}: True, False or an .option rshunt line")
     files = [header, netlist] + sr.cell_files(netlist)
     bits = dict(zip((4, 3, 2, 1, 0), sr.code_bits(code)))
     srcs = "".join(f"vk{b} k{b} 0 dc {vdd if bits[b] else 0}\nvkb{b} kb{b} 0 dc {0 if bits[b] else vdd}\n"
@@ -245,8 +262,9 @@ xc in lp bp hp vmid k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 ib1 ib2 ib3 vcasn vcasp v
 # gmin and source stepping and the transient op failed, from the nodeset start too), KLU code 23 and
 # Sparse code 15 at tt on the schematic core (clean CI run at bdaa3b4 and the loop bench after it),
 # codes the other solver measured. With the node shunt at 10 Gohm in place of 1 Tohm (caltb.RSHUNT,
-# every deck of top_deck), Sparse found each of those three points in about 20 s. KLU breaks .noise:
-# no noise run shares the search's decks.
+# every deck of top_deck), Sparse found each of those three points in about 20 s. Where both stop,
+# a third run on Sparse with a 1 Gohm shunt (caltb.RSHUNT_LAST). KLU breaks .noise: no noise run
+# shares the search's decks.
 KLU = ".option klu\n"
 
 
@@ -332,9 +350,12 @@ def centring_code(header, netlist, folder, vddd, name="search", vdd=None):
     def measure(code):
         control = (f"op\n{levels_lines()}let search_code = {code}\nprint search_code\n"
                    + caltb.bp_measure("s"))
-        variants = [(tag, top_deck(f"{name} at code {code}: band-pass centre and Q", header, netlist,
-                                   vddd, code, control, extra=opt))
+        title = f"{name} at code {code}: band-pass centre and Q"
+        variants = [(tag, top_deck(title, header, netlist, vddd, code, control, extra=opt))
                     for tag, opt in (("sparse", ""), ("klu", KLU))]
+        # the last try, after both stopped: Sparse with the 1 Gohm node shunt (caltb.RSHUNT_LAST)
+        variants.append(("sparse_1g", top_deck(title, header, netlist, vddd, code, control,
+                                               rshunt=caltb.RSHUNT_LAST)))
         log, _ = sr.run_either(variants, f"{name}_{code}", os.path.join(folder, f"{name}_{code}"))
         got = parse_search(log)
         if list(got) != [code]:

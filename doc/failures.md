@@ -537,6 +537,18 @@ extraction of the drawn core.
     b0172b9 and 51-53): with it the same command took 350 s of wall time (966 s of processor time,
     five ngspice runs) at tt and 501 s (1254 s) at ss_cold, shift 0 LSB and 59 cycles at both. The
     candidate cause named in 54 (the detector's nanoamp nodes) was not it.
+56. **The centring search lost code 7 at ss_cold on the schematic core** (clean CI run at fa4f41a:
+    the loop, thd and noise benches each stopped at ss_cold with "every code from 7 to 7 was lost",
+    codes 6 and 8 measured at 462.5 and 443.4 kHz; the faults stage then had no otra_pm to compare).
+    Sparse and KLU both failed the operating point at code 7 (dynamic and true gmin stepping, source
+    stepping, the transient op). Scratch copies of that run's deck (op only): the same failure with
+    the comparator of notes 51-53 replaced by the earlier cell, so not the comparator; with gmin and
+    source steps raised to 50 and itl1 500, and with noopiter, still lost; with the node shunt at
+    1 Gohm in place of 10 Gohm (caltb.RSHUNT) found, 452.85 kHz, Q 2.049. At code 8, found with both
+    shunts, 1 Gohm gave 443.49 kHz and Q 2.055 against 443.37 kHz and 2.057 (+0.03%, -0.13%), after
+    gmin stepping had failed with it: no better start in general. Fix: each code of the search on
+    the analog top gets a third try, Sparse with 1 Gohm (caltb.RSHUNT_LAST), only after Sparse and
+    KLU both stopped (coretb.centring_code; tests/test_centring.py SearchVariants).
 
 ## Level shifters with vddd down, and the logic's start-up state
 
