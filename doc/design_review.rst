@@ -103,11 +103,11 @@ the table; the design failures met on the way are in doc/failures.md.
    * - R6
      - the replica array's off branches floated and the first window differed from later ones
      - cells/carray.spice: each off unit's plates shorted by an NMOS to top, on kb (no charge, no load); benches/blocks/replica_tau.sp prints first_window_shift_mv (window 1 after 6 us of reset against the mean of windows 2-4)
-     - first_window_shift_mv 0.056 / -0.019 / 0.003 / -0.0001 mV at tt / ss_cold / ss_hot / ff_cold, -0.22 mV at x_ss_bcs and within 0.04 mV at the other crossings (doc/crossings.md at 03d921e, replica_tau, schematic), against 23-26 mV before the fix
+     - first_window_shift_mv 0.054 / -0.022 / 0.0005 / -0.0003 mV at tt / ss_cold / ss_hot / ff_cold, -0.23 mV at x_ss_bcs and within 0.04 mV at the other crossings (doc/crossings.md at fa4f41a, replica_tau, schematic), against 23-26 mV before the fix
    * - R7
      - the comparator saw unequal, code-dependent input loads while its deck loaded both alike
      - benches/blocks/comparator.sp loads both inputs as the top does: each on a replica array with the core's unit cell at the same code (0 and 31, two comparators on one clock), the threshold side behind the divider's 9.8 kohm, common mode 0.83 V; prints kick_diff, kick_cm at both codes. What it showed (1.19-2.17 mV after the decision: the latch's common-mode kick, decaying through unequal resistances) is fixed in cells/comparator.spice: a PMOS preamplifier (the same 200u x 1u pair on rppd loads, in saturation, cut once the latch decides) ahead of a StrongARM latch that starts about 2 ns later, equalisers in reset, and 80u/1u MOS capacitors on each input that keep vrep's load for the replica's target (doc/failures.md 36, 50-53). It was reverted once when cal_ripple timed out, and restored when that slowness was traced to KLU on the shifters' detector lines, not to the comparator (doc/failures.md 54-55)
-     - tools/simblock benches/blocks/comparator.sp at tt / ss_cold / ss_hot / ff_cold (schematic, run on the restored cell over 03d921e's other cells): kick_diff 0.066 / 0.058 / 0.048 / 0.085 mV and 0.036 / 0.032 / 0.026 / 0.047 mV at code 31, against 0.5 mV (1.62 / 1.77 / 1.19 / 2.17 with the cell without preamplifier); decisions right and held; t_decide 10.3 / 10.2 / 15.2 / 6.9 ns. cal_ripple with it (signoff sim, schematic): code shift 0 LSB and 59 cycles at tt and ss_cold
+     - tools/simblock benches/blocks/comparator.sp at tt / ss_cold / ss_hot / ff_cold (schematic, run on the restored cell over 03d921e's other cells): kick_diff 0.066 / 0.058 / 0.048 / 0.085 mV and 0.036 / 0.032 / 0.026 / 0.047 mV at code 31, against 0.5 mV (1.62 / 1.77 / 1.19 / 2.17 with the cell without preamplifier); decisions right and held; t_decide 10.3 / 10.2 / 15.2 / 6.9 ns; at the four crossings kick_diff 0.055-0.091 mV, every run passing (doc/crossings.md at fa4f41a). cal_ripple with it (signoff sim at 0b7b5c9, schematic): code shift 0 / 0 / 1 / 0 LSB and 59 cycles at every corner
    * - R8
      - replica unit capacitor not the core's; stale size comments
      - cells/replica.spice: both replica arrays take the core's parameter cn (14.4 pF: the core's unit cell, 13.58 um a side, 279 fF); comments on otra.spice, core.spice, replica.spice brought to the present sizes; benches/blocks/carray_cap.sp measures the core's and the replica's arrays on that cell
