@@ -193,6 +193,35 @@ class NodeShunt(unittest.TestCase):
                 self.deck(rshunt=bad)
 
 
+class CoreDeck(unittest.TestCase):
+    """The core alone's deck (the drawn core's configuration): the code as vdda-level DC on k and kb,
+    MSB first, and the control block given; no node shunt of the analog top's."""
+
+    def deck(self, code):
+        import tempfile
+        os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+        with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as fh:
+            fh.write(".subckt core in\n.ends\n")
+        try:
+            return coretb.core_deck("c", "h.spice", fh.name, 3.3, code, "op\n")
+        finally:
+            os.unlink(fh.name)
+
+    def test_known_code(self):
+        d = self.deck(13)                                   # 13 = 01101
+        self.assertIn("vk4 k4 0 dc 0\nvkb4 kb4 0 dc 3.3\n", d)
+        self.assertIn("vk3 k3 0 dc 3.3\nvkb3 kb3 0 dc 0\n", d)
+        self.assertIn("vk0 k0 0 dc 3.3\nvkb0 kb0 0 dc 0\n", d)
+        self.assertIn(".control\nop\n", d)
+        self.assertNotIn(".option rshunt", d)
+
+    def test_bad_code_or_title_fails(self):
+        with self.assertRaises(sr.BenchError):
+            self.deck(32)
+        with self.assertRaises(sr.BenchError):
+            coretb.core_deck("a\nb", "h.spice", "n.spice", 3.3, 1, "op\n")
+
+
 class SearchVariants(unittest.TestCase):
     """Each code of the search on the analog top: Sparse, then KLU, then Sparse with 1 Gohm, the
     same deck but for the solver and the shunt; the code is the run's own."""

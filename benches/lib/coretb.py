@@ -224,14 +224,6 @@ def core_deck(title, header, netlist, vdd, code, control, vin_src="dc 0 ac 1", e
     them at rest), the pins loaded by the next stage."""
     if "\n" in title:
         raise sr.BenchError("a deck title is one line")
-    if rshunt is True:
-        shunt = caltb.RSHUNT
-    elif rshunt is False:
-        shunt = ""
-    elif isinstance(rshunt, str) and rshunt.startswith(".option rshunt=") and rshunt.endswith("\n"):
-        shunt = rshunt
-    else:
-        raise sr.BenchError(f"node shunt {rshunt!r}: True, False or an .option rshunt line")
     files = [header, netlist] + sr.cell_files(netlist)
     bits = dict(zip((4, 3, 2, 1, 0), sr.code_bits(code)))
     srcs = "".join(f"vk{b} k{b} 0 dc {vdd if bits[b] else 0}\nvkb{b} kb{b} 0 dc {0 if bits[b] else vdd}\n"
