@@ -548,7 +548,10 @@ extraction of the drawn core.
     shunts, 1 Gohm gave 443.49 kHz and Q 2.055 against 443.37 kHz and 2.057 (+0.03%, -0.13%), after
     gmin stepping had failed with it: no better start in general. Fix: each code of the search on
     the analog top gets a third try, Sparse with 1 Gohm (caltb.RSHUNT_LAST), only after Sparse and
-    KLU both stopped (coretb.centring_code; tests/test_centring.py SearchVariants).
+    KLU both stopped (coretb.centring_code; tests/test_centring.py SearchVariants). The first
+    form of that change copied the shunt's choice into the core-alone deck (coretb.core_deck) as
+    well, where there is no shunt parameter: the core's ac bench stopped on the unknown name at every
+    corner in the clean CI run at b69dbb5; mended at ffba0e1, with tests of core_deck.
 
 ## Level shifters with vddd down, and the logic's start-up state
 
