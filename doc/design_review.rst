@@ -75,7 +75,7 @@ the table; the design failures met on the way are in doc/failures.md.
    * - D14
      - noise budget
      - noise bench, .noise estimate
-     - 414 / 420 / 460 / 355 uVrms against the 80 uVrms stretch row (signoff run, schematic core); stretch, open (signoff/pending noise_stretch)
+     - 413 / - / 459 / 355 uVrms at tt / ss_cold / ss_hot / ff_cold against the 80 uVrms stretch row (clean CI run at ffba0e1, schematic core; at ss_cold the .noise run lost its operating point at code 7, 420 uVrms in the clean CI run at 249fa79); stretch, open (signoff/pending noise_stretch)
    * - D15
      - the same mismatch sample in both cal runs
      - cal bench prints drawn_rsh_run1/run2 (sheet-resistance draw of one replica resistor)

@@ -61,49 +61,41 @@ extraction, the loop, thd, noise, power, cal_ripple and cal_late_vmid benches on
 core. Corners in the order tt / ss_cold / ss_hot / ff_cold.
 
 Runs named in the table:
-- **CI 6496ffa**: the clean CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) at commit
-  6496ffa. It was not green: cal_ripple reached its 45-minute time-out at every corner (its rippled
-  runs have become slower with this tree's cell changes, and slower still with that commit's
-  comparator, a preamplifier ahead of the latch, reverted in 30e5c13; doc/failures.md 54), and the
-  run was stopped before the loop, thd and noise benches and the fault had finished at ss_cold. Its other figures stand for
-  the present circuit where the comparator takes no part (ac, psrr, loop, thd, noise: the comparator
-  sits idle in their decks); the cal figures of that run carry the reverted comparator and are not
-  used below.
-- **CI 30e5c13**: the clean CI run at 30e5c13 (the present circuit). Its signoff/core.toml ended
-  in SIGNOFF PASS; of signoff/tokbiq.toml the cal bench had ended at every corner and sample when this was written,
-  while cal_ripple's rippled runs were still going, slower than before this commit's parent changes
-  (doc/failures.md 54); its verdict is not in this file.
+- **CI ffba0e1**: the clean CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) at commit
+  ffba0e1: signoff/core.toml SIGNOFF PASS, signoff/tokbiq.toml SIGNOFF OPEN (what fails is on signoff/pending),
+  84 minutes of wall time. The later commits of
+  that stop change documents only.
 - **sim**: `signoff sim signoff/tokbiq.toml BENCH --corner C --samples 0` at the commit named.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
-| BP centre after calibration, tt (f0_cal_tt) | 451.1 kHz (code 13) | 436.8-473.2 kHz | extraction | CI 30e5c13, cal |
-| BP centre after calibration, every corner (f0_cal) | 451.1 / 459.3 / 451.4 / 455.2 kHz (codes 13 / 4 / 3 / 27) | 436.8-473.2 kHz | extraction | CI 30e5c13, cal |
-| BP centre after calibration, mismatch samples at tt (f0_cal_mismatch) | 449.1-454.4 kHz in the eight samples (code 13 in each) | 436.8-473.2 kHz | extraction | CI 30e5c13, cal |
-| BP centre after calibration within +-2% (f0_cal_2pct, stretch) | 451.1-459.3 kHz at the corners | 445.9-464.1 kHz | extraction | CI 30e5c13, cal |
-| the search's code against the ac bench's centring code | equal at every corner (13 / 4 / 3 / 27) | - | extraction | CI 30e5c13 cal, CI 6496ffa ac |
-| BP centre at code 16, untrimmed (f0_untrimmed) | 432.5 / 368.2 / 353.4 / 539.1 kHz | reported | extraction | CI 30e5c13, cal |
-| BP Q after calibration | 1.986 / 2.026 / 1.906 / 2.068 | 1.8-2.2 | extraction | CI 30e5c13, cal |
-| charge window | 999.99 / 1000.28 / 1000.28 / 999.99 ns | 8 T +- 2 ns | extraction core | CI 30e5c13, cal |
-| threshold vth/vref at the five strobes against its rest value | within 0.032% at every corner | 0.1% (review R5) | extraction core | CI 30e5c13, cal |
-| cycles from the accepted start to done | 59 at every corner and sample | 64 | extraction core | CI 30e5c13, cal |
-| cycles to done with 100 mV, 1 ns-edge 8 MHz ripple on vdda (cal_done_cycles) | 59 in every rippled run at every corner | 64 | schematic | sim at 0b7b5c9, cal_ripple |
-| code shift with that ripple (cal_code_shift) | 0 / 0 / 1 / 0 LSB (codes 13 / 4 / 3-4 / 27) | 1 LSB | schematic | sim at 0b7b5c9, cal_ripple |
-| outputs after the code load at done: settling to 5 mV / largest kick | 2.6-5.1 us; hp 1.01 / 0.25 / 0.25 / 1.29 V, lp 37-120 mV, bp 41-135 mV | reported (signoff/pending code_load_kick) | extraction core | CI 30e5c13, cal (run 3) |
-| one calibration transient (run 1): processor time / wall time | 195.6 / 206.4 / 187.8 / 200.6 s of processor time (307-329 s of wall time with the sign-off's other runs on the 8 cores); samples 196-214 s, three samples 371-399 s (their KLU run stopped and Sparse ran it again) | <= 4 min of one core (D12) | extraction core | CI 30e5c13, cal tran_cpu_s |
-| band-pass Q at the centring code (q_bp) | 1.985 / 2.026 / 1.905 / 2.067 | 1.8-2.2 | extraction | CI 6496ffa, ac |
-| band-pass Q at codes 0 and 31 | 1.910 / 1.990 / 1.883 / 1.938 and 2.046 / 2.148 / 2.017 / 2.077 | reported (architecture: 1.9-2.1) | extraction | CI 6496ffa, ac |
-| the ac bench's centring code and centre | 13 / 4 / 3 / 27; 451.1 / 459.4 / 451.4 / 455.2 kHz | - | extraction | CI 6496ffa, ac |
-| supply rejection of BP at 455 kHz (psrr_bp) | 33.5 / 31.5 / 33.9 / 35.1 dB (the 50 mV tone in a transient: the same to 0.02 dB) | >= 30 dB | extraction | CI 6496ffa, psrr |
-| supply gain vdda -> LP / HP at 455 kHz | -27.5 / -27.0 / -28.1 / -29.1 dB and -28.7 / -27.2 / -29.1 / -30.2 dB | reported | extraction | CI 6496ffa, psrr |
-| BP / LP rejection at 10 f0 (project rows) | 28.8 / 27.9 / 28.1 / 29.2 dB and 43.1 / 43.6 / 39.9 / 45.1 dB | >= 20 / >= 30 dB | extraction | CI 6496ffa, ac |
-| LP THD, 200 mV 50 kHz (thd_lp) | 0.038 / - / 0.042 / 0.035 % (ss_cold: 0.030 %, sim at 51ce566) | <= 1% | schematic | CI 6496ffa, thd |
-| analog power, tt (power) | 4.55 mW (1380 uA from 3.3 V; 4.56 mW with the present comparator, sim at 51ce566: OTRAs 999, followers 182, reference buffer 117, bias 65 + iref 10 uA) | <= 6.6 mW (architecture: 4.6 mW) | schematic | CI 6496ffa, power |
-| worst OTRA phase / gain margin in the closed filter, codes 0, centring, 31 (otra_pm, otra_gm) | 60.8 / 63.9 / 62.5 / 58.9 deg; 17.7 / 18.0 / 18.8 / 16.4 dB (ss_cold from sim at 51ce566) | >= 45 deg / >= 10 dB (architecture: 55 deg at tt) | schematic | CI 6496ffa, loop |
-| output followers / reference buffer, phase margin | followers 57.9 / 64.1 / 61.9 / 53.7 deg; reference buffer 83.7 / 91.3 / 88.4 / 73.7 deg (ss_cold from sim at 51ce566) | reported | schematic | CI 6496ffa, loop |
-| BP noise 100 kHz-1 MHz, .noise estimate (noise_bp, stretch) | 413 / - / 459 / 355 uVrms (ss_cold 420 uVrms in the clean CI run at 249fa79) | <= 80 uVrms | schematic | CI 6496ffa, noise |
-| code shift with vmid 2 us late, tt (project row) | 0 LSB | 1 LSB | schematic | CI 6496ffa, cal_late_vmid |
-| drawn core: DRC, LVS, Q of the core alone (q_core) | 0 errors, a match (signoff/core.toml: SIGNOFF PASS); q_core 1.986 / 2.026 / 1.906 / 2.068; 280,850 um2 | 0 errors, a match; 1.8-2.2 | extraction | CI 30e5c13, core |
+| BP centre after calibration, tt (f0_cal_tt) | 451.1 kHz (code 13) | 436.8-473.2 kHz | extraction | CI ffba0e1, cal |
+| BP centre after calibration, every corner (f0_cal) | 451.1 / 459.3 / 451.4 / 455.2 kHz (codes 13 / 4 / 3 / 27) | 436.8-473.2 kHz | extraction | CI ffba0e1, cal |
+| BP centre after calibration, mismatch samples at tt (f0_cal_mismatch) | 449.1-454.4 kHz in the eight samples (code 13 in each) | 436.8-473.2 kHz | extraction | CI ffba0e1, cal |
+| BP centre after calibration within +-2% (f0_cal_2pct, stretch) | 451.1-459.3 kHz at the corners | 445.9-464.1 kHz | extraction | CI ffba0e1, cal |
+| the search's code against the ac bench's centring code | equal at every corner (13 / 4 / 3 / 27) | - | extraction | CI ffba0e1, cal and ac |
+| BP centre at code 16, untrimmed (f0_untrimmed) | 432.5 / 368.2 / 353.4 / 539.1 kHz | reported | extraction | CI ffba0e1, cal |
+| BP Q after calibration | 1.986 / 2.026 / 1.906 / 2.068 (samples 1.973-2.029) | 1.8-2.2 | extraction | CI ffba0e1, cal |
+| charge window | 999.99 / 1000.28 / 1000.28 / 999.99 ns | 8 T +- 2 ns | extraction core | CI ffba0e1, cal |
+| threshold vth/vref at the five strobes against its rest value | within 0.034% at every corner and sample | 0.1% (review R5) | extraction core | CI ffba0e1, cal |
+| cycles from the accepted start to done | 59 at every corner and sample | 64 | extraction core | CI ffba0e1, cal |
+| cycles to done with 100 mV, 1 ns-edge 8 MHz ripple on vdda (cal_done_cycles) | 59 in every rippled run at every corner | 64 | schematic | CI ffba0e1, cal_ripple |
+| code shift with that ripple (cal_code_shift) | 0 / 0 / 1 / 0 LSB (codes 13 / 4 / 3-4 / 27) | 1 LSB | schematic | CI ffba0e1, cal_ripple |
+| outputs after the code load at done: settling to 5 mV / largest kick | 2.6-4.7 us; hp 1.01 / 0.25 / 0.25 / 1.29 V, lp 37-120 mV, bp 41-135 mV | reported (signoff/pending code_load_kick) | extraction core | CI ffba0e1, cal (run 3) |
+| one calibration transient (run 1): processor time / wall time | 214.7 / 221.2 / 205.3 / 223.4 s of processor time (561-627 s of wall time with the sign-off's other runs on the 8 cores); samples 214-218 s | <= 4 min of one core (D12) | extraction core | CI ffba0e1, cal tran_cpu_s |
+| band-pass Q at the centring code (q_bp) | 1.985 / 2.026 / 1.905 / 2.067 | 1.8-2.2 | extraction | CI ffba0e1, ac |
+| band-pass Q at codes 0 and 31 | 1.910 / 1.990 / 1.883 / 1.938 and 2.046 / 2.148 / 2.017 / 2.077 | reported (architecture: 1.9-2.1) | extraction | CI ffba0e1, ac |
+| the ac bench's centring code and centre | 13 / 4 / 3 / 27; 451.1 / 459.4 / 451.4 / 455.2 kHz | - | extraction | CI ffba0e1, ac |
+| supply rejection of BP at 455 kHz (psrr_bp) | 33.5 / 31.5 / 33.9 / 35.1 dB (the 50 mV tone in a transient: the same to 0.02 dB) | >= 30 dB | extraction | CI ffba0e1, psrr |
+| supply gain vdda -> LP / HP at 455 kHz | -27.5 / -27.0 / -28.1 / -29.1 dB and -28.7 / -27.2 / -29.1 / -30.2 dB | reported | extraction | CI ffba0e1, psrr |
+| BP / LP rejection at 10 f0 (project rows) | 28.8 / 27.9 / 28.1 / 29.2 dB and 43.1 / 43.6 / 39.9 / 45.1 dB | >= 20 / >= 30 dB | extraction | CI ffba0e1, ac |
+| LP THD, 200 mV 50 kHz (thd_lp) | 0.038 / 0.030 / 0.042 / 0.035 % | <= 1% | schematic | CI ffba0e1, thd |
+| analog power, tt (power) | 4.55 mW (1380 uA from 3.3 V) | <= 6.6 mW (architecture: 4.6 mW) | schematic | CI ffba0e1, power |
+| worst OTRA phase / gain margin in the closed filter, codes 0, centring, 31 (otra_pm, otra_gm) | 60.8 / 63.9 / 62.5 / 58.9 deg; 17.7 / 18.0 / 18.8 / 16.4 dB | >= 45 deg / >= 10 dB (architecture: 55 deg at tt) | schematic | CI ffba0e1, loop |
+| output followers / reference buffer, phase margin | followers 57.9 / 64.1 / 61.9 / 53.7 deg; reference buffer 83.7 / 91.3 / 88.4 / 73.7 deg | reported | schematic | CI ffba0e1, loop |
+| BP noise 100 kHz-1 MHz, .noise estimate (noise_bp, stretch) | 413 / not measured (the .noise run lost its operating point at code 7; signoff/pending noise_stretch) / 459 / 355 uVrms | <= 80 uVrms | schematic | CI ffba0e1, noise |
+| code shift with vmid 2 us late, tt (project row) | 0 LSB | 1 LSB | schematic | CI ffba0e1, cal_late_vmid |
+| drawn core: DRC, LVS, Q of the core alone (q_core) | 0 errors, a match (signoff/core.toml: SIGNOFF PASS); q_core 1.986 / 2.026 / 1.906 / 2.068; 280,850 um2 | 0 errors, a match; 1.8-2.2 | extraction | CI ffba0e1, core |
 
 Runs outside CI, with their commits: both rail orders and ripple at four phases in doc/records.md;
 every block deck at the four corners and the four crossings in doc/crossings.md.

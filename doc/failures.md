@@ -552,6 +552,10 @@ extraction of the drawn core.
     form of that change copied the shunt's choice into the core-alone deck (coretb.core_deck) as
     well, where there is no shunt parameter: the core's ac bench stopped on the unknown name at every
     corner in the clean CI run at b69dbb5; mended at ffba0e1, with tests of core_deck.
+    Not covered: the noise bench's own .noise run (Sparse only: KLU breaks .noise) at the centring
+    code; at ss_cold in the clean CI run at ffba0e1 it lost the operating point at code 7, which the
+    search had found on its third try, and noise_bp has no ss_cold figure there (signoff/pending
+    noise_stretch). The same third try for that run is the next step.
 
 ## Level shifters with vddd down, and the logic's start-up state
 
