@@ -63,8 +63,8 @@ core. Corners in the order tt / ss_cold / ss_hot / ff_cold.
 Runs named in the table:
 - **CI ffba0e1**: the clean CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) at commit
   ffba0e1: signoff/core.toml SIGNOFF PASS, signoff/tokbiq.toml SIGNOFF OPEN (what fails is on signoff/pending),
-  84 minutes of wall time. The later commits of
-  that stop change documents only.
+  84 minutes of wall time. The commits after it change documents and the wording of one
+  signoff/pending row only.
 - **sim**: `signoff sim signoff/tokbiq.toml BENCH --corner C --samples 0` at the commit named.
 
 | figure | value | limit | source | run |
