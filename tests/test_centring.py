@@ -14,6 +14,18 @@ def search_log(rows):
     return "".join(f"search_code = {c:e}\nf0_s = {f:e}\nq_s = {q:e}\n" for c, f, q in rows)
 
 
+def with_netlist(make):
+    """make(netlist_path) with a one-line netlist that holds the core, in a file removed after."""
+    import tempfile
+    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as fh:
+        fh.write(".subckt core in\n.ends\n")
+    try:
+        return make(fh.name)
+    finally:
+        os.unlink(fh.name)
+
+
 class Nearest(unittest.TestCase):
     def test_nearer_above(self):
         # 458 kHz is 3 kHz off, 450 kHz 5 kHz off: the code of 458 kHz
@@ -137,14 +149,7 @@ class Deck(unittest.TestCase):
         self.assertIn("alter vb_cc0 dc = 0", lines)
 
     def top_variants(self, **kw):
-        import tempfile
-        os.environ.setdefault("PDK_ROOT", "/opt/pdk")
-        with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as fh:
-            fh.write(".subckt core in\n.ends\n")
-        try:
-            return coretb.top_variants("t", "h.spice", fh.name, 1.2, 13, "op\n", **kw)
-        finally:
-            os.unlink(fh.name)
+        return with_netlist(lambda n: coretb.top_variants("t", "h.spice", n, 1.2, 13, "op\n", **kw))
 
     def test_top_variants_klu_first_then_the_same_deck(self):
         (t1, d1), (t2, d2) = self.top_variants(extra=".option gmin=1e-13\n")
@@ -169,14 +174,7 @@ class NodeShunt(unittest.TestCase):
     """top_deck's node shunt: 10 Gohm by default, none, or the search's last-try line; nothing else."""
 
     def deck(self, **kw):
-        import tempfile
-        os.environ.setdefault("PDK_ROOT", "/opt/pdk")
-        with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as fh:
-            fh.write(".subckt core in\n.ends\n")
-        try:
-            return coretb.top_deck("t", "h.spice", fh.name, 1.2, 13, "op\n", **kw)
-        finally:
-            os.unlink(fh.name)
+        return with_netlist(lambda n: coretb.top_deck("t", "h.spice", n, 1.2, 13, "op\n", **kw))
 
     @staticmethod
     def shunts(deck):
@@ -198,14 +196,7 @@ class CoreDeck(unittest.TestCase):
     MSB first, and the control block given; no node shunt of the analog top's."""
 
     def deck(self, code):
-        import tempfile
-        os.environ.setdefault("PDK_ROOT", "/opt/pdk")
-        with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as fh:
-            fh.write(".subckt core in\n.ends\n")
-        try:
-            return coretb.core_deck("c", "h.spice", fh.name, 3.3, code, "op\n")
-        finally:
-            os.unlink(fh.name)
+        return with_netlist(lambda n: coretb.core_deck("c", "h.spice", n, 3.3, code, "op\n"))
 
     def test_known_code(self):
         d = self.deck(13)                                   # 13 = 01101

@@ -255,9 +255,9 @@ xc in lp bp hp vmid k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 ib1 ib2 ib3 vcasn vcasp v
 # Sparse code 15 at tt on the schematic core (clean CI run at bdaa3b4 and the loop bench after it),
 # codes the other solver measured. With the node shunt at 10 Gohm in place of 1 Tohm (caltb.RSHUNT,
 # every deck of top_deck), Sparse found each of those three points in about 20 s. Where both stop,
-# a third run on Sparse with a 1 Gohm shunt (caltb.RSHUNT_LAST). KLU breaks .noise: no noise run
-# shares the search's decks.
-KLU = ".option klu\n"
+# a third run on Sparse with a 1 Gohm shunt (caltb.RSHUNT_LAST). The order is spicerun's
+# SOLVERS_SPARSE_FIRST, the decks written by spicerun.solver_variants. KLU breaks .noise: no noise
+# run shares the search's decks.
 
 
 def interpolated_code(lo, hi, f_lo, f_hi, target=TARGET_HZ):
@@ -343,8 +343,9 @@ def centring_code(header, netlist, folder, vddd, name="search", vdd=None):
         control = (f"op\n{levels_lines()}let search_code = {code}\nprint search_code\n"
                    + caltb.bp_measure("s"))
         title = f"{name} at code {code}: band-pass centre and Q"
-        variants = [(tag, top_deck(title, header, netlist, vddd, code, control, extra=opt))
-                    for tag, opt in (("sparse", ""), ("klu", KLU))]
+        variants = sr.solver_variants(lambda solver: top_deck(title, header, netlist, vddd, code, control,
+                                                              extra=caltb.solver_line(solver)),
+                                      sr.SOLVERS_SPARSE_FIRST)
         # the last try, after both stopped: Sparse with the 1 Gohm node shunt (caltb.RSHUNT_LAST)
         variants.append(("sparse_1g", top_deck(title, header, netlist, vddd, code, control,
                                                rshunt=caltb.RSHUNT_LAST)))
