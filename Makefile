@@ -8,11 +8,16 @@
 #   make ac | loop | psrr | thd | power | noise | cal_ripple
 #                   one bench at tt through signoff sim (BENCH_FLAGS adds options, e.g. --corner ss_hot)
 #   make blocks     the block decks under benches/blocks at tt
-#   make ripple-phases  cal_ripple at every corner (long; its results gate nothing)
+#   make ripple-phases  cal_ripple at every corner with all five rippled runs (TOKBIQ_RIPPLE_RUNS=all;
+#                   the sign-off runs two of them); long, its results gate nothing
 #   make rail-orders    the cal bench at tt with vdda before vddd and with vddd before vdda (review D7;
 #                   TOKBIQ_RAIL_ORDER for the bench), one after the other, into RAILS_OUT/<order>;
 #                   prints each order's code, f0, Q, done and cycles to done, and fails when a run
 #                   fails or a figure is missing (long: two cal runs; its results gate nothing)
+#   make cal-draws  the cal bench at tt over 24 mismatch draws (signoff sim --samples 24: seeds 1-8,
+#                   the sign-off's own, and 16 more, 9-24), into DRAWS_OUT; prints the table of
+#                   seeds 9-24 for doc/records.md (tools/draws.py), failed draws as rows, and
+#                   fails when one did (long; outside CI; its results gate nothing)
 #   make crossings  every block deck at the four corners and the crossings beyond them, into
 #                   doc/crossings.md (long; outside CI; CROSSINGS_FLAGS="-j 1" for one run at a time)
 #   make signoff    signoff run on each configuration in signoff/
@@ -30,7 +35,7 @@ BENCH_FLAGS ?=
 BENCHES := ac loop psrr thd power noise cal_ripple
 PYTHON ?= python3
 
-.PHONY: all cal test unit two-codes blocks signoff clean $(BENCHES) ripple-phases rail-orders crossings \
+.PHONY: all cal test unit two-codes blocks signoff clean $(BENCHES) ripple-phases rail-orders crossings cal-draws \
   layout core-png
 
 all: cosim
@@ -47,7 +52,16 @@ $(BENCHES): cosim layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0 $(BENCH_FLAGS)
 
 ripple-phases: cosim layout
-	for c in tt ss_cold ss_hot ff_cold; do $(SIGNOFF) sim $(CONFIG) cal_ripple --corner $$c || exit 1; done
+	TOKBIQ_RIPPLE_RUNS=all $(SIGNOFF) sim $(CONFIG) cal_ripple --corner tt,ss_cold,ss_hot,ff_cold
+
+DRAWS_OUT ?= build/cal-draws
+
+# the sim's own exit status says only that some draw failed; the table names each one, and
+# tools/draws.py fails the target when any did
+cal-draws: cosim layout
+	@echo "cal-draws: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' (uncommitted changes)'), corner tt"
+	-$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 24 --out $(DRAWS_OUT)
+	$(PYTHON) tools/draws.py $(DRAWS_OUT)/spec/cal 9 24
 
 RAIL_ORDERS := vdda_first vddd_first
 RAILS_OUT ?= build/rail-orders
@@ -72,7 +86,7 @@ rail-orders: cosim layout
 	 test $$fail = 0 || { echo "rail-orders: FAILED"; exit 1; }; echo "rail-orders: both orders ran"
 
 unit:
-	$(PYTHON) -m unittest tests.test_margins tests.test_thd tests.test_cal_measures tests.test_spicerun tests.test_centring tests.test_crossings -v
+	$(PYTHON) -m unittest tests.test_margins tests.test_thd tests.test_cal_measures tests.test_spicerun tests.test_centring tests.test_crossings tests.test_draws -v
 
 two-codes:
 	$(PYTHON) -m unittest tests.test_two_codes -v

@@ -14,6 +14,13 @@
 *    coupled PMOS (sources on the pair's drains p1 p2) over cross-coupled NMOS to vss. In reset four
 *    NMOS switches hold p1 p2 outp outn at vss and both tails are off: only leakage flows. a1 is the
 *    lower when inp > inn, so a1 drives the p2 side and outp wins high.
+*  - Reset (clk low): every internal node sits on a rail through an on device, with no static
+*    current. Besides p1 p2 outp outn, the four nodes that only off devices held before (review E1:
+*    sub-fA when cold, so no operating point at ss_cold without a node shunt, and each decision's
+*    charge carried into the next): tm and tail (below the off mirror xmt) and ltail (below the
+*    off xmls) go to vss on clkb, ltm (between the off xmtl and xmls) to vdda on clk; and the SR
+*    latch's NMOS stack nodes nq and nb to vss through the set and reset inputs, which reset holds
+*    high (the lower device of each stack).
 *    This latch's p nodes swing rail to rail; they reach the inputs only through a1 a2 (low
 *    impedance, held together in reset by xmea) and the preamplifier pair's overlap capacitance.
 * outp and outn each drive one inverter (equal loads on the latch); the inverters' outputs are the
@@ -48,6 +55,11 @@ xmbo vb clk vdda vdda sg13_hv_pmos w=1u l=0.45u
 *      latch has decided (dn high); 10u/0.45u keeps its drop to some 40 mV
 xmt tm vb vdda vdda sg13_hv_pmos w=10u l=0.45u ng=2
 xmsw tail dn tm vdda sg13_hv_pmos w=10u l=0.45u ng=2
+* ---- tail reset: tm and tail to vss on clkb. With the pair's sources at vss the pair is off (its
+*      gates sit at 0-0.9 V), xmt is off (vb at vdda) and xmsw has no voltage across it: no current.
+*      Minimum size: each adds about 1 fF to a node that the 0.2 mA tail charges in a few ns.
+xmrtm tm clkb vss vss sg13_hv_nmos w=1u l=0.45u
+xmrt tail clkb vss vss sg13_hv_nmos w=1u l=0.45u
 * ---- dn = nand(sn, rn): high once either latch output has crossed its inverter's threshold
 xmdp1 dn sn vdda vdda sg13_hv_pmos w=1u l=0.45u
 xmdp2 dn rn vdda vdda sg13_hv_pmos w=1u l=0.45u
@@ -74,6 +86,11 @@ xmea a1 clkb a2 vss sg13_hv_nmos w=4u l=0.45u
 *      latch at ss_hot, ratio 6 12 ns, sizing runs), through xmls, enabled by len
 xmtl ltm vb vdda vdda sg13_hv_pmos w=6u l=0.45u
 xmls ltail len ltm vdda sg13_hv_pmos w=6u l=0.45u
+* ---- latch tail reset: ltm to vdda on clk (xmtl has no voltage across it; xmls, gate len at vdda,
+*      is off) and ltail to vss on clkb (the latch pair, drains held at vss, then has none either).
+*      ltm at vdda gives the latch's start the charge of ltm as well as xmtl's current.
+xmrlm ltm clk vdda vdda sg13_hv_pmos w=1u l=0.45u
+xmrlt ltail clkb vss vss sg13_hv_nmos w=1u l=0.45u
 * ---- len: clkb delayed on its falling edge only, so that the latch starts about 2 ns after the
 *      preamplifier, once a1 a2 have settled (started together, the latch integrated a1 a2 while
 *      they rose from vss, and its own mismatch reached the input almost undivided: offset sigma
@@ -114,15 +131,19 @@ xmsn sn outp vss vss sg13_hv_nmos w=0.5u l=0.45u
 xmsp sn outp vdda vdda sg13_hv_pmos w=2u l=0.45u
 xmrn rn outn vss vss sg13_hv_nmos w=0.5u l=0.45u
 xmrp rn outn vdda vdda sg13_hv_pmos w=2u l=0.45u
-* ---- NAND SR latch on vdda: qa = nand(sn, qba), qba = nand(rn, qa)
+* ---- NAND SR latch on vdda: qa = nand(sn, qba), qba = nand(rn, qa). In each NMOS stack the set or
+*      reset input (sn, rn: high through the whole reset phase) is the lower device, so the stack
+*      node (nq, nb) sits on vss through it while q is held; with it on top, the node of the NAND
+*      whose output is high sat at vdda - Vt behind a device in subthreshold, sub-pA when cold
+*      (review E1; the operating point at tt moved nb by 54 mV between 1 and 10 Tohm node shunts)
 xmq1p qa sn vdda vdda sg13_hv_pmos w=1u l=0.45u
 xmq2p qa qba vdda vdda sg13_hv_pmos w=1u l=0.45u
-xmq1n qa sn nq vss sg13_hv_nmos w=1u l=0.45u
-xmq2n nq qba vss vss sg13_hv_nmos w=1u l=0.45u
+xmq2n qa qba nq vss sg13_hv_nmos w=1u l=0.45u
+xmq1n nq sn vss vss sg13_hv_nmos w=1u l=0.45u
 xmb1p qba rn vdda vdda sg13_hv_pmos w=1u l=0.45u
 xmb2p qba qa vdda vdda sg13_hv_pmos w=1u l=0.45u
-xmb1n qba rn nb vss sg13_hv_nmos w=1u l=0.45u
-xmb2n nb qa vss vss sg13_hv_nmos w=1u l=0.45u
+xmb2n qba qa nb vss sg13_hv_nmos w=1u l=0.45u
+xmb1n nb rn vss vss sg13_hv_nmos w=1u l=0.45u
 * ---- down-shift to vddd: two inverters on vddd (as lvldown), q same polarity as qa
 xmd1n qd qa vss vss sg13_hv_nmos w=1u l=0.45u
 xmd1p qd qa vddd vddd sg13_hv_pmos w=2.5u l=0.45u

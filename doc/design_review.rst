@@ -2,8 +2,9 @@ Tokbiq: design review table
 ===========================
 
 One row for each finding of the plan's design review (D1-D15), each case of a second review of
-the plan (R1-R4), each finding of the review of the first circuit (R5-R19) and of the review of the
-changes after it (C1-C5), with the test or run that shows it and its result. Each figure names its
+the plan (R1-R4), each finding of the review of the first circuit (R5-R19), of the review of the
+changes after it (C1-C5) and of the review of the drawn core (E1-E4), with the test or run that
+shows it and its result. Each figure names its
 run and says whether it comes from the schematic or the extraction of the drawn core; "signoff run"
 means ``signoff run signoff/tokbiq.toml`` in the clean CI run at commit 249fa79 (the core from its
 extraction in the ac, cal and psrr benches, from its schematic in the others); that run ended in
@@ -176,6 +177,22 @@ the table; the design failures met on the way are in doc/failures.md.
      - skew passes through 31 or 0; rst_n reloads code 16
      - as R10 for the skew and the settling after the load. rst_n keeping the last loaded code is the logic's, with the logic bench: not built yet (signoff/pending logic_bench, logic_reset)
      - as R10; rst_n case open
+   * - E1
+     - in reset four comparator nodes (ltm, tm, tail, ltail) are held only by off devices: no operating point of the analog top at ss_cold without a node shunt
+     - cells/comparator.spice: tm, tail, ltail reset to vss on clkb, ltm to vdda on clk, and the SR latch's stack nodes on vss (doc/failures.md 57); comparator deck and comparator_offset deck at the four corners, before and after; the operating point of the analog top with node shunts of 1 and 10 Tohm, every node compared (tt code 15), and from its solved point with none (ss_cold code 6); the sign-off's searches on one solver with no other try; the cal bench over sixteen more mismatch draws (``make cal-draws``, doc/records.md)
+     - every figure of both comparator decks passes at every corner (kickback 0.052-0.088 mV against 0.5 mV; offset and hysteresis within one 0.125 mV step; decision 7.0-15.8 ns); no node moves by more than 6.7 mV without a shunt from the solved point: no node lacks a DC path. Open: from a start ngspice still needs a node shunt at ss_cold (1 Gohm in the operating-point decks, 1 Tohm in the supply-ramp transients; signoff/pending node_shunt)
+   * - E2
+     - band-pass noise is set by the OTRAs' current sources, not by the resistors
+     - noise bench at every corner (the .noise estimate); each OTRA's share from the noise run of the core at tt, code 13 (the review's deck)
+     - open, scheduled after the specification is complete: figures on signoff/pending noise_stretch (the stretch row asks 80 uVrms)
+   * - E3
+     - the code load kicks HP by about 1 V: each Cx unit that turns on takes charge from OTRA1's Miller node
+     - cal bench run 3: kick and settling after the load at every corner
+     - open, scheduled after the specification is complete: figures on signoff/pending code_load_kick
+   * - E4
+     - supply rejection stands 1.5 dB above its 30 dB at ss_cold: the trim switches' gate coupling sets it
+     - psrr bench at every corner (extraction); loop bench; cal bench run 3
+     - open, scheduled after the specification is complete: bp_psrr_db 33.5 / 31.5 / 33.9 / 35.1 dB at tt / ss_cold / ss_hot / ff_cold (README results table, the run named there)
 
 Tokbiq: cases of the second review of the plan
 ----------------------------------------------

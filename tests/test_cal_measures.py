@@ -114,6 +114,27 @@ class Ripple(unittest.TestCase):
             off = (centre - T0 - phase * 1e-9) / T
             self.assertAlmostEqual(off, round(off), places=6)
 
+    def test_ci_runs_and_all(self):
+        self.assertEqual(ripple.chosen_runs(""), ["fall_late", "rise_at_runoff"])
+        self.assertEqual(ripple.chosen_runs(None), ["fall_late", "rise_at_runoff"])
+        self.assertEqual(set(ripple.chosen_runs("all")), set(ripple.RUNS))
+        self.assertEqual(len(ripple.chosen_runs("all")), 5)
+        for bad in ("ALL", "fall_late", "1"):
+            with self.assertRaises(sr.BenchError):
+                ripple.chosen_runs(bad)
+
+    def test_phase_of_each_edge(self):
+        # strobe at 1.5 ns, runoff at 3.9 ns: a rising edge on the instant, a falling one half a
+        # period (62.5 ns) before it (the square's falling edge lands on the instant)
+        self.assertEqual(ripple.ripple_phase("rise_at_strobe", 1.5, 3.9), 1.5)
+        self.assertEqual(ripple.ripple_phase("fall_at_strobe", 1.5, 3.9), -61.0)
+        self.assertEqual(ripple.ripple_phase("fall_late", 1.5, 3.9), -61.0)
+        self.assertEqual(ripple.ripple_phase("rise_at_runoff", 1.5, 3.9), 3.9)
+        self.assertEqual(ripple.ripple_phase("rise_at_runoff", 3.9, 1.5), 1.5)
+        self.assertEqual(ripple.ripple_phase("late_start", 1.5, 3.9), 1.5)
+        with self.assertRaises(KeyError):
+            ripple.ripple_phase("fall_at_runoff", 1.5, 3.9)
+
     def test_worst_shift_both_orders(self):
         self.assertEqual(ripple.worst_shift(16, {"a": 17, "b": 14}), (2, "b"))
         self.assertEqual(ripple.worst_shift(16, {"a": 14, "b": 17}), (2, "a"))
@@ -316,60 +337,67 @@ class LoadDeck(unittest.TestCase):
             self.sources(16, 32)
 
 
-class TransientVariants(unittest.TestCase):
-    """Run 1's solver variants: KLU first by default (the drawn core's extraction), Sparse first in
-    the rippled runs' order (caltb.TRAN_SOLVERS_RIPPLE); the decks differ in the solver only."""
+class TransientSolver(unittest.TestCase):
+    """Run 1's one solver: KLU by default (caltb.TRAN_SOLVER, the drawn core's extraction), Sparse
+    for the rippled runs (caltb.TRAN_SOLVER_RIPPLE); the decks differ in the solver only, and carry
+    the transients' one node shunt (caltb.TRAN_SHUNT); any other solver word is an error."""
 
-    def variants(self, **kw):
-        """The default order's variants and those of the order given, on one netlist."""
+    def decks(self, *solvers):
         import tempfile
         os.environ.setdefault("PDK_ROOT", "/opt/pdk/ihp-sg13g2")
         with tempfile.TemporaryDirectory() as tmp:
             so = os.path.join(tmp, "cal.so")
             open(so, "w").close()
             args = ("h.spice", netlist_file(tmp, REPLICA), so)
-            return caltb.transient_variants(*args, ripple=40.0), caltb.transient_variants(*args, ripple=40.0, **kw)
+            return [caltb.transient_deck(*args, ripple=40.0, **({"solver": v} if v is not None else {}))
+                    for v in solvers]
 
     @staticmethod
-    def solver_option(deck):
-        return [l for l in deck.splitlines() if l.startswith(".option") and "klu" in l.split()]
+    def options(deck):
+        return [l for l in deck.splitlines() if l.startswith(".option")]
 
-    def test_default_order_klu_first(self):
-        ((t1, d1), (t2, d2)), _ = self.variants()
-        self.assertEqual((t1, t2), ("klu", "sparse"))
-        self.assertEqual(len(self.solver_option(d1)), 1)
-        self.assertEqual(self.solver_option(d2), [])
+    def test_default_klu_ripple_sparse(self):
+        default, ripple = self.decks(None, caltb.TRAN_SOLVER_RIPPLE)
+        self.assertEqual(self.options(default), [".option rshunt=1e12",
+                                                 f".option xtrtol={caltb.XTRTOL} reltol=0.0001 klu"])
+        self.assertEqual(self.options(ripple), [".option rshunt=1e12",
+                                                f".option xtrtol={caltb.XTRTOL} reltol=0.0001 "])
+        self.assertEqual(default.replace(" klu\n", " \n"), ripple)
 
-    def test_schematic_order_sparse_first(self):
-        ((_, k), (_, sp)), ((t1, d1), (t2, d2)) = self.variants(solvers=caltb.TRAN_SOLVERS_RIPPLE)
-        self.assertEqual((t1, t2), ("sparse", "klu"))
-        self.assertEqual(self.solver_option(d1), [])
-        self.assertEqual(len(self.solver_option(d2)), 1)
-        self.assertEqual(d1, sp)
-        self.assertEqual(d2, k)
+    def test_one_shunt(self):
+        for d in self.decks(None, ""):
+            self.assertEqual([l for l in d.splitlines() if "rshunt" in l], [".option rshunt=1e12"])
+
+    def test_bad_solver_fails(self):
+        for bad in ("sparse", "gmres"):
+            with self.assertRaises(sr.BenchError):
+                self.decks(bad)
 
 
-class DcVariants(unittest.TestCase):
-    """Runs 2 and 3 go to run_either as KLU first, then Sparse: the same deck but for the solver."""
+class DcSolver(unittest.TestCase):
+    """Runs 2 and 3 on KLU (caltb.AC_SOLVER; Sparse, no solver option, when asked), with the
+    operating points' one node shunt (caltb.OP_SHUNT, 1 Gohm) and the logic's start levels."""
 
-    def variants(self, deck, *args):
+    def deck(self, deck, *args, **kw):
         import tempfile
         os.environ.setdefault("PDK_ROOT", "/opt/pdk/ihp-sg13g2")
         with tempfile.TemporaryDirectory() as tmp:
-            return caltb.dc_variants(deck, "h.spice", netlist_file(tmp, REPLICA), *args)
+            return deck("h.spice", netlist_file(tmp, REPLICA), *args, **kw)
 
-    def test_klu_first_then_default(self):
+    def test_klu_and_one_shunt(self):
         for deck, args in ((caltb.ac_deck, ([13, 16], 1.2)), (caltb.load_deck, (16, 13, 1.2))):
-            (t1, d1), (t2, d2) = self.variants(deck, *args)
-            self.assertEqual((t1, t2), ("klu", "sparse"))
-            self.assertEqual([l for l in d1.splitlines() if l.startswith(".option")],
-                             [caltb.RSHUNT.strip(), ".option klu"])
-            self.assertEqual([l for l in d2.splitlines() if l.startswith(".option")], [caltb.RSHUNT.strip()])
-            self.assertEqual(d1.replace(".option klu\n", ""), d2)
+            d = self.deck(deck, *args)
+            self.assertEqual([l for l in d.splitlines() if l.startswith(".option")],
+                             [".option rshunt=1e9", ".option klu"])
+            sp = self.deck(deck, *args, solver="")
+            self.assertEqual([l for l in sp.splitlines() if l.startswith(".option")], [".option rshunt=1e9"])
+            words = [w for l in d.splitlines() if l.startswith(".nodeset") for w in l.split()[1:]]
+            self.assertIn("v(xt.kb4)=0" if deck is caltb.load_deck else "v(xt.k4)=0", words)
+            self.assertIn("v(xt.xcore.xo1.g1)=0.55", words)
 
     def test_codes_reach_the_deck(self):
-        (_, a), = self.variants(caltb.ac_deck, [3], 1.2)[:1]
-        (_, b), = self.variants(caltb.ac_deck, [24], 1.2)[:1]
+        a = self.deck(caltb.ac_deck, [3], 1.2)
+        b = self.deck(caltb.ac_deck, [24], 1.2)
         self.assertIn("vb_cc4 b_cc4 0 dc 0", a)
         self.assertIn("vb_cc4 b_cc4 0 dc 1.2", b)
 

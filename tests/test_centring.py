@@ -148,20 +148,25 @@ class Deck(unittest.TestCase):
         self.assertIn("alter vb_cc1 dc = 1.2", lines)
         self.assertIn("alter vb_cc0 dc = 0", lines)
 
-    def top_variants(self, **kw):
-        return with_netlist(lambda n: coretb.top_variants("t", "h.spice", n, 1.2, 13, "op\n", **kw))
+    def deck(self, **kw):
+        return with_netlist(lambda n: coretb.top_deck("t", "h.spice", n, 1.2, 13, "op\n", **kw))
 
-    def test_top_variants_klu_first_then_the_same_deck(self):
-        (t1, d1), (t2, d2) = self.top_variants(extra=".option gmin=1e-13\n")
-        self.assertEqual((t1, t2), ("klu", "sparse"))
-        self.assertIn(".option klu\n.option gmin=1e-13\n.control", d1)
-        self.assertIn(".option gmin=1e-13\n.control", d2)
-        self.assertNotIn("klu", d2)
-        self.assertEqual(d1.replace(".option klu\n", ""), d2)
+    def test_solver_klu_adds_only_its_option(self):
+        sp, k = with_netlist(lambda n: [coretb.top_deck("t", "h.spice", n, 1.2, 13, "op\n",
+                                                        extra=".option gmin=1e-13\n", solver=v)
+                                        for v in ("", "klu")])
+        self.assertIn(".option klu\n.option gmin=1e-13\n.control", k)
+        self.assertIn(".option gmin=1e-13\n.control", sp)
+        self.assertNotIn("klu", sp)
+        self.assertEqual(k.replace(".option klu\n", ""), sp)
 
-    def test_top_variants_carry_the_code(self):
-        (_, d1), (_, d2) = self.top_variants()
-        for d in (d1, d2):
+    def test_bad_solver_fails(self):
+        for bad in ("sparse", "KLU", None, ".option klu"):
+            with self.assertRaises(sr.BenchError):
+                self.deck(solver=bad)
+
+    def test_deck_carries_the_code(self):
+        for d in (self.deck(), self.deck(solver="klu")):
             self.assertIn("vb_cc4 b_cc4 0 dc 0", d)      # 13 = 01101
             self.assertIn("vb_cc3 b_cc3 0 dc 1.2", d)
 
@@ -170,25 +175,67 @@ class Deck(unittest.TestCase):
             coretb.code_lines(32, 1.2)
 
 
-class NodeShunt(unittest.TestCase):
-    """top_deck's node shunt: 10 Gohm by default, none, or the search's last-try line; nothing else."""
+class OneNodeShunt(unittest.TestCase):
+    """Every deck of the analog top carries the one node shunt of its operating points (caltb.OP_SHUNT,
+    1 Gohm, on signoff/pending), on either solver, and top_deck takes no other shunt."""
 
     def deck(self, **kw):
         return with_netlist(lambda n: coretb.top_deck("t", "h.spice", n, 1.2, 13, "op\n", **kw))
 
+    def test_one_shunt_line(self):
+        for d in (self.deck(), self.deck(solver="klu"), self.deck(nodeset=False)):
+            self.assertEqual([l for l in d.splitlines() if "rshunt" in l], [".option rshunt=1e9"])
+
+    def test_no_shunt_argument(self):
+        with self.assertRaises(TypeError):
+            self.deck(rshunt=True)
+
+
+class StartNodeset(unittest.TestCase):
+    """caltb.start_nodeset: the logic nets at the levels of the code and the logic inputs, the bias
+    start, the OTRAs' levels that the netlist has; bad input fails."""
+
     @staticmethod
-    def shunts(deck):
-        return [l for l in deck.splitlines() if l.startswith(".option rshunt")]
+    def words(text):
+        return dict(w[2:].split(")=") for line in text.splitlines() for w in line.split()[1:])
 
-    def test_default_none_and_last(self):
-        self.assertEqual(self.shunts(self.deck()), [".option rshunt=1e10"])
-        self.assertEqual(self.shunts(self.deck(rshunt=False)), [])
-        self.assertEqual(self.shunts(self.deck(rshunt=coretb.caltb.RSHUNT_LAST)), [".option rshunt=1e9"])
+    def test_known_code_and_inputs(self):
+        w = self.words(coretb.caltb.start_nodeset(22, 1.2))           # 22 = 10110; replica 16
+        self.assertEqual((w["xt.k4"], w["xt.kb4"], w["cc4"]), ("{vdd}", "0", "1.2"))
+        self.assertEqual((w["xt.k3"], w["xt.kb3"], w["cc3"]), ("0", "{vdd}", "0"))
+        self.assertEqual((w["xt.c0"], w["xt.cb0"]), ("0", "{vdd}"))
+        self.assertEqual((w["xt.r4"], w["xt.rb4"], w["xt.r0"]), ("{vdd}", "0", "0"))
+        self.assertEqual((w["xt.rst_a"], w["xt.run_a"], w["xt.clk_a"]), ("{vdd}", "0", "0"))
+        self.assertEqual((w["xt.vdn"], w["xt.vup"], w["iref"]), ("0", "{vdd}", "1.33"))
+        self.assertEqual(w["vmid"], "1.5")
 
-    def test_other_shunt_values_fail(self):
-        for bad in ("rshunt=1e9", ".option gmin=1e-12\n", None, 1e9):
-            with self.assertRaises(sr.BenchError):
-                self.deck(rshunt=bad)
+    def test_swapped_code_swaps_levels(self):
+        a = self.words(coretb.caltb.start_nodeset(1, 1.2))
+        b = self.words(coretb.caltb.start_nodeset(16, 1.2))
+        self.assertEqual((a["xt.k0"], a["xt.k4"]), ("{vdd}", "0"))
+        self.assertEqual((b["xt.k0"], b["xt.k4"]), ("0", "{vdd}"))
+
+    def test_driven_input_left_out(self):
+        w = self.words(coretb.caltb.start_nodeset(13, 1.2, run=None))
+        self.assertNotIn("xt.run_a", w)
+        self.assertIn("xt.rst_a", w)
+
+    def test_bad_input_fails(self):
+        with self.assertRaises(sr.BenchError):
+            coretb.caltb.start_nodeset(32, 1.2)
+        with self.assertRaises(sr.BenchError):
+            coretb.caltb.start_nodeset(13, 1.2, rst=1)
+
+    def test_otra_levels_only_where_the_netlist_has_them(self):
+        ext = coretb.caltb.otra_start("xa xo1_g1 xo2_zp xo1_zpq vss nch\n", True)
+        self.assertEqual(ext, ["v(xt.xcore.xo1_g1)=0.55", "v(xt.xcore.xo2_zp)={vdd-0.82}"])
+        sch = coretb.caltb.otra_start("xq1 g1 g1 p p pch\n", False)
+        self.assertEqual(sch, [f"v(xt.xcore.xo{i}.g1)=0.55" for i in (1, 2, 3)])
+        self.assertEqual(coretb.caltb.otra_start("", True), [])
+
+    def test_schematic_otra_has_every_level(self):
+        words = coretb.caltb.core_otra_start(os.path.join(ROOT, "cells", "bias.spice"))
+        self.assertEqual(len(words), 3 * len(coretb.caltb.OTRA_START))
 
 
 class CoreDeck(unittest.TestCase):
@@ -213,40 +260,51 @@ class CoreDeck(unittest.TestCase):
             coretb.core_deck("a\nb", "h.spice", "n.spice", 3.3, 1, "op\n")
 
 
-class SearchVariants(unittest.TestCase):
-    """Each code of the search on the analog top: Sparse, then KLU, then Sparse with 1 Gohm, the
-    same deck but for the solver and the shunt; the code is the run's own."""
+class SearchRuns(unittest.TestCase):
+    """Each code of the search on the analog top: one run, on KLU (coretb.TOP_SOLVER), with the one
+    node shunt of the operating points; the code is the run's own; a run that fails stops the
+    search."""
 
-    def test_order_and_decks(self):
+    def centring(self, fail_at=None):
         import tempfile
         seen = {}
 
-        def fake_run_either(variants, name, folder):
+        def fake_run(deck, name, folder):
             code = int(name.split("_")[-1])
-            seen[code] = variants
+            seen[code] = deck
+            if code == fail_at:
+                raise sr.BenchError(f"ngspice run {name} failed")
             f0 = 628e3 - 9e3 * code
-            return search_log([(code, f0, 2.0)]) + "".join(f"{n} = 1.0\n" for n in coretb.LEVEL_NAMES), "sparse"
+            return search_log([(code, f0, 2.0)]) + "".join(f"{n} = 1.0\n" for n in coretb.LEVEL_NAMES)
 
         os.environ.setdefault("PDK_ROOT", "/opt/pdk")
-        real = sr.run_either
-        sr.run_either = fake_run_either
+        real = sr.run
+        sr.run = fake_run
         try:
             with tempfile.TemporaryDirectory() as tmp:
                 net = os.path.join(tmp, "n.spice")
                 with open(net, "w") as fh:
                     fh.write(".subckt core in\n.ends\n")
-                coretb.centring_code("h.spice", net, tmp, 1.2)
+                out = coretb.centring_code("h.spice", net, tmp, 1.2)
         finally:
-            sr.run_either = real
+            sr.run = real
+        return out, seen
+
+    def test_one_run_a_code(self):
+        (centre, rows, _), seen = self.centring()
         self.assertIn(0, seen)
         self.assertIn(31, seen)
-        for code, variants in seen.items():
-            tags = [t for t, _ in variants]
-            self.assertEqual(tags, ["sparse", "klu", "sparse_1g"])
-            (_, sp), (_, k), (_, g) = variants
-            self.assertEqual(k.replace(".option klu\n", ""), sp)
-            self.assertEqual(g.replace(".option rshunt=1e9\n", ".option rshunt=1e10\n"), sp)
-            self.assertIn(f"let search_code = {code}\n", sp)
+        self.assertEqual(sorted(seen), sorted(rows))
+        # 628 kHz - 9 kHz a code: 19 gives 457 kHz, 20 gives 448 kHz
+        self.assertEqual(centre, 19)
+        for code, deck in seen.items():
+            self.assertIn(f"let search_code = {code}\n", deck)
+            self.assertEqual([l for l in deck.splitlines() if l.startswith(".option")],
+                             [".option rshunt=1e9", ".option klu"])
+
+    def test_a_failed_code_fails_the_search(self):
+        with self.assertRaises(sr.BenchError):
+            self.centring(fail_at=31)
 
 
 if __name__ == "__main__":
@@ -334,47 +392,25 @@ class Bisection(unittest.TestCase):
         self.assertEqual(coretb.nearest_code(table), 31)
 
     def test_a_failed_run_stops_the_search(self):
-        # the arrays' curve, its first interpolated code (13) lost, with no list to take it
+        # the arrays' curve, its first interpolated code (13) lost
         measure, seen = searcher(lambda c: K13 / (38 + c), lost_codes=(13,))
         with self.assertRaises(coretb.sr.BenchError):
             coretb.bisect_codes(measure)
         self.assertEqual(seen, [0, 31, 13])
 
 
-class LostCodes(unittest.TestCase):
-    """bisect_codes with lost runs: a neighbour in place of a lost code, the bounds always measured."""
+class FailedRuns(unittest.TestCase):
+    """bisect_codes with a run that fails: the search stops there, whichever code it is."""
 
-    def test_a_lost_code_is_replaced_by_its_lower_neighbour(self):
-        # 621 kHz - 10 kHz a code; 11 lost: 10 (521 kHz) in its place, then 15, 23, 16 and 17
-        measure, seen = searcher(lambda c: 621e3 - 10e3 * c, lost_codes=(11,))
-        lost = []
-        table = coretb.bisect_codes(measure, lost=lost)
-        self.assertEqual([c for c, _ in lost], [11])
-        self.assertEqual(seen, [0, 31, 11, 10, 15, 23, 16, 17])
-        self.assertNotIn(11, table)
-        self.assertEqual(coretb.nearest_code(table), 17)
-
-    def test_a_lost_code_between_the_last_bounds_fails(self):
-        # the arrays' curve with 13 lost: 12 (464 kHz) and 14 (446 kHz) bound it, and 13 (455 kHz)
-        # would be the nearest
-        measure, seen = searcher(lambda c: K13 / (38 + c), lost_codes=(13,))
-        with self.assertRaises(coretb.sr.BenchError):
-            coretb.bisect_codes(measure, lost=[])
-        self.assertEqual(seen, [0, 31, 13, 12, 14])
-
-    def test_lost_codes_without_a_list_fail(self):
-        # the arrays' curve, its first interpolated code (13) lost, with no list to take it
-        measure, seen = searcher(lambda c: K13 / (38 + c), lost_codes=(13,))
+    def test_a_failed_code_between_the_last_bounds_fails(self):
+        # the arrays' curve: 13 is the first interpolated code and the nearest
+        measure, seen = searcher(lambda c: K13 / (38 + c), lost_codes=(12,))
         with self.assertRaises(coretb.sr.BenchError):
             coretb.bisect_codes(measure)
-        self.assertEqual(seen, [0, 31, 13])
+        self.assertEqual(seen, [0, 31, 13, 12])
 
-    def test_every_code_between_the_bounds_lost_fails(self):
-        measure, _ = searcher(lambda c: 600e3 - 10e3 * c, lost_codes=range(1, 31))
-        with self.assertRaises(coretb.sr.BenchError):
-            coretb.bisect_codes(measure, lost=[])
-
-    def test_an_end_code_lost_fails(self):
-        measure, _ = searcher(lambda c: 600e3, lost_codes=(31,))
-        with self.assertRaises(coretb.sr.BenchError):
-            coretb.bisect_codes(measure, lost=[])
+    def test_an_end_code_failed_fails(self):
+        for end in (0, 31):
+            measure, seen = searcher(lambda c: 600e3, lost_codes=(end,))
+            with self.assertRaises(coretb.sr.BenchError):
+                coretb.bisect_codes(measure)

@@ -12,7 +12,8 @@ the settled code and at code 16 (the settled code's neighbours were tried as wel
 operating point at code 7 needed gmin and source stepping, and run 2 did not end within the bench's
 30 minutes).
 Run 3: the code load from 16 to the settled code on that netlist (runs 2 and 3 side by side, each on
-KLU first and on Sparse after a numerical stop: caltb.dc_variants). Run 3 runs at the corners, not on
+KLU with the operating points' node shunt: caltb.AC_SOLVER, caltb.OP_SHUNT; run 1, from the supply
+ramp, on KLU with the transients' 1 Tohm: caltb.TRAN_SOLVER, caltb.TRAN_SHUNT). Run 3 runs at the corners, not on
 a mismatch sample (a header whose model sections end in _mismatch): the bench prints load_run = 1 or 0.
 Figures: f0_khz (band-pass centre at the settled code), f0_mid_khz (at code 16, untrimmed), q,
 code, done_cycles (from the later of the start edge and bias_ok to done),
@@ -62,8 +63,8 @@ def main():
     so = os.path.join(sr.root(), "build", "cosim", "tokbiq_cal.so")
     t0 = time.time()
     c0 = sr.child_cpu_s()
-    log1, _ = sr.run_either(caltb.transient_variants(header, netlist, so, tstop=TSTOP[rails], rails=rails),
-                            "cal_tran", folder)
+    log1 = sr.run(caltb.transient_deck(header, netlist, so, tstop=TSTOP[rails], rails=rails),
+                  "cal_tran", folder)
     tran_s = time.time() - t0
     tran_cpu_s = sr.child_cpu_s() - c0
     r1 = caltb.parse_transient(log1, rails)
@@ -73,16 +74,16 @@ def main():
     with_load = not caltb.mismatch_sample(header)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         # runs 2 and 3 side by side, a folder each (each ngspice reads its own .spiceinit)
-        f2 = pool.submit(sr.run_either, caltb.dc_variants(caltb.ac_deck, header, netlist, [r1["code"], 16], vddd),
+        f2 = pool.submit(sr.run, caltb.ac_deck(header, netlist, [r1["code"], 16], vddd),
                          "cal_ac", os.path.join(folder, "ac"))
         load_folder = os.path.join(folder, "load")
-        load_variants = caltb.dc_variants(caltb.load_deck, header, netlist, 16, r1["code"], vddd)
-        f3 = pool.submit(sr.run_either, load_variants, "cal_load", load_folder) if with_load else None
-        log2, _ = f2.result()
+        f3 = (pool.submit(sr.run, caltb.load_deck(header, netlist, 16, r1["code"], vddd), "cal_load",
+                          load_folder) if with_load else None)
+        log2 = f2.result()
         load = {}
         if f3 is not None:
-            _, load_tag = f3.result()
-            load = caltb.settle_figures(sr.variant_folder(load_variants, load_tag, load_folder), caltb.T_LOAD)
+            f3.result()
+            load = caltb.settle_figures(load_folder, caltb.T_LOAD)
     (at_code, at_mid), lv2 = caltb.parse_ac(log2, 2)
     # both runs must be the same mismatch sample, or no figure of this bench stands
     caltb.same_draw(r1, lv2)

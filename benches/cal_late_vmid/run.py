@@ -23,13 +23,13 @@ def main():
     folder = sr.env("SIGNOFF_DIR")
     header, netlist = sr.env("SIGNOFF_HEADER"), sr.env("SIGNOFF_NETLIST")
     so = os.path.join(sr.root(), "build", "cosim", "tokbiq_cal.so")
-    decks = {"normal": caltb.transient_variants(header, netlist, so, tstop=12.5e-6),
-             "late": caltb.transient_variants(header, netlist, so, tstop=16e-6, vmid_delay=VMID_LATE)}
+    decks = {"normal": caltb.transient_deck(header, netlist, so, tstop=12.5e-6),
+             "late": caltb.transient_deck(header, netlist, so, tstop=16e-6, vmid_delay=VMID_LATE)}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         # one folder a run: each ngspice reads its own .spiceinit
-        futs = {n: pool.submit(sr.run_either, d, "vmid_" + n, os.path.join(folder, n))
+        futs = {n: pool.submit(sr.run, d, "vmid_" + n, os.path.join(folder, n))
                 for n, d in decks.items()}
-        res = {n: caltb.parse_transient(f.result()[0]) for n, f in futs.items()}
+        res = {n: caltb.parse_transient(f.result()) for n, f in futs.items()}
     print(f"code_normal = {res['normal']['code']}")
     print(f"code_late = {res['late']['code']}")
     print(f"code_shift_lsb = {abs(res['late']['code'] - res['normal']['code'])}")

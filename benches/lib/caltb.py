@@ -170,6 +170,16 @@ def find_unit(lines, ends, cell, fallback):
                         + (" and no rppd at all" if fallback else ""))
 
 
+def core_otra_start(netlist):
+    """otra_start for the core that the decks include with NETLIST: the drawn core's extraction when
+    the netlist holds it, else the schematic (its internal nodes read from cells/otra.spice)."""
+    cf = core_file(netlist)
+    if cf == netlist:
+        return otra_start("\n".join(subckt_lines(read_netlist(netlist), "core") or []), True)
+    otra = os.path.join(sr.root(), "cells", "otra.spice")
+    return otra_start("\n".join(subckt_lines(read_netlist(otra), "otra") or []), False)
+
+
 def core_file(netlist):
     """The file that defines the core: the sign-off's netlist when it holds it (drawn and extracted),
     else the schematic cells/core.spice."""
@@ -253,32 +263,30 @@ TRAN_SOLVER = "klu"
 # So do the rippled runs: at 3e-4 two of cal_ripple's four (rise_at_strobe, late_start) stopped on
 # "timestep too small" (trouble with node vmid) at done, when the code loads into the core (make
 # ripple-phases, tt, schematic core); at 1e-4 both ran to the end on the quiet run's code (13), in
-# 212 and 248 s (scratch runs of the same decks, two at a time). The quiet vddd-first run, which
-# reltol 3e-4 was chosen on, keeps it.
+# 212 and 248 s (scratch runs of the same decks, two at a time). So does the late-vmid run: at 3e-4
+# it stopped the same way at done (tt, 14.28 us, trouble with node vmid) once the global 1 Tohm node
+# shunt was cut (doc/failures.md 57). The quiet vddd-first run from the usual start, which reltol
+# 3e-4 was chosen on, keeps it.
 TRAN_RELTOL_STRICT = 1e-4
 
 
-# The solver order of cal_ripple's rippled runs (schematic core, reltol 1e-4): Sparse first. Since
-# the shifters' footers and hold took their gates from the vddd detector's lines, KLU's Newton
-# iteration there needs 4-6 times Sparse's iterations a point (tt, the first 3 us of the rippled
-# deck: KLU 33.1k iterations on 2.0k points, 128 s; Sparse 5.6k on 1.6k, 27 s; the same deck with
-# the footers' gates on vdda itself in place of the detector's line through 1 ohm, KLU 7.2k, 21 s:
-# the same circuit, other pivots). The whole rippled run (tt, rise_at_strobe, 12.5 us): Sparse 163 s
-# against about 20 minutes on KLU, the same code (13) and done instant (10.27 us) (doc/failures.md
-# 55). The other transients keep spicerun.SOLVERS, KLU first: on the drawn core's extraction both
-# solvers take the same 23.9k iterations on 7.0k points and KLU factors faster (the cal bench's tt
-# run 1, 154 s against 211 s), and cal_ripple's quiet run (reltol 3e-4) stopped on "timestep too
-# small" at 1.57 us on Sparse where KLU ran it to the end in 72 s.
-TRAN_SOLVERS_RIPPLE = sr.SOLVERS_SPARSE_FIRST
-
-
-def transient_variants(*args, solvers=sr.SOLVERS, **kw):
-    """transient_deck's solver variants for spicerun.run_either (spicerun.solver_variants in the
-    order SOLVERS: KLU first, then the default solver, unless another order is given, e.g.
-    TRAN_SOLVERS_RIPPLE). At ff_cold a rippled run on KLU stopped on "timestep too small" at 4.4 us
-    (trouble with the core's bp node; clean CI run at bdaa3b4) where the default solver had run to
-    the end (make ripple-phases at 263daab): each solver takes its own steps."""
-    return sr.solver_variants(lambda solver: transient_deck(*args, solver=solver, **kw), solvers)
+# The solver of cal_ripple's rippled runs (schematic core, reltol 1e-4): Sparse 1.3. Since the
+# shifters' footers and hold took their gates from the vddd detector's lines, KLU's Newton iteration
+# there needs 4-6 times Sparse's iterations a point (tt, the first 3 us of the rippled deck: KLU
+# 33.1k iterations on 2.0k points, 128 s; Sparse 5.6k on 1.6k, 27 s; the same deck with the footers'
+# gates on vdda itself in place of the detector's line through 1 ohm, KLU 7.2k, 21 s: the same
+# circuit, other pivots). The whole rippled run (tt, rise_at_strobe, 12.5 us): Sparse 163 s against
+# about 20 minutes on KLU, the same code (13) and done instant (10.27 us) (doc/failures.md 55). The
+# other transients take KLU (TRAN_SOLVER): on the drawn core's extraction both solvers take the same
+# 23.9k iterations on 7.0k points and KLU factors faster (the cal bench's tt run 1, 154 s against
+# 211 s). Each run has its one solver, with no second try on another (doc/failures.md 57).
+TRAN_SOLVER_RIPPLE = ""
+# The node shunt of run 1 and of every transient from a supply ramp: 1 Tohm from every node to ground
+# (1.5 pA at mid-rail), the sign-off's own option until it was cut (doc/failures.md 57). Without it
+# cal_ripple's two rippled runs at ss_cold took 38 and 42 minutes of wall time in place of 6 to 8
+# (the sign-off's run of the whole configuration, eight benches at once). It stands on
+# signoff/pending (node_shunt) with the operating points' shunt (OP_SHUNT).
+TRAN_SHUNT = ".option rshunt=1e12\n"
 
 
 def transient_deck(header, netlist, so_path, tstop=15.5e-6, ripple=None, vmid_delay=None, t_start=None,
@@ -289,10 +297,12 @@ def transient_deck(header, netlist, so_path, tstop=15.5e-6, ripple=None, vmid_de
     t_start: the start pin's rising edge (None: the rail order's earliest, RAIL_TIMES). settle: write
     the outputs after done to SETTLE_FILE (for settle_after). rails: the rail order (RAIL_ORDERS).
     solver: the linear solver's .option word (TRAN_SOLVER, or "" for ngspice's default)."""
+    sr.solver_line(solver)
     if not os.path.exists(so_path):
         raise sr.BenchError(f"co-simulation library {so_path} is missing (make cosim)")
     t_rstn = RAIL_TIMES[rail_order(rails)]["t_rstn"]
-    reltol = TRAN_RELTOL if rails == "vddd_first" and ripple is None else TRAN_RELTOL_STRICT
+    plain = rails == "vddd_first" and ripple is None and vmid_delay is None and t_start is None
+    reltol = TRAN_RELTOL if plain else TRAN_RELTOL_STRICT
     if t_start is None:
         t_start = RAIL_TIMES[rails]["t_start"]
     # vdda, vmid and iref ramp together: from 1 to 3 us after vddd, or from 0 to 2 us before it
@@ -332,7 +342,7 @@ acal [d_cmp d_bias d_start d_rstn d_clk]
 .model d2a dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} t_rise=0.2n t_fall=0.2n
 aout [d_re d_done d_busy d_cclk d_run d_rst {rc} {cc}]
 + [b_re b_done b_busy b_cclk b_run b_rst {rc.replace('d_', 'b_')} {cc.replace('d_', 'b_')}] d2a
-{OBUF}{bufs}{TOP}{PIN_LOAD}.option xtrtol={XTRTOL} reltol={reltol:g} {solver}
+{OBUF}{bufs}{TOP}{PIN_LOAD}{TRAN_SHUNT}.option xtrtol={XTRTOL} reltol={reltol:g} {solver}
 .control
 save clk start done re cclk run rst bok cmp xt.vrep xt.clk_a cc4 cc3 cc2 cc1 cc0 lp bp hp vmid xt.xcore.lp xt.xcore.bp vdda vddd xt.xrep.rstg xt.xrep.rung xt.vth xt.vmidf xt.xrep.vref xt.xcore.p1 xt.xcore.n1 xt.xcore.p2 xt.xcore.n2 xt.xcore.p3 xt.xcore.n3 xt.k4
 tran 1n {tstop:.4e} 0 {TRAN_TMAX:.4e}
@@ -637,43 +647,91 @@ NODESET = (".nodeset v(vmid)=1.5 v(in)=1.5 v(lp)=1.5 v(bp)=1.5 v(hp)=1.5 v(xt.xc
            "v(xt.xrep.bx)=0.7 v(xt.vth)=0.82 v(xt.vrep)=0\n")
 
 
-# Runs 2 and 3 start from an operating point of the whole top with DC supplies. At ff_cold the
-# solver found none at codes 28 and 30 (dynamic and true gmin stepping, source stepping and the
-# transient fallback all failed; the ac bench's search stopped the same way at code 0), at ss_cold
-# code 7 needed source stepping, and at tt code 0 failed. A 1 Tohm shunt from every node to ground
-# (ngspice rshunt) let dynamic gmin stepping finish: op at ff_cold, code 28, in 15 s (scratch run of
-# this deck). The filter benches' decks on the analog top then still lost points (code 7 at ss_cold
-# on the extraction, codes 15, 17 and 23 at tt on the schematic; doc/failures.md 41), which a 10 Gohm
-# shunt found in about 20 s (the centre at code 15, tt, moved 0.003%): every AC and operating-point
-# deck of the analog top, here and in coretb.top_deck, takes 10 Gohm (150 pA at mid-rail, against
-# node impedances of at most some Mohm).
-RSHUNT = ".option rshunt=1e10\n"
-# The last try at a code of the centring search on the analog top (coretb.centring_code), after KLU
-# and Sparse both stopped at 10 Gohm: Sparse with 1 Gohm. At ss_cold on the schematic core both lost
-# code 7 (gmin and source stepping and the transient op failed; clean CI run at fa4f41a, the loop,
-# thd and noise benches, with the comparator of that tree and with the earlier one alike), which
-# 1 Gohm found (1.5 nA at mid-rail, still against node impedances of at most some Mohm). At code 8,
-# found with both, 1 Gohm moved the centre +0.03% and Q -0.13% (doc/failures.md 56). 1 Gohm is no
-# better start in general (code 8 needed source stepping with it): it is a third start, not the first.
-RSHUNT_LAST = ".option rshunt=1e9\n"
+# Each OTRA's internal levels (cells/otra.spice), the start of its operating point: the quad's gates,
+# the mirror and cascode nodes, the class-AB references and the Miller node, read off the operating
+# points at tt (3.3 V) and ss_cold (3.0 V) and written between them, those near vdda as offsets from
+# it (they follow it from corner to corner). Without them the plain iteration on the analog top ran
+# into NaN at single codes at ss_cold and ff_cold (doc/failures.md 57); with only the logic's levels
+# and the bias start it still took minutes there.
+OTRA_START = {"g1": "0.55", "g2": "0.55", "ta": "0.57", "tb": "0.57", "e": "0.44", "f": "0.43",
+              "mbc": "0.5", "d4": "0.94", "dab": "0.95", "sab": "0.43", "sabr": "0.48",
+              "spc": "0.49", "oc": "0.78", "vd1": "0.79", "vabn": "1.78",
+              "cg": "{vdd-0.97}", "vgt": "{vdd-0.97}", "gd": "{vdd-1.08}", "iab": "{vdd-0.41}",
+              "pab": "{vdd-0.47}", "snc": "{vdd-0.47}", "tn": "{vdd-0.45}", "tp": "{vdd-0.45}",
+              "vbp": "{vdd-1.1}", "vd3": "{vdd-0.81}", "zp": "{vdd-0.82}", "vabp": "{vdd-2.04}"}
 
 
-def dc_variants(deck, *args):
-    """Solver variants of run 2 or run 3 (DECK is ac_deck or load_deck, ARGS its arguments) for
-    spicerun.run_either (spicerun.solver_variants: KLU first, then Sparse 1.3). On the drawn core's extraction at tt (the decks of
-    the clean CI run at f783589, rerun alone) KLU took run 2 in 63 s and run 3 in 111 s, against 265 s
-    and 330 s for Sparse in that run (eight runs sharing the cores): the same operating point to the
-    printed digit, the centres 0.002% apart and every settling figure of run 3 the same to 1e-6 mV
-    (doc/failures.md 42)."""
-    return sr.solver_variants(lambda solver: deck(*args, solver=solver))
+def otra_start(netlist_text, extracted):
+    """.nodeset words for each OTRA's internal levels (OTRA_START) that the core in NETLIST_TEXT has:
+    xt.xcore.xo<i>.<node> in the schematic core, xt.xcore.xo<i>_<node> in the drawn core's flat
+    extraction. A name the netlist lacks is left out (a nodeset on it would make a node of its own)."""
+    out = []
+    for i in (1, 2, 3):
+        for node, val in OTRA_START.items():
+            if extracted:
+                if re.search(rf"(?<![\w.]){re.escape(f'xo{i}_{node}')}(?![\w.])", netlist_text):
+                    out.append(f"v(xt.xcore.xo{i}_{node})={val}")
+            elif re.search(rf"^\S+\s+(\S+\s+)*{re.escape(node)}(\s|$)", netlist_text, re.M):
+                out.append(f"v(xt.xcore.xo{i}.{node})={val}")
+    return out
 
 
-def solver_line(solver):
-    """The .option line that picks the linear solver ("" leaves ngspice's default, Sparse 1.3)."""
-    return f".option {solver}\n" if solver else ""
+def start_nodeset(code, vddd, rst=True, run=False, clk=False, rep_code=16, otra=()):
+    """The operating point's start for a deck of the analog top with DC supplies: NODESET's signal
+    nodes, the bias block's reference (iref and nref at their tt levels, as its block deck starts
+    it: a 10 uA source into a diode that is off at zero), and every logic net of the top at the level
+    that the code and the logic inputs give it: the buffered inputs at vddd or 0, each shifter's two
+    outputs, the retimed code lines k and kb at vdda or 0, the vddd detector's dn at 0 and up at
+    vdda, bias_ok up. RST, RUN, CLK: the replica's reset and run and the comparator strobe, True,
+    False, or None where the deck drives that input with a waveform (no level given). From a zero
+    start ngspice's Newton iteration has to find the state of every gate and latch at once; at
+    single codes it ran into NaN and no operating point was found, while from these levels it
+    converges at once (doc/failures.md 57). A nodeset only starts the solution; it is not a source.
+    The comparator's held decision is left out: either state is a solution. OTRA: .nodeset words
+    of the OTRAs' internal levels (otra_start) to add."""
+    bits = dict(zip((4, 3, 2, 1, 0), sr.code_bits(code)))
+    rbits = dict(zip((4, 3, 2, 1, 0), sr.code_bits(rep_code)))
+    hi_a, hi_d = "{vdd}", f"{vddd:g}"
+    ns = [("iref", "1.33"), ("xt.xbias.nref", "0.93"), ("xt.vdn", "0"), ("xt.vup", hi_a),
+          ("xt.bias_ok_a", hi_a), ("bok", hi_d)]
+    for b in (4, 3, 2, 1, 0):
+        on, ron = bits[b], rbits[b]
+        ns += [(f"cc{b}", hi_d if on else "0"), (f"xt.c{b}", hi_a if on else "0"),
+               (f"xt.cb{b}", "0" if on else hi_a), (f"xt.k{b}", hi_a if on else "0"),
+               (f"xt.kb{b}", "0" if on else hi_a), (f"rc{b}", hi_d if ron else "0"),
+               (f"xt.r{b}", hi_a if ron else "0"), (f"xt.rb{b}", "0" if ron else hi_a)]
+    for net, shifted, level in (("rst", "rst", rst), ("run", "run", run), ("cclk", "clk", clk)):
+        if level is None:
+            continue
+        if level is not True and level is not False:
+            raise sr.BenchError(f"start_nodeset: {net} level {level!r}: True, False or None")
+        ns += [(net, hi_d if level else "0"), (f"xt.{shifted}_a", hi_a if level else "0"),
+               (f"xt.{shifted}b_a", "0" if level else hi_a)]
+    words = [f"v({n})={v}" for n, v in ns] + list(otra)
+    return NODESET + "".join(".nodeset " + " ".join(words[i:i + 8]) + "\n" for i in range(0, len(words), 8))
 
 
-def ac_deck(header, netlist, codes, vddd, solver=""):
+# Runs 2 and 3 start from an operating point of the whole top with DC supplies, on KLU (AC_SOLVER), as
+# every deck with an operating point of the powered top does (coretb.TOP_SOLVER). With the node shunt
+# below and start_nodeset's levels, KLU found every operating point tried where Sparse lost ff_cold
+# code 30 and ran for minutes at ss_cold (doc/failures.md 57). On the drawn core's extraction at tt
+# run 2 takes 88 s and run 3 142 s of processor time on KLU against 114 s and 186 s on Sparse (the
+# decks of the sign-off's tt run, rerun side by side).
+AC_SOLVER = "klu"
+# The node shunt of every deck with an operating point of the powered top (here runs 2 and 3, and
+# coretb.top_deck): 1 Gohm from every node to ground (1.5 nA at mid-rail). It stands on
+# signoff/pending (node_shunt) with its reason: no node of the top is left without a DC path (the
+# comparator's and its SR latch's nodes are reset to a rail, review E1; from a solved start the point
+# converges at ss_cold with no shunt at all), but from a start ngspice's iteration does not reach
+# every point without one (on KLU: ss_cold code 6, tt code 15, ff_cold code 30 lost; gmin and source
+# stepping and the transient op failed), where with it and start_nodeset's levels every point tried
+# converged in 24-45 s on KLU (ss_cold codes 6 and 7, tt 15, ff_cold 29 and 30). It moves the centre by +0.03% and Q by -0.1% (ss_cold, code 7: 452.85 kHz and 2.0486
+# against 452.72 kHz and 2.0514 with none, on Sparse; 452.71 kHz and 2.0511 on KLU, the solver of
+# these decks) (doc/failures.md 57). The transients from a supply ramp carry 1 Tohm (TRAN_SHUNT).
+OP_SHUNT = ".option rshunt=1e9\n"
+
+
+def ac_deck(header, netlist, codes, vddd, solver=AC_SOLVER):
     """Run 2: DC supplies, the code forced through the same buffers, an AC run per code.
     Prints for code index j: f0_j (Hz), q_j, gate_j (MSB switch gate of the core, V)."""
     bufs = outbufs()
@@ -705,7 +763,7 @@ rvm vm0 vmid 1k
 iref vdda iref dc 10u
 vin vs 0 dc 1.5 ac 1
 rsrc vs in 50
-{srcs}{OBUF}{bufs}{TOP}{PIN_LOAD}{NODESET}{RSHUNT}{solver_line(solver)}.control
+{srcs}{OBUF}{bufs}{TOP}{PIN_LOAD}{start_nodeset(codes[0], vddd, otra=core_otra_start(netlist))}{OP_SHUNT}{sr.solver_line(solver)}.control
 op
 {LEVELS}{probe_lines(netlist)}print o1_p_mv o1_n_mv o1_o_mv o2_p_mv o2_n_mv o2_o_mv o3_p_mv o3_n_mv o3_o_mv drawn_rsh drawn_rsh_core
 {body}.endc
@@ -717,7 +775,7 @@ T_LOAD = 2e-6
 T_LOAD_AFTER = 9e-6
 
 
-def load_deck(header, netlist, code_from, code_to, vddd, solver=""):
+def load_deck(header, netlist, code_from, code_to, vddd, solver=AC_SOLVER):
     """Run 3: the code load at done on its own. The same analog netlist with DC supplies (as run 2),
     started from its operating point at code_from; at T_LOAD the core code's buffer inputs step to
     code_to (0.2 ns edges, all bits at once, as the logic's flops do), then T_LOAD_AFTER more for the
@@ -743,7 +801,7 @@ rvm vm0 vmid 1k
 iref vdda iref dc 10u
 vin vs 0 dc 1.5
 rsrc vs in 50
-{srcs}{OBUF}{bufs}{TOP}{PIN_LOAD}{NODESET}{RSHUNT}{solver_line(solver)}.control
+{srcs}{OBUF}{bufs}{TOP}{PIN_LOAD}{start_nodeset(code_from, vddd, otra=core_otra_start(netlist))}{OP_SHUNT}{sr.solver_line(solver)}.control
 save {" ".join(v for _, v in SETTLE_NODES)}
 tran 1n {T_LOAD + T_LOAD_AFTER:.4e} 0 2n
 {settle_lines(True)}.endc

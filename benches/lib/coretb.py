@@ -62,6 +62,14 @@ LEVEL_NAMES = [f"o{i}_{t}_mv" for i in (1, 2, 3) for t in ("p", "n", "o")]
 
 netlist_has = sr.netlist_has
 
+# The linear solver of the filter benches' runs on the analog top, one a run, with no second try on
+# the other: KLU (TOP_SOLVER), which with the operating points' node shunt (caltb.OP_SHUNT) and
+# caltb.start_nodeset's levels found every point tried, where Sparse lost ff_cold code 30 and ran for
+# minutes at ss_cold (doc/failures.md 57), and takes the same points a third to a half faster
+# (note 42). The noise run alone is on Sparse 1.3 (NOISE_SOLVER): KLU breaks .noise.
+TOP_SOLVER = "klu"
+NOISE_SOLVER = ""
+
 
 def includes(header, netlist, extra=()):
     """The corner header, the sign-off's block netlist, the project's cells that it does not define
@@ -87,14 +95,17 @@ def code_lines(code, vddd, vdd=None):
 
 def top_deck(title, header, netlist, vddd, code, control, vdda_src="dc {vdd}", vref_src="dc 1.5",
              vin_src="dc 0 ac 1", top="tokbiq", extra_includes=(), extra="", vddd_src="{vddd}",
-             iref_src="dc 10u", logic=None, nodeset=True, rshunt=True):
+             iref_src="dc 10u", logic=None, nodeset=True, solver=TOP_SOLVER):
     """A deck of the analog top at CODE with the given control block (ngspice lines). vdda_src,
     vref_src, vin_src, vddd_src and iref_src are the sources' values after their nodes; vin is
     referred to vref. logic: {input: source value} in place of a DC level on that logic input's
-    buffer (rst, run, cclk, rc4..rc0, cc4..cc0). nodeset: the signal nodes' mid-rail start.
-    rshunt: True for the node shunt of the cal bench's AC runs (caltb.RSHUNT, 10 Gohm), without which
-    operating points of the top were lost (doc/failures.md 41); False for none; or another .option
-    line (caltb.RSHUNT_LAST)."""
+    buffer (rst, run, cclk, rc4..rc0, cc4..cc0). nodeset: True for the operating point's start
+    (caltb.start_nodeset: the signal nodes at mid-rail, the bias block's reference and the logic nets
+    at the levels this code and these logic inputs give them), False for none, or .nodeset lines of
+    the deck's own (the loop bench's probed top, whose OTRA outputs are other nodes).
+    solver: the linear solver, "klu" (TOP_SOLVER) or "" (Sparse 1.3, NOISE_SOLVER). The deck carries
+    the 1 Gohm node shunt of the operating points of the powered top (caltb.OP_SHUNT, on
+    signoff/pending)."""
     if set(logic or {}) - set(LOGIC_IN):
         raise sr.BenchError(f"no logic input {sorted(set(logic) - set(LOGIC_IN))}")
     rest = {"rst": vddd, "rc4": vddd}
@@ -108,14 +119,16 @@ def top_deck(title, header, netlist, vddd, code, control, vdda_src="dc {vdd}", v
         srcs += f"xo_{n} b_{n} {n} vddd 0 obuf\n"
     if "\n" in title:
         raise sr.BenchError("a deck title is one line")
-    if rshunt is True:
-        shunt = caltb.RSHUNT
-    elif rshunt is False:
-        shunt = ""
-    elif isinstance(rshunt, str) and rshunt.startswith(".option rshunt=") and rshunt.endswith("\n"):
-        shunt = rshunt
-    else:
-        raise sr.BenchError(f"node shunt {rshunt!r}: True, False or an .option rshunt line")
+    solver_opt = sr.solver_line(solver)
+    if nodeset is True:
+        lv = {n: (None if n in (logic or {}) else n in rest) for n in ("rst", "run", "cclk")}
+        nodeset = caltb.start_nodeset(code, vddd, rst=lv["rst"], run=lv["run"], clk=lv["cclk"],
+                                      otra=caltb.core_otra_start(netlist))
+    elif nodeset is False:
+        nodeset = ""
+    elif not (isinstance(nodeset, str) and nodeset.endswith("\n") and all(
+            l.startswith(".nodeset ") for l in nodeset.splitlines())):
+        raise sr.BenchError(f"nodeset {nodeset!r}: True, False or .nodeset lines")
     return f"""{title}
 {includes(header, netlist, extra_includes)}vddd vddd 0 {vddd_src}
 vdda vdda 0 {vdda_src}
@@ -124,19 +137,10 @@ rvm vref vmid 1k
 iref vdda iref {iref_src}
 vin vs vref {vin_src}
 rsrc vs in 50
-{PIN_LOAD}{OBUF}{srcs}{TOP.format(top=top)}{caltb.NODESET if nodeset else ""}{shunt}{extra}.control
+{PIN_LOAD}{OBUF}{srcs}{TOP.format(top=top)}{nodeset}{caltb.OP_SHUNT}{solver_opt}{extra}.control
 {control}.endc
 .end
 """
-
-
-def top_variants(*args, **kw):
-    """top_deck's solver variants for spicerun.run_either: KLU first, then Sparse 1.3 (the same deck
-    and tolerances; kw's extra kept in both). For the benches' own AC and transient runs, never for
-    .noise, which KLU breaks. KLU took the same points a third to a half faster on the analog top
-    (doc/failures.md 42)."""
-    extra = kw.pop("extra", "")
-    return sr.solver_variants(lambda solver: top_deck(*args, extra=caltb.solver_line(solver) + extra, **kw))
 
 
 BITS = """let b4 = floor(code/16)
@@ -247,17 +251,14 @@ xc in lp bp hp vmid k4 k3 k2 k1 k0 kb4 kb3 kb2 kb1 kb0 ib1 ib2 ib3 vcasn vcasp v
 
 
 # On the analog top each code of the search is its own ngspice run, an operating point and an AC at
-# that code, on the default solver (Sparse 1.3) and, where ngspice stops on a numerical failure, again
-# on KLU (spicerun.run_either). ngspice finds each operating point afresh, whatever came before (its
-# junction initialisation), so a search in one run gained nothing from the codes before, and one lost
-# operating point ended it: Sparse lost code 7 at ss_cold on the extracted core (NaN in every node;
-# gmin and source stepping and the transient op failed, from the nodeset start too), KLU code 23 and
-# Sparse code 15 at tt on the schematic core (clean CI run at bdaa3b4 and the loop bench after it),
-# codes the other solver measured. With the node shunt at 10 Gohm in place of 1 Tohm (caltb.RSHUNT,
-# every deck of top_deck), Sparse found each of those three points in about 20 s. Where both stop,
-# a third run on Sparse with a 1 Gohm shunt (caltb.RSHUNT_LAST). The order is spicerun's
-# SOLVERS_SPARSE_FIRST, the decks written by spicerun.solver_variants. KLU breaks .noise: no noise
-# run shares the search's decks.
+# that code, on KLU (TOP_SOLVER). ngspice finds each operating point afresh, whatever came
+# before (its junction initialisation), so a search in one run gained nothing from the codes before.
+# Operating points at single codes were lost while the comparator left four nodes with no DC path in
+# reset (review E1; code 7 at ss_cold, codes 15, 17 and 23 at tt, doc/failures.md 41 and 56), and
+# node shunts up to 1 Gohm, a second solver and a neighbour measured in place of a lost code stood in
+# for the circuit's repair. With those nodes reset to a rail each code has one run, from
+# caltb.start_nodeset's levels with the one node shunt left (caltb.OP_SHUNT, on signoff/pending); a
+# run that fails fails the bench (doc/failures.md 57).
 
 
 def interpolated_code(lo, hi, f_lo, f_hi, target=TARGET_HZ):
@@ -278,40 +279,24 @@ def interpolated_code(lo, hi, f_lo, f_hi, target=TARGET_HZ):
     return min(hi - 1, max(lo + 1, int(math.floor(x + 0.5))))
 
 
-def bisect_codes(measure, target=TARGET_HZ, lost=None):
+def bisect_codes(measure, target=TARGET_HZ):
     """The search's order: codes 0 and 31, then a bracketing search on the centre, which falls as the
     code rises (a centre above TARGET moves the lower bound up), until the bounds are neighbours.
     Each next code is interpolated between the bounds (interpolated_code: about two runs after 0 and
     31 where the bisection took five); after two moves of the same bound in a row the next is the
     bounds' midpoint, so that a curve far from the interpolation's costs at most about twice the
-    bisection's runs. measure(code) gives the centre in Hz. Returns {code: centre} of every code
-    measured. Where the run at a code fails (BenchError), the other codes strictly between the bounds
-    are tried in place of it, nearest the chosen code first, the lower first at equal distance, so
-    that the bounds are always measured codes; each code lost is appended to LOST (a list) when one is
-    given. Codes 0 and 31 must be measured, and the search fails when every code between its bounds
-    is lost (one of them could be the nearest)."""
+    bisection's runs. measure(code) gives the centre in Hz; a run that fails (BenchError) stops the
+    search. Returns {code: centre} of every code measured."""
     table = {0: measure(0), 31: measure(31)}
     lo, hi = 0, 31
-    gone = set()
     moves = []
     while hi - lo > 1:
         if len(moves) >= 2 and moves[-1] == moves[-2]:
-            want = (lo + hi) // 2
+            code = (lo + hi) // 2
             moves.append("mid")
         else:
-            want = interpolated_code(lo, hi, table[lo], table[hi], target)
-        for code in sorted(set(range(lo + 1, hi)) - gone, key=lambda c: (abs(c - want), c)):
-            try:
-                table[code] = measure(code)
-                break
-            except sr.BenchError as exc:
-                if lost is None:
-                    raise
-                lost.append((code, str(exc)))
-                gone.add(code)
-        else:
-            # the bounds bracket TARGET but a lost code between them may be the nearest: no pick
-            raise sr.BenchError(f"search: every code from {lo + 1} to {hi - 1} was lost")
+            code = interpolated_code(lo, hi, table[lo], table[hi], target)
+        table[code] = measure(code)
         if table[code] > target:
             lo = code
             moves.append("lo")
@@ -343,24 +328,15 @@ def centring_code(header, netlist, folder, vddd, name="search", vdd=None):
         control = (f"op\n{levels_lines()}let search_code = {code}\nprint search_code\n"
                    + caltb.bp_measure("s"))
         title = f"{name} at code {code}: band-pass centre and Q"
-        variants = sr.solver_variants(lambda solver: top_deck(title, header, netlist, vddd, code, control,
-                                                              extra=caltb.solver_line(solver)),
-                                      sr.SOLVERS_SPARSE_FIRST)
-        # the last try, after both stopped: Sparse with the 1 Gohm node shunt (caltb.RSHUNT_LAST)
-        variants.append(("sparse_1g", top_deck(title, header, netlist, vddd, code, control,
-                                               rshunt=caltb.RSHUNT_LAST)))
-        log, _ = sr.run_either(variants, f"{name}_{code}", os.path.join(folder, f"{name}_{code}"))
+        log = sr.run(top_deck(title, header, netlist, vddd, code, control), f"{name}_{code}",
+                     os.path.join(folder, f"{name}_{code}"))
         got = parse_search(log)
         if list(got) != [code]:
             raise sr.BenchError(f"search: the run at code {code} measured codes {sorted(got)}")
         rows[code], logs[code] = got[code], log
         return got[code][0]
 
-    lost = []
-    bisect_codes(measure, lost=lost)
-    for code, why in lost:
-        print(f"search: code {code} lost, measured a neighbour in its place: {why}")
-    print(f"search_codes_lost = {len(lost)}")
+    bisect_codes(measure)
     centre = nearest_code(rows)
     f = sr.figures(logs[centre])
     levels = {n: sr.need(f, n) for n in LEVEL_NAMES}

@@ -72,28 +72,14 @@ def run(deck_text, name, folder, allowed_failures=()):
     return log
 
 
-# ngspice's numerical stops: the Newton iteration or the step control gave up, the circuit and the
-# analysis being what they are. Another linear solver (the same netlist, sources and tolerances)
-# takes other pivots and can get through.
-NUMERIC_STOP_RE = re.compile(r"timestep too small|operating point failed|op failed", re.I)
-
-
-# The linear solvers of a bench's own runs, in the order they are tried: KLU, then ngspice's default,
-# Sparse 1.3 (solver ""). Each takes other pivots and steps, so one can get through where the other
-# stopped (doc/failures.md 38, 41, 42).
-SOLVERS = (("klu", "klu"), ("sparse", ""))
-# The other order, for cal_ripple's rippled runs (caltb.TRAN_SOLVERS_RIPPLE): there KLU's Newton
-# iteration takes four to six times Sparse's iterations a point (doc/failures.md 55).
-SOLVERS_SPARSE_FIRST = (("sparse", ""), ("klu", "klu"))
-
-
-def solver_variants(deck_for, solvers=SOLVERS):
-    """The variants of one deck for run_either: [(tag, deck_for(solver))] for SOLVERS (or the order
-    given) in order, where deck_for(solver) writes the same circuit, analysis and tolerances with
-    that solver ("" for the default)."""
-    if not solvers or len({t for t, _ in solvers}) != len(solvers):
-        raise BenchError(f"solver order {solvers!r}: empty, or a tag twice")
-    return [(tag, deck_for(solver)) for tag, solver in solvers]
+def solver_line(solver):
+    """The .option line that picks the linear solver: "klu" for KLU, "" for ngspice's default,
+    Sparse 1.3 (no line). Each run of a bench is on one solver, chosen for its speed on that deck
+    (doc/failures.md 38, 42, 55, 57); an operating point that its solver cannot find is a fault of
+    the circuit, not a reason to try another solver (review E1). Anything else is an error."""
+    if solver not in ("klu", ""):
+        raise BenchError(f"solver {solver!r}: 'klu' or '' (Sparse 1.3)")
+    return f".option {solver}\n" if solver else ""
 
 
 def child_cpu_s():
@@ -102,40 +88,6 @@ def child_cpu_s():
     ends in between (the cal bench's run 1 runs alone)."""
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     return ru.ru_utime + ru.ru_stime
-
-
-def run_either(variants, name, folder):
-    """Runs solver variants of one deck in turn: variants is [(tag, deck_text)], each the same
-    circuit, analysis and tolerances with another linear solver. The first runs in FOLDER, each later
-    one in FOLDER/TAG, and only when the one before stopped on a numerical failure (NUMERIC_STOP_RE in
-    its log). Returns (log, tag) of the first that ends cleanly. Any other failure, or a numerical
-    stop of the last variant, raises BenchError naming every attempt."""
-    if not variants:
-        raise BenchError(f"run {name}: no deck given")
-    tried = []
-    for tag, text in variants:
-        sub = variant_folder(variants, tag, folder)
-        try:
-            return run(text, name, sub), tag
-        except BenchError as exc:
-            try:
-                with open(os.path.join(sub, name + ".log")) as fh:
-                    log = fh.read()
-            except OSError:
-                log = ""
-            tried.append(f"{tag}: {exc}")
-            if not NUMERIC_STOP_RE.search(log):
-                raise BenchError("; then ".join(tried)) from None
-    raise BenchError("every solver stopped: " + "; then ".join(tried))
-
-
-def variant_folder(variants, tag, folder):
-    """The folder in which run_either ran the variant TAG of VARIANTS (the first in FOLDER, each later
-    one in FOLDER/TAG), for a run that leaves files beside its log."""
-    tags = [t for t, _ in variants]
-    if tag not in tags or len(set(tags)) != len(tags):
-        raise BenchError(f"no solver variant {tag!r} among {tags}, or a tag twice")
-    return folder if tag == tags[0] else os.path.join(folder, tag)
 
 
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -6,7 +6,7 @@ the replica's reference buffer with its loads.
 Command bench (decks in benches/lib/coretb.py: the analog top, the code through the kit's buffers
 and the level shifters, the pins loaded by the next stage). Run 1 finds the centring code (coretb's
 search, on the sign-off's block netlist: the core as the netlist holds it, drawn or schematic).
-Run 2 (in the folder loop/, on KLU first and on Sparse after a numerical stop: coretb.top_variants)
+Run 2 (in the folder loop/, on KLU as every run on the analog top: coretb.TOP_SOLVER)
 probes the loops on the schematic: it always builds its probed cells from the schematic files,
 copied into its run folder (cells/core.spice, otra.spice, carray.spice, outbuf.spice, replica.spice,
 refbuf.spice and tokbiq.spice, every subcircuit renamed so that none meets the netlist's own), since
@@ -132,6 +132,21 @@ def probed_top(text):
     return text
 
 
+def probed_nodeset(code, vddd, netlist):
+    """The analog top's start (caltb.start_nodeset at CODE) for the probed top: OTRA1's and OTRA2's
+    outputs are lp_x and bp_x there, ahead of the probes, whose nodeset belongs on them. On the core's
+    bp itself, which touches only the probe source and rppd terminals, KLU had no matrix element for
+    the nodeset and the deck stopped at once ("doAnalyses: out of memory", tt and ss_hot, with no node
+    shunt; doc/failures.md 57)."""
+    out = coretb.caltb.start_nodeset(code, vddd, otra=coretb.caltb.core_otra_start(netlist))
+    for node in ("lp", "bp"):
+        old = f"v(xt.xcore.{node})="
+        if out.count(old) != 1:
+            raise sr.BenchError(f"loop: the nodeset has no single {old}")
+        out = out.replace(old, f"v(xt.xcore.{node}_x)=")
+    return out
+
+
 def injections(tag, loops):
     """Tian's two injections for each loop in LOOPS: {i: (the probe's instance path, the probe's
     driving node, as the deck names it)}."""
@@ -187,12 +202,12 @@ def main():
     control += (f"alter vb_run dc = {vddd}\nop\nlet refbuf_vref_v = v(xt.xrep.vref)\n"
                 "let refbuf_rrep_v = v(xt.xrep.ra) - v(xt.vrep)\nprint refbuf_vref_v refbuf_rrep_v\n"
                 + injections("ref", {REFBUF: ("xt.xrep", "xt.xrep.bx")}))
-    loop = coretb.top_variants("loop: return ratio at each OTRA output, in each output follower and "
-                               "in the reference buffer", header, netlist, vddd, 16, control,
-                               vin_src="dc 0 ac 0", top="tokbiq_probe", extra_includes=paths)
-    loop_folder = os.path.join(folder, "loop")
-    log, tag = sr.run_either(loop, "loop", loop_folder)
-    out = sr.variant_folder(loop, tag, loop_folder)
+    loop = coretb.top_deck("loop: return ratio at each OTRA output, in each output follower and "
+                           "in the reference buffer", header, netlist, vddd, 16, control,
+                           vin_src="dc 0 ac 0", top="tokbiq_probe", extra_includes=paths,
+                           nodeset=probed_nodeset(16, vddd, netlist))
+    out = os.path.join(folder, "loop")
+    log = sr.run(loop, "loop", out)
     pms, gms, lines = [], [], []
     pms_f, gms_f = [], []
     for tag, code, loops in runs:

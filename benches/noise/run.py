@@ -4,7 +4,7 @@
 Command bench (decks in benches/lib/coretb.py: the analog top with the code through the kit's buffers
 and the level shifters, the pins loaded by the next stage). Run 1 finds the centring code; run 2 is
 .noise of v(bp) against the input source, integrated over 100 kHz to 1 MHz (ngspice's
-onoise_total), and the spot density at 455 kHz. The calibration circuit is idle in operation (the
+onoise_total), and the spot density at 455 kHz, on Sparse 1.3 (coretb.NOISE_SOLVER: KLU breaks .noise). The calibration circuit is idle in operation (the
 replica held in reset, no strobe); ngspice's devices make no noise in transient, so this is an
 estimate of the filter's own noise. Figures: bp_noise_uvrms, bp_noise_455_nv (nV/rtHz),
 code_centre, each OTRA's levels.
@@ -42,7 +42,7 @@ def main():
     vddd = float(sr.env("SIGNOFF_VDDD"))
     code, _, levels = coretb.centring_code(header, netlist, folder, vddd)
     log = sr.run(coretb.top_deck("noise: BP output noise at the centring code", header, netlist,
-                                 vddd, code, NOISE), "noise", folder)
+                                 vddd, code, NOISE, solver=coretb.NOISE_SOLVER), "noise", folder)
     f = sr.figures(log)
     for n, val in levels.items():
         print(f"{n} = {val:.4f}")

@@ -9,8 +9,7 @@ then the same with the mid-rail source following vdda/2, the input referred to i
 BP taken against it (as the next stage, referred to the same mid-rail, sees BP).
 Run 3 (transient): a 50 mV, 455 kHz sine on vdda, input quiet; the BP tone is taken by a Fourier sum
 over the last ten whole periods (benches/thd/thd.py's), after 13 us for the start to decay.
-Runs 2 and 3 go side by side, each on KLU first and on Sparse after a numerical stop
-(coretb.top_variants).
+Runs 2 and 3 go side by side, each on KLU, as every run on the analog top (coretb.TOP_SOLVER).
 Figures: bp_psrr_db (in-band gain less vdda -> BP, AC; the row), bp_psrr_tran_db (the same from
 the transient's 50 mV tone), bp_supply_gain_db, bp_psrr_track_db (vmid following vdda/2),
 lp_supply_gain_db, hp_supply_gain_db, bp_tone_uv (BP tone amplitude in the transient), code_centre,
@@ -63,24 +62,24 @@ def main():
     header, netlist = sr.env("SIGNOFF_HEADER"), sr.env("SIGNOFF_NETLIST")
     vddd = float(sr.env("SIGNOFF_VDDD"))
     code, _, levels = coretb.centring_code(header, netlist, folder, vddd)
-    ac = coretb.top_variants("psrr: in-band gain and supply gains, AC", header, netlist, vddd, code, AC,
-                             vdda_src="dc {vdd} ac 0", vref_src="dc 1.5 ac 0")
-    tran = coretb.top_variants("psrr: 50 mV 455 kHz on vdda, transient", header, netlist, vddd, code,
-                               TRAN, vdda_src=f"dc {{vdd}} sin({{vdd}} {TONE_V} {TONE_HZ:.0f})",
-                               vin_src="dc 0")
+    ac = coretb.top_deck("psrr: in-band gain and supply gains, AC", header, netlist, vddd, code, AC,
+                         vdda_src="dc {vdd} ac 0", vref_src="dc 1.5 ac 0")
+    tran = coretb.top_deck("psrr: 50 mV 455 kHz on vdda, transient", header, netlist, vddd, code,
+                           TRAN, vdda_src=f"dc {{vdd}} sin({{vdd}} {TONE_V} {TONE_HZ:.0f})",
+                           vin_src="dc 0")
     tran_folder = os.path.join(folder, "tran")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         # runs 2 and 3 side by side, a folder each (each ngspice reads its own .spiceinit)
-        f2 = pool.submit(sr.run_either, ac, "psrr_ac", os.path.join(folder, "ac"))
-        f3 = pool.submit(sr.run_either, tran, "psrr_tran", tran_folder)
-        log, _ = f2.result()
-        _, tran_tag = f3.result()
+        f2 = pool.submit(sr.run, ac, "psrr_ac", os.path.join(folder, "ac"))
+        f3 = pool.submit(sr.run, tran, "psrr_tran", tran_folder)
+        log = f2.result()
+        f3.result()
     f = sr.figures(log)
     gain = sr.need(f, "bp_gain_db")
     sg = sr.need(f, "bp_supply_gain_db")
     track = sr.need(f, "bp_track_gain_db")
     try:
-        t, v = fourier.read_record(os.path.join(sr.variant_folder(tran, tran_tag, tran_folder), "psrr_bp.txt"))
+        t, v = fourier.read_record(os.path.join(tran_folder, "psrr_bp.txt"))
         _, tone = fourier.thd(t, v, f0=TONE_HZ, nper=NPER, kmax=3)
     except fourier.ThdError as exc:
         raise sr.BenchError(f"psrr transient: {exc}") from exc

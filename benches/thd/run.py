@@ -5,7 +5,7 @@ Command bench (decks in benches/lib/coretb.py: the analog top with the code thro
 buffers and the level shifters, the pins loaded by the next stage, the input from 50 ohm). Run 1
 finds the centring code; run 2 is a transient of five periods (100 us); the LP pin, linearised to a
 10 ns step, goes to thd_lp.txt, and thd.py's Fourier sum over the last two periods gives the THD.
-Run 2 on KLU first and on Sparse after a numerical stop (coretb.top_variants).
+Run 2 on KLU, as every run on the analog top (coretb.TOP_SOLVER).
 Figures: lp_thd_pct, lp_fund_mv, lpmax_mv and lpmin_mv (the LP swing against vmid), code_centre,
 each OTRA's levels.
 """
@@ -33,13 +33,13 @@ def main():
     header, netlist = sr.env("SIGNOFF_HEADER"), sr.env("SIGNOFF_NETLIST")
     vddd = float(sr.env("SIGNOFF_VDDD"))
     code, _, levels = coretb.centring_code(header, netlist, folder, vddd)
-    tran = coretb.top_variants("thd: 200 mV 50 kHz into the filter, LP spectrum", header, netlist,
-                               vddd, code, TRAN, vin_src=f"dc 0 sin(0 0.2 {fourier.F0:.0f})")
+    tran = coretb.top_deck("thd: 200 mV 50 kHz into the filter, LP spectrum", header, netlist,
+                           vddd, code, TRAN, vin_src=f"dc 0 sin(0 0.2 {fourier.F0:.0f})")
     tran_folder = os.path.join(folder, "tran")
-    log, tag = sr.run_either(tran, "thd", tran_folder)
+    log = sr.run(tran, "thd", tran_folder)
     f = sr.figures(log)
     try:
-        t, v = fourier.read_record(os.path.join(sr.variant_folder(tran, tag, tran_folder), "thd_lp.txt"))
+        t, v = fourier.read_record(os.path.join(tran_folder, "thd_lp.txt"))
         pct, a1 = fourier.thd(t, v)
     except fourier.ThdError as exc:
         raise sr.BenchError(f"thd: {exc}") from exc

@@ -58,7 +58,11 @@ not met stands in signoff/pending with its best figure. Source: "extraction" is 
 extracted netlist (layout/core.tcl, extracted by the sign-off) inside the schematic analog top;
 "schematic" is the core's schematic. In signoff/tokbiq.toml the ac, cal and psrr benches run on the
 extraction, the loop, thd, noise, power, cal_ripple and cal_late_vmid benches on the schematic
-core. Corners in the order tt / ss_cold / ss_hot / ff_cold.
+core. The sign-off's own table (in the CI log) says "on the schematic" for every row of
+signoff/tokbiq.toml, the ac, cal and psrr rows included: it labels a row so when any cell its bench
+lists stays schematic, and the analog top's other blocks (bias, replica, comparator, shifters) are
+schematics in every bench. The source column below is the core's; each run's cells.spice under
+build/signoff/ shows which netlist it simulated. Corners in the order tt / ss_cold / ss_hot / ff_cold.
 
 Runs named in the table:
 - **CI ffba0e1**: the clean CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) at commit
@@ -97,8 +101,9 @@ Runs named in the table:
 | code shift with vmid 2 us late, tt (project row) | 0 LSB | 1 LSB | schematic | CI ffba0e1, cal_late_vmid |
 | drawn core: DRC, LVS, Q of the core alone (q_core) | 0 errors, a match (signoff/core.toml: SIGNOFF PASS); q_core 1.986 / 2.026 / 1.906 / 2.068; 280,850 um2 | 0 errors, a match; 1.8-2.2 | extraction | CI ffba0e1, core |
 
-Runs outside CI, with their commits: both rail orders and ripple at four phases in doc/records.md;
-every block deck at the four corners and the four crossings in doc/crossings.md.
+Runs outside CI, with their commits: both rail orders, ripple at every phase and the cal bench over
+sixteen more mismatch draws in doc/records.md; every block deck at the four corners and the four
+crossings in doc/crossings.md.
 
 ## The OTRA
 
@@ -145,7 +150,11 @@ judge there. The project keeps no DRC script of its own.
 
 A planted layout fault (tests/faults/ladder_unit_dropped.patch, a unit resistor left out of the LP
 ladder in the script) must fail LVS; a planted circuit fault (tests/faults/otra_cc_slip.patch, the
-OTRA's Miller capacitor a tenth of its size) must fail the loop bench's phase-margin row.
+OTRA's Miller capacitor a tenth of its size) must fail the project row otra_loop_pm: the phase margin
+of one OTRA's own loop at OTRA3's load in the filter, code 0 (benches/otra_loop/otra_loop.sp, a
+plain deck of a few seconds a corner, schematic; at least 45 deg, the architecture's figure). The
+filter's own loop bench (otra_pm, otra_gm) still runs at every corner in the specification's stage;
+the fault no longer reruns it.
 
 ## Where the circuit departs from the architecture page
 
@@ -172,7 +181,12 @@ OTRA's Miller capacitor a tenth of its size) must fail the loop bench's phase-ma
 - The comparator has a preamplifier (the input pair on rppd loads, cut once the latch decides)
   ahead of its StrongARM latch, which starts about 2 ns after it: the latch's common-mode kick no
   longer reaches the inputs, which the replica and the threshold load unequally (review R7;
-  doc/failures.md 50-53, 55).
+  doc/failures.md 50-53, 55). In reset every internal node sits on a rail through an on device with
+  no static current, the preamplifier's and the latch's tails and the SR latch's stack nodes among
+  them (review E1; doc/failures.md 57). Each bench run has one linear solver and no second try; the
+  decks keep two node shunts (1 Gohm in the operating points of the powered top, 1 Tohm in the
+  supply-ramp transients) for ngspice's convergence, not for a missing DC path: signoff/pending
+  node_shunt.
 
 ## Sign-off
 

@@ -557,6 +557,83 @@ extraction of the drawn core.
     search had found on its third try, and noise_bp has no ss_cold figure there (signoff/pending
     noise_stretch). The same third try for that run is the next step.
 
+## The comparator's reset and the benches' stand-ins for it
+
+57. **Four comparator nodes, and two of its SR latch's, held only by off devices in reset** (review
+    E1). In reset (clk low) ltm (between xmtl and xmls), tm and tail (below the off mirror xmt; the
+    preamplifier pair reaches them only below threshold while vrep is at 0) and ltail (below the off
+    xmls) had no on device to a rail: sub-fA when cold, so the analog top's operating point at
+    ss_cold, code 7, was found only with a shunt on every node, and each node kept the last
+    decision's charge into the next. Fix (cells/comparator.spice): tm, tail and ltail to vss on
+    clkb, ltm to vdda on clk, four minimum devices, no static current. The comparator deck
+    (benches/blocks/comparator.sp, `tools/simblock`, schematic) and a new offset deck
+    (benches/blocks/comparator_offset.sp: the trip points on a rising and a falling input ramp of
+    0.125 mV a strobe, so the offset and the hysteresis, which shows a decision carried into the
+    next), tt / ss_cold / ss_hot / ff_cold, before (the cell at 0db9e0a) and after:
+
+    | figure | before | after |
+    |---|---|---|
+    | differential kickback, code 0, mV (limit 0.5) | 0.066 / 0.058 / 0.048 / 0.085 | 0.070 / 0.062 / 0.052 / 0.088 |
+    | the same at code 31, mV | 0.036 / 0.032 / 0.026 / 0.047 | 0.037 / 0.033 / 0.027 / 0.048 |
+    | common-mode kick, mV | 8.2 / 6.7 / 5.7 / 12.6 | 13.7 / 11.6 / 10.1 / 19.1 |
+    | kickback left at the next strobe, +1 / -1 mV groups, uV | -1.9, -5.5 / -1.1, -4.2 / -1.3, -4.9 / -2.7, -6.3 | -15, -18 / -12, -14 / -11, -14 / -20, -23 |
+    | decision time, ns (limit 20) | 10.29 / 10.20 / 15.23 / 6.86 | 10.59 / 10.70 / 15.84 / 7.01 |
+    | vdda current at rest, nA | 3.19 / 1.93 / 5.57 / 1.31 | -0.05 / -0.09 / 0.59 / 0.02 |
+    | offset (no mismatch), mV | -0.041 / -0.040 / -0.041 / +0.020 | +0.008 / -0.051 / -0.050 / +0.003 |
+    | hysteresis, mV | +0.027 / +0.007 / +0.007 / -0.078 | -0.098 / +0.007 / +0.007 / -0.078 |
+
+    The preamplifier pair's sources now rise from vss at each strobe, so the common-mode kick is
+    about 5 mV larger; the differential part, what the decision sees, moved by 4 uV or less. The
+    offset and hysteresis are within one ramp step (0.125 mV) at every corner, before and after:
+    no decision is carried into the next at that resolution. Every figure of both decks passes at
+    every corner. The cal bench settles on the same codes at every corner and sample (13 / 4 / 3 /
+    27, the samples on 13), with the last decisions' margins moved by 0.3 mV or less (tt: -21.10 /
+    53.19 / 15.67 / -2.06 / 6.75 mV, against -20.81 / 53.55 / 16.00 / -1.75 / 7.08 at a0a8a00),
+    so the replica's target stands. The E1 case, the search on the analog top at ss_cold, code 7,
+    schematic core, on Sparse with no node shunt: found, 452.72 kHz, Q 2.051 (452.85 kHz with the
+    1 Gohm shunt of the search's third try) (`signoff sim ... noise --corner ss_cold` at 0db9e0a
+    with the new cell).
+    Then, to find any other node with no DC path, the analog top's operating point was solved with
+    node shunts of 1 and 10 Tohm (tt, code 15) and every node compared: only the comparator's nb
+    moved (54 mV), the stack node of the SR latch's NAND whose output is high, at vdda - Vt behind
+    a device in subthreshold. Fix: in both NMOS stacks the set or reset input, high through the
+    whole reset phase, is the lower device, so nq and nb sit on vss. At ss_cold, code 6, from the
+    solved point as its start, the operating point with no shunt converges in 3 s and no node moves
+    by more than 6.7 mV against the 1 Tohm solution (the vddd detector's s1 and s2, on its
+    subthreshold stack): no node is left without a DC path.
+    What stood in for the repair is gone: the sign-off's own 1 Tohm option, the 10 Gohm shunt of
+    every AC and operating-point deck, the search's third try at 1 Gohm, every second try on the
+    other linear solver (spicerun.run_either), and the neighbour measured in place of a lost code
+    (coretb.bisect_codes): each run has one solver, and a run that fails fails its bench.
+    Not reached: the operating points without any shunt. The sign-off's run of the whole
+    configuration on that tree (no shunt anywhere, every operating point from gmin stepping,
+    ngspice's noopiter) lost the searches at ss_cold code 7 and ff_cold code 29 (loop, thd, noise:
+    gmin and source stepping and the transient op failed), cal_ripple's AC at ss_cold, the loop
+    deck at tt and ss_hot and thd's transient at tt on KLU (KLU had no matrix element for a
+    nodeset on the probed top's bp, then NaN), and cal_late_vmid's late run ("timestep too small"
+    at vmid at done, reltol 3e-4); its rippled runs at ss_cold took 38 and 42 minutes. Attempts,
+    scratch copies of the failing decks (schematic core): the plain Newton iteration first ran into
+    NaN in every node ("DC solution failed", r3_cmc's vmax warnings on R2 and the bias block's
+    xrr) and stopped; noopiter found ss_cold code 6 in 28 s and tt code 15 in 17 s, but lost others;
+    a nodeset on the bias block's start (iref, nref, as its block deck has) alone did not help;
+    with the logic nets' levels as well (code lines, shifter outputs, rst, run, strobe, the
+    detector's dn and up) code 7 converged in 50 s, code 6 did not; seeding one block's internal
+    nodes at a time from the solved point, only the OTRAs' made code 6 converge; with those too
+    (caltb.start_nodeset, OTRA_START) the plain iteration still ran past five minutes at ss_cold and
+    noopiter past two at ff_cold code 29; ngspice's transient op with supply ramping ran past four
+    minutes. Then the same decks from those levels with a node shunt: on Sparse, 1 Tohm converged
+    tt and ff_cold but ran past two minutes at ss_cold, 10 Gohm took 103-161 s there, 1 Gohm found
+    all four points in 30-41 s but lost ff_cold code 30 in the thd bench's search (every fallback
+    stopped, trouble with node vmid); on KLU, 1 Gohm found ss_cold codes 6 and 7, tt code 15 and
+    ff_cold codes 29 and 30 in 24-45 s (eight runs at once), where KLU with no shunt lost three of
+    the five. Kept: every deck with an operating point of the powered top on KLU, from
+    start_nodeset's levels, with the 1 Gohm node shunt (caltb.OP_SHUNT, coretb.TOP_SOLVER,
+    caltb.AC_SOLVER); the noise run alone on Sparse (KLU breaks .noise); the supply-ramp transients
+    with 1 Tohm (caltb.TRAN_SHUNT): without it the rippled runs at ss_cold took 38 and 42 minutes
+    of wall time in place of 6 to 8; the late-vmid runs at reltol 1e-4. On KLU the 1 Gohm shunt
+    moves the centre by -0.004% and Q by -0.02% (ss_cold code 7: 452.71 kHz, 2.0511). Both shunts
+    stand on signoff/pending (node_shunt).
+
 ## Level shifters with vddd down, and the logic's start-up state
 
 60. **A vddd-presence detector that never saw vddd fall at ss_cold** (first of the fixes for 40;
