@@ -339,8 +339,9 @@ class LoadDeck(unittest.TestCase):
 
 class TransientSolver(unittest.TestCase):
     """Run 1's one solver: KLU by default (caltb.TRAN_SOLVER, the drawn core's extraction), Sparse
-    for the rippled runs (caltb.TRAN_SOLVER_RIPPLE); the decks differ in the solver only, and carry
-    the transients' one node shunt (caltb.TRAN_SHUNT); any other solver word is an error."""
+    for the rippled runs (caltb.TRAN_SOLVER_RIPPLE); the decks differ in the solver only; a rippled
+    run carries the 1 Tohm node shunt (caltb.TRAN_SHUNT), a quiet run none; any other solver word is
+    an error."""
 
     def decks(self, *solvers):
         import tempfile
@@ -364,9 +365,16 @@ class TransientSolver(unittest.TestCase):
                                                 f".option xtrtol={caltb.XTRTOL} reltol=0.0001 "])
         self.assertEqual(default.replace(" klu\n", " \n"), ripple)
 
-    def test_one_shunt(self):
+    def test_shunt_on_rippled_runs_only(self):
         for d in self.decks(None, ""):
             self.assertEqual([l for l in d.splitlines() if "rshunt" in l], [".option rshunt=1e12"])
+        import tempfile
+        with tempfile.TemporaryDirectory() as tmp:
+            so = os.path.join(tmp, "cal.so")
+            open(so, "w").close()
+            quiet = caltb.transient_deck("h.spice", netlist_file(tmp, REPLICA), so)
+        self.assertNotIn("rshunt", quiet)
+        self.assertEqual(self.options(quiet), [f".option xtrtol={caltb.XTRTOL} reltol=0.0003 klu"])
 
     def test_bad_solver_fails(self):
         for bad in ("sparse", "gmres"):

@@ -281,11 +281,14 @@ TRAN_RELTOL_STRICT = 1e-4
 # 23.9k iterations on 7.0k points and KLU factors faster (the cal bench's tt run 1, 154 s against
 # 211 s). Each run has its one solver, with no second try on another (doc/failures.md 57).
 TRAN_SOLVER_RIPPLE = ""
-# The node shunt of run 1 and of every transient from a supply ramp: 1 Tohm from every node to ground
-# (1.5 pA at mid-rail), the sign-off's own option until it was cut (doc/failures.md 57). Without it
-# cal_ripple's two rippled runs at ss_cold took 38 and 42 minutes of wall time in place of 6 to 8
-# (the sign-off's run of the whole configuration, eight benches at once). It stands on
-# signoff/pending (node_shunt) with the operating points' shunt (OP_SHUNT).
+# The node shunt of the rippled runs (Sparse, reltol 1e-4): 1 Tohm from every node to ground (1.5 pA
+# at mid-rail), the sign-off's own option until it was cut (doc/failures.md 57). Without it
+# cal_ripple's two rippled runs at ss_cold took 38 and 42 minutes of wall time, with it the whole
+# bench 8-10 minutes a corner (the sign-off's runs of the whole configuration, eight benches at
+# once). It stands on signoff/pending (node_shunt) with the operating points' shunt (OP_SHUNT). The
+# quiet runs from a supply ramp (KLU) carry none: with it two of the cal bench's eight mismatch
+# samples at tt stopped on "timestep too small" at vmid at 1.57 us on the ramp, and ran through
+# without it (sample 1: code 13, done at 10.27 us).
 TRAN_SHUNT = ".option rshunt=1e12\n"
 
 
@@ -342,7 +345,7 @@ acal [d_cmp d_bias d_start d_rstn d_clk]
 .model d2a dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} t_rise=0.2n t_fall=0.2n
 aout [d_re d_done d_busy d_cclk d_run d_rst {rc} {cc}]
 + [b_re b_done b_busy b_cclk b_run b_rst {rc.replace('d_', 'b_')} {cc.replace('d_', 'b_')}] d2a
-{OBUF}{bufs}{TOP}{PIN_LOAD}{TRAN_SHUNT}.option xtrtol={XTRTOL} reltol={reltol:g} {solver}
+{OBUF}{bufs}{TOP}{PIN_LOAD}{TRAN_SHUNT if ripple is not None else ""}.option xtrtol={XTRTOL} reltol={reltol:g} {solver}
 .control
 save clk start done re cclk run rst bok cmp xt.vrep xt.clk_a cc4 cc3 cc2 cc1 cc0 lp bp hp vmid xt.xcore.lp xt.xcore.bp vdda vddd xt.xrep.rstg xt.xrep.rung xt.vth xt.vmidf xt.xrep.vref xt.xcore.p1 xt.xcore.n1 xt.xcore.p2 xt.xcore.n2 xt.xcore.p3 xt.xcore.n3 xt.k4
 tran 1n {tstop:.4e} 0 {TRAN_TMAX:.4e}
@@ -727,7 +730,8 @@ AC_SOLVER = "klu"
 # stepping and the transient op failed), where with it and start_nodeset's levels every point tried
 # converged in 24-45 s on KLU (ss_cold codes 6 and 7, tt 15, ff_cold 29 and 30). It moves the centre by +0.03% and Q by -0.1% (ss_cold, code 7: 452.85 kHz and 2.0486
 # against 452.72 kHz and 2.0514 with none, on Sparse; 452.71 kHz and 2.0511 on KLU, the solver of
-# these decks) (doc/failures.md 57). The transients from a supply ramp carry 1 Tohm (TRAN_SHUNT).
+# these decks) (doc/failures.md 57). The rippled runs carry 1 Tohm (TRAN_SHUNT), the quiet
+# transients from a supply ramp none.
 OP_SHUNT = ".option rshunt=1e9\n"
 
 

@@ -185,8 +185,8 @@ the fault no longer reruns it.
   no static current, the preamplifier's and the latch's tails and the SR latch's stack nodes among
   them (review E1; doc/failures.md 57). Each bench run has one linear solver and no second try; the
   decks keep two node shunts (1 Gohm in the operating points of the powered top, 1 Tohm in the
-  supply-ramp transients) for ngspice's convergence, not for a missing DC path: signoff/pending
-  node_shunt.
+  rippled calibration runs) for ngspice's convergence and speed, not for a missing DC path:
+  signoff/pending node_shunt.
 
 ## Sign-off
 

@@ -628,9 +628,12 @@ extraction of the drawn core.
     ff_cold codes 29 and 30 in 24-45 s (eight runs at once), where KLU with no shunt lost three of
     the five. Kept: every deck with an operating point of the powered top on KLU, from
     start_nodeset's levels, with the 1 Gohm node shunt (caltb.OP_SHUNT, coretb.TOP_SOLVER,
-    caltb.AC_SOLVER); the noise run alone on Sparse (KLU breaks .noise); the supply-ramp transients
-    with 1 Tohm (caltb.TRAN_SHUNT): without it the rippled runs at ss_cold took 38 and 42 minutes
-    of wall time in place of 6 to 8; the late-vmid runs at reltol 1e-4. On KLU the 1 Gohm shunt
+    caltb.AC_SOLVER); the noise run alone on Sparse (KLU breaks .noise); the rippled runs (Sparse)
+    with 1 Tohm (caltb.TRAN_SHUNT): without it those at ss_cold took 38 and 42 minutes of wall time,
+    with it cal_ripple took 8-10 minutes a corner; the quiet supply-ramp transients (KLU) with none:
+    with 1 Tohm there too two of the cal bench's eight samples at tt stopped on "timestep too small"
+    at vmid at 1.57 us on the ramp (clean CI run at 0ffa3c8), the symptom that review E1 recorded,
+    and sample 1 ran through without it; the late-vmid runs at reltol 1e-4. On KLU the 1 Gohm shunt
     moves the centre by -0.004% and Q by -0.02% (ss_cold code 7: 452.71 kHz, 2.0511). Both shunts
     stand on signoff/pending (node_shunt).
 
