@@ -52,7 +52,7 @@ $(BENCHES): cosim layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0 $(BENCH_FLAGS)
 
 ripple-phases: cosim layout
-	TOKBIQ_RIPPLE_RUNS=all $(SIGNOFF) sim $(CONFIG) cal_ripple --corner tt,ss_cold,ss_hot,ff_cold
+	TOKBIQ_RIPPLE_RUNS=all $(SIGNOFF) sim $(CONFIG) cal_ripple --corner tt,ss_cold,ss_hot,ff_cold $(BENCH_FLAGS)
 
 DRAWS_OUT ?= build/cal-draws
 
@@ -60,7 +60,7 @@ DRAWS_OUT ?= build/cal-draws
 # tools/draws.py fails the target when any did
 cal-draws: cosim layout
 	@echo "cal-draws: commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' (uncommitted changes)'), corner tt"
-	-$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 24 --out $(DRAWS_OUT)
+	-$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 24 --out $(DRAWS_OUT) $(BENCH_FLAGS)
 	$(PYTHON) tools/draws.py $(DRAWS_OUT)/spec/cal 9 24
 
 RAIL_ORDERS := vdda_first vddd_first
