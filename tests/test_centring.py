@@ -190,6 +190,9 @@ class OneNodeShunt(unittest.TestCase):
         with self.assertRaises(TypeError):
             self.deck(rshunt=True)
 
+    def test_ramp_deck_without_shunt(self):
+        self.assertNotIn("rshunt", self.deck(nodeset=False, shunt=False))
+
 
 class StartNodeset(unittest.TestCase):
     """caltb.start_nodeset: the logic nets at the levels of the code and the logic inputs, the bias

@@ -95,7 +95,7 @@ def code_lines(code, vddd, vdd=None):
 
 def top_deck(title, header, netlist, vddd, code, control, vdda_src="dc {vdd}", vref_src="dc 1.5",
              vin_src="dc 0 ac 1", top="tokbiq", extra_includes=(), extra="", vddd_src="{vddd}",
-             iref_src="dc 10u", logic=None, nodeset=True, solver=TOP_SOLVER):
+             iref_src="dc 10u", logic=None, nodeset=True, solver=TOP_SOLVER, shunt=True):
     """A deck of the analog top at CODE with the given control block (ngspice lines). vdda_src,
     vref_src, vin_src, vddd_src and iref_src are the sources' values after their nodes; vin is
     referred to vref. logic: {input: source value} in place of a DC level on that logic input's
@@ -103,9 +103,11 @@ def top_deck(title, header, netlist, vddd, code, control, vdda_src="dc {vdd}", v
     (caltb.start_nodeset: the signal nodes at mid-rail, the bias block's reference and the logic nets
     at the levels this code and these logic inputs give them), False for none, or .nodeset lines of
     the deck's own (the loop bench's probed top, whose OTRA outputs are other nodes).
-    solver: the linear solver, "klu" (TOP_SOLVER) or "" (Sparse 1.3, NOISE_SOLVER). The deck carries
+    solver: the linear solver, "klu" (TOP_SOLVER) or "" (Sparse 1.3, NOISE_SOLVER). shunt: True for
     the 1 Gohm node shunt of the operating points of the powered top (caltb.OP_SHUNT, on
-    signoff/pending)."""
+    signoff/pending); False for a deck that starts from a supply ramp (the power bench), whose
+    operating point is the unpowered circuit's and which the shunt would only load (1.5-3.3 nA a
+    node, a few uA from vdda in all)."""
     if set(logic or {}) - set(LOGIC_IN):
         raise sr.BenchError(f"no logic input {sorted(set(logic) - set(LOGIC_IN))}")
     rest = {"rst": vddd, "rc4": vddd}
@@ -137,7 +139,7 @@ rvm vref vmid 1k
 iref vdda iref {iref_src}
 vin vs vref {vin_src}
 rsrc vs in 50
-{PIN_LOAD}{OBUF}{srcs}{TOP.format(top=top)}{nodeset}{caltb.OP_SHUNT}{solver_opt}{extra}.control
+{PIN_LOAD}{OBUF}{srcs}{TOP.format(top=top)}{nodeset}{caltb.OP_SHUNT if shunt else ""}{solver_opt}{extra}.control
 {control}.endc
 .end
 """

@@ -5,7 +5,9 @@ Command bench (deck from benches/lib/coretb.py: the analog top, its logic inputs
 sg13g2_buf_2 on vddd, the pins loaded by the next stage). Supplies ramp as at power-up (vddd 0-1 us,
 vdda, vmid and iref 1-3 us). From 3.5 us the logic inputs repeat the search's bit cycle every 11
 clocks of 125 ns: rep_rst high for 1 clock, rep_run high for 9, cmp_clk high for the 11th; core and
-replica codes held at 16. vdda power is averaged over two bit cycles (5.5 us to 8.25 us).
+replica codes held at 16. vdda power is averaged over two bit cycles (5.5 us to 8.25 us). The deck
+carries no node shunt: it starts from the supply ramp, and a shunt would add its own current to the
+figure.
 Figures: p_analog_mw, i_vdda_ua, bias_ok_v, each OTRA's levels at the end of the run.
 """
 import os
@@ -45,7 +47,7 @@ def main():
                                  netlist, vddd, 16, TRAN, vdda_src="pwl(0 0 1u 0 3u {vdd})",
                                  vref_src="pwl(0 0 1u 0 3u 1.5)", vin_src="dc 0",
                                  vddd_src="pwl(0 0 1u {vddd})", iref_src="pwl(0 0 1u 0 3u 10u)",
-                                 logic=logic, nodeset=False), "power", folder)
+                                 logic=logic, nodeset=False, shunt=False), "power", folder)
     f = sr.figures(log)
     for n in ["p_analog_mw", "i_vdda_ua", "bias_ok_v"] + coretb.LEVEL_NAMES:
         print(f"{n} = {sr.need(f, n):.4f}")

@@ -389,6 +389,32 @@ extraction of the drawn core.
       lp_thd_pct 0.0366.
     Not changed: the order of the benches (the locked rows'), the cal runs' own steps (notes 37-39).
 
+58. **The clean CI run took 66 minutes on 8 cores** (clean CI at 0db9e0a, as measured there:
+    tokbiq's spec stage 3066 s and its fault stage 840 s, with signoff/core.toml's 12 minutes
+    beside them; 84 minutes at ffba0e1). The fault stage was the loop bench (its centring search,
+    then three codes) rerun at the four corners for otra_cc_slip; cal_ripple took 1100-1344 s a
+    corner (a quiet run, then four rippled runs at once); at ss_cold the thd, loop and noise benches
+    took 751, 815 and 852 s (their searches' second and third tries), the stage's last 14 minutes.
+    Changed, each keeping every row and its coverage:
+    - otra_cc_slip aimed at a short deck: the project row otra_loop_pm on benches/otra_loop (one
+      OTRA's own loop at OTRA3's load, code 0, a few seconds a corner): the fault stage 840 s -> 3 s
+      (clean CI at 5bcae4b). The slip moves the row from 86.7-91.3 deg to 42.3-45.6 deg and fails it
+      at tt, ss_cold and ff_cold (`signoff sim` on a patched copy, schematic); the filter's loop
+      bench still holds otra_pm and otra_gm at every corner in the spec stage.
+    - cal_ripple in CI: two rippled runs in place of four, the worst phases of the recorded sweep
+      (doc/records.md, at 263daab the only runs that moved a code were fall_at_strobe and
+      rise_at_runoff, ff_cold): a falling edge on the decision instant with the late start
+      (fall_late) and a rising edge on the run switch's opening; the other phases in make
+      ripple-phases. 1100-1344 s a corner -> 576-673 s (clean CI at 5bcae4b).
+    - the searches on one solver with no second or third try (note 57): thd, loop and noise at
+      ss_cold 751 / 815 / 852 s -> 193 / 394 / 150 s (clean CI at 5bcae4b).
+    What that costs back: every operating-point deck of the top carries start_nodeset's levels and
+    the 1 Gohm shunt, the rippled runs 1 Tohm (without it they took 38-42 minutes at ss_cold).
+    Result: the clean CI run at 5bcae4b (empty HOME, 8 cores) took 1844 s in all: build and tests
+    about 150 s, then the two configurations side by side, tokbiq's spec stage 1760 s and its fault
+    stage 3 s, core's 601 s and 14 s. The longest benches were cal_ripple (576-673 s a corner) and
+    the cal bench (471-524 s a run, the twelve runs first).
+
 ## The code load's kick
 
 43. **The outputs kick on the code load at done** (hp 0.93 V at tt on the extraction, 1.07 V at
