@@ -94,7 +94,7 @@ Runs named in the table:
 | supply gain vdda -> LP / HP at 455 kHz | -27.5 / -27.0 / -28.1 / -29.1 dB and -28.7 / -27.2 / -29.1 / -30.2 dB | reported | extraction | CI 5bcae4b, psrr |
 | BP / LP rejection at 10 f0 (project rows) | 28.8 / 27.9 / 28.1 / 29.2 dB and 42.9 / 43.4 / 39.8 / 45.0 dB | >= 20 / >= 30 dB | extraction | CI 5bcae4b, ac |
 | LP THD, 200 mV 50 kHz (thd_lp) | 0.038 / 0.030 / 0.042 / 0.035 % | <= 1% | schematic | CI 5bcae4b, thd |
-| analog power, tt (power) | 4.55 mW (1380 uA from 3.3 V) | <= 6.6 mW (architecture: 4.6 mW) | schematic | sim at 7f1c0de, power (CI 5bcae4b: 4.56 mW, 1383 uA, with the operating points' 1 Gohm node shunt, which loaded the figure by 3.4 uA and which the power deck no longer carries) |
+| analog power, tt (power) | 4.55 mW (1380 uA from 3.3 V) | <= 6.6 mW (architecture: 4.6 mW) | schematic | sim at 487a707, power (CI 5bcae4b: 4.56 mW, 1383 uA, with the operating points' 1 Gohm node shunt, which loaded the figure by 3.4 uA and which the power deck no longer carries) |
 | worst OTRA phase / gain margin in the closed filter, codes 0, centring, 31 (otra_pm, otra_gm) | 60.8 / 63.9 / 62.5 / 58.9 deg; 17.7 / 18.0 / 18.8 / 16.4 dB | >= 45 deg / >= 10 dB (architecture: 55 deg at tt) | schematic | CI 5bcae4b, loop |
 | one OTRA's own loop at OTRA3's load, code 0 (project row otra_loop_pm; the planted Miller-capacitor fault's row) | 88.3 / 91.3 / 89.8 / 86.7 deg; gain margin 21.5 / 20.5 / 22.5 / 20.5 dB | >= 45 deg | schematic | CI 5bcae4b, otra_loop |
 | output followers / reference buffer, phase margin | followers 57.9 / 64.1 / 61.9 / 53.7 deg; reference buffer 83.8 / 91.3 / 88.4 / 73.8 deg | reported | schematic | CI 5bcae4b, loop |
