@@ -688,8 +688,10 @@ def start_nodeset(code, vddd, rst=True, run=False, clk=False, rep_code=16, otra=
     vdda, bias_ok up. RST, RUN, CLK: the replica's reset and run and the comparator strobe, True,
     False, or None where the deck drives that input with a waveform (no level given). From a zero
     start ngspice's Newton iteration has to find the state of every gate and latch at once; at
-    single codes it ran into NaN and no operating point was found, while from these levels it
-    converges at once (doc/failures.md 57). A nodeset only starts the solution; it is not a source.
+    single codes it ran into NaN and no operating point was found. From these levels with the
+    OTRAs' (otra_start) and the node shunt OP_SHUNT, on KLU, every point tried converged; from them
+    alone, with no shunt, three of five did not (doc/failures.md 57). A nodeset only starts the
+    solution; it is not a source.
     The comparator's held decision is left out: either state is a solution. OTRA: .nodeset words
     of the OTRAs' internal levels (otra_start) to add."""
     bits = dict(zip((4, 3, 2, 1, 0), sr.code_bits(code)))
