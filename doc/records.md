@@ -68,6 +68,34 @@ current over 4-5 us is 1.476 mA, against 4.855 mA with the shifters of f783589 (
 
 ## Ripple phases
 
+### At 2143008: the comparator with every node reset (doc/failures.md 57)
+
+`make ripple-phases BENCH_FLAGS="-j 2"` (TOKBIQ_RIPPLE_RUNS=all: `signoff sim signoff/tokbiq.toml
+cal_ripple --corner tt,ss_cold,ss_hot,ff_cold -j 2`), commit 2143008, no mismatch, exit 0. Source:
+schematic of every block, the core included. A quiet run, then five runs with 100 mV of 1 ns-edge,
+8 MHz ripple on vdda: a rising edge centred on the comparator's decision instant (rise_at_strobe), a
+falling one there (fall_at_strobe), a rising one on the run switch's opening (rise_at_runoff),
+rise_at_strobe with start 1 us after bias_ok (late_start), and fall_at_strobe with that late start
+(fall_late); then AC at the rippled code furthest from the quiet one. The sign-off runs two of them,
+fall_late and rise_at_runoff (benches/cal_ripple/run.py CI_RUNS), chosen on the sweep at 263daab
+below, where fall_at_strobe and rise_at_runoff were the only runs that moved a code.
+
+| corner | quiet code | rise_at_strobe | fall_at_strobe | rise_at_runoff | late_start | fall_late | done_cycles (each run) | code_shift_lsb | strobe / runoff phase ns | f0_ripple kHz | wall min |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 13 | 13 | 13 | 13 | 13 | 13 | 59 | 0 | 1.532 / 2.819 | 473.94 (code 13) | 11 |
+| ss_cold | 4 | 4 | 4 | 4 | 4 | 4 | 59 | 0 | 1.562 / 4.042 | 483.20 (code 4) | 12 |
+| ss_hot | 3 | 3 | 3 | 3 | 3 | 3 | 59 | 0 | 1.787 / 4.599 | 474.51 (code 3) | 9 |
+| ff_cold | 27 | 27 | 27 | 27 | 27 | 27 | 59 | 0 | 1.279 / 2.035 | 470.25 (code 27) | 9 |
+
+No rippled run moved the code at any corner (at 263daab two runs at ff_cold moved it by one LSB from
+a quiet code of 26; here the quiet code at ff_cold is 27, the extraction's centring code as well).
+With no shift anywhere, this sweep does not rank the phases; the sign-off keeps the two chosen on
+the sweep below. f0_ripple_khz reads the schematic core, 3.3-6.2% above 455 kHz, as below. The
+wall times are with the cal bench's 24 mismatch draws (make cal-draws, three at a time) on the
+same 8 cores.
+
+### At 263daab
+
 Review D6 and the specification's ripple rows: cal_ripple at every corner (`make ripple-phases`, one
 corner after another, `signoff sim signoff/tokbiq.toml cal_ripple --corner C`), commit 263daab, no
 mismatch. Source: schematic of every block, the core included (cal_ripple lists only the leaf
