@@ -180,7 +180,7 @@ the table; the design failures met on the way are in doc/failures.md.
    * - E1
      - in reset four comparator nodes (ltm, tm, tail, ltail) are held only by off devices: no operating point of the analog top at ss_cold without a node shunt
      - cells/comparator.spice: tm, tail, ltail reset to vss on clkb, ltm to vdda on clk, and the SR latch's stack nodes on vss (doc/failures.md 57); comparator deck and comparator_offset deck at the four corners, before and after; the operating point of the analog top with node shunts of 1 and 10 Tohm, every node compared (tt code 15), and from its solved point with none (ss_cold code 6); the sign-off's searches on one solver with no other try; the cal bench over sixteen more mismatch draws (``make cal-draws``, doc/records.md)
-     - every figure of both comparator decks passes at every corner (kickback 0.052-0.088 mV against 0.5 mV; offset and hysteresis within one 0.125 mV step; decision 7.0-15.8 ns); no node moves by more than 6.7 mV without a shunt from the solved point: no node lacks a DC path. Open: from a start ngspice still needs a node shunt at ss_cold (1 Gohm in the operating-point decks, 1 Tohm in the supply-ramp transients; signoff/pending node_shunt)
+     - every figure of both comparator decks passes at every corner (kickback 0.052-0.088 mV against 0.5 mV; offset and hysteresis within one 0.125 mV step; decision 7.0-15.8 ns); no node moves by more than 6.7 mV without a shunt from the solved point: no node lacks a DC path. Open: from a start ngspice still needs a node shunt (1 Gohm in the operating-point decks, 1 Tohm in the rippled runs; signoff/pending node_shunt); of the sixteen more draws 13 calibrate on code 13 (448.2-454.2 kHz) and 3 stop on "timestep too small", two on the supply ramp at vmid as before the fix (doc/records.md; signoff/pending cal_draws)
    * - E2
      - band-pass noise is set by the OTRAs' current sources, not by the resistors
      - noise bench at every corner (the .noise estimate); each OTRA's share from the noise run of the core at tt, code 13 (the review's deck)

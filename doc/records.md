@@ -66,6 +66,45 @@ Strobe margins -19.07 / 53.47 / 15.86 / -1.73 / 7.09 mV with vdda first, -20.81 
 5 us (scratch probe of the vdda-first deck, logic in reset, tt, extraction core), vdda's mean
 current over 4-5 us is 1.476 mA, against 4.855 mA with the shifters of f783589 (doc/failures.md 63).
 
+## Mismatch draws beyond the sign-off's eight
+
+Review E1: the cal bench over sixteen more mismatch draws at tt. `make cal-draws BENCH_FLAGS="-j 3"`
+(`signoff sim signoff/tokbiq.toml cal --corner tt --samples 24 --out build/cal-draws -j 3`, then
+`tools/draws.py build/cal-draws/spec/cal 9 24`, which printed the table below), commit 2143008,
+extracted core in the schematic analog top. The sim draws seeds 1 to 24; seeds 1-8 are the
+sign-off's own (their rows in the clean CI run at 5bcae4b: code 13, 448.9-454.3 kHz), and in this
+run they gave the same. The target ended in failure (exit 2): three of the sixteen draws failed.
+
+| seed | code | f0 kHz | Q | cycles to done | strobe margins 1-5, mV | least margin, mV | run 1 processor s |
+|---|---|---|---|---|---|---|---|
+| 9 | 13 | 451.649 | 1.9974 | 59 | -22.02 / 52.00 / 14.60 / -3.05 / 5.73 | -3.05 | 194.2 |
+| 10 | 13 | 450.057 | 1.9789 | 59 | -22.12 / 52.09 / 14.64 / -3.08 / 5.74 | -3.08 | 189.5 |
+| 11 | failed: ngspice run cal_tran failed (exit 1): meas tran v4 find v(cc4) at=1.149000e-05 failed!; meas tran v3 find v(cc3) at=1.149000e-05 failed!; meas tran v2 find v(cc | | | | | | | |
+| 12 | 13 | 450.765 | 1.9682 | 59 | -21.76 / 52.60 / 15.06 / -2.67 / 6.14 | -2.67 | 180.2 |
+| 13 | 13 | 454.186 | 2.0121 | 59 | -21.81 / 52.58 / 15.03 / -2.73 / 6.12 | -2.73 | 190.6 |
+| 14 | 13 | 451.492 | 1.9576 | 59 | -21.32 / 53.22 / 15.56 / -2.22 / 6.62 | -2.22 | 189.2 |
+| 15 | 13 | 451.376 | 1.9465 | 59 | -21.25 / 52.69 / 15.35 / -2.31 / 6.47 | -2.31 | 197.9 |
+| 16 | 13 | 448.251 | 1.9668 | 59 | -21.37 / 52.97 / 15.44 / -2.29 / 6.53 | -2.29 | 204.2 |
+| 17 | 13 | 452.391 | 1.9702 | 59 | -21.53 / 52.47 / 15.09 / -2.59 / 6.20 | -2.59 | 208.5 |
+| 18 | 13 | 450.642 | 1.9563 | 59 | -21.30 / 52.73 / 15.32 / -2.36 / 6.43 | -2.36 | 230.7 |
+| 19 | 13 | 451.748 | 1.9874 | 59 | -21.30 / 52.78 / 15.37 / -2.31 / 6.48 | -2.31 | 237.0 |
+| 20 | failed: ngspice run cal_tran failed (exit 1): meas tran t_done when v(done)=6.000000e-01 rise=1 from=1.200500e-06 failed!; meas tran t_bok when v(bok)=6.000000e-01 rise | | | | | | | |
+| 21 | 13 | 449.583 | 1.9704 | 59 | -21.54 / 52.56 / 15.12 / -2.58 / 6.23 | -2.58 | 251.6 |
+| 22 | 13 | 448.249 | 1.9739 | 59 | -21.60 / 52.92 / 15.29 / -2.51 / 6.34 | -2.51 | 256.7 |
+| 23 | 13 | 448.658 | 1.9643 | 59 | -21.05 / 53.61 / 15.90 / -1.93 / 6.92 | -1.93 | 256.8 |
+| 24 | failed: ngspice run cal_tran failed (exit 1): meas tran t_done when v(done)=6.000000e-01 rise=1 from=1.200500e-06 failed!; meas tran t_bok when v(bok)=6.000000e-01 rise | | | | | | | |
+
+Thirteen draws calibrated on code 13, 448.2-454.2 kHz (within +-4% and +-2% of 455 kHz), Q
+1.946-2.012, 59 cycles to done, the smallest decision margin 1.93 mV (the fourth strobe). Three
+stopped on ngspice's "timestep too small" in run 1 (KLU, reltol 3e-4, no node shunt):
+- seeds 20 and 24 on the supply ramp, at 1.447 and 1.575 us (vdda about 0.74 and 0.95 V), trouble
+  with node vmid: the symptom that review E1 recorded for a draw outside the eight, which the
+  comparator's reset has not removed for these draws;
+- seed 11 at 10.276 us, 4 ns after done (10.272 us), trouble with node cclk, as the code loads into
+  the core.
+They stand on signoff/pending (cal_draws). Run 1's processor time 180-257 s (three draws at a
+time beside make ripple-phases on the 8 cores).
+
 ## Ripple phases
 
 ### At 2143008: the comparator with every node reset (doc/failures.md 57)
