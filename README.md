@@ -65,42 +65,46 @@ schematics in every bench. The source column below is the core's; each run's cel
 build/signoff/ shows which netlist it simulated. Corners in the order tt / ss_cold / ss_hot / ff_cold.
 
 Runs named in the table:
-- **CI 5bcae4b**: the clean CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) at commit
-  5bcae4b: signoff/core.toml SIGNOFF PASS, signoff/tokbiq.toml SIGNOFF OPEN (what fails is on
-  signoff/pending: the rows of the model, the logic bench and the flow, not built yet), 1844 s (31
-  minutes) of wall time. The commits after it change two make targets' flags and documents only.
+- **CI 8706446**: the clean CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) at commit
+  8706446: signoff/core.toml SIGNOFF PASS, signoff/tokbiq.toml SIGNOFF OPEN (what fails is on
+  signoff/pending: the rows of the model, the logic bench and the flow, not built yet), 2360 s (39
+  minutes) of wall time, with `make cal-draws` running three cal benches on the same 8 cores for
+  about its first 20 minutes. The commits after it change records and documents only.
+- **CI 5bcae4b**: the clean CI run at 5bcae4b, alone on the machine: the same verdicts in 1844 s (31
+  minutes), every figure below the same but power (its deck then carried the operating points'
+  node shunt) and the processor times.
 - **sim**: `signoff sim signoff/tokbiq.toml BENCH --corner C --samples 0` at the commit named.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
-| BP centre after calibration, tt (f0_cal_tt) | 451.0 kHz (code 13) | 436.8-473.2 kHz | extraction | CI 5bcae4b, cal |
-| BP centre after calibration, every corner (f0_cal) | 451.0 / 459.2 / 451.2 / 455.1 kHz (codes 13 / 4 / 3 / 27) | 436.8-473.2 kHz | extraction | CI 5bcae4b, cal |
-| BP centre after calibration, mismatch samples at tt (f0_cal_mismatch) | 448.9-454.3 kHz in the eight samples (code 13 in each) | 436.8-473.2 kHz | extraction | CI 5bcae4b, cal |
-| BP centre after calibration within +-2% (f0_cal_2pct, stretch) | 451.0-459.2 kHz at the corners | 445.9-464.1 kHz | extraction | CI 5bcae4b, cal |
-| the search's code against the ac bench's centring code | equal at every corner (13 / 4 / 3 / 27) | - | extraction | CI 5bcae4b, cal and ac |
-| BP centre at code 16, untrimmed (f0_untrimmed) | 432.4 / 368.1 / 353.3 / 539.0 kHz | reported | extraction | CI 5bcae4b, cal |
-| BP Q after calibration | 1.985 / 2.026 / 1.905 / 2.067 (samples 1.965-2.028) | 1.8-2.2 | extraction | CI 5bcae4b, cal |
-| charge window | 999.99 / 1000.28 / 1000.28 / 999.99 ns | 8 T +- 2 ns | extraction core | CI 5bcae4b, cal |
-| threshold vth/vref at the five strobes against its rest value | within 0.038% at every corner and sample | 0.1% (review R5) | extraction core | CI 5bcae4b, cal |
-| cycles from the accepted start to done | 59 at every corner and sample | 64 | extraction core | CI 5bcae4b, cal |
-| cycles to done with 100 mV, 1 ns-edge 8 MHz ripple on vdda (cal_done_cycles) | 59 in every rippled run at every corner (the sign-off's two: a falling edge on the decision instant with the late start, a rising edge on the run switch's opening) | 64 | schematic | CI 5bcae4b, cal_ripple |
-| code shift with that ripple (cal_code_shift) | 0 / 0 / 0 / 0 LSB (codes 13 / 4 / 3 / 27) | 1 LSB | schematic | CI 5bcae4b, cal_ripple |
-| outputs after the code load at done: settling to 5 mV / largest kick | 2.6-4.7 us; hp 1.02 / 0.25 / 0.25 / 1.30 V, lp 37-118 mV, bp 41-135 mV | reported (signoff/pending code_load_kick) | extraction core | CI 5bcae4b, cal (run 3) |
-| one calibration transient (run 1): processor time / wall time | 223.3 / 224.0 / 214.6 / 228.1 s of processor time (261-346 s of wall time with the sign-off's other runs on the 8 cores); samples 212-229 s | <= 4 min of one core (D12) | extraction core | CI 5bcae4b, cal tran_cpu_s |
-| band-pass Q at the centring code (q_bp) | 1.985 / 2.026 / 1.905 / 2.067 | 1.8-2.2 | extraction | CI 5bcae4b, ac |
-| band-pass Q at codes 0 and 31 | 1.910 / 1.989 / 1.882 / 1.938 and 2.046 / 2.148 / 2.017 / 2.077 | reported (architecture: 1.9-2.1) | extraction | CI 5bcae4b, ac |
-| the ac bench's centring code and centre | 13 / 4 / 3 / 27; 451.0 / 459.2 / 451.2 / 455.1 kHz | - | extraction | CI 5bcae4b, ac |
-| supply rejection of BP at 455 kHz (psrr_bp) | 33.5 / 31.5 / 33.9 / 35.1 dB (the 50 mV tone in a transient: the same to 0.06 dB) | >= 30 dB | extraction | CI 5bcae4b, psrr |
-| supply gain vdda -> LP / HP at 455 kHz | -27.5 / -27.0 / -28.1 / -29.1 dB and -28.7 / -27.2 / -29.1 / -30.2 dB | reported | extraction | CI 5bcae4b, psrr |
-| BP / LP rejection at 10 f0 (project rows) | 28.8 / 27.9 / 28.1 / 29.2 dB and 42.9 / 43.4 / 39.8 / 45.0 dB | >= 20 / >= 30 dB | extraction | CI 5bcae4b, ac |
-| LP THD, 200 mV 50 kHz (thd_lp) | 0.038 / 0.030 / 0.042 / 0.035 % | <= 1% | schematic | CI 5bcae4b, thd |
-| analog power, tt (power) | 4.55 mW (1380 uA from 3.3 V) | <= 6.6 mW (architecture: 4.6 mW) | schematic | sim at 487a707, power (CI 5bcae4b: 4.56 mW, 1383 uA, with the operating points' 1 Gohm node shunt, which loaded the figure by 3.4 uA and which the power deck no longer carries) |
-| worst OTRA phase / gain margin in the closed filter, codes 0, centring, 31 (otra_pm, otra_gm) | 60.8 / 63.9 / 62.5 / 58.9 deg; 17.7 / 18.0 / 18.8 / 16.4 dB | >= 45 deg / >= 10 dB (architecture: 55 deg at tt) | schematic | CI 5bcae4b, loop |
-| one OTRA's own loop at OTRA3's load, code 0 (project row otra_loop_pm; the planted Miller-capacitor fault's row) | 88.3 / 91.3 / 89.8 / 86.7 deg; gain margin 21.5 / 20.5 / 22.5 / 20.5 dB | >= 45 deg | schematic | CI 5bcae4b, otra_loop |
-| output followers / reference buffer, phase margin | followers 57.9 / 64.1 / 61.9 / 53.7 deg; reference buffer 83.8 / 91.3 / 88.4 / 73.8 deg | reported | schematic | CI 5bcae4b, loop |
-| BP noise 100 kHz-1 MHz, .noise estimate (noise_bp, stretch) | 412.6 / 419.2 / 458.3 / 354.7 uVrms (signoff/pending noise_stretch) | <= 80 uVrms | schematic | CI 5bcae4b, noise |
-| code shift with vmid 2 us late, tt (project row) | 0 LSB | 1 LSB | schematic | CI 5bcae4b, cal_late_vmid |
-| drawn core: DRC, LVS, Q of the core alone (q_core) | 0 errors, a match (signoff/core.toml: SIGNOFF PASS); q_core 1.986 / 2.026 / 1.906 / 2.068; 280,850 um2 | 0 errors, a match; 1.8-2.2 | extraction | CI 5bcae4b, core |
+| BP centre after calibration, tt (f0_cal_tt) | 451.0 kHz (code 13) | 436.8-473.2 kHz | extraction | CI 8706446, cal |
+| BP centre after calibration, every corner (f0_cal) | 451.0 / 459.2 / 451.2 / 455.1 kHz (codes 13 / 4 / 3 / 27) | 436.8-473.2 kHz | extraction | CI 8706446, cal |
+| BP centre after calibration, mismatch samples at tt (f0_cal_mismatch) | 448.9-454.3 kHz in the eight samples (code 13 in each) | 436.8-473.2 kHz | extraction | CI 8706446, cal |
+| BP centre after calibration within +-2% (f0_cal_2pct, stretch) | 451.0-459.2 kHz at the corners | 445.9-464.1 kHz | extraction | CI 8706446, cal |
+| the search's code against the ac bench's centring code | equal at every corner (13 / 4 / 3 / 27) | - | extraction | CI 8706446, cal and ac |
+| BP centre at code 16, untrimmed (f0_untrimmed) | 432.4 / 368.1 / 353.3 / 539.0 kHz | reported | extraction | CI 8706446, cal |
+| BP Q after calibration | 1.985 / 2.026 / 1.905 / 2.067 (samples 1.965-2.028) | 1.8-2.2 | extraction | CI 8706446, cal |
+| charge window | 999.99 / 1000.28 / 1000.28 / 999.99 ns | 8 T +- 2 ns | extraction core | CI 8706446, cal |
+| threshold vth/vref at the five strobes against its rest value | within 0.038% at every corner and sample | 0.1% (review R5) | extraction core | CI 8706446, cal |
+| cycles from the accepted start to done | 59 at every corner and sample | 64 | extraction core | CI 8706446, cal |
+| cycles to done with 100 mV, 1 ns-edge 8 MHz ripple on vdda (cal_done_cycles) | 59 in every rippled run at every corner (the sign-off's two: a falling edge on the decision instant with the late start, a rising edge on the run switch's opening) | 64 | schematic | CI 8706446, cal_ripple |
+| code shift with that ripple (cal_code_shift) | 0 / 0 / 0 / 0 LSB (codes 13 / 4 / 3 / 27) | 1 LSB | schematic | CI 8706446, cal_ripple |
+| outputs after the code load at done: settling to 5 mV / largest kick | 2.6-4.7 us; hp 1.02 / 0.25 / 0.25 / 1.30 V, lp 37-118 mV, bp 41-135 mV | reported (signoff/pending code_load_kick) | extraction core | CI 8706446, cal (run 3) |
+| one calibration transient (run 1): processor time / wall time | 223.3 / 224.0 / 214.6 / 228.1 s of processor time (261-346 s of wall time with the sign-off's other runs on the 8 cores); samples 212-229 s | <= 4 min of one core (D12) | extraction core | CI 5bcae4b, cal tran_cpu_s (in CI 8706446, beside make cal-draws: 226-253 s, samples 243-259 s) |
+| band-pass Q at the centring code (q_bp) | 1.985 / 2.026 / 1.905 / 2.067 | 1.8-2.2 | extraction | CI 8706446, ac |
+| band-pass Q at codes 0 and 31 | 1.910 / 1.989 / 1.882 / 1.938 and 2.046 / 2.148 / 2.017 / 2.077 | reported (architecture: 1.9-2.1) | extraction | CI 8706446, ac |
+| the ac bench's centring code and centre | 13 / 4 / 3 / 27; 451.0 / 459.2 / 451.2 / 455.1 kHz | - | extraction | CI 8706446, ac |
+| supply rejection of BP at 455 kHz (psrr_bp) | 33.5 / 31.5 / 33.9 / 35.1 dB (the 50 mV tone in a transient: the same to 0.06 dB) | >= 30 dB | extraction | CI 8706446, psrr |
+| supply gain vdda -> LP / HP at 455 kHz | -27.5 / -27.0 / -28.1 / -29.1 dB and -28.7 / -27.2 / -29.1 / -30.2 dB | reported | extraction | CI 8706446, psrr |
+| BP / LP rejection at 10 f0 (project rows) | 28.8 / 27.9 / 28.1 / 29.2 dB and 42.9 / 43.4 / 39.8 / 45.0 dB | >= 20 / >= 30 dB | extraction | CI 8706446, ac |
+| LP THD, 200 mV 50 kHz (thd_lp) | 0.038 / 0.030 / 0.042 / 0.035 % | <= 1% | schematic | CI 8706446, thd |
+| analog power, tt (power) | 4.55 mW (1380 uA from 3.3 V) | <= 6.6 mW (architecture: 4.6 mW) | schematic | CI 8706446, power |
+| worst OTRA phase / gain margin in the closed filter, codes 0, centring, 31 (otra_pm, otra_gm) | 60.8 / 63.9 / 62.5 / 58.9 deg; 17.7 / 18.0 / 18.8 / 16.4 dB | >= 45 deg / >= 10 dB (architecture: 55 deg at tt) | schematic | CI 8706446, loop |
+| one OTRA's own loop at OTRA3's load, code 0 (project row otra_loop_pm; the planted Miller-capacitor fault's row) | 88.3 / 91.3 / 89.8 / 86.7 deg; gain margin 21.5 / 20.5 / 22.5 / 20.5 dB | >= 45 deg | schematic | CI 8706446, otra_loop |
+| output followers / reference buffer, phase margin | followers 57.9 / 64.1 / 61.9 / 53.7 deg; reference buffer 83.8 / 91.3 / 88.4 / 73.8 deg | reported | schematic | CI 8706446, loop |
+| BP noise 100 kHz-1 MHz, .noise estimate (noise_bp, stretch) | 412.6 / 419.2 / 458.3 / 354.7 uVrms (signoff/pending noise_stretch) | <= 80 uVrms | schematic | CI 8706446, noise |
+| code shift with vmid 2 us late, tt (project row) | 0 LSB | 1 LSB | schematic | CI 8706446, cal_late_vmid |
+| drawn core: DRC, LVS, Q of the core alone (q_core) | 0 errors, a match (signoff/core.toml: SIGNOFF PASS); q_core 1.986 / 2.026 / 1.906 / 2.068; 280,850 um2 | 0 errors, a match; 1.8-2.2 | extraction | CI 8706446, core |
 
 Runs outside CI, with their commits: both rail orders, ripple at every phase and the cal bench over
 sixteen more mismatch draws in doc/records.md; every block deck at the four corners and the four

@@ -413,7 +413,9 @@ extraction of the drawn core.
     Result: the clean CI run at 5bcae4b (empty HOME, 8 cores) took 1844 s in all: build and tests
     about 150 s, then the two configurations side by side, tokbiq's spec stage 1760 s and its fault
     stage 3 s, core's 601 s and 14 s. The longest benches were cal_ripple (576-673 s a corner) and
-    the cal bench (471-524 s a run, the twelve runs first).
+    the cal bench (471-524 s a run, the twelve runs first). The clean CI run at 8706446 (the power
+    deck without the node shunt) took 2360 s with make cal-draws running three cal benches on the
+    same cores for about its first 20 minutes; the same verdicts and figures.
 
 ## The code load's kick
 
