@@ -103,7 +103,10 @@ stopped on ngspice's "timestep too small" in run 1 (KLU, reltol 3e-4, no node sh
 - seed 11 at 10.276 us, 4 ns after done (10.272 us), trouble with node cclk, as the code loads into
   the core.
 They stand on signoff/pending (cal_draws). Run 1's processor time 180-257 s (three draws at a
-time beside make ripple-phases on the 8 cores).
+time beside make ripple-phases on the 8 cores). Scratch copies of the three failed run-1 decks at
+reltol 1e-4 in place of 3e-4 (the same commit, three at a time on an otherwise idle machine) ran
+through, each on code 13 with done at 10.27 us, in 297-305 s of wall time: over review D12's
+4 minutes of one core, for which 3e-4 was chosen.
 
 ## Ripple phases
 
