@@ -12,9 +12,10 @@ the same instant of every bit. The rippled runs (RUNS):
   late_start       as rise_at_strobe, with the start pin raised 1 us after the quiet run's bias_ok
                    rose (bias_ok settled): its cycles count from the start edge
   fall_late        as fall_at_strobe, with the late start
-The sign-off runs two of them (CI_RUNS): the phases that the recorded sweep over every corner
-(`make ripple-phases`, doc/records.md) shows worst, the falling edge on the decision instant (with
-the late start) and the rising edge on the run switch's opening. TOKBIQ_RIPPLE_RUNS=all in the
+The sign-off runs two of them (CI_RUNS): the falling edge on the decision instant (with the late
+start) and the rising edge on the run switch's opening, the only runs that moved a code in the
+recorded sweep at 263daab (`make ripple-phases`, doc/records.md; ff_cold, one LSB each); the sweep
+at 2143008 moved no code in any run at any corner, so it ranks none. TOKBIQ_RIPPLE_RUNS=all in the
 environment runs all five (the make target). Then an AC run (the same analog netlist, DC supplies,
 code forced through the same buffers) at the rippled code that lies furthest from the quiet one.
 The rippled runs go at once, on Sparse 1.3 (caltb.TRAN_SOLVER_RIPPLE: on KLU a rippled run took
