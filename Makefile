@@ -5,7 +5,7 @@
 #   make test       the project's own tests (measurements, logic, co-simulation, two codes); .ci/run
 #                   calls it
 #   make cosim      the calibration logic's co-simulation library (Verilator, vlnggen)
-#   make ac | loop | psrr | thd | power | noise | cal_ripple
+#   make ac | loop | psrr | thd | power | noise | cal_ripple | model
 #                   one bench at tt through signoff sim (BENCH_FLAGS adds options, e.g. --corner ss_hot)
 #   make blocks     the block decks under benches/blocks at tt
 #   make ripple-phases  cal_ripple at every corner with all five rippled runs (TOKBIQ_RIPPLE_RUNS=all;
@@ -20,9 +20,23 @@
 #                   fails when one did (long; outside CI; its results gate nothing)
 #   make crossings  every block deck at the four corners and the crossings beyond them, into
 #                   doc/crossings.md (long; outside CI; CROSSINGS_FLAGS="-j 1" for one run at a time)
+#   make model-params   the model bench at the four corners (signoff sim, into MODEL_OUT), then
+#                   model/params.svh from their fitted sets (tools/model_params.py; a generated file,
+#                   committed with the commit and run that made it)
+#   make model-map | model-thd | model-cal-draws
+#                   records on the real-number model with model/params.svh (tools/model_records.py):
+#                   the code-to-f0 map at every corner; LP THD against input amplitude; calibration
+#                   over MODEL_DRAWS mismatch and corner draws with the calibration logic (share
+#                   within +-4% and +-2%). Results go to doc/records.md with the commit; outside CI
 #   make signoff    signoff run on each configuration in signoff/
 #   make layout     the drawn core: layout/core.tcl in Magic -> build/layout/core.gds (never committed)
 #   make core-png   doc/core_layout.png from that GDS (KLayout batch mode)
+#   make plots      the datasheet's doc/plot_*.png (tools/plots.py; benches at tt; long; needs matplotlib)
+#   make datasheet-tables  doc/datasheet_results.md from signoff run's values (tools/datasheet_tables.py)
+#   make flow       the calibration logic through the stock OpenROAD flow, timed at slow and fast (the flow
+#                   bench through signoff sim, benches/flow; about 1.5 minutes)
+#   make logic      the logic bench and the reset test of the calibration logic around the model, in
+#                   Icarus (the logic bench through signoff sim, benches/logic; under a minute)
 #   make clean
 # Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 
@@ -32,11 +46,11 @@ include mk/cosim.mk
 SIGNOFF ?= signoff
 CONFIG := signoff/tokbiq.toml
 BENCH_FLAGS ?=
-BENCHES := ac loop psrr thd power noise cal_ripple
+BENCHES := ac loop psrr thd power noise cal_ripple model
 PYTHON ?= python3
 
 .PHONY: all cal test unit two-codes blocks signoff clean $(BENCHES) ripple-phases rail-orders crossings cal-draws \
-  layout core-png
+  layout core-png model-params model-map model-thd model-cal-draws flow logic
 
 all: cosim
 
@@ -85,8 +99,25 @@ rail-orders: cosim layout
 	 done; \
 	 test $$fail = 0 || { echo "rail-orders: FAILED"; exit 1; }; echo "rail-orders: both orders ran"
 
+MODEL_OUT ?= build/model-params
+MODEL_DRAWS ?= 400
+
+model-params: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out $(MODEL_OUT) $(BENCH_FLAGS)
+	$(PYTHON) tools/model_params.py $(MODEL_OUT)/spec/model > build/params.svh.new
+	mv build/params.svh.new model/params.svh
+
+model-map:
+	$(PYTHON) tools/model_records.py map
+
+model-thd:
+	$(PYTHON) tools/model_records.py thd
+
+model-cal-draws:
+	$(PYTHON) tools/model_records.py draws $(MODEL_DRAWS)
+
 unit:
-	$(PYTHON) -m unittest tests.test_margins tests.test_thd tests.test_cal_measures tests.test_spicerun tests.test_centring tests.test_crossings tests.test_draws -v
+	$(PYTHON) -m unittest tests.test_margins tests.test_thd tests.test_cal_measures tests.test_spicerun tests.test_centring tests.test_crossings tests.test_draws tests.test_modelfit tests.test_datasheet_tables tests.test_flowreport tests.test_logicbench -v
 
 two-codes:
 	$(PYTHON) -m unittest tests.test_two_codes -v
@@ -116,6 +147,19 @@ build/layout/core.gds: layout/core.tcl layout/gdsfix.py
 
 core-png: build/layout/core.gds
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/core.gds doc/core_layout.png
+
+plots: cosim layout
+	@$(PYTHON) -c 'import matplotlib, numpy' 2>/dev/null || { echo "plots: matplotlib is missing: $(PYTHON) -m pip install matplotlib"; exit 1; }
+	$(PYTHON) tools/plots.py $(PLOTS_FLAGS)
+
+datasheet-tables:
+	$(PYTHON) tools/datasheet_tables.py
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --samples 0 $(BENCH_FLAGS)
+
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --samples 0 $(BENCH_FLAGS)
 
 clean:
 	rm -rf build

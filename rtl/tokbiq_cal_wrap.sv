@@ -6,6 +6,8 @@
 // The outputs reach dout through signals of their own: an output port tied to a part of dout
 // becomes a Verilator temporary that starts at 0, whatever the random-reset mode; a signal of the
 // design starts from the random draw like the other flops (mk/cosim.mk, the library's start state).
+// The benches' one reset pin is the host's power-on reset: it drives both por_n and rst_n (a
+// power-up, not a reset after a calibration; the logic bench drives the two apart).
 
 module tokbiq_cal_wrap (
     input  logic [4:0]  din,   // {cmp, bias_ok, start, rst_n, clk}
@@ -17,6 +19,7 @@ module tokbiq_cal_wrap (
 
   tokbiq_cal u_cal (
       .clk      (din[0]),
+      .por_n    (din[1]),
       .rst_n    (din[1]),
       .start    (din[2]),
       .bias_ok  (din[3]),

@@ -7,13 +7,14 @@
 // The search then ends on code = target, with range_err at 0 and 31.
 //
 // Cases: targets 0, 31, 1, 30, 16, then 5, 27, 5 (unequal targets in both orders); start held high
-// through and after a run (one run only); a new start edge while busy (ignored); rst_n in mid-trial
-// (idle at once, core_code 16, no done afterwards); start edges while bias_ok is low (remembered,
-// one run once bias_ok rises). Every run is checked cycle by cycle against the 11-cycle bit pattern,
-// with core_code held through the search and loaded in one step when done rises, and its clk cycles
-// from the start pin edge to done counted (<= 64).
+// through and after a run (one run only); a new start edge while busy (ignored); rst_n alone in
+// mid-trial (idle at once, core_code kept at the last loaded code, not 16, no done afterwards; review
+// C5); start edges while bias_ok is low (remembered, one run once bias_ok rises). Resets: por_n at
+// power-up (rst_n high), rst_n alone in the mid-trial case. Every run is checked cycle by cycle
+// against the 11-cycle bit pattern, with core_code held through the search and loaded in one step
+// when done rises, and its clk cycles from the start pin edge to done counted (<= 64).
 //
-// Prints `failures = N` and `reset_unknowns = N` (X/Z output bits seen after rst_n is asserted with
+// Prints `failures = N` and `reset_unknowns = N` (X/Z output bits seen after por_n is asserted with
 // every input known, before the first start), then $finish.
 
 module tb_tokbiq_cal;
@@ -24,7 +25,7 @@ module tb_tokbiq_cal;
   localparam int  MAX_DONE_CYCLES = 64;
 
   logic       clk = 1'b0;
-  logic       rst_n, start, bias_ok, cmp;
+  logic       por_n, rst_n, start, bias_ok, cmp;
   logic [4:0] core_code, rep_code;
   logic       rep_rst, rep_run, cmp_clk, busy, done, range_err;
 
@@ -37,7 +38,7 @@ module tb_tokbiq_cal;
   wire [15:0] outs = {range_err, done, busy, cmp_clk, rep_run, rep_rst, rep_code, core_code};
 
   tokbiq_cal dut (
-      .clk(clk), .rst_n(rst_n), .start(start), .bias_ok(bias_ok), .cmp(cmp),
+      .clk(clk), .por_n(por_n), .rst_n(rst_n), .start(start), .bias_ok(bias_ok), .cmp(cmp),
       .core_code(core_code), .rep_code(rep_code), .rep_rst(rep_rst), .rep_run(rep_run),
       .cmp_clk(cmp_clk), .busy(busy), .done(done), .range_err(range_err)
   );
@@ -67,8 +68,8 @@ module tb_tokbiq_cal;
     end
   endtask
 
-  task automatic check_idle_reset(input string when);
-    check(core_code === 5'd16 && rep_code === 5'd16 && rep_rst === 1'b1 && rep_run === 1'b0 &&
+  task automatic check_idle_reset(input string when, input logic [4:0] exp_core);
+    check(core_code === exp_core && rep_code === 5'd16 && rep_rst === 1'b1 && rep_run === 1'b0 &&
           cmp_clk === 1'b0 && busy === 1'b0 && done === 1'b0 && range_err === 1'b0,
           $sformatf("%s: outputs not at their reset values (%b)", when, outs));
   endtask
@@ -129,15 +130,16 @@ module tb_tokbiq_cal;
           check(cmp_clk === (ph == 10), $sformatf("bit %0d cycle %0d: cmp_clk %b", b, ph, cmp_clk));
           check(busy === 1'b1 && done === 1'b0 && range_err === 1'b0, "busy/done/range_err during search");
           check(core_code === core_before, $sformatf("core_code %0d changed during the search", core_code));
-        end else if (k == 55) begin
-          // load cycle
-          check(rep_code === 5'(tgt), $sformatf("load cycle: rep_code %0d, target %0d", rep_code, tgt));
-          check(rep_rst === 1'b1 && rep_run === 1'b0 && cmp_clk === 1'b0, "load cycle: replica not idle");
-          check(busy === 1'b1 && done === 1'b0, "load cycle: busy/done");
+        end else if (k == 55 || k == 56) begin
+          // confirm and load cycles
+          check(rep_code === 5'(tgt), $sformatf("cycle %0d after the search: rep_code %0d, target %0d",
+                                                k - 54, rep_code, tgt));
+          check(rep_rst === 1'b1 && rep_run === 1'b0 && cmp_clk === 1'b0, "confirm/load cycle: replica not idle");
+          check(busy === 1'b1 && done === 1'b0, "confirm/load cycle: busy/done");
           check(core_code === core_before, "core_code loaded before done");
         end else begin
           n_done = n;
-          check(done === 1'b1 && busy === 1'b0, "done not raised one cycle after the last decision");
+          check(done === 1'b1 && busy === 1'b0, "done not raised two cycles after the last decision");
           check(core_code === 5'(tgt), $sformatf("code %0d, target %0d", core_code, tgt));
           check(range_err === exp_err, $sformatf("range_err %b for code %0d", range_err, tgt));
           check(rep_rst === 1'b1 && rep_run === 1'b0 && cmp_clk === 1'b0, "idle: replica not idle");
@@ -178,19 +180,20 @@ module tb_tokbiq_cal;
     start   = 1'b0;
     bias_ok = 1'b0;
     cmp     = 1'b0;
-    rst_n   = 1'b0;
+    rst_n   = 1'b1;
+    por_n   = 1'b0;
     reset_window = 1'b1;
     #1;
-    check_idle_reset("rst_n asserted");
+    check_idle_reset("por_n asserted", 5'd16);
     repeat (4) @(posedge clk);
     #(TIN);
-    rst_n = 1'b1;
+    por_n = 1'b1;
     repeat (3) @(posedge clk);
     #(TIN);
     bias_ok = 1'b1;
     repeat (4) @(posedge clk);
     #1;
-    check_idle_reset("idle after reset");
+    check_idle_reset("idle after reset", 5'd16);
 
     // ---- targets at the ends and the middle, then unequal targets in both orders
     normal_run(0);
@@ -229,7 +232,8 @@ module tb_tokbiq_cal;
     check(nd > 0 && nd <= MAX_DONE_CYCLES, "start while busy: done cycles");
     expect_quiet(20, 1'b1, "after a start edge while busy");
 
-    // ---- rst_n in mid-trial: idle at once, core_code back to 16, no done
+    // ---- rst_n alone in mid-trial: idle at once, core_code kept at the last loaded code (10), no
+    //      done
     check(core_code === 5'd10, "core_code before the reset test");
     target = 22;
     fork
@@ -240,19 +244,19 @@ module tb_tokbiq_cal;
         check(busy === 1'b1, "reset test: search not running");
         rst_n = 1'b0;
         #1;
-        check_idle_reset("rst_n in mid-trial");
+        check_idle_reset("rst_n in mid-trial", 5'd10);
       end
     join
     repeat (3) @(posedge clk);
     #1;
-    check_idle_reset("held in reset");
+    check_idle_reset("held in reset", 5'd10);
     #(TIN);
     rst_n = 1'b1;
     repeat (80) begin
       @(posedge clk);
       #1;
-      check(busy === 1'b0 && done === 1'b0 && core_code === 5'd16 && cmp_clk === 1'b0,
-            "after mid-trial reset: no search, no done, core_code 16");
+      check(busy === 1'b0 && done === 1'b0 && core_code === 5'd10 && cmp_clk === 1'b0,
+            "after mid-trial reset: no search, no done, core_code kept at 10");
     end
     normal_run(13);
 

@@ -1,0 +1,9 @@
+# Routing tracks for tokbiq_cal on ihp-sg13g2 (MAKE_TRACKS of benches/flow/config.mk): Metal1 to Metal5
+# on the standard cells' grid, the site width 0.48 um in x and a ninth of the 3.78 um row, 0.42 um,
+# in y (the platform's file alternates 0.48 and 0.42 by layer, which misses the cells' pins on half of
+# them); TopMetal1 and TopMetal2 as the platform has them.
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+}
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0

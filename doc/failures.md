@@ -816,3 +816,57 @@ extraction of the drawn core.
     64.1 / 61.9 / 53.7 deg (55.1 / 59.7 / 58.9 / 51.1), the reference buffer 83.7 / 91.3 / 88.4 /
     73.7 deg (75.3 / 82.0 / 83.2 / 66.2). The fault otra_cc_slip's patch was moved onto the new
     lines of cells/otra.spice.
+72. **The calibration logic's first cut of the review's two hazards left two holes** (logic bench,
+    benches/logic/tb_logic.sv, `signoff sim signoff/tokbiq.toml logic --samples 0`, uncommitted
+    work before the commit that adds the bench; 11 failures). The first cut caught a start pulse of
+    any width (a toggle flop clocked by the pin, review R20), aborted a search when the synchronised
+    bias_ok fell (review R21) and kept the code on rst_n behind a power-on reset (review C5). Two
+    cases failed. (a) bias_ok falling in bit 0's strobe cycle: the load one cycle after the last
+    decision judged bias_ok through the two-flop synchroniser, which still showed it high, and the
+    result was loaded as good (core_code 22 loaded, done high, 2 edges after the fall); with done set
+    and no request kept, no search followed. (b) a start edge in busy's last cycle started a second
+    calibration: the synchroniser shows an edge one to two cycles after the pin, when the search was
+    already idle. Fix (rtl/tokbiq_cal.sv): a confirm cycle after the last decision, so that the
+    level bias_s2 shows at the load is bias_ok at the last decision edge (done at the 60th rising
+    edge from the start pin, was 59; the limit is 64), and a two-cycle blanking after a load in which
+    a start edge counts as one that came while busy. A fall after the last decision edge leaves a
+    result decided with the analog side up, and it is loaded; the bench's case at that point now
+    expects that (it had expected an abort). After the fix: failures 0 over 344 cases and 351 runs,
+    reset_unknowns 0. Without the blanking (a scratch copy) the two start-while-busy cases in the
+    confirm and load cycles fail.
+73. **The model bench's core run at ss_cold passed 12 minutes** (`signoff sim signoff/tokbiq.toml
+    model --corner ss_cold`, uncommitted work, extraction of the drawn core). The core-alone deck
+    (coretb.core_deck) starts its operating point from a few signal nodes only; ngspice finds each
+    code's point afresh, and at ss_cold every code after an `alter` of the code went to dynamic gmin
+    stepping, about a minute and a half each on the extraction, on Sparse and on KLU alike (scratch
+    copies of the deck: eight codes and a DC sweep of the input to +-0.4 V, whose points from +0.18 V
+    on also went to gmin stepping). Fix: the deck starts from the OTRAs' internal levels and the bias
+    block's reference (caltb.OTRA_START under the core's instance, as the analog top's decks start),
+    on KLU; six codes in place of eight (0, 4, 8, 16, 31 to fit, 13 to check: the core's bits 0 and
+    1 are no longer weighed), and the DC sweep to +-0.2 V (the THD row's 200 mV peak).
+74. **The linear code map of the model misses the core by 0.93% at code 13 at tt** (model bench,
+    `signoff sim signoff/tokbiq.toml model --corner tt`, uncommitted work; extraction). tau(code) =
+    tau_u (c0 + code), fitted on codes 0, 1, 2, 4, 8, 16 and 31, put the model's band-pass centre at
+    455.33 kHz at code 13 against the transistors' 451.15 kHz (+0.93%, within the 2% row); over the
+    fitting codes it misses by up to 0.64%. Cause: 1/f0 is not straight in the code: against a
+    straight line through the seven codes the mid codes lie 0.4-0.66% above it and the ends 0.2-0.64%
+    below, and code 13 (8 + 4 + 1) is not the sum of its bits' steps either (13.83 units against
+    14.22 from the single-bit codes): kappa moves with the code (Q moves from 1.910 at code 0 to
+    2.047 at code 31 on the same run), and each branch of the drawn arrays carries its own wiring.
+    Kept: the model's map is the array's equation, and the row is met; a bend in kappa (a quadratic
+    in the code, 0.53% at code 13 on the same data) was not taken into the model. The core's bit
+    weights against that line (0.63 LSB at bit 3) are printed, not gated: they are not the array's
+    DNL.
+75. **The flow's written constraints held the clock groups twice** (flow bench, benches/flow,
+    `signoff sim signoff/tokbiq.toml flow`, uncommitted work). The SDC is read before the clock tree
+    and again after it (POST_CTS_TCL), and an unnamed set_clock_groups between clk and the start
+    pin's clock made a second group each time (group1, group2). Fix: the group is named
+    (clk_start_async), so the second reading replaces the first.
+76. **The flow bench stopped on five unannotated drivers** (`signoff sim signoff/tokbiq.toml flow`
+    after the logic's confirm cycle and start blanking, 72). The clock tree of the larger logic took
+    five dummy loads (clkload0-4), whose outputs drive no net; OpenSTA counts them as unannotated
+    drivers, and the report's reader failed on any. Fix: sta_corner.tcl lists every output pin that
+    drives no net, and flowreport.py accepts an unannotated driver only where it is so listed (a
+    partially annotated driver, or an unannotated one on a net, still fails;
+    tests/test_flowreport.py). Then: 0 violations, setup 61.06 / 61.61 ns and hold 0.380 / 0.127 ns
+    at slow / fast.
