@@ -9,10 +9,11 @@ band-pass centre lands within +-4% of 455 kHz.
 
 State: every block in transistors; the OTRA has the specified structure (a current-differencing
 input of cross-coupled mirrors, a Miller-compensated common-source stage, a class-AB push-pull
-output); the filter core is drawn, extracted and signed off on its own (signoff/core.toml). Not built
-yet, and listed in signoff/pending: the real-number model, the calibration logic's bench around it
-with its reset test, the logic's OpenROAD flow, their planted faults, and the datasheet (the results
-table below stands in for it).
+output); the filter core is drawn, extracted and signed off on its own (signoff/core.toml); the
+real-number model of the analog top (model/) takes its parameters from block runs at each corner and
+is compared with the transistors; the calibration logic has its own bench around the model, a reset
+test and the kit's stock OpenROAD flow. Every row of the specification is built. The datasheet for
+the engineer who integrates the IP is doc/datasheet.md; what is still open stands in signoff/pending.
 
 ## Block diagram
 
@@ -28,7 +29,7 @@ table below stands in for it).
                         │ k, kb (vdda)  │ ib1-3, vcasn, vcasp
              coderetime ┤ (one retiming point, drivers scaled to load)
    iref ─► bias ────────┼───────────────┘      ┌──────────────────────────┐
-            │ bias_ok ──┼──► lvldown ─────────►│ tokbiq_cal (SAR, 8 MHz)  │◄─ clk rst_n start
+            │ bias_ok ──┼──► lvldown ─────────►│ tokbiq_cal (SAR, 8 MHz)  │◄─ clk por_n rst_n start
    vmid ─► replica ─────┼─ vmidf ─► bias       │  rtl/tokbiq_cal.sv       │──► busy done range_err
             refbuf ─► vref ─► R_rep, C_rep[r]  │                          │
                       └─► vth = 12/19 vref     │ core_code, rep_code,     │
@@ -178,8 +179,12 @@ the fault no longer reruns it.
   (cells/refbuf.spice) from the filtered vmid, so the buffer's offset cancels (review R5, C2); the
   threshold sits on its own array at the replica's code.
 - bias has a port vmidf and bias_ok needs the filtered vmid above about 1.3 V (review R4).
-- rst_n reloads core code 16 instead of keeping the last loaded code (review D8 and C5): the change
-  comes with the logic's own bench (signoff/pending, logic_bench).
+- tokbiq_cal has a fifth input, por_n, the host's power-on reset: the only reset that sets core
+  code 16. rst_n returns the search to idle and keeps the last loaded code (review C5). The benches'
+  one reset pin drives both (a power-up); the logic bench drives them apart.
+- A search takes 60 cycles from the start pin's edge, not 58: a confirm cycle after the last
+  decision lets the synchroniser show bias_ok at that decision before the load (review R21), on top
+  of the two synchroniser cycles and the accept cycle.
 - One vddd-presence detector (cells/vdddsense.spice) on vdda holds the 13 level shifters in a
   defined state while vddd is down, so that they draw no through-current with vdda up first (review
   D7; doc/failures.md 60-63).

@@ -174,3 +174,96 @@ corner):
   vmid) at 10.28 and 11.28 us, at done, when the code loads into the core, under run 1's reltol
   3e-4 (chosen on quiet runs); the quiet run gave code 13. Scratch reruns of those two decks at
   reltol 1e-4 ran to the end on code 13 (212 and 248 s). Fixed in 263daab: rippled runs at 1e-4.
+
+## The real-number model
+
+Three records on the real-number model (model/tokbiq_model.sv with the four parameter sets of
+model/params.svh, which `make model-params` fitted at caf52b4 from the model bench's block runs on
+the drawn core's extraction, committed in ac3828e), in Icarus, each run at commit ac3828e with a
+clean tree (a worktree of that commit). Source: the model.
+
+### Code-to-f0 map (`make model-map`)
+
+The model's band-pass centre at every code and corner (benches/model/tb_model.sv):
+
+| code | tt (kHz) | ss_cold (kHz) | ss_hot (kHz) | ff_cold (kHz) |
+|---|---|---|---|---|
+| 0 | 588.4 | 502.6 | 481.7 | 731.7 |
+| 1 | 575.4 | 491.4 | 471.0 | 715.7 |
+| 2 | 563.0 | 480.7 | 460.7 | 700.3 |
+| 3 | 551.1 | 470.4 | 450.9 | 685.7 |
+| 4 | 539.7 | 460.5 | 441.6 | 671.6 |
+| 5 | 528.8 | 451.1 | 432.6 | 658.1 |
+| 6 | 518.3 | 442.0 | 423.9 | 645.2 |
+| 7 | 508.2 | 433.3 | 415.6 | 632.7 |
+| 8 | 498.5 | 425.0 | 407.6 | 620.7 |
+| 9 | 489.2 | 416.9 | 400.0 | 609.2 |
+| 10 | 480.2 | 409.2 | 392.6 | 598.1 |
+| 11 | 471.5 | 401.7 | 385.5 | 587.4 |
+| 12 | 463.2 | 394.6 | 378.6 | 577.0 |
+| 13 | 455.1 | 387.6 | 372.0 | 567.1 |
+| 14 | 447.3 | 380.9 | 365.6 | 557.4 |
+| 15 | 439.8 | 374.5 | 359.4 | 548.1 |
+| 16 | 432.6 | 368.2 | 353.5 | 539.1 |
+| 17 | 425.5 | 362.2 | 347.7 | 530.4 |
+| 18 | 418.7 | 356.3 | 342.1 | 522.0 |
+| 19 | 412.1 | 350.7 | 336.7 | 513.8 |
+| 20 | 405.8 | 345.2 | 331.5 | 505.9 |
+| 21 | 399.6 | 339.9 | 326.4 | 498.3 |
+| 22 | 393.6 | 334.8 | 321.5 | 490.8 |
+| 23 | 387.8 | 329.8 | 316.7 | 483.6 |
+| 24 | 382.1 | 324.9 | 312.1 | 476.6 |
+| 25 | 376.6 | 320.2 | 307.6 | 469.8 |
+| 26 | 371.3 | 315.7 | 303.2 | 463.2 |
+| 27 | 366.1 | 311.2 | 298.9 | 456.8 |
+| 28 | 361.1 | 306.9 | 294.8 | 450.5 |
+| 29 | 356.2 | 302.7 | 290.8 | 444.4 |
+| 30 | 351.4 | 298.6 | 286.9 | 438.5 |
+| 31 | 346.8 | 294.7 | 283.1 | 432.8 |
+
+Printed: tt nearest 455 kHz code 13 (455.12 kHz), ss_cold code 5 (451.10 kHz), ss_hot code 3
+(450.93 kHz), ff_cold code 27 (456.77 kHz); the step between codes 1.33-2.29% of f0, monotonic at
+every corner. The extraction's ac bench centres on codes 13 / 4 / 3 / 27 (clean CI runs since
+5bcae4b): the model agrees except at ss_cold, where codes 4 and 5 lie on either side of 455 kHz at
+nearly equal distances (the model: 460.5 and 451.1 kHz; the extraction's code 4: 459.2 kHz), so
+that a 0.3% difference picks the other code.
+
+### LP THD against input amplitude (`make model-thd`)
+
+50 kHz sine at each corner's code nearest 455 kHz (the map above), THD by benches/thd/thd.py on two
+periods after 100 us (benches/model/tb_thd.sv):
+
+| amplitude (mV peak) | tt THD (%) | ss_cold THD (%) | ss_hot THD (%) | ff_cold THD (%) |
+|---|---|---|---|---|
+| 50 | 0.0012 | 0.0008 | 0.0012 | 0.0012 |
+| 100 | 0.0025 | 0.0016 | 0.0024 | 0.0024 |
+| 200 | 0.0050 | 0.0032 | 0.0049 | 0.0048 |
+| 300 | 0.0076 | 0.0049 | 0.0074 | 0.0072 |
+| 400 | 0.0102 | 0.0067 | 0.0100 | 0.0097 |
+| 500 | 0.0129 | 0.0086 | 0.0128 | 0.0123 |
+
+The model's LP distortion is the core's static curve alone (lp_k2, lp_k3 fitted on a DC sweep of
++-0.2 V at the input), so these figures are a lower bound: the thd bench on the transistors gives
+0.030-0.042% at 200 mV (schematic core, CI 8706446) against the model's 0.003-0.005%. The
+difference is what the static curve leaves out at 50 kHz; it was not analysed further. The record
+shows the growth with amplitude (about linear in the amplitude, as a second-order term gives), not
+the THD to expect.
+
+### Calibration over mismatch and corner draws (`make model-cal-draws`, 400 draws)
+
+benches/model/tb_cal_draws.sv with the calibration logic (rtl/tokbiq_cal.sv): 100 draws a corner,
+each scaling the core's and the replica's time constants together by N(0, 3%) (the process about
+the corner), the replica's alone by N(0, 0.5%/3) (the architecture's replica-against-core budget,
++-0.5% at 3 sigma) and the comparator's offset N(0, 1 mV); seed 1. Printed:
+
+| corner | draws | within +-4% | within +-2% | worst error | codes | range_err | no done |
+|---|---|---|---|---|---|---|---|
+| tt | 100 | 100 | 100 | 1.573% | 9-16 | 0 | 0 |
+| ss_cold | 100 | 100 | 97 | 2.284% | 1-7 | 0 | 0 |
+| ss_hot | 100 | 100 | 72 | 2.751% | 0-7 | 3 | 0 |
+| ff_cold | 100 | 100 | 91 | 2.405% | 22-31 | 2 | 0 |
+| all | 400 | 400 (100.0%) | 360 (90.0%) | | | | 0 |
+
+The five draws with range_err settled on code 0 (ss_hot) or 31 (ff_cold), the array's ends, and
+their centres were within +-4% (as every draw's was). The draws at ss_hot miss +-2% most often because the
+model's code step is widest at the low codes (2.3% a code near code 0), where ss_hot centres.
