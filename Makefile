@@ -32,7 +32,8 @@
 #   make layout     the drawn core: layout/core.tcl in Magic -> build/layout/core.gds (never committed)
 #   make core-png   doc/core_layout.png from that GDS (KLayout batch mode)
 #   make plots      the datasheet's doc/plot_*.png (tools/plots.py; benches at tt; long; needs matplotlib)
-#   make datasheet-tables  doc/datasheet_results.md from signoff run's values (tools/datasheet_tables.py)
+#   make datasheet-tables  the results table in doc/datasheet.md from signoff run's values in build/signoff
+#                   (tools/datasheet_tables.py; DATASHEET_RUN="..." names the run that wrote them)
 #   make flow       the calibration logic through the stock OpenROAD flow, timed at slow and fast (the flow
 #                   bench through signoff sim, benches/flow; about 1.5 minutes)
 #   make logic      the logic bench and the reset test of the calibration logic around the model, in
@@ -153,7 +154,7 @@ plots: cosim layout
 	$(PYTHON) tools/plots.py $(PLOTS_FLAGS)
 
 datasheet-tables:
-	$(PYTHON) tools/datasheet_tables.py
+	$(PYTHON) tools/datasheet_tables.py $(if $(DATASHEET_RUN),--run "$(DATASHEET_RUN)")
 
 flow:
 	$(SIGNOFF) sim $(CONFIG) flow --samples 0 $(BENCH_FLAGS)

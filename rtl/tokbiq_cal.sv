@@ -24,7 +24,10 @@
 // the request and the synchronised bias_ok are both high. Edges while busy are ignored: the
 // synchroniser shows an edge one to two cycles after the pin, so edges seen in the two cycles after
 // busy falls are ignored too (an edge within about one clock of busy's fall may go either way).
-// A start held high is one edge, one run; two edges within about 3 clock periods count as none.
+// A start held high is one edge, one run. Two rising edges of the pin with no rising clk edge
+// between them toggle the flop there and back before it is sampled, and count as none; two with a
+// clk edge between them are two edges, and the second adds nothing while the first is pending or
+// busy.
 // From the start pin edge, done rises on the 60th rising clk edge (2 synchroniser + 1 accept +
 // 55 search + 1 confirm + 1 load).
 //

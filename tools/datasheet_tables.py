@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's results table (doc/datasheet_results.md) from the sign-off's values files.
+"""The datasheet's results table (in doc/datasheet.md) from the sign-off's values files.
 
 Reads each configuration's rows (its [[spec]] rows and those of the files it includes: for
 signoff/tokbiq.toml the locked signoff/tokbiq.limits.toml and the project's own rows, for
@@ -8,8 +8,15 @@ signoff/core.toml signoff/core.limits.toml), the values that `signoff run` left 
 corner with a sample) and signoff/pending (a key, then its reason, a line each; a row's key is
 NAME:spec:ROW, * allowed in NAME and ROW). Writes one line a row: the row's words (about), the least
 value, the value at tt, the greatest value (over every corner and sample the values file holds for
-the row), the unit, the limit, the source (the values file's netlist column; a row of the model
-bench says model) and whether the values shown meet the limit shown. The verdict of record is the
+the row), the unit, the limit, the source and whether the values shown meet the limit shown.
+
+The source is the datasheet's word for the netlist the row's bench simulated: model for the benches
+that judge the real-number model (model, model_replica); the words of RTL_SOURCES for the benches
+that simulate no netlist (the logic bench and the flow); extraction where the bench lists a cell
+that the configuration draws (a [[cell]] or [library] with a layout: the sign-off simulates its
+extraction, the other cells as schematics) or the values file says layout or extraction; otherwise
+the values file's netlist column (schematic). The sign-off's own table says "schematic" for a row
+whenever any cell of its bench stays schematic, which is why the bench's cell list is read here. The verdict of record is the
 sign-off's own (its last line and its table in the CI log); this column only compares the figures
 shown here with the limits shown here.
 
@@ -19,10 +26,15 @@ value that is not a finite number, a unit that disagrees with the limit's, a row
 that no configuration names, or the same row and place twice: an error (exit 1, a message, no table
 written).
 
-Usage: tools/datasheet_tables.py [--config CONFIG VALUES]... [--pending FILE] [--out FILE]
+Usage: tools/datasheet_tables.py [--config CONFIG VALUES]... [--pending FILE]
+                                 [--out FILE | --into FILE] [--run WORDS]
+--run names the run that wrote the values files (for example "the clean CI run at 21d2222"); the
+generated file says it in its first lines. --into FILE puts the table in FILE between the lines
+BEGIN_MARK and END_MARK (the rest of FILE kept as it is; a FILE without exactly one pair of them, in
+that order, is an error); --out FILE writes it as a file of its own.
 Default: --config signoff/tokbiq.toml build/signoff/tokbiq/spec/values.csv
          --config signoff/core.toml build/signoff/core/spec/values.csv
-         --pending signoff/pending --out doc/datasheet_results.md (paths from the project's root).
+         --pending signoff/pending --into doc/datasheet.md (paths from the project's root).
 """
 import argparse
 import csv
@@ -39,8 +51,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DEFAULT_CONFIGS = [("signoff/tokbiq.toml", "build/signoff/tokbiq/spec/values.csv"),
                    ("signoff/core.toml", "build/signoff/core/spec/values.csv")]
 HEADER = ["row", "where", "value", "unit", "netlist"]
-MODEL_BENCHES = ("model",)      # benches whose rows judge the real-number model
+MODEL_BENCHES = ("model", "model_replica")   # benches whose rows judge the real-number model
+RTL_SOURCES = {"logic": "RTL and model (Icarus)",             # benches that simulate no netlist
+               "flow": "RTL through the OpenROAD flow"}
 NUM_RE = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+BEGIN_MARK = "<!-- BEGIN tools/datasheet_tables.py: generated, do not edit by hand -->"
+END_MARK = "<!-- END tools/datasheet_tables.py -->"
 
 
 class TableError(RuntimeError):
@@ -54,9 +72,9 @@ def rel(path):
 
 
 def read_config(path, base, seen=()):
-    """(name, [spec rows], [corner names]) of a sign-off configuration: the rows and corners of its
-    included files first (in their order), then its own. Included paths are relative to BASE (the
-    project's root)."""
+    """(name, [spec rows], [corner names], {bench: [cells]}, {drawn cells}) of a sign-off
+    configuration: the rows, corners, benches and cells of its included files first (in their
+    order), then its own. Included paths are relative to BASE (the project's root)."""
     if path in seen:
         raise TableError(f"{rel(path)}: includes itself")
     try:
@@ -71,11 +89,25 @@ def read_config(path, base, seen=()):
         inc = [inc]
     if not isinstance(inc, list) or not all(isinstance(i, str) for i in inc):
         raise TableError(f"{rel(path)}: include is neither a path nor a list of paths")
-    rows, corners = [], []
+    rows, corners, benches, drawn = [], [], {}, set()
     for i in inc:
-        _, r, c = read_config(os.path.join(base, i), base, seen + (path,))
+        _, r, c, b, d = read_config(os.path.join(base, i), base, seen + (path,))
         rows += r
         corners += c
+        benches.update(b)
+        drawn |= d
+    lib = data.get("library", {})
+    if isinstance(lib, dict) and lib.get("layout"):
+        drawn |= set(cell_list(lib.get("cells", []), path, "[library] cells"))
+    for c in data.get("cell", []):
+        if not isinstance(c, dict) or not isinstance(c.get("name"), str):
+            raise TableError(f"{rel(path)}: a [[cell]] without a name")
+        if c.get("layout"):
+            drawn.add(c["name"])
+    for b in data.get("bench", []):
+        if not isinstance(b, dict) or not isinstance(b.get("name"), str):
+            raise TableError(f"{rel(path)}: a [[bench]] without a name")
+        benches[b["name"]] = cell_list(b.get("cell", []), path, f"bench {b['name']}: cell")
     for c in data.get("corner", []):
         if not isinstance(c, dict) or not isinstance(c.get("name"), str):
             raise TableError(f"{rel(path)}: a corner without a name")
@@ -92,7 +124,27 @@ def read_config(path, base, seen=()):
                 raise TableError(f"{rel(path)}: row {r['name']}: {k} is not a number")
         rows.append(dict(r, source_file=path))
     name = data.get("name") or os.path.splitext(os.path.basename(path))[0]
-    return name, rows, corners
+    return name, rows, corners, benches, drawn
+
+
+def cell_list(value, path, what):
+    """A cell key's names as a list (a name or a list of names)."""
+    if isinstance(value, str):
+        return [value]
+    if not isinstance(value, list) or not all(isinstance(v, str) for v in value):
+        raise TableError(f"{rel(path)}: {what} is neither a name nor a list of names")
+    return value
+
+
+def source_of(bench, netlists, benches, drawn):
+    """The datasheet's source word for a row of BENCH whose values name NETLISTS (see the top)."""
+    if bench in MODEL_BENCHES:
+        return "model"
+    if bench in RTL_SOURCES:
+        return RTL_SOURCES[bench]
+    if drawn.intersection(benches.get(bench, [])) or {"layout", "extraction"} & set(netlists):
+        return "extraction"
+    return ", ".join(netlists) or "-"
 
 
 def read_values(path):
@@ -192,7 +244,7 @@ def table(configs, pending_path):
              "|---|---|---|---|---|---|---|---|"]
     notes, problems = [], []
     for cpath, vpath in configs:
-        name, specs, corners = read_config(cpath, ROOT)
+        name, specs, corners, benches, drawn = read_config(cpath, ROOT)
         names = [s["name"] for s in specs]
         if len(set(names)) != len(names):
             raise TableError(f"{rel(cpath)}: a row name twice")
@@ -231,13 +283,13 @@ def table(configs, pending_path):
                 for v in vals:
                     if v[4] not in nets:
                         nets.append(v[4] or "-")
-                source = "model" if bench in MODEL_BENCHES else ", ".join(nets)
+                source = source_of(bench, nets, benches, drawn)
                 ok = all((s.get("min") is None or v[2] >= s["min"]) and
                          (s.get("max") is None or v[2] <= s["max"]) for v in vals)
             else:
                 lo_t = tt_t = hi_t = "not measured"
                 param = f"{about} ({name}:{row})"
-                source = "model" if bench in MODEL_BENCHES else "-"
+                source = source_of(bench, [], benches, drawn)
                 ok = False
             if pend is not None:
                 notes.append(f"{pend[0]}: {pend[1]}")
@@ -272,7 +324,7 @@ def commit():
     return head + ("+changes" if dirty else "")
 
 
-def document(configs, pending_path, rev):
+def document(configs, pending_path, rev, run=None):
     lines, notes = table(configs, pending_path)
     stamps = []
     for _, vpath in configs:
@@ -281,17 +333,18 @@ def document(configs, pending_path, rev):
     head = [
         "GENERATED by tools/datasheet_tables.py (`make datasheet-tables`); do not edit by hand.",
         "",
-        f"Values: {' and '.join(stamps)}. Rows and limits: "
+        f"Values{f' of {run}' if run else ''}: {' and '.join(stamps)}. Rows and limits: "
         f"{', '.join(rel(c) for c, _ in configs)} and the files they include; open rows: "
         f"{rel(pending_path)}. Tree at commit {rev} when generated.",
         "",
-        "# Sign-off results",
+        "**Sign-off results**",
         "",
         "min, typ and max are the least value, the value at tt and the greatest value over every corner "
-        "and sample that the values file holds for the row (the parameter says which). Source: the "
-        "netlist the sign-off names for the row's run (it says schematic when any cell of the bench "
-        "stays schematic); model for the rows of the model bench. Status compares the values shown with "
-        "the limit shown; the sign-off's own verdict is in its log.",
+        "and sample that the values file holds for the row (the parameter says which). Source: "
+        "extraction where the row's bench simulates the drawn core's extraction (the analog top's "
+        "other blocks stay schematics), schematic where it simulates schematics only, model for the "
+        "rows that judge the real-number model, and the RTL for the logic bench and the flow. Status "
+        "compares the values shown with the limit shown; the sign-off's own verdict is in its log.",
         "",
     ]
     tail = []
@@ -300,24 +353,48 @@ def document(configs, pending_path, rev):
     return "\n".join(head + lines + tail) + "\n"
 
 
+def put_into(path, text):
+    """PATH's text with TEXT between its BEGIN_MARK and END_MARK lines (the marks kept)."""
+    try:
+        with open(path) as fh:
+            old = fh.read()
+    except OSError as exc:
+        raise TableError(f"cannot read {rel(path)}: {exc}") from exc
+    lines = old.split("\n")
+    begins = [i for i, l in enumerate(lines) if l.strip() == BEGIN_MARK]
+    ends = [i for i, l in enumerate(lines) if l.strip() == END_MARK]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise TableError(f"{rel(path)}: wants one line {BEGIN_MARK!r} and, after it, one line "
+                         f"{END_MARK!r} (found {len(begins)} and {len(ends)})")
+    b, e = begins[0], ends[0]
+    return "\n".join(lines[:b + 1] + text.rstrip("\n").split("\n") + lines[e:])
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--config", nargs=2, action="append", metavar=("CONFIG", "VALUES"))
     ap.add_argument("--pending", default=os.path.join(ROOT, "signoff", "pending"))
-    ap.add_argument("--out", default=os.path.join(ROOT, "doc", "datasheet_results.md"))
+    where = ap.add_mutually_exclusive_group()
+    where.add_argument("--out", default=None, help="write the table as a file of its own")
+    where.add_argument("--into", default=None, help="put the table between the marks of a file")
+    ap.add_argument("--run", default=None, help="the run that wrote the values files")
     args = ap.parse_args(argv)
     configs = args.config or [(os.path.join(ROOT, c), os.path.join(ROOT, v))
                               for c, v in DEFAULT_CONFIGS]
     try:
-        text = document(configs, args.pending, commit())
+        text = document(configs, args.pending, commit(), args.run)
+        out = args.out
+        if out is None:
+            out = args.into or os.path.join(ROOT, "doc", "datasheet.md")
+            text = put_into(out, text)
     except TableError as exc:
         print(f"datasheet_tables: ERROR: {exc}", file=sys.stderr)
         return 1
-    tmp = args.out + ".tmp"
+    tmp = out + ".tmp"
     with open(tmp, "w") as fh:
         fh.write(text)
-    os.replace(tmp, args.out)
-    print(f"datasheet_tables: wrote {rel(args.out)} ({len(text.splitlines())} lines)")
+    os.replace(tmp, out)
+    print(f"datasheet_tables: wrote {rel(out)} ({len(text.splitlines())} lines)")
     return 0
 
 

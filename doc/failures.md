@@ -870,3 +870,19 @@ extraction of the drawn core.
     partially annotated driver, or an unannotated one on a net, still fails;
     tests/test_flowreport.py). Then: 0 violations, setup 61.06 / 61.61 ns and hold 0.380 / 0.127 ns
     at slow / fast.
+77. **A search began with no start edge in the co-simulation** (the clean CI run at 21d2222,
+    cal_ripple: its fall_late run, whose start pin rises 1 us after bias_ok, was done 52 cycles
+    after that edge at every corner, at the same instant as the quiet run started at 1.2 us). Cause:
+    the start pin's toggle flop (rtl/tokbiq_cal.sv, 72) is clocked by the pin alone. Verilator
+    starts every flop from a random draw and, as any event-driven simulator, applies an asynchronous
+    reset on its falling edge; the benches hold the reset pin low from t = 0, where it has none.
+    The flops clocked by clk took their reset at the first clk edge all the same (their block runs
+    and sees the level); the toggle flop was drawn 1 and kept it, so the synchroniser saw an edge as
+    the reset was released and a search began once bias_ok rose, with no start. Silicon, on the
+    reset's level, holds the flop at 0: the RTL is right and the co-simulation was not. The cal
+    benches' figures were not changed by it (their start comes before bias_ok), but the late start
+    was not tested. Fix: the co-simulation's wrapper (rtl/tokbiq_cal_wrap.sv, not the product)
+    holds the resets released until the first rising clk edge, so that a reset pin low from t = 0
+    reaches the logic as a falling edge there; tests/test_cosim_start.py now fails a library whose
+    busy rises before the start pin's first edge (the library at 21d2222 did; the Icarus benches
+    already let their resets fall after t = 0).
