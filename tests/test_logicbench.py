@@ -1,7 +1,7 @@
 """Tests of the logic bench's log reading and runs (benches/logic/run.py): a known log of each
 bench, and the logs it must refuse: a figure missing, garbled or printed twice with unequal values,
-a failure count unequal to the failure lines, a crash, a run with no $finish; a failed compile, a
-failed or timed-out run, a missing simulator."""
+a failure count unequal to the failure lines, a crash, a run with no $finish, a bench that ran too
+little to judge; a failed compile, a failed or timed-out run, a missing simulator."""
 import importlib.util
 import os
 import tempfile
@@ -68,6 +68,17 @@ class BadLogs(unittest.TestCase):
             text = case("logic_bench.log").replace("failures = 2\n", f"failures = {n}\n")
             with self.subTest(failures=n), self.assertRaisesRegex(run.LogError, "failure lines"):
                 logic(text)
+
+    def test_too_little_run(self):
+        good_l, good_r = logic(case("logic_bench.log")), reset(case("logic_reset.log"))
+        run.check_ran(good_l, good_r)   # the known logs pass
+        for name, value, words in (("cases", 0, "ran 0 cases"), ("runs", 150, "150 runs"),
+                                   ("runs", run.MIN_RUNS - 1, "runs"),
+                                   ("done_cycles_min", 0, "no cycle count")):
+            with self.subTest(**{name: value}), self.assertRaisesRegex(run.LogError, words):
+                run.check_ran(dict(good_l, **{name: value}), good_r)
+        with self.assertRaisesRegex(run.LogError, "no sample"):
+            run.check_ran(good_l, dict(good_r, reset_samples=0))
 
     def test_vvp_crash(self):
         with self.assertRaisesRegex(run.LogError, "crash"):

@@ -625,8 +625,14 @@ def bp_measure(j):
     q_<j>. The peak is where the slope of |BP| in dB falls through zero above 150 kHz; f1 and f2 are
     the -3 dB points either side of it; f0 = sqrt(f1 f2), Q = f0/(f2 - f1), exact for a biquad
     band-pass. A failed measure leaves f1 or f2 undefined and the run fails."""
-    return f"""ac dec 200 100k 3meg
-let gbp = db(v(bp))
+    return "ac dec 200 100k 3meg\n" + bp_measure_lines(j)
+
+
+def bp_measure_lines(j):
+    """bp_measure's lines after its AC run, for a deck that runs a wider AC of its own (the model
+    bench's core run, which reads LP at 10 kHz and HP at 3 MHz from the same sweep): the same
+    centre and Q, as f0_<j> and q_<j>, and the peak as pk."""
+    return f"""let gbp = db(v(bp))
 meas ac pk max gbp from=150k to=2.5meg
 let dg = deriv(gbp)
 meas ac fpk when dg=0 fall=1 from=150k

@@ -16,7 +16,9 @@ that ended on an end of the range), done_cycles_max (the slowest run, rising clk
 accepted start to done), wall_s.
 Exits non-zero, with no figure printed, when $SIGNOFF_DIR is unset, iverilog or vvp is missing, a
 compile or a run fails or times out, or a log is not a complete one: an error or crash line, no
-$finish, a figure line missing, repeated or garbled, or a failure count unequal to its FAIL lines.
+$finish, a figure line missing, repeated or garbled, or a failure count unequal to its FAIL lines,
+and when a bench ran too little to judge (check_ran: a logic bench of fewer than MIN_RUNS runs or
+with no case, a run with no cycle count, a reset test with no sample), which would print no failure.
 """
 import os
 import re
@@ -34,6 +36,9 @@ RTL = os.path.join(ROOT, "rtl", "tokbiq_cal.sv")
 MODEL = os.path.join(ROOT, "model", "tokbiq_model.sv")
 MODEL_DIR = os.path.join(ROOT, "model")  # params.svh, included by the model
 VVP_TIMEOUT_S = 900  # the logic bench takes under a minute of one core
+# the logic bench's case list makes 351 runs of 344 cases at its fixed seeds; a count well short of
+# that means cases were skipped, and "failures = 0" would then judge less than the bench claims
+MIN_RUNS = 300
 
 # figures each log must print once, as "name = integer"
 LOGIC_FIGURES = ("cases", "runs", "neighbours", "runs_on_code_0", "runs_on_code_31",
@@ -82,6 +87,18 @@ def parse_log(text, names, fail_re, fail_figure):
     return out
 
 
+def check_ran(logic, reset):
+    """Raises LogError when the logs, complete as they are, judged too little: a logic bench with no
+    case or fewer than MIN_RUNS runs, a run with no cycle count, a reset test with no sample."""
+    if logic["cases"] < 1 or logic["runs"] < MIN_RUNS:
+        raise LogError(f"the logic bench ran {logic['cases']} cases and {logic['runs']} runs "
+                       f"(at least 1 and {MIN_RUNS})")
+    if logic["done_cycles_min"] < 1:
+        raise LogError(f"done_cycles_min = {logic['done_cycles_min']}: a run with no cycle count")
+    if reset["reset_samples"] < 1:
+        raise LogError("the reset test took no sample")
+
+
 def tool(name):
     path = shutil.which(name)
     if not path:
@@ -127,6 +144,7 @@ def main():
                       "failures")
     reset = parse_log(simulate(folder, "tb_reset", iverilog, vvp), RESET_FIGURES, RESET_FAIL_RE,
                       "reset_failures")
+    check_ran(logic, reset)
     print(f"failures = {logic['failures'] + reset['reset_failures']}")
     print(f"reset_unknowns = {reset['reset_unknowns']}")
     for name in ("cases", "runs", "neighbours", "runs_on_code_0", "runs_on_code_31",

@@ -7,7 +7,7 @@ Block runs (the sign-off's header and netlist: the core drawn and extracted, the
               path's static curve, then (benches/lib/coretb.py core_deck: the project's bias block, the code as
               vdda-level DC on k and kb, the pins loaded by the next stage), one operating point and
               an AC at each of the codes FIT_CODES and CHECK_CODE: band-pass centre f0 = sqrt(f1 f2)
-              and Q (as caltb.bp_measure), band-pass peak, LP at 10 kHz and at 10 f0, HP at 3 MHz;
+              and Q (caltb.bp_measure_lines, the cal bench's measure), band-pass peak, LP at 10 kHz and at 10 f0, HP at 3 MHz;
               then at CHECK_CODE the gain from vdda to each output at 455 kHz (vin's AC off)
   replica     the replica with the comparator on its nodes (clock low), vdda ramped with vmid, reset
               for 6 us, then at each of REP_CODES a reset of 1 us and a charge of 2.5 us with run on:
@@ -86,21 +86,12 @@ def core_control(vddd, vdd):
              "destroy all"]
     for code in FIT_CODES + (CHECK_CODE,):
         lines.append(coretb.code_lines(code, vddd, vdd).rstrip("\n"))
-        lines.append(f"""ac dec 200 10k 10meg
-let gbp = db(v(bp))
-meas ac pk max gbp from=150k to=2.5meg
-let dg = deriv(gbp)
-meas ac fpk when dg=0 fall=1 from=150k
-let g3 = pk - 3
-meas ac f1 when gbp=g3 rise=last to=$&fpk
-meas ac f2 when gbp=g3 fall=1 from=$&fpk
-let f0_m = sqrt(f1*f2)
-let q_m = f0_m/(f2-f1)
-meas ac lpa find vdb(lp) at=10k
+        # the centre and Q: the cal bench's own measure (caltb.bp_measure_lines) on a wider sweep
+        lines.append("ac dec 200 10k 10meg\n" + caltb.bp_measure_lines(code) + f"""meas ac lpa find vdb(lp) at=10k
 meas ac hpa find vdb(hp) at=3meg
-let f10 = 10*f0_m
+let f10 = 10*f0_{code}
 meas ac lpb find vdb(lp) at=$&f10
-echo "row code={code} f0=$&f0_m q=$&q_m bp_pk_db=$&pk lp_10k_db=$&lpa hp_3m_db=$&hpa lp_10f0_db=$&lpb"
+echo "row code={code} f0=$&f0_{code} q=$&q_{code} bp_pk_db=$&pk lp_10k_db=$&lpa hp_3m_db=$&hpa lp_10f0_db=$&lpb"
 destroy all""")
     lines.append(coretb.code_lines(CHECK_CODE, vddd, vdd).rstrip("\n"))
     lines.append("""alter @vin[acmag] = 0
