@@ -161,11 +161,11 @@ the table; the design failures met on the way are in doc/failures.md.
    * - R20
      - a start pulse shorter than one clock period is lost (a 60 ns pulse between clk edges left busy and done low and code 16 after 70 cycles)
      - rtl/tokbiq_cal.sv: the start pin toggles a flop clocked by the pin itself, and the toggle passes the 2-flop synchroniser; logic bench (benches/logic/tb_logic.sv) cases: 60 ns pulses after the rising and after the falling clk edge and 20 ns pulses in each half period, and pulses of 5 to 60 ns in the sweep's runs; a start edge while busy, in the confirm cycle and in busy's last cycle (ignored: edges seen in the two cycles after busy falls are ones that came while busy). In the co-simulation the toggle flop, clocked by the pin alone, kept its random start state under a reset held low from t = 0 and started a search with no start edge: the co-simulation's wrapper (rtl/tokbiq_cal_wrap.sv) lets the reset fall at the first clk edge; tests/test_cosim_start.py fails a library whose busy rises before the start pin's first edge (doc/failures.md 77)
-     - logic.failures 0 over 344 cases and 351 runs, done within 60 cycles of the later of start and bias_ok in every run (logic bench, the clean CI run at 564abb1). Without the two-cycle blanking (a scratch copy) the bench fails the two start-while-busy cases in the confirm and load cycles: the edge started a second calibration. make test (test_cosim_start: no search before the start edge, both seeds); cal_ripple's late-start run done 60 cycles after its start edge at every corner (564abb1)
+     - logic.failures 0 over 344 cases and 351 runs, done within 60 cycles of the later of start and bias_ok in every run (logic bench, the clean CI run at 5db9e36). Without the two-cycle blanking (a scratch copy) the bench fails the two start-while-busy cases in the confirm and load cycles: the edge started a second calibration. make test (test_cosim_start: no search before the start edge, both seeds); cal_ripple's late-start run done 60 cycles after its start edge at every corner (5db9e36)
    * - R21
      - bias_ok falling during a search is ignored: the result still loads with done high and range_err low
      - rtl/tokbiq_cal.sv: bias_ok low (synchronised) in any search cycle aborts the search with no load, done low, the request kept; a confirm cycle after the last decision lets the synchroniser show bias_ok at the last decision edge before the load, so a fall in bit 0's hold or strobe cycle is caught (done at the 60th edge, was 59). Logic bench cases: bias_ok falling in bit 4's, bit 2's and bit 0's charge, bit 0's hold and strobe cycles (no load, a new search once bias_ok is back, on the right code), and in the cycle after the last decision (loaded as decided: every decision was made with bias_ok up); planted fault logic_abort_drops_request (the abort drops the request) must fail logic_bench
-     - logic.failures 0 (logic bench, the clean CI run at 564abb1). The first cut (no confirm cycle) loaded the result as good after a fall in bit 0's strobe cycle (the logic bench's case, 11 failures with the start-while-busy case of R20; doc/failures.md 72)
+     - logic.failures 0 (logic bench, the clean CI run at 5db9e36). The first cut (no confirm cycle) loaded the result as good after a fall in bit 0's strobe cycle (the logic bench's case, 11 failures with the start-while-busy case of R20; doc/failures.md 72)
    * - C1
      - the repairs were aimed at the OTRA that the same order replaced, and the range centred before kappa was final
      - order of the work: the OTRA first against the frozen block deck (benches/blocks/otra_frozen.sp), three attempts (doc/failures.md 25-27), then the repairs on the cell kept, the replica's unit cell and target, the drawing, the range centring last on the extraction
@@ -185,7 +185,7 @@ the table; the design failures met on the way are in doc/failures.md.
    * - C5
      - skew passes through 31 or 0; rst_n reloads code 16
      - as R10 for the skew and the settling after the load. rst_n keeps the last loaded code: rtl/tokbiq_cal.sv has a power-on reset por_n, the only one that sets core code 16; rst_n returns the search to idle and leaves the code. Logic bench cases: rst_n after a completed calibration (code 9, and code 0 with range_err) keeps the code, por_n then returns it to 16; rst_n in mid-search (7 and 30 cycles after busy rose, in the confirm cycle) keeps the last loaded code; the reset test (benches/logic/tb_reset.sv) with por_n and with rst_n alone after a calibration
-     - as R10; logic.failures 0 and logic.reset_unknowns 0 (logic bench, the clean CI run at 564abb1). The benches' one reset pin drives both resets (rtl/tokbiq_cal_wrap.sv): a power-up
+     - as R10; logic.failures 0 and logic.reset_unknowns 0 (logic bench, the clean CI run at 5db9e36). The benches' one reset pin drives both resets (rtl/tokbiq_cal_wrap.sv): a power-up
    * - E1
      - in reset four comparator nodes (ltm, tm, tail, ltail) are held only by off devices: no operating point of the analog top at ss_cold without a node shunt
      - cells/comparator.spice: tm, tail, ltail reset to vss on clkb, ltm to vdda on clk, and the SR latch's stack nodes on vss (doc/failures.md 57); comparator deck and comparator_offset deck at the four corners, before and after; the operating point of the analog top with node shunts of 1 and 10 Tohm, every node compared (tt code 15), and from its solved point with none (ss_cold code 6); the sign-off's searches on one solver with no other try; the cal bench over sixteen more mismatch draws (``make cal-draws``, doc/records.md)

@@ -69,45 +69,45 @@ comparator, shifters) are schematics in every bench. Corners in the order tt / s
 ff_cold.
 
 Runs named in the table:
-- **CI 564abb1**: the clean CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) at commit
-  564abb1: signoff/core.toml SIGNOFF PASS, signoff/tokbiq.toml SIGNOFF PASS, 2993 s (50 minutes) of wall time, alone on the machine (the aim of 30 minutes is missed: signoff/pending ci_time).
+- **CI 5db9e36**: the clean CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) at commit
+  5db9e36: signoff/core.toml SIGNOFF PASS, signoff/tokbiq.toml SIGNOFF PASS, 3015 s (50 minutes) of wall time, alone on the machine (the aim of 30 minutes is missed: signoff/pending ci_time).
 - **CI 5bcae4b**: the clean CI run at 5bcae4b on the machine of that time: its calibration
-  transient's processor time (214-228 s), against which this machine's (CI 564abb1) shows its speed.
+  transient's processor time (214-228 s), against which this machine's (CI 5db9e36) shows its speed.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
-| BP centre after calibration, tt (f0_cal_tt) | 451.0 kHz (code 13) | 436.8-473.2 kHz | extraction | CI 564abb1, cal |
-| BP centre after calibration, every corner (f0_cal) | 451.0 / 459.2 / 451.2 / 455.1 kHz (codes 13 / 4 / 3 / 27) | 436.8-473.2 kHz | extraction | CI 564abb1, cal |
-| BP centre after calibration, mismatch samples at tt (f0_cal_mismatch) | 448.9-454.3 kHz in the eight samples (code 13 in each) | 436.8-473.2 kHz | extraction | CI 564abb1, cal |
-| BP centre after calibration within +-2% (f0_cal_2pct, stretch) | 451.0-459.2 kHz at the corners | 445.9-464.1 kHz | extraction | CI 564abb1, cal |
-| the search's code against the ac bench's centring code | equal at every corner (13 / 4 / 3 / 27) | - | extraction | CI 564abb1, cal and ac |
-| BP centre at code 16, untrimmed (f0_untrimmed) | 432.4 / 368.1 / 353.3 / 539.0 kHz | reported | extraction | CI 564abb1, cal |
-| BP Q after calibration | 1.985 / 2.026 / 1.905 / 2.067 (samples 1.965-2.028) | 1.8-2.2 | extraction | CI 564abb1, cal |
-| charge window | 999.99 / 1000.28 / 1000.28 / 999.99 ns | 8 T +- 2 ns | extraction core | CI 564abb1, cal |
-| threshold vth/vref at the five strobes against its rest value | within 0.038% at every corner and sample | 0.1% (review R5) | extraction core | CI 564abb1, cal |
-| cycles from the later of start and bias_ok to done | 60 at every corner and sample | 64 | extraction core | CI 564abb1, cal |
-| cycles to done with 100 mV, 1 ns-edge 8 MHz ripple on vdda (cal_done_cycles) | 60 in each rippled run at every corner (the sign-off's two: a falling ripple edge on the decision instant with the start 1 us after bias_ok, a rising edge on the run switch's opening) | 64 | schematic | CI 564abb1, cal_ripple |
-| code shift with that ripple (cal_code_shift) | 0 / 0 / 0 / 0 LSB (codes 13 / 4 / 3 / 27) | 1 LSB | schematic | CI 564abb1, cal_ripple |
-| outputs after the code load at done: settling to 5 mV / largest kick | 2.6-4.7 us; hp 1.02 / 0.25 / 0.25 / 1.30 V, lp 37-118 mV, bp 41-135 mV | reported (signoff/pending code_load_kick) | extraction core | CI 564abb1, cal (run 3) |
-| one calibration transient (run 1): processor time | 274.3 / 277.5 / 260.9 / 287.9 s; samples 277-316 s (over D12's 240 s on this machine: signoff/pending ci_time) | <= 4 min of one core (review D12) | extraction core | CI 564abb1, cal tran_cpu_s (CI 5bcae4b: 214-228 s) |
-| band-pass Q at the centring code (q_bp) | 1.985 / 2.026 / 1.905 / 2.067 | 1.8-2.2 | extraction | CI 564abb1, ac |
-| band-pass Q at codes 0 and 31 | 1.910 / 1.989 / 1.882 / 1.938 and 2.046 / 2.148 / 2.017 / 2.077 | reported (architecture: 1.9-2.1) | extraction | CI 564abb1, ac |
-| supply rejection of BP at 455 kHz (psrr_bp) | 33.5 / 31.5 / 33.9 / 35.1 dB (the 50 mV tone in a transient: the same to 0.06 dB) | >= 30 dB | extraction | CI 564abb1, psrr |
-| supply gain vdda -> LP / HP at 455 kHz | -27.5 / -27.0 / -28.1 / -29.1 dB and -28.7 / -27.2 / -29.1 / -30.2 dB | reported | extraction | CI 564abb1, psrr |
-| BP / LP rejection at 10 f0 (project rows) | 28.8 / 27.9 / 28.1 / 29.2 dB and 42.9 / 43.4 / 39.8 / 45.0 dB | >= 20 / >= 30 dB | extraction | CI 564abb1, ac |
-| LP THD, 200 mV 50 kHz (thd_lp) | 0.038 / 0.030 / 0.042 / 0.035 % | <= 1% | schematic | CI 564abb1, thd |
-| analog power, tt (power) | 4.55 mW (1380 uA from 3.3 V) | <= 6.6 mW (architecture: 4.6 mW) | schematic | CI 564abb1, power |
-| worst OTRA phase / gain margin in the closed filter, codes 0, centring, 31 (otra_pm, otra_gm) | 60.8 / 63.9 / 62.5 / 58.9 deg; 17.7 / 18.0 / 18.8 / 16.4 dB | >= 45 deg / >= 10 dB (architecture: 55 deg at tt) | schematic | CI 564abb1, loop |
-| one OTRA's own loop at OTRA3's load, code 0 (project row otra_loop_pm; the planted Miller-capacitor fault's row) | 88.3 / 91.3 / 89.8 / 86.7 deg; gain margin 21.5 / 20.5 / 22.5 / 20.5 dB | >= 45 deg | schematic | CI 564abb1, otra_loop |
-| output followers / reference buffer, phase margin | followers 57.9 / 64.1 / 61.9 / 53.7 deg; reference buffer 83.8 / 91.3 / 88.4 / 73.8 deg | reported | schematic | CI 564abb1, loop |
-| BP noise 100 kHz-1 MHz, .noise estimate (noise_bp, stretch) | 412.6 / 419.2 / 458.3 / 354.7 uVrms (signoff/pending noise_stretch) | <= 80 uVrms | schematic | CI 564abb1, noise |
-| code shift with vmid 2 us late, tt (project row) | 0 LSB | 1 LSB | schematic | CI 564abb1, cal_late_vmid |
-| the model's BP centre against the transistors' at code 13, which the fit does not use (model_f0) | 0.88 / 0.80 / 0.80 / 0.97 % (the model above the extraction at each corner) | <= 2% | model against extraction | CI 564abb1, model |
-| the replica's bit weights in the model's fit against 2^b (project row model_rep_bit_weight; the planted array fault's row) | worst 0.011 / 0.010 / 0.010 / 0.013 LSB | <= 0.5 LSB | model fit of the schematic replica | CI 564abb1, model_replica |
-| the logic's own bench around the model (logic_bench) and its reset test (logic_reset) | 0 failures over 344 cases and 351 runs (done at most 60 cycles after the later of start and bias_ok; 33 runs on a neighbour of the nearest code within the comparator's offset and the replica's draw, which the bench's margin rule accepts and counts); 0 unknown outputs after reset | 0 / 0 | RTL and model (Icarus) | CI 564abb1, logic |
-| the logic through the kit's stock OpenROAD flow, 8 MHz (flow_*) | 0 routing violations; setup 61.06 / 61.61 ns, hold 0.380 / 0.127 ns of slack at slow / fast with a 5% derate; 237 cells (36 flops), 3603 um2 of cells | 0; >= 0 ns | RTL through the flow | CI 564abb1, flow |
-| drawn core: DRC, LVS, Q of the core alone (q_core) | 0 errors, a match (signoff/core.toml: SIGNOFF PASS); q_core 1.986 / 2.026 / 1.906 / 2.068; 280,850 um2 | 0 errors, a match; 1.8-2.2 | extraction | CI 564abb1, core |
-| planted faults (signoff's faults check) | each caught: otra_cc_slip (otra_loop_pm), carray_unit_dropped (model_rep_bit_weight), logic_abort_drops_request (logic_bench), ladder_unit_dropped (core LVS) | each must fail its row | - | CI 564abb1 |
+| BP centre after calibration, tt (f0_cal_tt) | 451.0 kHz (code 13) | 436.8-473.2 kHz | extraction | CI 5db9e36, cal |
+| BP centre after calibration, every corner (f0_cal) | 451.0 / 459.2 / 451.2 / 455.1 kHz (codes 13 / 4 / 3 / 27) | 436.8-473.2 kHz | extraction | CI 5db9e36, cal |
+| BP centre after calibration, mismatch samples at tt (f0_cal_mismatch) | 448.9-454.3 kHz in the eight samples (code 13 in each) | 436.8-473.2 kHz | extraction | CI 5db9e36, cal |
+| BP centre after calibration within +-2% (f0_cal_2pct, stretch) | 451.0-459.2 kHz at the corners | 445.9-464.1 kHz | extraction | CI 5db9e36, cal |
+| the search's code against the ac bench's centring code | equal at every corner (13 / 4 / 3 / 27) | - | extraction | CI 5db9e36, cal and ac |
+| BP centre at code 16, untrimmed (f0_untrimmed) | 432.4 / 368.1 / 353.3 / 539.0 kHz | reported | extraction | CI 5db9e36, cal |
+| BP Q after calibration | 1.985 / 2.026 / 1.905 / 2.067 (samples 1.965-2.028) | 1.8-2.2 | extraction | CI 5db9e36, cal |
+| charge window | 999.99 / 1000.28 / 1000.28 / 999.99 ns | 8 T +- 2 ns | extraction core | CI 5db9e36, cal |
+| threshold vth/vref at the five strobes against its rest value | within 0.038% at every corner and sample | 0.1% (review R5) | extraction core | CI 5db9e36, cal |
+| cycles from the later of start and bias_ok to done | 60 at every corner and sample | 64 | extraction core | CI 5db9e36, cal |
+| cycles to done with 100 mV, 1 ns-edge 8 MHz ripple on vdda (cal_done_cycles) | 60 in each rippled run at every corner (the sign-off's two: a falling ripple edge on the decision instant with the start 1 us after bias_ok, a rising edge on the run switch's opening) | 64 | schematic | CI 5db9e36, cal_ripple |
+| code shift with that ripple (cal_code_shift) | 0 / 0 / 0 / 0 LSB (codes 13 / 4 / 3 / 27) | 1 LSB | schematic | CI 5db9e36, cal_ripple |
+| outputs after the code load at done: settling to 5 mV / largest kick | 2.6-4.7 us; hp 1.02 / 0.25 / 0.25 / 1.30 V, lp 37-118 mV, bp 41-135 mV | reported (signoff/pending code_load_kick) | extraction core | CI 5db9e36, cal (run 3) |
+| one calibration transient (run 1): processor time | 304.2 / 302.5 / 287.4 / 310.4 s; samples 277-305 s (over D12's 240 s on this machine: signoff/pending ci_time) | <= 4 min of one core (review D12) | extraction core | CI 5db9e36, cal tran_cpu_s (CI 5bcae4b: 214-228 s) |
+| band-pass Q at the centring code (q_bp) | 1.985 / 2.026 / 1.905 / 2.067 | 1.8-2.2 | extraction | CI 5db9e36, ac |
+| band-pass Q at codes 0 and 31 | 1.910 / 1.989 / 1.882 / 1.938 and 2.046 / 2.148 / 2.017 / 2.077 | reported (architecture: 1.9-2.1) | extraction | CI 5db9e36, ac |
+| supply rejection of BP at 455 kHz (psrr_bp) | 33.5 / 31.5 / 33.9 / 35.1 dB (the 50 mV tone in a transient: the same to 0.06 dB) | >= 30 dB | extraction | CI 5db9e36, psrr |
+| supply gain vdda -> LP / HP at 455 kHz | -27.5 / -27.0 / -28.1 / -29.1 dB and -28.7 / -27.2 / -29.1 / -30.2 dB | reported | extraction | CI 5db9e36, psrr |
+| BP / LP rejection at 10 f0 (project rows) | 28.8 / 27.9 / 28.1 / 29.2 dB and 42.9 / 43.4 / 39.8 / 45.0 dB | >= 20 / >= 30 dB | extraction | CI 5db9e36, ac |
+| LP THD, 200 mV 50 kHz (thd_lp) | 0.038 / 0.030 / 0.042 / 0.035 % | <= 1% | schematic | CI 5db9e36, thd |
+| analog power, tt (power) | 4.55 mW (1380 uA from 3.3 V) | <= 6.6 mW (architecture: 4.6 mW) | schematic | CI 5db9e36, power |
+| worst OTRA phase / gain margin in the closed filter, codes 0, centring, 31 (otra_pm, otra_gm) | 60.8 / 63.9 / 62.5 / 58.9 deg; 17.7 / 18.0 / 18.8 / 16.4 dB | >= 45 deg / >= 10 dB (architecture: 55 deg at tt) | schematic | CI 5db9e36, loop |
+| one OTRA's own loop at OTRA3's load, code 0 (project row otra_loop_pm; the planted Miller-capacitor fault's row) | 88.3 / 91.3 / 89.8 / 86.7 deg; gain margin 21.5 / 20.5 / 22.5 / 20.5 dB | >= 45 deg | schematic | CI 5db9e36, otra_loop |
+| output followers / reference buffer, phase margin | followers 57.9 / 64.1 / 61.9 / 53.7 deg; reference buffer 83.8 / 91.3 / 88.4 / 73.8 deg | reported | schematic | CI 5db9e36, loop |
+| BP noise 100 kHz-1 MHz, .noise estimate (noise_bp, stretch) | 412.6 / 419.2 / 458.3 / 354.7 uVrms (signoff/pending noise_stretch) | <= 80 uVrms | schematic | CI 5db9e36, noise |
+| code shift with vmid 2 us late, tt (project row) | 0 LSB | 1 LSB | schematic | CI 5db9e36, cal_late_vmid |
+| the model's BP centre against the transistors' at code 13, which the fit does not use (model_f0) | 0.88 / 0.80 / 0.80 / 0.97 % (the model above the extraction at each corner) | <= 2% | model against extraction | CI 5db9e36, model |
+| the replica's bit weights in the model's fit against 2^b (project row model_rep_bit_weight; the planted array fault's row) | worst 0.011 / 0.010 / 0.010 / 0.013 LSB | <= 0.5 LSB | model fit of the schematic replica | CI 5db9e36, model_replica |
+| the logic's own bench around the model (logic_bench) and its reset test (logic_reset) | 0 failures over 344 cases and 351 runs (done at most 60 cycles after the later of start and bias_ok; 33 runs on a neighbour of the nearest code within the comparator's offset and the replica's draw, which the bench's margin rule accepts and counts); 0 unknown outputs after reset | 0 / 0 | RTL and model (Icarus) | CI 5db9e36, logic |
+| the logic through the kit's stock OpenROAD flow, 8 MHz (flow_*) | 0 routing violations; setup 61.06 / 61.61 ns, hold 0.380 / 0.127 ns of slack at slow / fast with a 5% derate; 237 cells (36 flops), 3603 um2 of cells | 0; >= 0 ns | RTL through the flow | CI 5db9e36, flow |
+| drawn core: DRC, LVS, Q of the core alone (q_core) | 0 errors, a match (signoff/core.toml: SIGNOFF PASS); q_core 1.986 / 2.026 / 1.906 / 2.068; 280,850 um2 | 0 errors, a match; 1.8-2.2 | extraction | CI 5db9e36, core |
+| planted faults (signoff's faults check) | each caught: otra_cc_slip (otra_loop_pm), carray_unit_dropped (model_rep_bit_weight), logic_abort_drops_request (logic_bench), ladder_unit_dropped (core LVS) | each must fail its row | - | CI 5db9e36 |
 
 Runs outside CI, with their commits: both rail orders, ripple at every phase, the cal bench over
 sixteen more mismatch draws and the model's records (the code map at every corner, LP THD against

@@ -4,8 +4,8 @@ Datasheet for the engineer who integrates the IP. Every figure names its source 
 **extraction** inside the schematic analog top, the **schematic**, or the real-number **model**) and
 the run that made it. Runs named here:
 
-- **CI 564abb1**: the clean CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) at commit
-  564abb1: `signoff run` on signoff/tokbiq.toml and signoff/core.toml, both SIGNOFF PASS. Its values
+- **CI 5db9e36**: the clean CI run (`.ci/run` on a clean clone, empty HOME, 8 cores) at commit
+  5db9e36: `signoff run` on signoff/tokbiq.toml and signoff/core.toml, both SIGNOFF PASS. Its values
   are the sign-off's own (spec/values.csv of each configuration); the results table of section 6 is
   generated from them by tools/datasheet_tables.py, the other figures are read from its run
   folders' logs (build/signoff/tokbiq/spec/BENCH/CORNER/command.log).
@@ -35,10 +35,10 @@ the band-pass centre lands within +-4% of 455 kHz at every corner.
 | centre after calibration | 455 kHz +-4% (specification); see section 6 |
 | Q (band-pass) | 2 (1.8-2.2 specified) |
 | supplies | vdda 3.0-3.6 V, vddd 1.08-1.32 V, one ground vss |
-| analog power | 4.55 mW at tt, 1380 uA from 3.3 V (schematic, CI 564abb1; at most 6.6 mW specified) |
+| analog power | 4.55 mW at tt, 1380 uA from 3.3 V (schematic, CI 5db9e36; at most 6.6 mW specified) |
 | trim | 5 bits, C(code) = (38 + code) units: 1.3-2.3% of f0 a code (model map, records) |
 | calibration | 60 clock cycles (7.5 us at 8 MHz) from the later of the start edge and bias_ok |
-| logic | 237 standard cells (36 flops) of sg13g2_stdcell, 3603 um2 of cells (the flow bench's placement, CI 564abb1) |
+| logic | 237 standard cells (36 flops) of sg13g2_stdcell, 3603 um2 of cells (the flow bench's placement, CI 5db9e36) |
 | drawn core | 280,850 um2 (the filter core; the rest of the analog top is not drawn) |
 
 ## 2. Block diagram
@@ -118,7 +118,7 @@ shifter's input, benches/flow/tokbiq_cal.sdc).
    benches/blocks/bias_op.sp, schematic, doc/crossings.md at b69dbb5) on bias_ok, an internal net
    that the search synchronises with two flops. In the cal bench (vddd ramped over 0-1 us, vdda,
    vmid and iref over 1-3 us) it rose at 2.94 / 3.07 / 3.13 / 2.77 us at tt / ss_cold / ss_hot /
-   ff_cold (extraction core, CI 564abb1).
+   ff_cold (extraction core, CI 5db9e36).
 3. **start.** A rising edge requests a calibration. It is caught by a flop clocked by the pin itself,
    so a pulse shorter than a clock period is not lost (review R20: 20 ns and 60 ns pulses are cases
    of the logic bench). An edge before bias_ok is remembered and the search begins once bias_ok is
@@ -132,14 +132,14 @@ shifter's input, benches/flow/tokbiq_cal.sdc).
    edge (2 synchroniser + 1 accept + 55 search + 1 confirm + 1 load): 60 cycles from the later of
    start and bias_ok in every cal run at every corner and mismatch sample (done at 10.40 / 10.52 /
    10.52 / 10.15 us from power-up, extraction core) and in the rippled runs (schematic core), CI
-   564abb1; at most 60 over the logic bench's 351 runs (RTL and model); at most 64 specified.
+   5db9e36; at most 60 over the logic bench's 351 runs (RTL and model); at most 64 specified.
 5. **bias_ok falling during a search** (before the last decision) aborts it: no load, done low,
    busy low within four cycles, and the search restarts from the MSB once bias_ok is back (review
    R21). A fall after the last decision leaves a result decided with the analog side up; it is
    loaded.
 6. **Load and settling.** At done the core takes the whole code in one step through one retiming
    point in the vdda domain. The outputs kick and settle (cal bench run 3, extraction core, CI
-   564abb1; at tt / ss_cold / ss_hot / ff_cold): largest kick at hp 1017 / 251 / 251 / 1303 mV, at lp
+   5db9e36; at tt / ss_cold / ss_hot / ff_cold): largest kick at hp 1017 / 251 / 251 / 1303 mV, at lp
    118 / 37 / 37 / 102 mV, at bp 135 / 43 / 41 / 117 mV; settled to within 5 mV after 4.2-4.7 /
    2.9-3.4 / 2.6-3.2 / 4.1-4.6 us (the three outputs). Treat the outputs as valid about 5 us after
    done. These figures have no limit in the specification; the kick stands open on signoff/pending
@@ -158,7 +158,7 @@ in on one edge:
 ## 6. Results
 
 Each row of the sign-off (the specification's locked rows, then the project's own), generated from
-the values of CI 564abb1 by tools/datasheet_tables.py (`make datasheet-tables`): min / typ (tt) / max
+the values of CI 5db9e36 by tools/datasheet_tables.py (`make datasheet-tables`): min / typ (tt) / max
 over the corners and samples the row was run at, its limit, its source and whether the values meet
 it. The source column says extraction where the bench simulates the drawn core's extraction inside
 the schematic analog top; the sign-off's own table in the CI log says "on the schematic" for those
@@ -167,7 +167,7 @@ rows too, because the analog top's other blocks stay schematics.
 <!-- BEGIN tools/datasheet_tables.py: generated, do not edit by hand -->
 GENERATED by tools/datasheet_tables.py (`make datasheet-tables`); do not edit by hand.
 
-Values of the clean CI run at 564abb1 (CI 564abb1): build/signoff/tokbiq/spec/values.csv (written 2026-12-26 19:46 UTC) and build/signoff/core/spec/values.csv (written 2026-12-26 19:46 UTC). Rows and limits: signoff/tokbiq.toml, signoff/core.toml and the files they include; open rows: signoff/pending. Tree at commit 564abb1+changes when generated.
+Values of the clean CI run at 5db9e36 (CI 5db9e36): build/signoff/tokbiq/spec/values.csv (written 2026-12-26 20:41 UTC) and build/signoff/core/spec/values.csv (written 2026-12-26 20:08 UTC). Rows and limits: signoff/tokbiq.toml, signoff/core.toml and the files they include; open rows: signoff/pending. Tree at commit 5db9e36+changes when generated.
 
 **Sign-off results**
 
@@ -217,7 +217,7 @@ Further figures of the same run (read from its logs), at tt / ss_cold / ss_hot /
 | charge window | 999.99 / 1000.28 / 1000.28 / 999.99 ns (8 T = 1000 ns) | extraction core |
 | threshold vth/vref at the five strobes against its rest value | within 0.038% at every corner and sample | extraction core |
 | output followers' / reference buffer's phase margin | 57.9 / 64.1 / 61.9 / 53.7 deg; 83.8 / 91.3 / 88.4 / 73.8 deg | schematic |
-| one calibration transient's processor time (run 1 of the cal bench) | 274.3 / 277.5 / 260.9 / 287.9 s; samples 277-316 s (over the design review's budget of 4 minutes of one core on this machine: signoff/pending ci_time) | extraction core |
+| one calibration transient's processor time (run 1 of the cal bench) | 304.2 / 302.5 / 287.4 / 310.4 s; samples 277-305 s (over the design review's budget of 4 minutes of one core on this machine: signoff/pending ci_time) | extraction core |
 
 Open items (signoff/pending, each with its best figure; a stretch row is printed and gates
 nothing): the band-pass noise stretch row (412.6 / 419.2 / 458.3 / 354.7 uVrms against 80 uVrms),
@@ -225,7 +225,7 @@ the architecture's budgets for Q over every code (1.882-2.148 against 1.9-2.1), 
 range's ends (3 below at ss_hot, 4 above at ff_cold, against 4 each), kappa over the crossings,
 the switch resistance, the kick at the code load, the node shunts in the benches' decks, the
 crossings' rerun, the sixteen extra mismatch draws of the cal bench, and CI's time on this
-machine (50 minutes against an aim of 30; a calibration transient 261-316 s of one core against the
+machine (50 minutes against an aim of 30; a calibration transient 277-310 s of one core against the
 review's 4 minutes). signoff/pending gives each in full.
 
 ## 7. Curves
@@ -262,12 +262,12 @@ window and the comparator's offset, which the search sees. One parameter set a c
 its extraction at codes 0, 4, 8, 16 and 31, a DC sweep of its input, its supply gain; the replica's
 transient at seven codes). At code 13, which the fit does not use, the model's band-pass centre
 lies 0.88 / 0.80 / 0.80 / 0.97% above the extraction's (455.1 against 451.1, 387.6 against 384.5,
-372.0 against 369.0, 567.1 against 561.6 kHz; CI 564abb1, model bench; at most 2% specified).
+372.0 against 369.0, 567.1 against 561.6 kHz; CI 5db9e36, model bench; at most 2% specified).
 
 Limits of the model: its code map is straight in the code while the transistors' 1/f0 bends
 (doc/failures.md 74); its LP distortion is the core's static curve alone, which gives
 0.003-0.005% at 200 mV (records) against the transistors' 0.030-0.042% (thd bench, schematic core,
-CI 564abb1), so the model's THD record is a lower bound; BP and HP are linear; the supply gain is
+CI 5db9e36), so the model's THD record is a lower bound; BP and HP are linear; the supply gain is
 flat in frequency.
 
 Records on the model (doc/records.md, commit ac3828e; source: the model):
