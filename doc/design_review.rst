@@ -4,7 +4,8 @@ Tokbiq: design review table
 One row for each finding of the plan's design review (D1-D15), each case of a second review of
 the plan (R1-R4), each finding of the review of the first circuit (R5-R19), the two hazards of the
 calibration logic found in review (R20, R21), of the review of the
-changes after it (C1-C5) and of the review of the drawn core (E1-E4), with the test or run that
+changes after it (C1-C5), of the review of the drawn core (E1-E4) and of the review of the datasheet
+(S1), with the test or run that
 shows it and its result. Each figure names its
 run and says whether it comes from the schematic or the extraction of the drawn core; "signoff run"
 means ``signoff run signoff/tokbiq.toml`` in the clean CI run at commit 249fa79 (the core from its
@@ -185,7 +186,7 @@ the table; the design failures met on the way are in doc/failures.md.
    * - C5
      - skew passes through 31 or 0; rst_n reloads code 16
      - as R10 for the skew and the settling after the load. rst_n keeps the last loaded code: rtl/tokbiq_cal.sv has a power-on reset por_n, the only one that sets core code 16; rst_n returns the search to idle and leaves the code. Logic bench cases: rst_n after a completed calibration (code 9, and code 0 with range_err) keeps the code, por_n then returns it to 16; rst_n in mid-search (7 and 30 cycles after busy rose, in the confirm cycle) keeps the last loaded code; the reset test (benches/logic/tb_reset.sv) with por_n and with rst_n alone after a calibration
-     - as R10; logic.failures 0 and logic.reset_unknowns 0 (logic bench, the clean CI run at 5db9e36). The benches' one reset pin drives both resets (rtl/tokbiq_cal_wrap.sv): a power-up
+     - as R10; logic.failures 0 and logic.reset_unknowns 0 (logic bench, the clean CI run at 5db9e36). The benches' one reset pin drives both resets (rtl/tokbiq_cal_wrap.sv): a power-up, not a reset after a calibration; the logic bench drives the two apart
    * - E1
      - in reset four comparator nodes (ltm, tm, tail, ltail) are held only by off devices: no operating point of the analog top at ss_cold without a node shunt
      - cells/comparator.spice: tm, tail, ltail reset to vss on clkb, ltm to vdda on clk, and the SR latch's stack nodes on vss (doc/failures.md 57); comparator deck and comparator_offset deck at the four corners, before and after; the operating point of the analog top with node shunts of 1 and 10 Tohm, every node compared (tt code 15), and from its solved point with none (ss_cold code 6); the sign-off's searches on one solver with no other try; the cal bench over sixteen more mismatch draws (``make cal-draws``, doc/records.md)
@@ -202,6 +203,10 @@ the table; the design failures met on the way are in doc/failures.md.
      - supply rejection stands 1.5 dB above its 30 dB at ss_cold: the trim switches' gate coupling sets it
      - psrr bench at every corner (extraction); loop bench; cal bench run 3
      - open, scheduled after the specification is complete: bp_psrr_db 33.5 / 31.5 / 33.9 / 35.1 dB at tt / ss_cold / ss_hot / ff_cold (README results table, the run named there)
+   * - S1
+     - datasheet: a held code's drift with temperature unsaid; vmid given as vdda / 2
+     - doc/datasheet.md sections 1 and 5 (item 8), pin table
+     - +-4% at the last calibration's temperature; vmid 1.5 V, as in every bench
 
 Tokbiq: cases of the second review of the plan
 ----------------------------------------------

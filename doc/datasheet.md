@@ -32,7 +32,7 @@ the band-pass centre lands within +-4% of 455 kHz at every corner.
 | | |
 |---|---|
 | outputs | LP, BP (inverting), HP (inverting), about vmid |
-| centre after calibration | 455 kHz +-4% (specification); see section 6 |
+| centre after calibration | 455 kHz +-4% at the temperature of the last calibration (specification); see sections 5 and 6 |
 | Q (band-pass) | 2 (1.8-2.2 specified) |
 | supplies | vdda 3.0-3.6 V, vddd 1.08-1.32 V, one ground vss |
 | analog power | 4.55 mW at tt, 1380 uA from 3.3 V (schematic, CI 5db9e36; at most 6.6 mW specified) |
@@ -76,7 +76,7 @@ detector holds every shifter in a defined state while vddd is down.
 | lp | vdda | analog out | about vmid | low-pass output (through a follower) |
 | bp | vdda | analog out | about vmid | band-pass output, inverting (through a follower) |
 | hp | vdda | analog out | about vmid | high-pass output, inverting (OTRA3's output) |
-| vmid | vdda | analog in | vdda / 2 (1.5 V at tt), quiet | mid-rail reference of the OTRAs' virtual grounds and of the replica |
+| vmid | vdda | analog in | 1.5 V at every supply, quiet (every figure here is taken at 1.5 V) | mid-rail reference of the OTRAs' virtual grounds and of the replica |
 | iref | vdda | current in | 10 uA into the pin | bias reference current |
 | vdda | - | supply | 3.0-3.6 V | analog supply |
 | vddd | - | supply | 1.08-1.32 V | logic supply |
@@ -146,7 +146,13 @@ shifter's input, benches/flow/tokbiq_cal.sdc).
    (code_load_kick).
 7. **range_err** is high when the loaded code is 0 or 31: the centre may then lie outside +-4%.
 8. **rst_n** at any time returns the search to idle and keeps the last loaded code (review C5);
-   only por_n sets code 16. A new start recalibrates.
+   only por_n sets code 16. A new start recalibrates. The loaded code is held until the next
+   calibration, so the centre then moves with temperature: at a held code it falls about 4% from
+   -40 to 85 C (codes 0 and 31, ss_cold against ss_hot, section 6). The +-4% holds at the
+   temperature of the last calibration. A code found at -40 C and held to 85 C leaves the +-4%
+   window at the fast corner (code 27 held at 85 C: 435.4 kHz at 3.0 V, 436.0 kHz at 3.6 V; the ac
+   bench's deck at code 27 from ff_cold re-run at 85 C, extraction core, a single run at 20a11d7
+   outside the sign-off), so the host issues a new start after a large change of temperature.
 
 The calibration transient at tt (extraction core, the cal bench's run 1 deck re-run by
 tools/plots.py at ac3828e). The core code drawn there is the logic's output pins; at done their
